@@ -1,0 +1,247 @@
+// Kit data read from PDK_ROOT
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use crate::spec::XhighWidth;
+
+/// Failure to find or read kit data
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitError(pub String);
+
+impl fmt::Display for KitError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "kit: {}", self.0)
+    }
+}
+
+impl std::error::Error for KitError {}
+
+/// Resistor corner of the kit's parameter files
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ResCorner {
+    Low,
+    Nominal,
+    High,
+}
+
+impl ResCorner {
+    fn file(self) -> &'static str {
+        match self {
+            ResCorner::Low => "parameters_res_low.spice",
+            ResCorner::Nominal => "parameters_res_nom.spice",
+            ResCorner::High => "parameters_res_high.spice",
+        }
+    }
+}
+
+/// The res_xhigh_po model card, as the kit writes it
+#[derive(Clone, Debug, PartialEq)]
+pub struct XhighCard {
+    /// Body sheet resistance in ohm per square
+    pub sheet_ohm: f64,
+    /// leff = l - length_offset, in um
+    pub length_offset_um: f64,
+    /// weff = w - width_offset, in um
+    pub width_offset_um: f64,
+    /// rhead0 = head_numerator / (weff + head_width_term), for w of at least crowding_width
+    pub head_numerator: f64,
+    pub head_width_term_um: f64,
+    /// Below this width the body and head see current crowding
+    pub crowding_width_um: f64,
+    pub crowding_slope: f64,
+    /// Body temperature coefficient: tc1 = tc1_base - tc1_per_sheet * sheet
+    pub tc1_base: f64,
+    pub tc1_per_sheet: f64,
+    pub tnom_c: f64,
+}
+
+impl XhighCard {
+    /// Folder of the kit's continuous model files
+    pub fn model_dir(pdk_root: &Path) -> PathBuf {
+        pdk_root.join("sky130A/libs.tech/combined/continuous")
+    }
+
+    /// Read the card from PDK_ROOT
+    pub fn from_env(corner: ResCorner) -> Result<XhighCard, KitError> {
+        let root = std::env::var_os("PDK_ROOT")
+            .filter(|v| !v.is_empty())
+            .ok_or_else(|| KitError("PDK_ROOT is not set".into()))?;
+        XhighCard::read(Path::new(&root), corner)
+    }
+
+    /// Read the card from a kit folder
+    pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<XhighCard, KitError> {
+        let dir = XhighCard::model_dir(pdk_root);
+        let models = read_text(&dir.join("models_resistors.spice"))?;
+        let params = read_text(&dir.join(corner.file()))?;
+        XhighCard::parse(&models, &params)
+    }
+
+    /// Parse the card from the text of the model and parameter files
+    pub fn parse(models: &str, params: &str) -> Result<XhighCard, KitError> {
+        // Sheet resistance at this corner
+        let sheet = find_pattern(
+            params,
+            ".paramsw_sky130_fd_pr__res_xhigh_po_rs={#+corner_factor*#}",
+            "res_xhigh_po sheet resistance",
+        )?;
+
+        // Body of the subcircuit
+        let start = models
+            .find(".subckt  sky130_fd_pr__res_xhigh_po r0")
+            .or_else(|| models.find(".subckt sky130_fd_pr__res_xhigh_po r0"))
+            .ok_or_else(|| KitError("no subcircuit sky130_fd_pr__res_xhigh_po in the model file".into()))?;
+        let end = models[start..]
+            .find(".ends sky130_fd_pr__res_xhigh_po")
+            .ok_or_else(|| KitError("subcircuit sky130_fd_pr__res_xhigh_po has no .ends".into()))?;
+        let body = &models[start..start + end];
+
+        let length = find_pattern(body, "leff={l-#}", "res_xhigh_po effective length")?;
+        let width = find_pattern(body, "weff={w-#+2*sw_polycd}", "res_xhigh_po effective width")?;
+        let head = find_pattern(
+            body,
+            "rhead0={#/(weff-#*max(#-w,0)+#)}",
+            "res_xhigh_po head resistance",
+        )?;
+        let crowd = find_pattern(
+            body,
+            "rbody0={sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-#*max(#-w,0))}",
+            "res_xhigh_po body resistance",
+        )?;
+        let tc = find_pattern(
+            body,
+            ".modelresbodyrtc1={#-#*sw_sky130_fd_pr__res_xhigh_po_rs}tc2=#tnom=#",
+            "res_xhigh_po body temperature coefficient",
+        )?;
+
+        // Head and body crowding terms must agree
+        if head[1] != crowd[0] || head[2] != crowd[1] {
+            return Err(KitError(format!(
+                "res_xhigh_po head crowding ({}, {}) differs from body crowding ({}, {})",
+                head[1], head[2], crowd[0], crowd[1]
+            )));
+        }
+
+        Ok(XhighCard {
+            sheet_ohm: sheet[0] + sheet[1],
+            length_offset_um: length[0],
+            width_offset_um: width[0],
+            head_numerator: head[0],
+            head_width_term_um: head[3],
+            crowding_width_um: head[2],
+            crowding_slope: head[1],
+            tc1_base: tc[0],
+            tc1_per_sheet: tc[1],
+            tnom_c: tc[3],
+        })
+    }
+
+    fn effective_width(&self, width: XhighWidth) -> f64 {
+        let w = width.microns();
+        w - self.width_offset_um - self.crowding_slope * (self.crowding_width_um - w).max(0.0)
+    }
+
+    /// Resistance of one head in ohms
+    pub fn head_ohm(&self, width: XhighWidth) -> f64 {
+        self.head_numerator / (self.effective_width(width) + self.head_width_term_um)
+    }
+
+    /// Zero-bias resistance at the nominal temperature of a body of length l_um
+    pub fn resistance_ohm(&self, width: XhighWidth, l_um: f64) -> f64 {
+        let body = self.sheet_ohm * (l_um - self.length_offset_um) / self.effective_width(width);
+        body + 2.0 * self.head_ohm(width)
+    }
+
+    /// Drawn body length for a resistance, on the drawing grid, in nm
+    pub fn length_for_nm(&self, width: XhighWidth, resistance_ohm: f64) -> Result<i32, KitError> {
+        let body = resistance_ohm - 2.0 * self.head_ohm(width);
+        if !(body > 0.0) {
+            return Err(KitError(format!(
+                "{resistance_ohm} ohm is below the two heads of a {} um res_xhigh_po",
+                width.microns()
+            )));
+        }
+        let l_um = self.length_offset_um + body * self.effective_width(width) / self.sheet_ohm;
+        Ok(crate::rules::snap_um(l_um))
+    }
+
+    /// Body temperature coefficient of the card, per kelvin
+    pub fn body_tc1(&self) -> f64 {
+        self.tc1_base - self.tc1_per_sheet * self.sheet_ohm
+    }
+}
+
+fn read_text(path: &Path) -> Result<String, KitError> {
+    std::fs::read_to_string(path).map_err(|e| KitError(format!("cannot read {}: {e}", path.display())))
+}
+
+/// Find a line matching a pattern in which '#' stands for a number
+///
+/// White space is ignored on both sides. Every '#' must hold a number, and
+/// the pattern must match exactly one line, so a changed card is refused
+/// rather than read wrongly.
+pub fn find_pattern(text: &str, pattern: &str, what: &str) -> Result<Vec<f64>, KitError> {
+    let mut hits = Vec::new();
+    for line in text.lines() {
+        let squeezed: String = line
+            .trim_start_matches('+')
+            .split(';')
+            .next()
+            .unwrap_or("")
+            .chars()
+            .filter(|c| !c.is_whitespace())
+            .collect();
+        if let Some(values) = match_numbers(&squeezed, pattern) {
+            hits.push(values);
+        }
+    }
+    match hits.len() {
+        1 => Ok(hits.pop().unwrap()),
+        0 => Err(KitError(format!("{what}: no line of the form '{pattern}'"))),
+        n => Err(KitError(format!("{what}: {n} lines of the form '{pattern}'"))),
+    }
+}
+
+fn match_numbers(line: &str, pattern: &str) -> Option<Vec<f64>> {
+    let pieces: Vec<&str> = pattern.split('#').collect();
+    let at = line.find(pieces[0])?;
+    let mut rest = &line[at + pieces[0].len()..];
+    let mut values = Vec::new();
+    for piece in &pieces[1..] {
+        let (value, used) = leading_number(rest)?;
+        values.push(value);
+        rest = rest[used..].strip_prefix(piece)?;
+    }
+    Some(values)
+}
+
+/// Longest number at the start of the text
+fn leading_number(text: &str) -> Option<(f64, usize)> {
+    let bytes = text.as_bytes();
+    let mut end = 0;
+    if end < bytes.len() && (bytes[end] == b'-' || bytes[end] == b'+') {
+        end += 1;
+    }
+    let digits_start = end;
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+        end += 1;
+    }
+    if end == digits_start {
+        return None;
+    }
+    if end < bytes.len() && (bytes[end] == b'e' || bytes[end] == b'E') {
+        let mut exp = end + 1;
+        if exp < bytes.len() && (bytes[exp] == b'-' || bytes[exp] == b'+') {
+            exp += 1;
+        }
+        let exp_digits = exp;
+        while exp < bytes.len() && bytes[exp].is_ascii_digit() {
+            exp += 1;
+        }
+        if exp > exp_digits {
+            end = exp;
+        }
+    }
+    text[..end].parse::<f64>().ok().map(|v| (v, end))
+}
