@@ -1,0 +1,107 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review (DR1 to DR12) and of the second review of the plan (SR1 to SR4) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Ladder legs carry switch on-resistance and the series units do not, so the R-2R ratio drifts. At 0.8% on-resistance in every leg the ladder alone gives 0.157 LSB of DNL at the 31 to 32 step.
+     - The plan put an always-on switch in every series unit. SR1 showed that those switches fail, so the series units carry no switch, the termination keeps a copy of the leg switch, and every element and leg switch is held to at most 0.2% of its element at the worst corner.
+     - The drift is reproduced by the equation test ``ladder_with_leg_on_resistance_drifts`` (tests/equations.rs). The array ``dac_adc10_array`` is drawn without series switches. Switch sizing is not built yet (``adc10:part:switches``, ``adc10:part:sizer``).
+   * - DR2
+     - high
+     - Trim transmission gates at mid-rail lose their overdrive cold at low supply, so a bank sized at tt misses its range and step at ss, −40 °C, 1.62 V.
+     - R_C2 || R_trim at the switched end, gates from unit fingers, range and step predicted at all 27 cases.
+     - Not built yet (``adc10:part:trim-banks``, ``adc10:part:sizer``). The study in ``benches/study`` measures the 1 µm gate at 11.0 kΩ at tt, 27 °C, 1.8 V and 337 kΩ at ss, −40 °C, 1.62 V at mid-rail, against 0.82 and 0.84 kΩ at the 0 V rail.
+   * - DR3
+     - high
+     - A read latch captured on the rising edge stores the precharge level, and an unregistered write address lets a new row's word line rise while CLK is high.
+     - Inputs registered on the edge, a self-timed write pulse, and a read in non-overlapping phases.
+     - Not built yet (``regfile:part:periphery``, ``regfile:bench:pattern``).
+   * - DR4
+     - medium
+     - One read port presents one word, but the DAC needs three trim words at once.
+     - Words 0 to 2 drive the static outputs TQ0 to TQ2.
+     - Not built yet (``regfile:part:cell``, ``regfile:case:static-outputs``).
+   * - DR5
+     - medium
+     - A fixed LSB current in a bench doubles the trim range it reports, the worst reference current needs D6 set, and MSB-1 figures under MSB names would be judged by MSB rows.
+     - LSB measured in the same run, reference current over all 2048 codes, each trimmed element's figures under their own names.
+     - The array bench (benches/array.sp) takes its LSB from the same run. The trim and linearity benches are not built yet (``adc10:part:trim-bench``, ``adc10:part:linearity-bench``).
+   * - DR6
+     - high
+     - Full-code linearity runs at every corner do not fit CI's hour.
+     - Superposition bench with the major carries simulated directly, and a budget from one timed extracted run.
+     - Not built yet (``adc10:part:linearity-bench``).
+   * - DR7
+     - high
+     - No legal 125 kΩ unit gives 200 µm² of body, and dummy rows double the sites.
+     - Long units at w = 1.41 µm, one row with end dummies only, and the area reported before layout.
+     - ``dac_adc10_array`` is one row of 27 units and four end dummies at w = 1.41 µm. Its bounding box is 9,640 µm² (the ``area_um2`` figure of ``signoff run signoff/dac_adc10.toml``). The sizer's area prediction is not built yet (``adc10:part:sizer``).
+   * - DR8
+     - high
+     - A yield model with a half-step residual and no switch drift overstates yield.
+     - Full-step residual, corner drift and bank mismatch in the sizer's model, at least 99% at every corner.
+     - Not built yet (``adc10:part:sizer``, ``dac_adc10:spec:mc_yield``).
+   * - DR9
+     - medium
+     - A narrow top branch of a trim bank has a sigma of several trim steps at the bank's carry.
+     - Top branches wide or split into unit branches, bank mismatch in the yield model.
+     - Not built yet (``adc10:part:trim-banks``).
+   * - DR10
+     - medium
+     - The calibration loop has no exit at the code ends.
+     - Stop at 0 and 255 with a saturation flag and pass = 0, and a 256-step bound.
+     - Not built yet (``adc10:part:calibrate``, ``adc10:part:linearity-bench``).
+   * - DR11
+     - medium
+     - The trim-switch fault cannot fail trim_down, because code 0 opens every branch.
+     - The fault fails spec:trim_up only.
+     - Not built yet (``adc10:fault:trim-switch-min``).
+   * - DR12
+     - medium
+     - ngspice 45 drops the body temperature coefficient of res_xhigh_po, and a clean ``make`` would need sign-off output for the datasheet.
+     - The sizer budgets with the model card's coefficient, and the datasheet is its own target.
+     - The kit module reads the coefficient from the model card in ``$PDK_ROOT`` (−2.47e-3 per kelvin, test ``card_from_the_kit`` in tests/kit.rs). The sizer and the datasheet are not built yet (``adc10:part:sizer``, ``adc10:view:datasheet``).
+
+Findings of the second review
+-----------------------------
+
+Each case was read against the plan. SR1 was simulated, and SR2 to SR4 concern the register file, which is not built yet, so their rules are recorded here and their cases stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - ID
+     - Failing case
+     - Rule or fix
+     - Covered by
+   * - SR1
+     - The always-on gates in the series units join nodes near VG = vdd/2, where a gate has little overdrive. A series gate of twice the leg switch's width measured 8.4 to 9.0 kΩ in the ladder at tt, 27 °C, 1.8 V, and 66 to 162 kΩ at ss, −40 °C, 1.62 V. The 31 to 32 step was then 0.61 LSB off at tt and 7.4 LSB off at ss. Moving the gates to the far end of each series unit gave 2.65 LSB at the 21 to 22 step at ss.
+     - No switch in the series units. The termination keeps a copy of the leg switch. With leg switches of 0.5% of their leg at tt and no series gates, the 31 to 32 step was −0.098 LSB at tt and −0.114 LSB at ss, and those leg switches reached 0.64% at ss. Every element and leg switch is therefore held to at most 0.2% of its element at the worst corner, which the study did not simulate.
+     - The study decks ``benches/study/midrail_switch.sp`` and ``benches/study/ladder_series_switch.sp`` (run by ``make -C benches/study``; figures in ``benches/study/README.md``). The array is drawn without series switches. The 0.2% sizing is for the switch sizing, which is not built yet (``adc10:case:series-switch``).
+   * - SR2
+     - No bench compares the static outputs TQ0 to TQ2 with the stored words. An inverted, swapped or bit-reversed tap passes LVS and every locked row, and would drive the calibration loop to saturation.
+     - TQn[i] equals stored bit i of word n. The pattern bench compares all 24 TQ bits with the expected words after every write and adds each mismatch to its error count.
+     - Not built yet (``regfile:case:static-outputs``).
+   * - SR3
+     - A read of the word being written in the same cycle opens both word lines after one edge, so DOUT may return old data, new data or a mix.
+     - A read of the word being written returns the old word. The write word line rises only after the read word line has fallen. The Verilog model and the pattern bench both hold this rule.
+     - Not built yet (``regfile:case:same-address``).
+   * - SR4
+     - The read strobe comes from a delay chain while the bit line discharges through a two-device stack, so with slow NMOS and fast PMOS, or one weak cell, the latch can close before the bit line crosses its threshold. The locked corners move both devices together.
+     - The strobe is timed from a replica bit line with margin. The pattern bench runs at the kit's sf and fs corners and over fixed-seed mismatch samples with zero errors before the block counts as closed.
+     - Not built yet (``regfile:case:strobe-margin``).

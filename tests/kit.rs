@@ -1,0 +1,104 @@
+// Model card of res_xhigh_po
+
+use std::path::Path;
+
+use cumin_ladder::kit::{self, ResCorner, XhighCard};
+use cumin_ladder::spec::XhighWidth;
+
+const MODELS: &str = "\
+.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
++ w=1 l=1
+.param  leff = {l-0.0592}
++ weff = {w-0.056+2*sw_polycd}
++ rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
++ rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))} ;  crowding
+.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+.ends sky130_fd_pr__res_xhigh_po
+";
+const PARAMS: &str =
+    ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)\n";
+
+#[test]
+fn card_from_the_kit() {
+    // Read every resistor corner from PDK_ROOT
+    let nominal = XhighCard::from_env(ResCorner::Nominal).expect("PDK_ROOT must hold sky130A");
+    let high = XhighCard::from_env(ResCorner::High).unwrap();
+    let low = XhighCard::from_env(ResCorner::Low).unwrap();
+    println!("sheet low {} nominal {} high {}", low.sheet_ohm, nominal.sheet_ohm, high.sheet_ohm);
+    assert_eq!(nominal.sheet_ohm, 2000.0);
+    assert_eq!(high.sheet_ohm, 2300.0);
+    assert_eq!(low.sheet_ohm, 1700.0);
+    assert_eq!(nominal.length_offset_um, 0.0592);
+    assert_eq!(nominal.width_offset_um, 0.056);
+    assert!((nominal.body_tc1() + 2.47e-3).abs() < 1e-12, "tc1 {}", nominal.body_tc1());
+    assert_eq!(nominal, XhighCard::parse(MODELS, PARAMS).unwrap());
+}
+
+#[test]
+fn unit_length_against_a_hand_calculation() {
+    let card = XhighCard::parse(MODELS, PARAMS).unwrap();
+
+    // Hand: head = 188.2 / (1.41 - 0.056 + 1.41) = 68.089 ohm
+    let head = 188.2 / (1.41 - 0.056 + 1.41);
+    assert!((card.head_ohm(XhighWidth::W1p41) - head).abs() < 1e-9);
+
+    // Hand: l = 0.0592 + (200000 - 2 x 68.089) x 1.354 / 2000 = 135.367 um, 135.365 on the grid
+    let l_hand = 0.0592 + (200e3 - 2.0 * head) * 1.354 / 2000.0;
+    let l = card.length_for_nm(XhighWidth::W1p41, 200e3).unwrap();
+    println!("unit length: hand {l_hand:.4} um, drawn {} nm", l);
+    assert!((l_hand - 135.367).abs() < 1e-3);
+    assert_eq!(l, 135_365);
+
+    // Grid rounding moves the value by under 0.01%
+    let r = card.resistance_ohm(XhighWidth::W1p41, f64::from(l) / 1000.0);
+    assert!((r / 200e3 - 1.0).abs() < 1e-4, "drawn unit {r} ohm");
+
+    // Narrow widths see current crowding in body and heads
+    let narrow = card.resistance_ohm(XhighWidth::W0p35, 10.0);
+    let hand = 2000.0 * (10.0 - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34)
+        + 2.0 * 188.2 / (0.35 - 0.056 - 0.0672 * 0.34 + 1.41);
+    assert!((narrow - hand).abs() < 1e-6, "{narrow} against {hand}");
+}
+
+#[test]
+fn value_below_two_heads_is_refused() {
+    let card = XhighCard::parse(MODELS, PARAMS).unwrap();
+    let heads = 2.0 * card.head_ohm(XhighWidth::W1p41);
+    assert!(card.length_for_nm(XhighWidth::W1p41, heads * 0.99).is_err());
+    assert!(card.length_for_nm(XhighWidth::W1p41, heads * 1.5).is_ok());
+}
+
+#[test]
+fn missing_kit_is_refused() {
+    let result = XhighCard::read(Path::new("/nonexistent/nokit"), ResCorner::Nominal);
+    println!("missing kit: {result:?}");
+    assert!(result.unwrap_err().to_string().contains("cannot read"));
+}
+
+#[test]
+fn garbled_card_is_refused() {
+    // Number replaced by text
+    let garbled = MODELS.replace("l-0.0592", "l-abc");
+    let result = XhighCard::parse(&garbled, PARAMS);
+    println!("garbled length offset: {result:?}");
+    assert!(result.is_err());
+
+    // Line given twice
+    let twice = MODELS.replace(".ends", "+ weff = {w-0.05+2*sw_polycd}\n.ends");
+    assert!(XhighCard::parse(&twice, PARAMS).unwrap_err().to_string().contains("2 lines"));
+
+    // Subcircuit or sheet resistance missing
+    assert!(XhighCard::parse("", PARAMS).is_err());
+    assert!(XhighCard::parse(MODELS, "").is_err());
+
+    // Head and body crowding out of step
+    let uneven = MODELS.replace("(weff-0.0672*max(0.69-w,0))}", "(weff-0.07*max(0.69-w,0))}");
+    assert!(XhighCard::parse(&uneven, PARAMS).is_err());
+}
+
+#[test]
+fn pattern_reads_signed_and_exponent_numbers() {
+    let values = kit::find_pattern("x = {-1.5e-3+y*-300.0} + z", "x={#+y*#}", "test").unwrap();
+    assert_eq!(values, vec![-1.5e-3, -300.0]);
+    assert!(kit::find_pattern("x = {+y*3}", "x={#+y*#}", "test").is_err());
+}
