@@ -6,7 +6,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml
 
-.PHONY: all views test test-equations test-unit signoff pending clean
+.PHONY: all views commit-views test test-equations test-unit signoff pending clean
 
 all: views
 
@@ -17,6 +17,11 @@ $(CUMIN): Cargo.toml Cargo.lock $(shell find src configs -name '*.rs')
 # Views of every cell that exists
 views: $(CUMIN)
 	$(CUMIN) array $(CONFIG) --out $(BUILD)
+
+# Refresh the committed small views after a generator change
+commit-views: views
+	mkdir -p views/$(CONFIG)
+	cp $(BUILD)/$(CONFIG)/*.spice $(BUILD)/$(CONFIG)/*.lef views/$(CONFIG)/
 
 # Equations first, so that no layout code runs on wrong element values
 test-equations:
@@ -36,7 +41,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: test-unit signoff pending
+test: test-unit signoff
 
 clean:
 	rm -rf $(BUILD)

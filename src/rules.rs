@@ -39,29 +39,28 @@ pub const GRID: i32 = 5;
 pub mod nm {
     // Tap and implant
     pub const TAP_1_WIDTH: i32 = 150; // difftap.1
-    pub const PSD_5A_ENCLOSE_TAP: i32 = 125; // psd.5a
-    pub const PSD_1_SPACE: i32 = 380; // psd.1
-    pub const PSD_2_WIDTH: i32 = 380; // psd.2
+    pub const PSD_5B_ENCLOSE_TAP: i32 = 125; // psd.5b
+    pub const PSD_1_WIDTH: i32 = 380; // psd.1
+    pub const PSD_2_SPACE: i32 = 380; // psd.2
 
     // Local interconnect contact
     pub const LICON_1_SIZE: i32 = 170; // licon.1
     pub const LICON_2_SPACE: i32 = 170; // licon.2
     pub const LICON_7_TAP_ENCLOSE: i32 = 120; // licon.7, one direction
-    pub const LICON_5_TAP_ENCLOSE: i32 = 40; // licon.5a, tap taken alike
     pub const LICON_1B_RES_WIDTH: i32 = 190; // licon.1b, precision resistor slot
     pub const LICON_1C_RES_LENGTH: i32 = 2000; // licon.1c, precision resistor slot
-    pub const LICON_RES_SLOT_SPACE: i32 = 520; // licon.2b, slots on one head
+    pub const LICON_2C_SLOT_SPACE: i32 = 520; // licon.2c is 510; 520 keeps both slots on the 5 nm grid
 
     // Precision poly resistor
     pub const POLY_9_RES_SPACE: i32 = 480; // poly.9, resistor to poly and diffusion
-    pub const POLY_RES_HEAD: i32 = 2080; // head beyond the body, licon.1c slot plus its enclosure
-    pub const POLY_RES_SLOT_END: i32 = 80; // poly past the slot end, licon.8a
-    pub const URPM_1A_WIDTH: i32 = 1270; // urpm.1a
-    pub const URPM_2_SPACE: i32 = 840; // urpm.2
-    pub const URPM_ENCLOSE_POLY: i32 = 200; // rpm.3, taken alike for urpm
-    pub const NPC_ENCLOSE_POLY: i32 = 95; // npc over the resistor
+    pub const LICON_8A_POLY_ENCLOSE: i32 = 80; // licon.8a, poly past the slot end
+    pub const POLY_RES_HEAD: i32 = LICON_1C_RES_LENGTH + LICON_8A_POLY_ENCLOSE; // head beyond the body
+    pub const URPM_1A_WIDTH: i32 = 1270; // urpm.1a, as rpm.1a
+    pub const URPM_2_SPACE: i32 = 840; // urpm.2, as rpm.2
+    pub const RPM_3_ENCLOSE_RES: i32 = 200; // rpm.3, urpm around the resistor
+    pub const RPM_5_NPC_ENCLOSE: i32 = 95; // rpm.5
     pub const NPC_2_SPACE: i32 = 270; // npc.2
-    pub const PSDM_ENCLOSE_RES: i32 = 110; // psdm over the resistor
+    pub const RPM_4_PSDM_ENCLOSE: i32 = 110; // rpm.4
 
     // Local interconnect
     pub const LI_1_WIDTH: i32 = 170; // li.1

@@ -279,8 +279,8 @@ pub fn layout(plan: &ArrayPlan) -> Result<Cell, String> {
 
     // Implants shared by the row
     let row = Rect::new(0, -head, row_x1, l + head);
-    cell.add(rules::PSDM, row.grow(nm::PSDM_ENCLOSE_RES));
-    cell.add(rules::URPM, row.grow(nm::URPM_ENCLOSE_POLY));
+    cell.add(rules::PSDM, row.grow(nm::RPM_4_PSDM_ENCLOSE));
+    cell.add(rules::URPM, row.grow(nm::RPM_3_ENCLOSE_RES));
 
     // Nets on each side, ports outermost
     let mut top_nets: Vec<String> = Vec::new();
@@ -309,7 +309,7 @@ pub fn layout(plan: &ArrayPlan) -> Result<Cell, String> {
     };
 
     // Ring position
-    let implant = row.grow(nm::URPM_ENCLOSE_POLY);
+    let implant = row.grow(nm::RPM_3_ENCLOSE_RES);
     let channel_top = track_y(true, top_nets.len().saturating_sub(1)) + pitch::WIRE / 2;
     let channel_bottom = track_y(false, bottom_nets.len().saturating_sub(1)) - pitch::WIRE / 2;
     let inner = Rect::new(
@@ -395,12 +395,12 @@ fn draw_strip(cell: &mut Cell, x0: i32, w: i32, l: i32) {
     // Poly, body marker and nitride cut
     cell.add(rules::POLY, Rect::new(x0, -head, x1, l + head));
     cell.add(rules::POLY_RES, Rect::new(x0, 0, x1, l));
-    cell.add(rules::NPC, Rect::new(x0, -head, x1, l + head).grow(nm::NPC_ENCLOSE_POLY));
+    cell.add(rules::NPC, Rect::new(x0, -head, x1, l + head).grow(nm::RPM_5_NPC_ENCLOSE));
 
     for side_top in [true, false] {
         // Slot contacts at the body's edge
         let (ya, yb) = if side_top { (l, l + nm::LICON_1C_RES_LENGTH) } else { (-nm::LICON_1C_RES_LENGTH, 0) };
-        let inset = (w - 2 * nm::LICON_1B_RES_WIDTH - nm::LICON_RES_SLOT_SPACE) / 2;
+        let inset = (w - 2 * nm::LICON_1B_RES_WIDTH - nm::LICON_2C_SLOT_SPACE) / 2;
         for xs in [x0 + inset, x1 - inset - nm::LICON_1B_RES_WIDTH] {
             cell.add(rules::LICON, Rect::new(xs, ya, xs + nm::LICON_1B_RES_WIDTH, yb));
         }
@@ -458,7 +458,7 @@ fn draw_ring(cell: &mut Cell, inner: Rect) -> Ring {
     ];
     for side in &sides {
         cell.add(rules::TAP, *side);
-        cell.add(rules::PSDM, side.grow(nm::PSD_5A_ENCLOSE_TAP));
+        cell.add(rules::PSDM, side.grow(nm::PSD_5B_ENCLOSE_TAP));
         cell.add(rules::LI1, *side);
         cell.add(rules::MET1, *side);
     }
@@ -493,7 +493,7 @@ fn draw_ring(cell: &mut Cell, inner: Rect) -> Ring {
 
     Ring {
         inner,
-        outer: tap_outer.grow(nm::PSD_5A_ENCLOSE_TAP),
+        outer: tap_outer.grow(nm::PSD_5B_ENCLOSE_TAP),
         bottom_metal: sides[0],
     }
 }
