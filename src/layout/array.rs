@@ -271,9 +271,8 @@ pub fn layout(plan: &ArrayPlan) -> Result<Cell, String> {
     let step = w + nm::POLY_9_RES_SPACE;
 
     // Strips
-    for (i, _) in plan.strips.iter().enumerate() {
-        let x0 = i as i32 * step;
-        draw_strip(&mut cell, x0, w, l);
+    for i in 0..plan.strips.len() {
+        draw_strip(&mut cell, i as i32 * step, w, l);
     }
     let row_x1 = (plan.strips.len() as i32 - 1) * step + w;
 

@@ -55,3 +55,19 @@ The 27 units are placed about the centre of the row. Every element of two or mor
 | VSS | tap ring and dummies |
 
 Ports other than VSS are met2 tracks that reach the left edge of the cell. VSS is the ring's met1.
+
+The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It drives each element from ideal references with VG held at mid-rail and prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`) and the LSB current of the same run.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `src/` | the generator: spec, equations, kit card reader, rules, layout and its writers |
+| `configs/` | configurations as Rust code |
+| `benches/` | ngspice testbenches, and `benches/study/` for design studies |
+| `signoff/` | sign-off configurations, the locked limits copied from the specification, and `pending` |
+| `views/` | small generated views that sign-off compares with a fresh build (`make commit-views` refreshes them) |
+| `tests/` | Rust tests of the equations, the kit card, the array and its bench |
+| `doc/` | the design review table |
+
+GDS files, waveforms and extraction output are written under `build/` and never committed.
