@@ -1,5 +1,7 @@
 // Array bench deck
 
+mod common;
+
 use std::fs;
 use std::io::Write;
 use std::path::{Path, PathBuf};
@@ -29,20 +31,8 @@ struct Figures {
 
 // Figure parser
 fn parse_figures(output: &str) -> Result<Figures, String> {
-    let mut values: [Option<f64>; 3] = [None; 3];
-    for line in output.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
-        let Some(slot) = FIGURE_NAMES.iter().position(|known| *known == name.trim()) else { continue };
-        let number: f64 = value.trim().parse().map_err(|_| format!("no number in {line:?}"))?;
-        if !number.is_finite() {
-            return Err(format!("not a finite number in {line:?}"));
-        }
-        if values[slot].replace(number).is_some() {
-            return Err(format!("{} printed twice", FIGURE_NAMES[slot]));
-        }
-    }
-    let figure = |slot: usize| values[slot].ok_or(format!("no {} line", FIGURE_NAMES[slot]));
-    Ok(Figures { weight_err_lsb: figure(0)?, unit_kohm: figure(1)?, lsb_na: figure(2)? })
+    let values = common::parse_figures(output, &FIGURE_NAMES)?;
+    Ok(Figures { weight_err_lsb: values[0], unit_kohm: values[1], lsb_na: values[2] })
 }
 
 fn progress(case: &str, message: &str) {
@@ -52,11 +42,7 @@ fn progress(case: &str, message: &str) {
 
 // Run folder
 fn run_folder(case: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("array_bench").join(case);
-    // Clear the previous run
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).expect("cannot create the run folder");
-    folder
+    common::run_folder("array_bench", case)
 }
 
 // Generated netlist

@@ -1,30 +1,15 @@
 // Unit resistor against ngspice
 
-use std::path::PathBuf;
+mod common;
+
 use std::process::Command;
 
 use cumin_ladder::configs;
 use cumin_ladder::kit::{ResCorner, XhighCard};
 
-/// Run folder of one test under target/
-fn run_folder(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-/// Parse every 'name = number' line that ngspice printed
+/// Unit resistance printed by the deck
 fn figure(output: &str, name: &str) -> Result<f64, String> {
-    let prefix = format!("{name} = ");
-    let line = output
-        .lines()
-        .find(|l| l.trim_start().starts_with(&prefix))
-        .ok_or_else(|| format!("ngspice printed no {name}"))?;
-    let value: f64 = line.trim_start()[prefix.len()..]
-        .trim()
-        .parse()
-        .map_err(|_| format!("unreadable line '{line}'"))?;
-    if value.is_finite() { Ok(value) } else { Err(format!("{name} is {value}")) }
+    common::parse_figures(output, &[name]).map(|values| values[0])
 }
 
 #[test]
@@ -37,7 +22,7 @@ fn unit_matches_an_operating_point() {
 
     // Write the deck: 50 mV across one unit, body at 0 V, so the voltage terms vanish
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
-    let dir = run_folder("unit_resistance");
+    let dir = common::run_folder("unit_resistance", "tt");
     let deck = format!(
         "* unit resistor operating point
 .lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" tt
