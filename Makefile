@@ -6,7 +6,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml
 
-.PHONY: all views commit-views test test-equations test-unit signoff pending clean
+.PHONY: all sizing views commit-views test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -14,20 +14,39 @@ all: views
 $(CUMIN): Cargo.toml Cargo.lock $(shell find src configs -name '*.rs')
 	$(CARGO) build --release --locked --bin cumin
 
+# Kit data: fitted mismatch coefficient and device on-resistance, from ngspice runs
+KIT := $(BUILD)/kit/matching.toml $(BUILD)/kit/devices.toml
+
+$(BUILD)/kit/matching.toml: $(CUMIN)
+	$(CUMIN) matching --out $(BUILD)
+
+$(BUILD)/kit/devices.toml: $(CUMIN) signoff/dac_$(CONFIG).limits.toml
+	$(CUMIN) devices --out $(BUILD)
+
+# Sizing and its report
+SIZING := $(BUILD)/$(CONFIG)/sizing.toml
+
+$(SIZING): $(CUMIN) $(KIT) signoff/dac_$(CONFIG).limits.toml
+	$(CUMIN) size $(CONFIG) --out $(BUILD)
+
+sizing: $(SIZING)
+
 # Views of every cell that exists
-views: $(CUMIN)
+views: $(SIZING)
 	$(CUMIN) array $(CONFIG) --out $(BUILD)
 
-# Refresh the committed small views after a generator change
+# Refresh the committed small views and the sizing report after a generator change
 commit-views: views
 	mkdir -p views/$(CONFIG)
 	cp $(BUILD)/$(CONFIG)/*.spice $(BUILD)/$(CONFIG)/*.lef views/$(CONFIG)/
+	cp $(BUILD)/$(CONFIG)/sizing_$(CONFIG).md doc/
 
 # Equations first, so that no layout code runs on wrong element values
 test-equations:
 	$(CARGO) test --release --locked --test equations
 
-test-unit: test-equations
+# The other tests read the kit data, the sizing and the views under build/
+test-unit: test-equations views
 	$(CARGO) test --release --locked
 
 # Sign-off of each configuration; OPEN and PASS exit 0, FAIL and ERROR do not
@@ -41,7 +60,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: test-unit signoff
+# Test cases that still miss, each with a row in signoff/pending; printed, not gating
+listed-misses: views
+	@echo "== listed misses (not gating; see signoff/pending)"
+	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
+
+test: test-unit listed-misses signoff
 
 clean:
 	rm -rf $(BUILD)

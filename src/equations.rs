@@ -48,9 +48,9 @@ pub fn hybrid_from_msb(msb_ohm: f64, binary_bits: u8, ladder_bits: u8) -> Hybrid
     }
 }
 
-/// Element values of a configuration, from its unit resistance
-pub fn hybrid_for(spec: &DacSpec) -> HybridValues {
-    let msb = spec.unit_resistance_ohm / f64::from(1u32 << (spec.binary_bits - 1));
+/// Element values of a configuration for a unit resistance
+pub fn hybrid_for(spec: &DacSpec, unit_ohm: f64) -> HybridValues {
+    let msb = unit_ohm / f64::from(1u32 << (spec.binary_bits - 1));
     hybrid_from_msb(msb, spec.binary_bits, spec.ladder_bits)
 }
 

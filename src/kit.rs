@@ -53,7 +53,14 @@ pub struct XhighCard {
     /// Body temperature coefficient: tc1 = tc1_base - tc1_per_sheet * sheet
     pub tc1_base: f64,
     pub tc1_per_sheet: f64,
+    pub tc2: f64,
     pub tnom_c: f64,
+    /// Head factor of this corner (sw_poly_head_res)
+    pub head_factor: f64,
+    /// Head temperature coefficients
+    pub head_tc1: f64,
+    pub head_tc2: f64,
+    pub head_tnom_c: f64,
 }
 
 impl XhighCard {
@@ -86,6 +93,11 @@ impl XhighCard {
             ".paramsw_sky130_fd_pr__res_xhigh_po_rs={#+corner_factor*#}",
             "res_xhigh_po sheet resistance",
         )?;
+        let head_factor = find_pattern(
+            params,
+            ".paramsw_poly_head_res={#+corner_factor*#}",
+            "poly resistor head factor",
+        )?;
 
         // Body of the subcircuit
         let start = models
@@ -114,6 +126,7 @@ impl XhighCard {
             ".modelresbodyrtc1={#-#*sw_sky130_fd_pr__res_xhigh_po_rs}tc2=#tnom=#",
             "res_xhigh_po body temperature coefficient",
         )?;
+        let head_tc = find_pattern(body, ".modelresheadrtc1=#tc2=#tnom=#", "res_xhigh_po head temperature coefficient")?;
 
         // Head and body crowding terms must agree
         if head[1] != crowd[0] || head[2] != crowd[1] {
@@ -133,7 +146,12 @@ impl XhighCard {
             crowding_slope: head[1],
             tc1_base: tc[0],
             tc1_per_sheet: tc[1],
+            tc2: tc[2],
             tnom_c: tc[3],
+            head_factor: head_factor[0] + head_factor[1],
+            head_tc1: head_tc[0],
+            head_tc2: head_tc[1],
+            head_tnom_c: head_tc[2],
         })
     }
 
@@ -169,6 +187,45 @@ impl XhighCard {
     /// Body temperature coefficient of the card, per kelvin
     pub fn body_tc1(&self) -> f64 {
         self.tc1_base - self.tc1_per_sheet * self.sheet_ohm
+    }
+
+    /// Body resistance at a temperature over its value at tnom, from the card's coefficients
+    pub fn body_temperature_factor(&self, temp_c: f64) -> f64 {
+        let dt = temp_c - self.tnom_c;
+        1.0 + self.body_tc1() * dt + self.tc2 * dt * dt
+    }
+
+    /// Head resistance at a temperature over its value at tnom
+    pub fn head_temperature_factor(&self, temp_c: f64) -> f64 {
+        let dt = temp_c - self.head_tnom_c;
+        1.0 + self.head_tc1 * dt + self.head_tc2 * dt * dt
+    }
+
+    /// Body resistance at tnom of a strip of drawn length l_um
+    pub fn body_ohm(&self, width: XhighWidth, l_um: f64) -> f64 {
+        self.sheet_ohm * (l_um - self.length_offset_um) / self.effective_width(width)
+    }
+
+    /// Resistance of a strip at a temperature, both heads included
+    ///
+    /// The heads always follow their coefficients. The body follows the card's
+    /// coefficient only with body_tc set, because ngspice 45 applies none to it.
+    pub fn resistance_at(&self, width: XhighWidth, l_um: f64, temp_c: f64, body_tc: bool) -> f64 {
+        let body = self.body_ohm(width, l_um) * if body_tc { self.body_temperature_factor(temp_c) } else { 1.0 };
+        let heads = 2.0 * self.head_ohm(width) * self.head_factor * self.head_temperature_factor(temp_c);
+        body + heads
+    }
+
+    /// Drawn length in um of a strip of a given zero-bias resistance at tnom, off the grid
+    pub fn length_for_um(&self, width: XhighWidth, resistance_ohm: f64) -> Result<f64, KitError> {
+        let body = resistance_ohm - 2.0 * self.head_ohm(width) * self.head_factor;
+        if !(body > 0.0) {
+            return Err(KitError(format!(
+                "{resistance_ohm} ohm is below the two heads of a {} um res_xhigh_po",
+                width.microns()
+            )));
+        }
+        Ok(self.length_offset_um + body * self.effective_width(width) / self.sheet_ohm)
     }
 }
 

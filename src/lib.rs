@@ -1,9 +1,14 @@
 // cumin-ladder generator
 
+pub mod corners;
+pub mod devices;
 pub mod equations;
 pub mod kit;
 pub mod layout;
+pub mod matching;
+pub mod ngspice;
 pub mod rules;
+pub mod sizer;
 pub mod spec;
 
 #[path = "../configs/mod.rs"]

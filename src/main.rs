@@ -4,15 +4,22 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use cumin_ladder::configs;
+use cumin_ladder::corners::{Corners, Limits};
+use cumin_ladder::devices;
 use cumin_ladder::equations;
 use cumin_ladder::kit::{ResCorner, XhighCard};
 use cumin_ladder::layout::{array, gds, lef};
+use cumin_ladder::matching;
+use cumin_ladder::sizer::{self, report, Kit, Sizer, Sizing};
 use cumin_ladder::spec::Config;
 
 const USAGE: &str = "usage:
-  cumin array CONFIG [--out DIR]   draw the resistor array: GDS, LEF and SPICE into DIR/CONFIG
-  cumin unit CONFIG                print the unit resistor read from the kit's model card
-  cumin values CONFIG              print the element values of the equations
+  cumin matching [--out DIR]       fit the res_xhigh_po mismatch coefficient: DIR/kit/matching.toml
+  cumin devices [--out DIR]        switch and gate on-resistance at every case: DIR/kit/devices.toml
+  cumin size CONFIG [--out DIR]    size the DAC: DIR/CONFIG/sizing.toml and doc/sizing_CONFIG.md
+  cumin array CONFIG [--out DIR]   draw the resistor array from DIR/CONFIG/sizing.toml: GDS, LEF and SPICE
+  cumin unit CONFIG [--out DIR]    print the sized unit resistor against the kit's model card
+  cumin values CONFIG [--out DIR]  print the element values of the equations for the sized unit
   cumin configs                    list the configurations";
 
 fn main() -> ExitCode {
@@ -35,21 +42,32 @@ fn run(args: &[String]) -> Result<(), String> {
             }
             Ok(())
         }
-        "unit" => unit(&config(args.get(1))?),
-        "values" => values(&config(args.get(1))?),
-        "array" => {
-            let out = match (args.get(2).map(String::as_str), args.get(3)) {
-                (None, _) => PathBuf::from("build"),
-                (Some("--out"), Some(dir)) => PathBuf::from(dir),
-                _ => return Err(USAGE.to_string()),
-            };
-            build_array(&config(args.get(1))?, &out)
+        "matching" => {
+            let out = out_dir(&args[1..])?;
+            matching::command(&out.join("kit")).map(|_| ())
         }
+        "devices" => {
+            let out = out_dir(&args[1..])?;
+            devices::command(&out.join("kit")).map(|_| ())
+        }
+        "size" => size(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "unit" => unit(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "values" => values(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "array" => build_array(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
         }
         other => Err(format!("unknown command '{other}'\n{USAGE}")),
+    }
+}
+
+/// Output folder from an optional --out DIR
+fn out_dir(rest: &[String]) -> Result<PathBuf, String> {
+    match rest {
+        [] => Ok(PathBuf::from("build")),
+        [flag, dir] if flag == "--out" => Ok(PathBuf::from(dir)),
+        _ => Err(USAGE.to_string()),
     }
 }
 
@@ -61,25 +79,71 @@ fn config(name: Option<&String>) -> Result<Config, String> {
     Ok(config)
 }
 
-fn unit(config: &Config) -> Result<(), String> {
+fn sizing_path(config: &Config, out: &Path) -> PathBuf {
+    out.join(config.dac.name).join("sizing.toml")
+}
+
+/// Read the sizing that `cumin size` wrote
+fn read_sizing(config: &Config, out: &Path) -> Result<Sizing, String> {
+    Sizing::read(&sizing_path(config, out))
+}
+
+fn size(config: &Config, out: &Path) -> Result<(), String> {
+    let kit = Kit::read(&out.join("kit"))?;
+    let limits = Limits::for_dac(config.dac.name)?;
+    let corners = Corners::for_dac(config.dac.name)?;
+    let mut progress = |line: &str| println!("{line}");
+
+    // Configuration as specified
+    println!("== {} with {} trimmed elements", config.dac.name, config.dac.trimmed_elements);
+    let sizer = Sizer { spec: &config.dac, limits: &limits, corners: &corners, kit: &kit };
+    let sizing = sizer.size(&mut progress)?;
+
+    // Study: the same converter with the MSB trimmed alone
+    let study_spec = configs::msb_only(&config.dac);
+    println!("== {} with the MSB trimmed alone", config.dac.name);
+    let study = Sizer { spec: &study_spec, limits: &limits, corners: &corners, kit: &kit };
+    let msb_only = study.size(&mut progress)?;
+
+    // Study: the plan's step target at the same unit
+    let mut step_spec = config.dac.clone();
+    step_spec.sizing.step_lsb = 0.2;
+    let step_sizer = Sizer { spec: &step_spec, limits: &limits, corners: &corners, kit: &kit };
+    let step_design = step_sizer.design(sizing.design.unit_ohm)?;
+    let step_study = report::StepStudy {
+        step_lsb: step_spec.sizing.step_lsb,
+        site_um2: sizer::design::site_area(&step_design.network.trimmed[0]),
+        area_um2: sizer::area::estimate(&step_spec, &step_design)?.total_um2,
+    };
+
+    // Sizing file and report, which `make commit-views` copies into doc/
+    let path = sizing_path(config, out);
+    sizing.write(&path)?;
+    let doc = out.join(config.dac.name).join(format!("sizing_{}.md", config.dac.name));
+    std::fs::write(&doc, report::markdown(&config.dac, &limits, &sizing, &msb_only, &step_study))
+        .map_err(|e| format!("cannot write {}: {e}", doc.display()))?;
+    println!("wrote {} and {}", path.display(), doc.display());
+    Ok(())
+}
+
+fn unit(config: &Config, out: &Path) -> Result<(), String> {
     let dac = &config.dac;
+    let sizing = read_sizing(config, out)?;
     let card = XhighCard::from_env(ResCorner::Nominal).map_err(|e| e.to_string())?;
-    let length = card
-        .length_for_nm(dac.unit_width, dac.unit_resistance_ohm)
-        .map_err(|e| e.to_string())?;
-    let l_um = f64::from(length) / 1000.0;
+    let l_um = sizing.design.unit.length_um;
     println!("device          {}", dac.unit_width.device());
     println!("sheet           {:.1} ohm/sq", card.sheet_ohm);
     println!("head            {:.2} ohm each", card.head_ohm(dac.unit_width));
-    println!("target          {:.1} ohm", dac.unit_resistance_ohm);
+    println!("sized unit      {:.1} ohm", sizing.design.unit_ohm);
     println!("length          {l_um:.3} um");
     println!("drawn value     {:.1} ohm", card.resistance_ohm(dac.unit_width, l_um));
     println!("body tc1        {:.3e} /K", card.body_tc1());
     Ok(())
 }
 
-fn values(config: &Config) -> Result<(), String> {
-    let v = equations::hybrid_for(&config.dac);
+fn values(config: &Config, out: &Path) -> Result<(), String> {
+    let sizing = read_sizing(config, out)?;
+    let v = equations::hybrid_for(&config.dac, sizing.design.unit_ohm);
     for (i, r) in v.binary.iter().enumerate() {
         println!("binary {i}        {:.1} ohm", r);
     }
@@ -93,10 +157,8 @@ fn values(config: &Config) -> Result<(), String> {
 
 fn build_array(config: &Config, out: &Path) -> Result<(), String> {
     let dac = &config.dac;
-    let card = XhighCard::from_env(ResCorner::Nominal).map_err(|e| e.to_string())?;
-    let length = card
-        .length_for_nm(dac.unit_width, dac.unit_resistance_ohm)
-        .map_err(|e| e.to_string())?;
+    let sizing = read_sizing(config, out)?;
+    let length = cumin_ladder::rules::snap_um(sizing.design.unit.length_um);
     let plan = array::ArrayPlan::new(dac, length)?;
     let cell = array::layout(&plan)?;
 

@@ -52,8 +52,36 @@ pub struct DacSpec {
     pub trim_bits: u8,
     pub vref_v: f64,
     pub current_budget_ua: f64,
-    pub unit_resistance_ohm: f64,
     pub unit_width: XhighWidth,
+    pub sizing: SizingTargets,
+}
+
+/// Design targets and search bounds of the sizer
+///
+/// These are design choices, not limits of the specification, which the sizer
+/// reads from the locked limits file.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SizingTargets {
+    /// Unit resistances tried, lowest first: first, last and step, in ohms
+    pub unit_first_ohm: f64,
+    pub unit_last_ohm: f64,
+    pub unit_step_ohm: f64,
+    /// Largest on-resistance of an element or leg switch over its element, at the worst case
+    pub switch_fraction: f64,
+    /// Largest on-resistance of a trim gate over its branch, at the worst case
+    pub gate_fraction: f64,
+    /// Trim range of the MSB weight about its target at the typical case, in LSB
+    pub msb_range_lsb: f64,
+    /// Largest trim step at the typical case, in LSB
+    pub step_lsb: f64,
+    /// Sigmas of untrimmed error that every trim range must hold beyond the systematic offset
+    pub range_sigmas: f64,
+    /// Sigmas of bank mismatch at which every carry step must stay within the step limit
+    pub carry_sigmas: f64,
+    /// Chance of the yield row's pass count that the weight Monte Carlo must reach at every case
+    pub yield_chance: f64,
+    pub samples: usize,
+    pub seed: u64,
 }
 
 /// Trim-code register file
@@ -110,6 +138,11 @@ impl DacSpec {
         (0..self.ladder_bits)
             .map(|i| 1 << (self.ladder_bits - 1 - i))
             .collect()
+    }
+
+    /// Nominal resistance of binary element i (0 for the MSB) for a unit resistance
+    pub fn binary_ohm(&self, unit_ohm: f64, index: u8) -> f64 {
+        unit_ohm * f64::from(1u32 << index) / f64::from(1u32 << (self.binary_bits - 1))
     }
 
     /// Bits of the DAC code, the redundant one included
@@ -185,11 +218,28 @@ impl DacSpec {
                 self.name, self.current_budget_ua
             ));
         }
-        if !(self.unit_resistance_ohm > 0.0 && self.unit_resistance_ohm.is_finite()) {
+        let t = &self.sizing;
+        if !(t.unit_first_ohm > 0.0 && t.unit_step_ohm > 0.0 && t.unit_last_ohm >= t.unit_first_ohm) {
             return refuse(format!(
-                "{}: unit resistance {} ohm is not positive",
-                self.name, self.unit_resistance_ohm
+                "{}: unit search from {} to {} ohm in steps of {} is empty",
+                self.name, t.unit_first_ohm, t.unit_last_ohm, t.unit_step_ohm
             ));
+        }
+        for (name, value) in [
+            ("switch fraction", t.switch_fraction),
+            ("gate fraction", t.gate_fraction),
+            ("MSB trim range", t.msb_range_lsb),
+            ("trim step", t.step_lsb),
+            ("range sigmas", t.range_sigmas),
+            ("carry sigmas", t.carry_sigmas),
+            ("yield chance", t.yield_chance),
+        ] {
+            if !(value > 0.0 && value.is_finite()) {
+                return refuse(format!("{}: sizing target {name} = {value} is not positive", self.name));
+            }
+        }
+        if t.samples < 100 {
+            return refuse(format!("{}: {} Monte Carlo samples are too few for a yield near 99%", self.name, t.samples));
         }
         Ok(())
     }

@@ -7,12 +7,13 @@ use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use cumin_ladder::sizer::Sizing;
+
 // Ideal weights, deck order
 // The deck lists EL7, EL6, then LEG5 down to LEG0.
 const WEIGHTS: [f64; 8] = [64.0, 64.0, 32.0, 16.0, 8.0, 4.0, 2.0, 1.0];
 const EL7: usize = 0;
 const LEG0: usize = 7;
-const UNIT_OHM: f64 = 200e3;
 const VDD: f64 = 1.8;
 const SIGNOFF_LIMIT_LSB: f64 = 0.05;
 
@@ -45,8 +46,19 @@ fn run_folder(case: &str) -> PathBuf {
     common::run_folder("array_bench", case)
 }
 
-// Generated netlist
+// Sized unit resistance
+fn sizing() -> Sizing {
+    Sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("build/adc10/sizing.toml"))
+        .expect("the sizing must be built first (make sizing)")
+}
+
+fn unit_ohm() -> f64 {
+    sizing().design.unit_ohm
+}
+
+// Generated netlist, from the sizing copied into the run folder
 fn generated_netlist(folder: &Path) -> String {
+    sizing().write(&folder.join("adc10/sizing.toml")).expect("cannot copy the sizing");
     let status = Command::new(env!("CARGO_BIN_EXE_cumin"))
         .args(["array", "adc10", "--out"])
         .arg(folder)
@@ -102,7 +114,7 @@ fn run_deck(case: &str, folder: &Path, netlist: &str) -> Figures {
 
 // Unit perturbation
 fn lengthen_unit(netlist: &str, instance: &str, rise: f64) -> String {
-    let extra_um = rise * UNIT_OHM / BODY_OHM_PER_UM;
+    let extra_um = rise * unit_ohm() / BODY_OHM_PER_UM;
     let mut found = 0;
     let mut edited = String::new();
     for line in netlist.lines() {
@@ -200,11 +212,12 @@ fn generated_array() {
     let case = "generated";
     let folder = run_folder(case);
     let figures = run_deck(case, &folder, &generated_netlist(&folder));
-    let lsb_hand_na = VDD / (64.0 * UNIT_OHM) * 1e9;
-    progress(case, &format!("hand unit_kohm = 200, lsb_na = {lsb_hand_na:.3}"));
+    let unit_kohm = unit_ohm() / 1e3;
+    let lsb_hand_na = VDD / (64.0 * unit_ohm()) * 1e9;
+    progress(case, &format!("hand unit_kohm = {unit_kohm:.1}, lsb_na = {lsb_hand_na:.3}"));
 
     assert!(figures.weight_err_lsb < 0.01, "weight_err_lsb {}", figures.weight_err_lsb);
-    assert!((figures.unit_kohm / 200.0 - 1.0).abs() < 0.005, "unit_kohm {}", figures.unit_kohm);
+    assert!((figures.unit_kohm / unit_kohm - 1.0).abs() < 0.005, "unit_kohm {}", figures.unit_kohm);
     assert!((figures.lsb_na / lsb_hand_na - 1.0).abs() < 0.01, "lsb_na {}", figures.lsb_na);
 }
 
@@ -220,7 +233,7 @@ fn el7_unit_longer() {
     let figures = check_perturbed("el7_longer", "Xel7_s0", EL7, rise, swings);
 
     // Check the unit figure too
-    let unit_hand_kohm = 200.0 / swing_ratio;
+    let unit_hand_kohm = unit_ohm() / 1e3 / swing_ratio;
     progress("el7_longer", &format!("hand unit_kohm = {unit_hand_kohm:.3}"));
     assert!((figures.unit_kohm / unit_hand_kohm - 1.0).abs() < 0.005, "unit_kohm {}", figures.unit_kohm);
 }

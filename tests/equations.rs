@@ -71,7 +71,7 @@ fn redundant_weight_is_lowest_binary_weight() {
     assert_eq!(adc10.redundant_weight_lsb, *weights.last().unwrap());
     assert_eq!(adc10.redundant_weight_lsb, 2 * adc10.ladder_weights()[0]);
 
-    let values = equations::hybrid_for(&adc10);
+    let values = equations::hybrid_for(&adc10, 190e3);
     assert_eq!(values.redundant, *values.binary.last().unwrap());
 
     // Check that a redundant weight one position off is refused
@@ -120,8 +120,9 @@ fn ladder_restores_binary_ratio(name: &str, ladder_bits: u8, unit_ohm: f64) {
 
 #[test]
 fn ladder_of_adc10() {
+    // The ratio holds for any unit value; the sizer's choice is not needed here
     let adc10 = configs::adc10::config().dac;
-    ladder_restores_binary_ratio("adc10", adc10.ladder_bits, adc10.unit_resistance_ohm);
+    ladder_restores_binary_ratio("adc10", adc10.ladder_bits, 190e3);
 }
 
 #[test]

@@ -13,10 +13,13 @@ const MODELS: &str = "\
 + rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
 + rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))} ;  crowding
 .model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
 .ends sky130_fd_pr__res_xhigh_po
 ";
-const PARAMS: &str =
-    ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)\n";
+const PARAMS: &str = "\
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.param sw_poly_head_res = {1.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+";
 
 #[test]
 fn card_from_the_kit() {
@@ -31,6 +34,16 @@ fn card_from_the_kit() {
     assert_eq!(nominal.length_offset_um, 0.0592);
     assert_eq!(nominal.width_offset_um, 0.056);
     assert!((nominal.body_tc1() + 2.47e-3).abs() < 1e-12, "tc1 {}", nominal.body_tc1());
+
+    // Heads: corner factor and their own coefficients
+    assert_eq!((low.head_factor, nominal.head_factor, high.head_factor), (0.875, 1.0, 1.125));
+    assert_eq!((nominal.head_tc1, nominal.head_tc2, nominal.tc2), (-4.3e-4, -1.3e-5, 2.7e-6));
+
+    // Hand: body at 125 C is 1 - 2.47e-3 x 100 + 2.7e-6 x 100^2 = 0.78 of its 25 C value
+    let factor = nominal.body_temperature_factor(125.0);
+    println!("body factor at 125 C {factor:.4}, head factor {:.4}", nominal.head_temperature_factor(125.0));
+    assert!((factor - 0.78).abs() < 1e-9, "body factor {factor}");
+    assert!((nominal.head_temperature_factor(125.0) - 0.827).abs() < 1e-9);
     assert_eq!(nominal, XhighCard::parse(MODELS, PARAMS).unwrap());
 }
 

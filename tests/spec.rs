@@ -71,12 +71,27 @@ fn electrical_values_must_be_positive() {
     for (name, change) in [
         ("zero reference", (|c: &mut Config| c.dac.vref_v = 0.0) as fn(&mut Config)),
         ("negative budget", |c: &mut Config| c.dac.current_budget_ua = -1.0),
-        ("nan unit", |c: &mut Config| c.dac.unit_resistance_ohm = f64::NAN),
+        ("nan switch share", |c: &mut Config| c.dac.sizing.switch_fraction = f64::NAN),
     ] {
         let mut config = adc10();
         change(&mut config);
         refused(name, config, "not positive");
     }
+}
+
+#[test]
+fn sizer_search_and_samples() {
+    let mut config = adc10();
+    config.dac.sizing.unit_last_ohm = config.dac.sizing.unit_first_ohm - 1.0;
+    refused("empty unit search", config, "is empty");
+
+    // 100 samples is the least that is taken
+    let mut config = adc10();
+    config.dac.sizing.samples = 99;
+    refused("99 samples", config, "too few");
+    let mut config = adc10();
+    config.dac.sizing.samples = 100;
+    config.validate().unwrap();
 }
 
 #[test]

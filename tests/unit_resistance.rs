@@ -4,8 +4,11 @@ mod common;
 
 use std::process::Command;
 
+use std::path::Path;
+
 use cumin_ladder::configs;
 use cumin_ladder::kit::{ResCorner, XhighCard};
+use cumin_ladder::sizer::Sizing;
 
 /// Unit resistance printed by the deck
 fn figure(output: &str, name: &str) -> Result<f64, String> {
@@ -16,9 +19,13 @@ fn figure(output: &str, name: &str) -> Result<f64, String> {
 fn unit_matches_an_operating_point() {
     let spec = configs::adc10::config().dac;
     let card = XhighCard::from_env(ResCorner::Nominal).expect("PDK_ROOT must hold sky130A");
-    let length = card.length_for_nm(spec.unit_width, spec.unit_resistance_ohm).unwrap();
+    let sizing = Sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("build/adc10/sizing.toml"))
+        .expect("the sizing must be built first (make sizing)");
+    let length = card.length_for_nm(spec.unit_width, sizing.design.unit_ohm).unwrap();
     let l_um = f64::from(length) / 1000.0;
+    assert_eq!(l_um, sizing.design.unit.length_um, "sizing and card disagree on the unit length");
     let predicted = card.resistance_ohm(spec.unit_width, l_um);
+    assert!((predicted / sizing.design.unit_ohm - 1.0).abs() < 1e-4, "drawn unit {predicted} ohm");
 
     // Write the deck: 50 mV across one unit, body at 0 V, so the voltage terms vanish
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
@@ -63,4 +70,24 @@ fn figure_parser_refuses_bad_output() {
     assert!(figure("unit_ohm = nan\n", "unit_ohm").is_err());
     assert!(figure("unit_ohm = \n", "unit_ohm").is_err());
     assert!(figure("unit_ohm = 3 ohm\n", "unit_ohm").is_err());
+}
+
+#[test]
+fn array_unit_row_follows_the_sizing() {
+    // The stretch row's bounds are the sized unit within 5%, written by hand
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let sizing = Sizing::read(&root.join("build/adc10/sizing.toml")).expect("the sizing must be built first");
+    let text = std::fs::read_to_string(root.join("signoff/dac_adc10.toml")).unwrap();
+    let config: toml::Value = toml::from_str(&text).unwrap();
+    let row = config["spec"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|r| r["name"].as_str() == Some("array_unit"))
+        .expect("no array_unit row");
+    let bound = |key: &str| row[key].as_float().or_else(|| row[key].as_integer().map(|v| v as f64)).unwrap();
+    let unit_kohm = sizing.design.unit_ohm / 1e3;
+    eprintln!("array_unit row {} to {} kohm, sized unit {unit_kohm} kohm", bound("min"), bound("max"));
+    assert!((bound("min") - 0.95 * unit_kohm).abs() < 1e-6, "min {} is not 95% of {unit_kohm}", bound("min"));
+    assert!((bound("max") - 1.05 * unit_kohm).abs() < 1e-6, "max {} is not 105% of {unit_kohm}", bound("max"));
 }

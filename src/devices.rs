@@ -1,0 +1,618 @@
+// Switch and gate on-resistance from the kit's devices
+
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use serde::{Deserialize, Serialize};
+
+use crate::corners::{Case, Corners};
+use crate::ngspice::{self, Run, SimError};
+
+/// Drawn width of one unit finger in um
+pub const FINGER_W_UM: f64 = 1.0;
+/// Drawn length of one unit finger in um
+pub const FINGER_L_UM: f64 = 0.15;
+/// Drop across the channel in V
+pub const DROP_V: f64 = 0.01;
+
+/// Seed written into every run; the sections used here draw no random numbers
+const SEED: u64 = 1;
+
+/// Configuration whose corners and grid the command characterises
+const DAC: &str = "adc10";
+
+/// Failure to simulate, read or write device figures
+#[derive(Clone, Debug, PartialEq)]
+pub struct DeviceError(pub String);
+
+impl fmt::Display for DeviceError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "devices: {}", self.0)
+    }
+}
+
+impl std::error::Error for DeviceError {}
+
+impl From<SimError> for DeviceError {
+    fn from(e: SimError) -> DeviceError {
+        DeviceError(e.to_string())
+    }
+}
+
+/// The two switch devices of the kit
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Device {
+    Nmos,
+    Pmos,
+}
+
+impl Device {
+    pub const ALL: [Device; 2] = [Device::Nmos, Device::Pmos];
+
+    /// Subcircuit name in the kit's library
+    pub fn model(self) -> &'static str {
+        match self {
+            Device::Nmos => "sky130_fd_pr__nfet_01v8",
+            Device::Pmos => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+
+    /// Prefix of the figure names (n, p)
+    pub fn tag(self) -> &'static str {
+        match self {
+            Device::Nmos => "n",
+            Device::Pmos => "p",
+        }
+    }
+
+    /// Gate and body nodes of a switch that is on
+    fn gate_body(self) -> (&'static str, &'static str) {
+        match self {
+            Device::Nmos => ("vdd", "0"),
+            Device::Pmos => ("0", "vdd"),
+        }
+    }
+}
+
+/// Where the channel sits between the rails
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Position {
+    /// Terminals at 0 V and DROP_V
+    Low,
+    /// Terminals at vdd/2 + DROP_V/2 and vdd/2 - DROP_V/2
+    Mid,
+    /// Terminals at vdd and vdd - DROP_V
+    High,
+}
+
+impl Position {
+    pub const ALL: [Position; 3] = [Position::Low, Position::Mid, Position::High];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Position::Low => "low",
+            Position::Mid => "mid",
+            Position::High => "high",
+        }
+    }
+
+    /// Upper and lower terminal voltages at a supply
+    pub fn terminals(self, vdd: f64) -> (f64, f64) {
+        match self {
+            Position::Low => (DROP_V, 0.0),
+            Position::Mid => (vdd / 2.0 + DROP_V / 2.0, vdd / 2.0 - DROP_V / 2.0),
+            Position::High => (vdd, vdd - DROP_V),
+        }
+    }
+}
+
+/// On-resistance of one unit finger of each device at one case, in ohm
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceRow {
+    pub corner: String,
+    pub process: String,
+    pub temp_c: f64,
+    pub vdd: f64,
+    pub n_low: f64,
+    pub n_mid: f64,
+    pub n_high: f64,
+    pub p_low: f64,
+    pub p_mid: f64,
+    pub p_high: f64,
+}
+
+impl DeviceRow {
+    /// On-resistance of one finger of a device at a position
+    pub fn ohm(&self, device: Device, position: Position) -> f64 {
+        match (device, position) {
+            (Device::Nmos, Position::Low) => self.n_low,
+            (Device::Nmos, Position::Mid) => self.n_mid,
+            (Device::Nmos, Position::High) => self.n_high,
+            (Device::Pmos, Position::Low) => self.p_low,
+            (Device::Pmos, Position::Mid) => self.p_mid,
+            (Device::Pmos, Position::High) => self.p_high,
+        }
+    }
+
+    fn set(&mut self, device: Device, position: Position, value: f64) {
+        let slot = match (device, position) {
+            (Device::Nmos, Position::Low) => &mut self.n_low,
+            (Device::Nmos, Position::Mid) => &mut self.n_mid,
+            (Device::Nmos, Position::High) => &mut self.n_high,
+            (Device::Pmos, Position::Low) => &mut self.p_low,
+            (Device::Pmos, Position::Mid) => &mut self.p_mid,
+            (Device::Pmos, Position::High) => &mut self.p_high,
+        };
+        *slot = value;
+    }
+
+    /// Predicted on-resistance of a gate of unit fingers in parallel
+    pub fn gate_ohm(&self, n_fingers: u32, p_fingers: u32, position: Position) -> f64 {
+        let conductance = f64::from(n_fingers) / self.ohm(Device::Nmos, position)
+            + f64::from(p_fingers) / self.ohm(Device::Pmos, position);
+        1.0 / conductance
+    }
+
+    /// Same corner, process, temperature and supply as a case
+    pub fn matches(&self, case: &Case) -> bool {
+        self.corner == case.corner
+            && self.process == case.process
+            && (self.temp_c - case.temp_c).abs() < 1e-9
+            && (self.vdd - case.vdd).abs() < 1e-9
+    }
+
+    fn label(&self) -> String {
+        format!("{} {}C {}V", self.corner, self.temp_c, self.vdd)
+    }
+
+    fn empty(case: &Case) -> DeviceRow {
+        DeviceRow {
+            corner: case.corner.clone(),
+            process: case.process.clone(),
+            temp_c: case.temp_c,
+            vdd: case.vdd,
+            n_low: f64::NAN,
+            n_mid: f64::NAN,
+            n_high: f64::NAN,
+            p_low: f64::NAN,
+            p_mid: f64::NAN,
+            p_high: f64::NAN,
+        }
+    }
+}
+
+/// Unit finger on-resistance at every case
+#[derive(Clone, Debug, PartialEq)]
+pub struct DeviceTable {
+    pub rows: Vec<DeviceRow>,
+}
+
+/// Layout of devices.toml
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TableFile {
+    finger_w_um: f64,
+    finger_l_um: f64,
+    drop_v: f64,
+    row: Vec<DeviceRow>,
+}
+
+impl DeviceTable {
+    /// Row of a case, matched on corner, process, temperature and supply
+    pub fn row(&self, case: &Case) -> Option<&DeviceRow> {
+        self.rows.iter().find(|r| r.matches(case))
+    }
+
+    /// Path of the table in a kit folder
+    pub fn path(kit_dir: &Path) -> PathBuf {
+        kit_dir.join("devices.toml")
+    }
+
+    /// Refuse an empty table, repeated cases and values that are not finite and positive
+    pub fn check(&self) -> Result<(), DeviceError> {
+        if self.rows.is_empty() {
+            return Err(DeviceError("the table has no rows".into()));
+        }
+        for (i, row) in self.rows.iter().enumerate() {
+            if !(row.temp_c.is_finite() && row.vdd.is_finite() && row.vdd > 0.0) {
+                return Err(DeviceError(format!("row {}: bad temperature or supply", row.label())));
+            }
+            for device in Device::ALL {
+                for position in Position::ALL {
+                    let value = row.ohm(device, position);
+                    if !(value.is_finite() && value > 0.0) {
+                        return Err(DeviceError(format!(
+                            "row {}: {}_{} = {value} is not a finite positive resistance",
+                            row.label(),
+                            device.tag(),
+                            position.name()
+                        )));
+                    }
+                }
+            }
+            let repeated = self.rows[..i].iter().any(|earlier| {
+                earlier.corner == row.corner
+                    && (earlier.temp_c - row.temp_c).abs() < 1e-9
+                    && (earlier.vdd - row.vdd).abs() < 1e-9
+            });
+            if repeated {
+                return Err(DeviceError(format!("row {} appears twice", row.label())));
+            }
+        }
+        Ok(())
+    }
+
+    /// Text of devices.toml
+    pub fn to_toml(&self) -> Result<String, DeviceError> {
+        self.check()?;
+        let file = TableFile {
+            finger_w_um: FINGER_W_UM,
+            finger_l_um: FINGER_L_UM,
+            drop_v: DROP_V,
+            row: self.rows.clone(),
+        };
+        let body = toml::to_string(&file).map_err(|e| DeviceError(format!("cannot write the table: {e}")))?;
+        Ok(format!("# Unit finger on-resistance in ohm from ngspice operating points\n\n{body}"))
+    }
+
+    /// Read the text of devices.toml
+    pub fn parse(text: &str) -> Result<DeviceTable, DeviceError> {
+        let file: TableFile = toml::from_str(text).map_err(|e| DeviceError(e.to_string()))?;
+        let same = |a: f64, b: f64| (a - b).abs() < 1e-12;
+        if !same(file.finger_w_um, FINGER_W_UM) || !same(file.finger_l_um, FINGER_L_UM) {
+            return Err(DeviceError(format!(
+                "the table is for a {} x {} um finger, not {FINGER_W_UM} x {FINGER_L_UM} um",
+                file.finger_w_um, file.finger_l_um
+            )));
+        }
+        if !same(file.drop_v, DROP_V) {
+            return Err(DeviceError(format!("the table was taken at a {} V drop, not {DROP_V} V", file.drop_v)));
+        }
+        let table = DeviceTable { rows: file.row };
+        table.check()?;
+        Ok(table)
+    }
+
+    pub fn write(&self, path: &Path) -> Result<(), DeviceError> {
+        let text = self.to_toml()?;
+        if let Some(dir) = path.parent() {
+            fs::create_dir_all(dir).map_err(|e| DeviceError(format!("cannot create {}: {e}", dir.display())))?;
+        }
+        fs::write(path, text).map_err(|e| DeviceError(format!("cannot write {}: {e}", path.display())))
+    }
+
+    pub fn read(path: &Path) -> Result<DeviceTable, DeviceError> {
+        let text = fs::read_to_string(path).map_err(|e| DeviceError(format!("cannot read {}: {e}", path.display())))?;
+        DeviceTable::parse(&text).map_err(|e| DeviceError(format!("{}: {}", path.display(), e.0)))
+    }
+}
+
+/// Check that the kit's library has a section for a process
+fn library_line(pdk_root: &Path, process: &str) -> Result<String, DeviceError> {
+    let library = ngspice::kit_library(pdk_root)?;
+    let text = fs::read_to_string(&library)
+        .map_err(|e| DeviceError(format!("cannot read {}: {e}", library.display())))?;
+    let header = format!(".lib {process}");
+    if !text.lines().any(|line| line.trim() == header) {
+        return Err(DeviceError(format!("no section '{process}' in {}", library.display())));
+    }
+    Ok(ngspice::lib_line(pdk_root, process)?)
+}
+
+/// Refuse a supply that leaves no room for the drop, or a temperature that is not a number
+fn check_case(case: &Case) -> Result<(), DeviceError> {
+    if !(case.temp_c.is_finite() && case.vdd.is_finite() && case.vdd > 4.0 * DROP_V) {
+        return Err(DeviceError(format!("case {} has no usable temperature or supply", case.label())));
+    }
+    Ok(())
+}
+
+/// Temperatures of the analyses that ngspice reports, in order
+pub fn analysis_temps(output: &str) -> Result<Vec<f64>, DeviceError> {
+    let mut temps = Vec::new();
+    for line in output.lines() {
+        let Some(rest) = line.trim().strip_prefix("Doing analysis at TEMP =") else { continue };
+        let value = rest.split_whitespace().next().unwrap_or("");
+        let temp: f64 = value
+            .parse()
+            .map_err(|_| DeviceError(format!("no temperature in {line:?}")))?;
+        temps.push(temp);
+    }
+    Ok(temps)
+}
+
+/// Refuse a run whose analyses were not at the expected temperatures
+fn check_temps(output: &str, expected: &[f64]) -> Result<(), DeviceError> {
+    let temps = analysis_temps(output)?;
+    if temps.len() != expected.len() {
+        return Err(DeviceError(format!(
+            "{} analyses reported, {} expected",
+            temps.len(),
+            expected.len()
+        )));
+    }
+    for (k, (&got, &want)) in temps.iter().zip(expected).enumerate() {
+        if (got - want).abs() > 1e-6 {
+            return Err(DeviceError(format!("analysis {k} ran at {got} C, not {want} C")));
+        }
+    }
+    Ok(())
+}
+
+fn figure_name(device: Device, position: Position, point: usize) -> String {
+    format!("{}_{}_{point}", device.tag(), position.name())
+}
+
+/// Source value rounded to 1 nV, so that the deck reads 0.815 rather than 0.8150000000000001
+fn volts(v: f64) -> String {
+    format!("{}", (v * 1e9).round() / 1e9)
+}
+
+/// Deck of one process corner that visits every point of a group of cases
+///
+/// Every device sits between two voltage sources of its own, so that each
+/// point only alters source values and the temperature. The deck has no
+/// .temp line, so every point runs at the temperature of its own option
+/// command rather than at a deck default. The channel current
+/// is the drain current of the kit's inner BSIM4 instance, because at the off
+/// positions the gmin leakage of the junctions is larger than it.
+pub fn corner_deck(library_line: &str, points: &[Case]) -> Result<String, DeviceError> {
+    let first = points.first().ok_or_else(|| DeviceError("no cases for a corner deck".into()))?;
+    let mut deck = format!(
+        "* Unit finger on-resistance, {} corner ({} models)\n{library_line}\n\n",
+        first.corner, first.process
+    );
+
+    // Supply and unit fingers
+    deck.push_str(&format!("Vdd vdd 0 {}\n", volts(first.vdd)));
+    for device in Device::ALL {
+        let (gate, body) = device.gate_body();
+        deck.push_str(&format!("\n* {}, gate at {gate}, body at {body}\n", device.model()));
+        for position in Position::ALL {
+            let name = format!("{}_{}", device.tag(), position.name());
+            let (upper, lower) = position.terminals(first.vdd);
+            deck.push_str(&format!("V{name}_a {name}_a 0 {}\n", volts(upper)));
+            deck.push_str(&format!("V{name}_b {name}_b 0 {}\n", volts(lower)));
+            deck.push_str(&format!(
+                "X{name} {name}_a {gate} {name}_b {body} {} w={FINGER_W_UM} l={FINGER_L_UM} nf=1\n",
+                device.model()
+            ));
+        }
+    }
+
+    // Points of the grid
+    deck.push_str("\n.control\n");
+    for (k, case) in points.iter().enumerate() {
+        deck.push_str(&format!("\n* point {k}: {}\n", case.label()));
+        deck.push_str(&format!("option temp={}\n", case.temp_c));
+        deck.push_str(&format!("alter vdd dc={}\n", volts(case.vdd)));
+        for device in Device::ALL {
+            for position in Position::ALL {
+                let name = format!("{}_{}", device.tag(), position.name());
+                let (upper, lower) = position.terminals(case.vdd);
+                deck.push_str(&format!("alter v{name}_a dc={}\nalter v{name}_b dc={}\n", volts(upper), volts(lower)));
+            }
+        }
+        deck.push_str("op\n");
+        for device in Device::ALL {
+            for position in Position::ALL {
+                let name = format!("{}_{}", device.tag(), position.name());
+                let figure = figure_name(device, position, k);
+                deck.push_str(&format!(
+                    "let {figure} = (v({name}_a) - v({name}_b)) / @m.x{name}.m{}[id]\necho \"{figure} = $&{figure}\"\n",
+                    device.model()
+                ));
+            }
+        }
+    }
+    deck.push_str(".endc\n\n.end\n");
+    Ok(deck)
+}
+
+/// Rows of one corner from what its deck printed
+///
+/// A missing, repeated, unreadable, non-finite or non-positive figure is an error.
+pub fn parse_corner(output: &str, points: &[Case]) -> Result<Vec<DeviceRow>, DeviceError> {
+    let mut names = Vec::new();
+    for k in 0..points.len() {
+        for device in Device::ALL {
+            for position in Position::ALL {
+                names.push(figure_name(device, position, k));
+            }
+        }
+    }
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    let values = ngspice::figures(output, &refs)?;
+
+    // Fill the rows in the order of the names
+    let mut rows = Vec::new();
+    let mut next = values.iter().zip(&names);
+    for case in points {
+        let mut row = DeviceRow::empty(case);
+        for device in Device::ALL {
+            for position in Position::ALL {
+                let (&value, name) = next.next().expect("one value per name");
+                if value <= 0.0 {
+                    return Err(DeviceError(format!("{name} = {value} is not a positive resistance")));
+                }
+                row.set(device, position, value);
+            }
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+/// Cases grouped by corner, in the order they first appear
+fn group_by_corner(cases: &[Case]) -> Result<Vec<Vec<Case>>, DeviceError> {
+    let mut groups: Vec<Vec<Case>> = Vec::new();
+    for case in cases {
+        check_case(case)?;
+        match groups.iter_mut().find(|g| g[0].corner == case.corner) {
+            Some(group) => {
+                if group[0].process != case.process {
+                    return Err(DeviceError(format!(
+                        "corner {} has both {} and {} models",
+                        case.corner, group[0].process, case.process
+                    )));
+                }
+                let repeated = group
+                    .iter()
+                    .any(|c| (c.temp_c - case.temp_c).abs() < 1e-9 && (c.vdd - case.vdd).abs() < 1e-9);
+                if repeated {
+                    return Err(DeviceError(format!("case {} appears twice", case.label())));
+                }
+                group.push(case.clone());
+            }
+            None => groups.push(vec![case.clone()]),
+        }
+    }
+    Ok(groups)
+}
+
+/// Simulate the unit fingers at every case, one deck per corner under run_root
+pub fn characterise(pdk_root: &Path, run_root: &Path, cases: &[Case]) -> Result<DeviceTable, DeviceError> {
+    characterise_with(pdk_root, run_root, cases, &mut |_| {})
+}
+
+/// As characterise, handing each row to report as its corner finishes
+pub fn characterise_with(
+    pdk_root: &Path,
+    run_root: &Path,
+    cases: &[Case],
+    report: &mut dyn FnMut(&DeviceRow),
+) -> Result<DeviceTable, DeviceError> {
+    if cases.is_empty() {
+        return Err(DeviceError("no cases to characterise".into()));
+    }
+    let groups = group_by_corner(cases)?;
+
+    // Check the kit before the first run
+    let mut lines = Vec::new();
+    for group in &groups {
+        lines.push(library_line(pdk_root, &group[0].process)?);
+    }
+
+    let mut rows = Vec::new();
+    for (group, line) in groups.iter().zip(&lines) {
+        let corner = &group[0].corner;
+        let run = Run::new(&run_root.join(corner), SEED)?;
+        let deck = corner_deck(line, group)?;
+        let output = run.simulate(pdk_root, &deck)?;
+        let temps: Vec<f64> = group.iter().map(|c| c.temp_c).collect();
+        let in_folder = |e: DeviceError| DeviceError(format!("{} (in {})", e.0, run.folder.display()));
+        check_temps(&output, &temps).map_err(in_folder)?;
+        for row in parse_corner(&output, group).map_err(in_folder)? {
+            report(&row);
+            rows.push(row);
+        }
+    }
+
+    let table = DeviceTable { rows };
+    table.check()?;
+    Ok(table)
+}
+
+/// On-resistance of one transmission gate from its own operating point
+///
+/// The NMOS is one device of w = n_fingers x FINGER_W_UM with nf = n_fingers,
+/// and the PMOS likewise with p_fingers. The deck sets the temperature with
+/// .temp and the supply with fixed sources. The current is the mean of the
+/// currents at the two terminals, which cancels most of the junction leakage.
+pub fn gate_on_resistance_op(
+    pdk_root: &Path,
+    folder: &Path,
+    case: &Case,
+    n_fingers: u32,
+    p_fingers: u32,
+    position: Position,
+) -> Result<f64, DeviceError> {
+    if n_fingers == 0 || p_fingers == 0 {
+        return Err(DeviceError(format!(
+            "a gate needs at least one finger of each device, not {n_fingers} and {p_fingers}"
+        )));
+    }
+    check_case(case)?;
+    let line = library_line(pdk_root, &case.process)?;
+    let (upper, lower) = position.terminals(case.vdd);
+    let w_n = f64::from(n_fingers) * FINGER_W_UM;
+    let w_p = f64::from(p_fingers) * FINGER_W_UM;
+    let deck = format!(
+        "* Transmission gate on-resistance, {label}, {position} position
+{line}
+.temp {temp}
+
+Vdd vdd 0 {vdd}
+Va a 0 {upper}
+Vb b 0 {lower}
+Xn a vdd b 0 {nmos} w={w_n} l={FINGER_L_UM} nf={n_fingers}
+Xp a 0 b vdd {pmos} w={w_p} l={FINGER_L_UM} nf={p_fingers}
+
+.control
+op
+let gate_ohm = (v(a) - v(b)) / ((i(vb) - i(va)) / 2)
+echo \"gate_ohm = $&gate_ohm\"
+.endc
+
+.end
+",
+        label = case.label(),
+        position = position.name(),
+        temp = case.temp_c,
+        vdd = volts(case.vdd),
+        upper = volts(upper),
+        lower = volts(lower),
+        nmos = Device::Nmos.model(),
+        pmos = Device::Pmos.model(),
+    );
+
+    let run = Run::new(folder, SEED)?;
+    let output = run.simulate(pdk_root, &deck)?;
+    let in_folder = |e: DeviceError| DeviceError(format!("{} (in {})", e.0, run.folder.display()));
+    check_temps(&output, &[case.temp_c]).map_err(in_folder)?;
+    let value = ngspice::figures(&output, &["gate_ohm"]).map_err(|e| in_folder(e.into()))?[0];
+    if value <= 0.0 {
+        return Err(in_folder(DeviceError(format!("gate_ohm = {value} is not a positive resistance"))));
+    }
+    Ok(value)
+}
+
+fn print_header() {
+    println!(
+        "{:<6} {:<4} {:>6} {:>5} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10}",
+        "corner", "proc", "temp", "vdd", "n_low", "n_mid", "n_high", "p_low", "p_mid", "p_high"
+    );
+}
+
+fn print_row(row: &DeviceRow) {
+    println!(
+        "{:<6} {:<4} {:>6} {:>5} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e}",
+        row.corner, row.process, row.temp_c, row.vdd, row.n_low, row.n_mid, row.n_high, row.p_low, row.p_mid, row.p_high
+    );
+}
+
+/// The action of `cumin devices`: simulate every case and write kit_dir/devices.toml
+pub fn command(kit_dir: &Path) -> Result<DeviceTable, String> {
+    let start = Instant::now();
+    let pdk_root = ngspice::pdk_root().map_err(|e| e.to_string())?;
+    let cases = Corners::for_dac(DAC)?.cases();
+    let run_root = kit_dir.join("runs/devices");
+
+    println!("unit fingers w = {FINGER_W_UM} um, l = {FINGER_L_UM} um, {DROP_V} V drop, ohm per finger");
+    print_header();
+    let table = characterise_with(&pdk_root, &run_root, &cases, &mut |row| print_row(row)).map_err(|e| e.to_string())?;
+
+    let path = DeviceTable::path(kit_dir);
+    table.write(&path).map_err(|e| e.to_string())?;
+    println!(
+        "wrote {} ({} rows) in {:.1} s, runs in {}",
+        path.display(),
+        table.rows.len(),
+        start.elapsed().as_secs_f64(),
+        run_root.display()
+    );
+    Ok(table)
+}

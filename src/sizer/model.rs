@@ -1,0 +1,456 @@
+// Element network of the DAC at one case
+
+use serde::{Deserialize, Serialize};
+
+use crate::corners::Case;
+use crate::kit::XhighCard;
+use crate::spec::XhighWidth;
+
+/// Drawn widths by their value in um, for the sizing file
+pub fn width_from_um(um: f64) -> Option<XhighWidth> {
+    [XhighWidth::W0p35, XhighWidth::W0p69, XhighWidth::W1p41, XhighWidth::W2p85, XhighWidth::W5p73]
+        .into_iter()
+        .find(|w| (w.microns() - um).abs() < 1e-9)
+}
+
+/// One res_xhigh_po strip
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Strip {
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+impl Strip {
+    pub fn width(&self) -> XhighWidth {
+        width_from_um(self.width_um).expect("strip width is one of the kit's widths")
+    }
+
+    /// Drawn body area in um2, which sets the kit's mismatch
+    pub fn area_um2(&self) -> f64 {
+        self.width_um * self.length_um
+    }
+}
+
+/// Switch or gate from unit fingers
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Fingers {
+    pub nmos: u32,
+    pub pmos: u32,
+}
+
+/// On-resistance of one unit finger of each device at one case, in ohms
+///
+/// Positions are the channel's potential: the 0 V rail, mid-rail and the vdd rail.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct FingerOhms {
+    pub n_low: f64,
+    pub n_mid: f64,
+    pub n_high: f64,
+    pub p_low: f64,
+    pub p_mid: f64,
+    pub p_high: f64,
+}
+
+/// Where the channel of a gate sits
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Position {
+    Low,
+    Mid,
+    High,
+}
+
+impl FingerOhms {
+    /// Gate of unit fingers in parallel at a position; a side with no finger conducts nothing
+    pub fn gate(&self, fingers: Fingers, position: Position) -> f64 {
+        let (n, p) = match position {
+            Position::Low => (self.n_low, self.p_low),
+            Position::Mid => (self.n_mid, self.p_mid),
+            Position::High => (self.n_high, self.p_high),
+        };
+        1.0 / (f64::from(fingers.nmos) / n + f64::from(fingers.pmos) / p)
+    }
+
+    /// Element switch: PMOS to the vdd rail when high, NMOS to the 0 V rail when low
+    pub fn switch(&self, fingers: Fingers, high: bool) -> f64 {
+        if high {
+            self.p_high / f64::from(fingers.pmos)
+        } else {
+            self.n_low / f64::from(fingers.nmos)
+        }
+    }
+}
+
+/// One case's resistor card, device table and temperature rule
+#[derive(Clone, Debug)]
+pub struct CaseModel {
+    pub case: Case,
+    pub card: XhighCard,
+    pub ohms: FingerOhms,
+    /// Apply the card's body temperature coefficient, which ngspice 45 does not
+    pub body_tc: bool,
+}
+
+impl CaseModel {
+    /// Resistance of a strip whose body is off by the relative error delta
+    pub fn strip(&self, strip: &Strip, delta: f64) -> f64 {
+        let width = strip.width();
+        let nominal = self.card.resistance_at(width, strip.length_um, self.case.temp_c, self.body_tc);
+        let body = self.card.body_ohm(width, strip.length_um)
+            * if self.body_tc { self.card.body_temperature_factor(self.case.temp_c) } else { 1.0 };
+        nominal + body * delta
+    }
+}
+
+/// Random body errors, taken in a fixed order so that every case sees the same sample
+pub trait Draws {
+    fn next(&mut self) -> f64;
+}
+
+/// No mismatch
+pub struct Nominal;
+
+impl Draws for Nominal {
+    fn next(&mut self) -> f64 {
+        0.0
+    }
+}
+
+/// Recorded draws, replayed from the start for each case
+pub struct Replay<'a> {
+    pub values: &'a [f64],
+    pub at: usize,
+}
+
+impl Draws for Replay<'_> {
+    fn next(&mut self) -> f64 {
+        let v = self.values[self.at];
+        self.at += 1;
+        v
+    }
+}
+
+/// Untrimmed element: `parallel` strings of `series` identical strips
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct UnitElement {
+    pub name: String,
+    pub weight_lsb: f64,
+    pub series: u32,
+    pub parallel: u32,
+    pub unit: Strip,
+    pub switch: Fingers,
+}
+
+/// A branch of a trim bank: `copies` equal strings behind one gate
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Branch {
+    pub segments: Vec<Strip>,
+    pub copies: u32,
+    pub gate: Fingers,
+}
+
+/// Trimmed element: switch, then R_C2 || bank at the switched end, then R_C1 to VG
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TrimmedElement {
+    pub name: String,
+    pub weight_lsb: f64,
+    /// R_C1: a grid of `rc1_grid` x `rc1_grid` equal strips (strings in parallel)
+    pub rc1: Strip,
+    pub rc1_grid: u32,
+    pub rc2: Strip,
+    pub rc2_grid: u32,
+    pub branches: Vec<Branch>,
+    pub switch: Fingers,
+    /// Channel position of the bank's gates; the design puts them near a rail
+    pub gates_at_rail: bool,
+}
+
+/// 6-bit R-2R ladder, legs bottom first
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Ladder {
+    pub unit: Strip,
+    pub bits: u32,
+    pub switch: Fingers,
+}
+
+/// Every element of the DAC
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Network {
+    /// Trimmed binary elements, MSB first
+    pub trimmed: Vec<TrimmedElement>,
+    /// Untrimmed binary elements below them, highest first
+    pub untrimmed: Vec<UnitElement>,
+    pub redundant: UnitElement,
+    pub ladder: Ladder,
+}
+
+/// Resistances of a trimmed element at one case
+#[derive(Clone, Debug)]
+pub struct TrimmedOhms {
+    pub rc1: f64,
+    pub rc2: f64,
+    /// Each branch's string resistance and gate resistance in the high and low state
+    pub branches: Vec<(f64, f64, f64)>,
+    pub switch_high: f64,
+    pub switch_low: f64,
+}
+
+impl TrimmedOhms {
+    /// Resistance from the rail to VG at a trim code
+    pub fn total(&self, code: u32, high: bool) -> f64 {
+        let mut g = 1.0 / self.rc2;
+        for (i, (string, gate_high, gate_low)) in self.branches.iter().enumerate() {
+            if code >> i & 1 == 1 {
+                g += 1.0 / (string + if high { gate_high } else { gate_low });
+            }
+        }
+        (if high { self.switch_high } else { self.switch_low }) + 1.0 / g + self.rc1
+    }
+}
+
+/// Resistances of the whole DAC at one case and one mismatch sample
+#[derive(Clone, Debug)]
+pub struct Resolved {
+    pub vdd: f64,
+    pub trimmed: Vec<TrimmedOhms>,
+    /// Untrimmed elements, then the redundant one: resistor, switch high, switch low
+    pub fixed: Vec<(f64, f64, f64)>,
+    pub legs: Vec<f64>,
+    pub series: Vec<f64>,
+    pub termination: f64,
+    pub leg_switch_high: f64,
+    pub leg_switch_low: f64,
+    /// The termination's own copy of the leg switch, NMOS always on
+    pub termination_switch: f64,
+}
+
+/// Series-parallel grid of strips, each with its own error
+fn grid(model: &CaseModel, strip: &Strip, series: u32, parallel: u32, draws: &mut dyn Draws) -> f64 {
+    let mut g = 0.0;
+    for _ in 0..parallel {
+        let string: f64 = (0..series).map(|_| model.strip(strip, draws.next())).sum();
+        g += 1.0 / string;
+    }
+    1.0 / g
+}
+
+impl TrimmedElement {
+    /// Resistances at one case, taking body errors in a fixed order
+    pub fn resolve(&self, model: &CaseModel, draws: &mut dyn Draws) -> TrimmedOhms {
+        let ohms = &model.ohms;
+        let rc1 = grid(model, &self.rc1, self.rc1_grid, self.rc1_grid, draws);
+        let rc2 = grid(model, &self.rc2, self.rc2_grid, self.rc2_grid, draws);
+        let (pos_high, pos_low) =
+            if self.gates_at_rail { (Position::High, Position::Low) } else { (Position::Mid, Position::Mid) };
+        let branches = self
+            .branches
+            .iter()
+            .map(|b| {
+                let mut g = 0.0;
+                for _ in 0..b.copies {
+                    let string: f64 = b.segments.iter().map(|s| model.strip(s, draws.next())).sum();
+                    g += 1.0 / string;
+                }
+                (1.0 / g, ohms.gate(b.gate, pos_high), ohms.gate(b.gate, pos_low))
+            })
+            .collect();
+        TrimmedOhms {
+            rc1,
+            rc2,
+            branches,
+            switch_high: ohms.switch(self.switch, true),
+            switch_low: ohms.switch(self.switch, false),
+        }
+    }
+}
+
+impl Network {
+    /// Number of draws one sample takes
+    pub fn draw_count(&self) -> usize {
+        let mut count = 0;
+        for t in &self.trimmed {
+            count += (t.rc1_grid * t.rc1_grid + t.rc2_grid * t.rc2_grid) as usize;
+            for b in &t.branches {
+                count += b.segments.len() * b.copies as usize;
+            }
+        }
+        for e in self.untrimmed.iter().chain(std::iter::once(&self.redundant)) {
+            count += (e.series * e.parallel) as usize;
+        }
+        let bits = self.ladder.bits as usize;
+        count + 2 * bits + (bits - 1) + 2
+    }
+
+    /// Resistances at one case, taking body errors in a fixed order
+    pub fn resolve(&self, model: &CaseModel, draws: &mut dyn Draws) -> Resolved {
+        let ohms = &model.ohms;
+        let trimmed = self.trimmed.iter().map(|t| t.resolve(model, draws)).collect();
+        let fixed = self
+            .untrimmed
+            .iter()
+            .chain(std::iter::once(&self.redundant))
+            .map(|e| {
+                (
+                    grid(model, &e.unit, e.series, e.parallel, draws),
+                    ohms.switch(e.switch, true),
+                    ohms.switch(e.switch, false),
+                )
+            })
+            .collect();
+        let bits = self.ladder.bits as usize;
+        let u = &self.ladder.unit;
+        let legs = (0..bits).map(|_| model.strip(u, draws.next()) + model.strip(u, draws.next())).collect();
+        let series = (0..bits - 1).map(|_| model.strip(u, draws.next())).collect();
+        let termination = model.strip(u, draws.next()) + model.strip(u, draws.next());
+        Resolved {
+            vdd: model.case.vdd,
+            trimmed,
+            fixed,
+            legs,
+            series,
+            termination,
+            leg_switch_high: ohms.switch(self.ladder.switch, true),
+            leg_switch_low: ohms.switch(self.ladder.switch, false),
+            termination_switch: ohms.switch(self.ladder.switch, false),
+        }
+    }
+}
+
+/// Currents of one resolved DAC, VG held at vdd/2 and the references at vdd and 0
+pub struct Currents<'a> {
+    pub dac: &'a Resolved,
+    /// Ladder output for each of its codes
+    pub ladder: Vec<f64>,
+    /// Current from VREFP into the ladder for each of its codes
+    pub ladder_ref: Vec<f64>,
+}
+
+impl<'a> Currents<'a> {
+    pub fn new(dac: &'a Resolved) -> Currents<'a> {
+        let codes = 1usize << dac.legs.len();
+        let mut ladder = Vec::with_capacity(codes);
+        let mut ladder_ref = Vec::with_capacity(codes);
+        for code in 0..codes {
+            let (out, from_ref) = ladder_solve(dac, code as u32);
+            ladder.push(out);
+            ladder_ref.push(from_ref);
+        }
+        Currents { dac, ladder, ladder_ref }
+    }
+
+    /// Current into VG of a trimmed element
+    pub fn trimmed(&self, index: usize, high: bool, code: u32) -> f64 {
+        let half = self.dac.vdd / 2.0;
+        let r = self.dac.trimmed[index].total(code, high);
+        if high { half / r } else { -half / r }
+    }
+
+    /// Current into VG of an untrimmed or the redundant element
+    pub fn fixed(&self, index: usize, high: bool) -> f64 {
+        let (r, sw_high, sw_low) = self.dac.fixed[index];
+        let half = self.dac.vdd / 2.0;
+        if high { half / (r + sw_high) } else { -half / (r + sw_low) }
+    }
+
+    /// Swing of a trimmed element between its two states, in amperes
+    pub fn trimmed_swing(&self, index: usize, code: u32) -> f64 {
+        self.trimmed(index, true, code) - self.trimmed(index, false, code)
+    }
+
+    pub fn fixed_swing(&self, index: usize) -> f64 {
+        self.fixed(index, true) - self.fixed(index, false)
+    }
+
+    /// LSB from the ladder of the same case: its full-scale swing over 63
+    pub fn lsb(&self) -> f64 {
+        let top = self.ladder.len() - 1;
+        (self.ladder[top] - self.ladder[0]) / top as f64
+    }
+
+    /// Output current for the binary states, MSB first (trimmed, untrimmed, redundant), and a ladder code
+    pub fn output(&self, states: &[bool], ladder_code: u32, trims: &[u32]) -> f64 {
+        let nt = self.dac.trimmed.len();
+        let mut total = self.ladder[ladder_code as usize];
+        for (i, &high) in states.iter().enumerate() {
+            total += if i < nt { self.trimmed(i, high, trims[i]) } else { self.fixed(i - nt, high) };
+        }
+        total
+    }
+
+    /// Current drawn from VREFP
+    pub fn reference(&self, states: &[bool], ladder_code: u32, trims: &[u32]) -> f64 {
+        let nt = self.dac.trimmed.len();
+        let mut total = self.ladder_ref[ladder_code as usize];
+        for (i, &high) in states.iter().enumerate() {
+            if high {
+                total += if i < nt { self.trimmed(i, true, trims[i]) } else { self.fixed(i - nt, true) };
+            }
+        }
+        total
+    }
+}
+
+/// Ladder output into VG and current from VREFP for one code
+///
+/// The chain of nodes n0 (termination end) to n(bits-2) is tridiagonal, and the
+/// top node is VG itself, so the system is solved in one sweep.
+fn ladder_solve(dac: &Resolved, code: u32) -> (f64, f64) {
+    let n = dac.legs.len();
+    let vg = dac.vdd / 2.0;
+    let leg = |k: usize| -> (f64, f64) {
+        if code >> k & 1 == 1 {
+            (dac.vdd, dac.legs[k] + dac.leg_switch_high)
+        } else {
+            (0.0, dac.legs[k] + dac.leg_switch_low)
+        }
+    };
+    let free = n - 1;
+
+    // Stamp the tridiagonal system
+    let mut diag = vec![0.0; free];
+    let mut off = vec![0.0; free];
+    let mut rhs = vec![0.0; free];
+    for k in 0..free {
+        let (v, r) = leg(k);
+        diag[k] += 1.0 / r;
+        rhs[k] += v / r;
+        let gs = 1.0 / dac.series[k];
+        diag[k] += gs;
+        if k + 1 < free {
+            diag[k + 1] += gs;
+            off[k] = -gs;
+        } else {
+            rhs[k] += gs * vg;
+        }
+    }
+    let gt = 1.0 / (dac.termination + dac.termination_switch);
+    diag[0] += gt;
+
+    // Thomas sweep
+    let mut c = vec![0.0; free];
+    let mut d = vec![0.0; free];
+    for k in 0..free {
+        let prev_c = if k > 0 { c[k - 1] } else { 0.0 };
+        let prev_d = if k > 0 { d[k - 1] } else { 0.0 };
+        let lower = if k > 0 { off[k - 1] } else { 0.0 };
+        let m = diag[k] - lower * prev_c;
+        c[k] = off[k] / m;
+        d[k] = (rhs[k] - lower * prev_d) / m;
+    }
+    let mut v = vec![0.0; free];
+    for k in (0..free).rev() {
+        v[k] = d[k] - if k + 1 < free { c[k] * v[k + 1] } else { 0.0 };
+    }
+
+    // Currents into VG and from VREFP
+    let (v_top, r_top) = leg(n - 1);
+    let out = (v_top - vg) / r_top + (v[free - 1] - vg) / dac.series[free - 1];
+    let mut from_ref = 0.0;
+    for k in 0..n {
+        let (vk, rk) = leg(k);
+        if code >> k & 1 == 1 {
+            let node = if k + 1 == n { vg } else { v[k] };
+            from_ref += (vk - node) / rk;
+        }
+    }
+    (out, from_ref)
+}

@@ -1,13 +1,24 @@
 # cumin-ladder
 
-cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, with the 8 x 8 register file that holds their trim codes. You describe a converter as a typed Rust configuration (`configs/adc10.rs`), and the generator `cumin` writes the layout (GDS), the abstract (LEF) and the SPICE netlist of each cell from it. The DAC is a hybrid binary/R-2R converter with one redundant element and sign-based trim, after the reference paper (Memristor-Assisted Background Calibration for SAR ADCs, Section III-D).
+cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, with the 8 x 8 register file that holds their trim codes. You describe a converter as a typed Rust configuration (`configs/adc10.rs`). The generator `cumin` fits the kit's resistor mismatch and characterises its switches in ngspice, sizes every element from those figures, and writes the layout (GDS), the abstract (LEF) and the SPICE netlist of each cell from the sizing. The DAC is a hybrid binary/R-2R converter with one redundant element and sign-based trim, after the reference paper (Memristor-Assisted Background Calibration for SAR ADCs, Section III-D).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generator and writes every view that exists into `build/` |
+| `make` | builds the generator, runs the kit fits and the sizer, and writes every view that exists into `build/` |
 | `make test` | runs the equation tests first, then every other test, then `signoff run` on each configuration, and prints the open items |
+
+`make` runs these steps of `cumin` in order, each of which you can also run alone.
+
+| Step | Writes | What it does |
+|---|---|---|
+| `cumin matching` | build/kit/matching.toml | ngspice Monte Carlo of res_xhigh_po at five geometries (tt_mm, seed 1, 1000 instances each), and the fitted relative-sigma coefficient |
+| `cumin devices` | build/kit/devices.toml | on-resistance of one NMOS and one PMOS finger (W = 1 µm, L = 0.15 µm) at the 0 V rail, mid-rail and the vdd rail, at all 27 cases |
+| `cumin size adc10` | build/adc10/sizing.toml, build/adc10/sizing_adc10.md | the sizer, and the study of the MSB trimmed alone |
+| `cumin array adc10` | build/adc10/dac_adc10_array.* | the resistor array from the sizing |
+
+`make commit-views` copies the small views and the sizing report into `views/` and `doc/`, where sign-off compares them with a fresh build.
 
 `make test` is the test command that CI runs through `.ci/run`.
 
@@ -28,12 +39,12 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | Cell | State | Views |
 |---|---|---|
 | `dac_adc10_array` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
-| `dac_adc10` | not drawn yet | none |
+| `dac_adc10` | sized (doc/sizing_adc10.md), not drawn yet | none |
 | register file | not built yet | none |
 
 ### dac_adc10_array
 
-The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u = 200 kohm at the typical corner, heads included.
+The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (200 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
 
 | Element | Code bit | Units | Value |
 |---|---|---|---|
@@ -56,18 +67,22 @@ The 27 units are placed about the centre of the row. Every element of two or mor
 
 Ports other than VSS are met2 tracks that reach the left edge of the cell. VSS is the ring's met1.
 
-The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It drives each element from ideal references with VG held at mid-rail and prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`) and the LSB current of the same run.
+The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It drives each element from ideal references with VG held at mid-rail and prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`, within 5% of the sized unit) and the LSB current of the same run.
+
+## Sizing
+
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from unit fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `src/` | the generator: spec, equations, kit card reader, rules, layout and its writers |
+| `src/` | the generator: spec, corners and limits, equations, kit card reader, ngspice runs, matching fit, device table, sizer, rules, layout and its writers |
 | `configs/` | configurations as Rust code |
 | `benches/` | ngspice testbenches, and `benches/study/` for design studies |
 | `signoff/` | sign-off configurations, the locked limits copied from the specification, and `pending` |
 | `views/` | small generated views that sign-off compares with a fresh build (`make commit-views` refreshes them) |
-| `tests/` | Rust tests of the equations, the kit card, the array and its bench |
-| `doc/` | the design review table |
+| `tests/` | Rust tests of the equations, the kit card, the matching fit, the device table, the sizer and its cases (`tests/cases/`), the array and its bench |
+| `doc/` | the design review table and the generated sizing report |
 
 GDS files, waveforms and extraction output are written under `build/` and never committed.
