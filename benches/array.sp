@@ -1,85 +1,79 @@
 * dac_adc10_array weight bench
 
-* One copy of the array for each element, that element's port at vdd and every
-* other port at 0, with VG held at mid-rail. A copy with all ports low gives the
-* baseline, so each element's swing comes from two operating points.
+* One copy of the array, with VG held at mid-rail and every other port but VSS
+* on its own drive, low until its parameter is set to 1. The kit draws the
+* mismatch of each resistor instance, so the baseline and every element's swing
+* must be taken from this one copy, one operating point after another.
 
-* Copy base
-Vg_base g_base 0 {vdd/2}
-Xbase g_base 0 0 0 0 0 0 0 0 0 0 dac_adc10_array
-* Copy el7
-Vhi_el7 hi_el7 0 {vdd}
-Vg_el7 g_el7 0 {vdd/2}
-Xel7 g_el7 0 0 0 0 0 0 0 0 hi_el7 0 dac_adc10_array
-* Copy el6
-Vhi_el6 hi_el6 0 {vdd}
-Vg_el6 g_el6 0 {vdd/2}
-Xel6 g_el6 0 0 0 0 0 0 0 hi_el6 0 0 dac_adc10_array
-* Copy leg5
-Vhi_leg5 hi_leg5 0 {vdd}
-Vg_leg5 g_leg5 0 {vdd/2}
-Xleg5 g_leg5 0 0 0 0 0 hi_leg5 0 0 0 0 dac_adc10_array
-* Copy leg4
-Vhi_leg4 hi_leg4 0 {vdd}
-Vg_leg4 g_leg4 0 {vdd/2}
-Xleg4 g_leg4 0 0 0 0 hi_leg4 0 0 0 0 0 dac_adc10_array
-* Copy leg3
-Vhi_leg3 hi_leg3 0 {vdd}
-Vg_leg3 g_leg3 0 {vdd/2}
-Xleg3 g_leg3 0 0 0 hi_leg3 0 0 0 0 0 0 dac_adc10_array
-* Copy leg2
-Vhi_leg2 hi_leg2 0 {vdd}
-Vg_leg2 g_leg2 0 {vdd/2}
-Xleg2 g_leg2 0 0 hi_leg2 0 0 0 0 0 0 0 dac_adc10_array
-* Copy leg1
-Vhi_leg1 hi_leg1 0 {vdd}
-Vg_leg1 g_leg1 0 {vdd/2}
-Xleg1 g_leg1 0 hi_leg1 0 0 0 0 0 0 0 0 dac_adc10_array
-* Copy leg0
-Vhi_leg0 hi_leg0 0 {vdd}
-Vg_leg0 g_leg0 0 {vdd/2}
-Xleg0 g_leg0 hi_leg0 0 0 0 0 0 0 0 0 0 dac_adc10_array
+.param d_leg0=0 d_leg1=0 d_leg2=0 d_leg3=0 d_leg4=0 d_leg5=0 d_el6=0 d_el7=0
+Vg vg 0 {vdd/2}
+Vleg0 leg0 0 {d_leg0*vdd}
+Vleg1 leg1 0 {d_leg1*vdd}
+Vleg2 leg2 0 {d_leg2*vdd}
+Vleg3 leg3 0 {d_leg3*vdd}
+Vleg4 leg4 0 {d_leg4*vdd}
+Vleg5 leg5 0 {d_leg5*vdd}
+Vterm term 0 0
+Vel6 el6 0 {d_el6*vdd}
+Vel7 el7 0 {d_el7*vdd}
+Xarray vg leg0 leg1 leg2 leg3 leg4 leg5 term el6 el7 0 dac_adc10_array
 
 .control
 set num_threads=1
+
+* Baseline, every drive low
 op
+set plot_base = $curplot
+
+* Each element high alone
+* Every op makes a new plot, so its name is kept for the arithmetic below. The
+* run keeps its mismatch draw across alterparam and reset.
+foreach element el7 el6 leg5 leg4 leg3 leg2 leg1 leg0
+  alterparam d_$element=1
+  reset
+  op
+  set plot_$element = $curplot
+  alterparam d_$element=0
+end
 
 * Swing of each element into VG
-let d_el7 = i(vg_el7) - i(vg_base)
-let d_el6 = i(vg_el6) - i(vg_base)
-let d_leg5 = i(vg_leg5) - i(vg_base)
-let d_leg4 = i(vg_leg4) - i(vg_base)
-let d_leg3 = i(vg_leg3) - i(vg_base)
-let d_leg2 = i(vg_leg2) - i(vg_base)
-let d_leg1 = i(vg_leg1) - i(vg_base)
-let d_leg0 = i(vg_leg0) - i(vg_base)
-let total = d_el7 + d_el6 + d_leg5 + d_leg4 + d_leg3 + d_leg2 + d_leg1 + d_leg0
+let base = {$plot_base}.vg#branch
+let swing_el7 = {$plot_el7}.vg#branch - base
+let swing_el6 = {$plot_el6}.vg#branch - base
+let swing_leg5 = {$plot_leg5}.vg#branch - base
+let swing_leg4 = {$plot_leg4}.vg#branch - base
+let swing_leg3 = {$plot_leg3}.vg#branch - base
+let swing_leg2 = {$plot_leg2}.vg#branch - base
+let swing_leg1 = {$plot_leg1}.vg#branch - base
+let swing_leg0 = {$plot_leg0}.vg#branch - base
+let total = swing_el7 + swing_el6 + swing_leg5 + swing_leg4 + swing_leg3 + swing_leg2 + swing_leg1 + swing_leg0
 let lsb = total / 191
 
 * Weight error of each element in LSB
-let e_el7 = abs(d_el7 / lsb - 64)
-let e_el6 = abs(d_el6 / lsb - 64)
-let e_leg5 = abs(d_leg5 / lsb - 32)
-let e_leg4 = abs(d_leg4 / lsb - 16)
-let e_leg3 = abs(d_leg3 / lsb - 8)
-let e_leg2 = abs(d_leg2 / lsb - 4)
-let e_leg1 = abs(d_leg1 / lsb - 2)
-let e_leg0 = abs(d_leg0 / lsb - 1)
-let worst = e_el7
-let worst = max(worst, e_el6)
-let worst = max(worst, e_leg5)
-let worst = max(worst, e_leg4)
-let worst = max(worst, e_leg3)
-let worst = max(worst, e_leg2)
-let worst = max(worst, e_leg1)
-let worst = max(worst, e_leg0)
+let e_el7 = swing_el7 / lsb - 64
+let e_el6 = swing_el6 / lsb - 64
+let e_leg5 = swing_leg5 / lsb - 32
+let e_leg4 = swing_leg4 / lsb - 16
+let e_leg3 = swing_leg3 / lsb - 8
+let e_leg2 = swing_leg2 / lsb - 4
+let e_leg1 = swing_leg1 / lsb - 2
+let e_leg0 = swing_leg0 / lsb - 1
+let worst = abs(e_el7)
+let worst = max(worst, abs(e_el6))
+let worst = max(worst, abs(e_leg5))
+let worst = max(worst, abs(e_leg4))
+let worst = max(worst, abs(e_leg3))
+let worst = max(worst, abs(e_leg2))
+let worst = max(worst, abs(e_leg1))
+let worst = max(worst, abs(e_leg0))
 
 * Unit resistance from the 2 x 2 element EL7, high
-let unit = (v(hi_el7) - v(g_el7)) / abs(i(vhi_el7))
+let unit = ({$plot_el7}.el7 - {$plot_el7}.vg) / abs({$plot_el7}.vel7#branch)
 
 let unit_kohm = unit / 1000
 let lsb_na = abs(lsb) * 1e9
 echo "weight_err_lsb = $&worst"
+echo "el7_err_lsb = $&e_el7"
 echo "unit_kohm = $&unit_kohm"
 echo "lsb_na = $&lsb_na"
 .endc

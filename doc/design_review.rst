@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the plan's design review (DR1 to DR12) and of the second review of the plan (SR1 to SR4) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+This table follows each finding of the plan's design review (DR1 to DR12), of the second review of the plan (SR1 to SR4) and of the measurements on the first drawn array (M1 and M2) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -105,3 +105,28 @@ Each case was read against the plan. SR1 was simulated, and SR2 to SR4 concern t
      - The read strobe comes from a delay chain while the bit line discharges through a two-device stack, so with slow NMOS and fast PMOS, or one weak cell, the latch can close before the bit line crosses its threshold. The locked corners move both devices together.
      - The strobe is timed from a replica bit line with margin. The pattern bench runs at the kit's sf and fs corners and over fixed-seed mismatch samples with zero errors before the block counts as closed.
      - Not built yet (``regfile:case:strobe-margin``).
+
+Findings of the first drawn array
+---------------------------------
+
+Both were measured on the extracted ``dac_adc10_array``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - The kit draws the mismatch of res_xhigh_po for each instance, so two copies of the array in one Monte Carlo sample are two different circuits. With identical drive, two copies of the extracted array differed by −0.77% to +0.53% in output current over seeds 1, 2, 3, 100 and 5000 at tt, 27 °C, 1.8 V. The array bench measured each element in its own copy against a baseline in another copy, so its Monte Carlo weight errors (0.09 to 0.42 LSB) mixed copy-to-copy differences into every element.
+     - Every bench holds exactly one copy of the block and changes its inputs between operating points.
+     - benches/array.sp holds one copy and steps the element drives in its control section. Test ``two_copies_differ_under_mismatch`` in tests/array_bench.rs reproduces the failing case on the generated netlist (+0.16%, +0.67%, +0.24%, −0.22% and −0.44% at seeds 1, 2, 3, 100 and 5000). In ``signoff sim signoff/dac_adc10.toml array --samples 40`` on the extracted array, the signed EL7 weight error of the one-copy bench has a standard deviation of 0.094 LSB against a hand estimate of 0.085 LSB from the kit's coefficient (test ``el7_spread_hand_estimate``).
+   * - M2
+     - medium
+     - ngspice 45 applies no body temperature coefficient to res_xhigh_po. The continuous card that the combined library loads gives −2.47e-3 per kelvin at 2 kΩ/sq, but the drawn unit reads 199.84 kΩ at −40 °C and 199.82 kΩ at 125 °C in the array bench, so every simulated temperature case lacks a body drift of about 22% at 125 °C.
+     - The sizer budgets current, range, step and switch share with the card's coefficient and prints each worst figure with it and as ngspice shows it.
+     - Kit test ``card_from_the_kit`` (the coefficient and the 0.78 body factor at 125 °C), the sizing report doc/sizing_adc10.md, and the pending row ``adc10:case:resistor-tc``.

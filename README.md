@@ -67,7 +67,7 @@ The 27 units are placed about the centre of the row. Every element of two or mor
 
 Ports other than VSS are met2 tracks that reach the left edge of the cell. VSS is the ring's met1.
 
-The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It drives each element from ideal references with VG held at mid-rail and prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`, within 5% of the sized unit) and the LSB current of the same run.
+The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It holds one copy of the array, because the kit draws the mismatch of every resistor instance, and takes one operating point after another with VG held at mid-rail: a baseline with every port low, then each element alone at vdd. It prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`, within 5% of the sized unit), the LSB current of the same run and the signed weight error of EL7 (`el7_err_lsb`, for Monte Carlo runs).
 
 ## Sizing
 
