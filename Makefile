@@ -2,11 +2,12 @@
 
 CONFIG ?= adc10
 CARGO ?= cargo
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml
 
-.PHONY: all sizing views commit-views test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -31,9 +32,24 @@ $(SIZING): $(CUMIN) $(KIT) signoff/dac_$(CONFIG).limits.toml
 
 sizing: $(SIZING)
 
-# Views of every cell that exists
-views: $(SIZING)
+# Views of every cell: the array, the switch and gate cells, the trim block and the whole DAC
+define draw_cells
 	$(CUMIN) array $(CONFIG) --out $(BUILD)
+	$(CUMIN) cells $(CONFIG) --out $(BUILD)
+	$(CUMIN) trim $(CONFIG) --out $(BUILD)
+	$(CUMIN) dac $(CONFIG) --out $(BUILD)
+endef
+
+views: $(SIZING)
+	$(draw_cells)
+
+# Redraw the cells from the sizing already built, after a change of the layout code alone
+layouts: $(CUMIN)
+	$(draw_cells)
+
+# Guard ring check of the whole DAC, on the layout already drawn
+ring-check:
+	$(PYTHON_EXE) scripts/ring_check.py $(BUILD)/$(CONFIG)/dac_$(CONFIG).gds dac_$(CONFIG)
 
 # Refresh the committed small views and the sizing report after a generator change
 commit-views: views
@@ -65,7 +81,7 @@ listed-misses: views
 	@echo "== listed misses (not gating; see signoff/pending)"
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
 
-test: test-unit listed-misses signoff
+test: test-unit listed-misses ring-check signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -19,12 +19,12 @@ Findings of the first review
      - high
      - Ladder legs carry switch on-resistance and the series units do not, so the R-2R ratio drifts. At 0.8% on-resistance in every leg the ladder alone gives 0.157 LSB of DNL at the 31 to 32 step.
      - The plan put an always-on switch in every series unit. SR1 showed that those switches fail, so the series units carry no switch, the termination keeps a copy of the leg switch, and every element and leg switch is held to at most 0.2% of its element at the worst corner.
-     - The drift is reproduced by the equation test ``ladder_with_leg_on_resistance_drifts`` (tests/equations.rs), and the sizer's network model gives the same 31 to 32 step with leg switches at 0.8% (case ``dr1_ladder_on_resistance`` in tests/sizer_cases.rs, input in tests/cases/sizer). The sizer builds every switch from unit fingers in proportion to its element's conductance and holds the leg switch at most 0.198% of its leg over all 27 cases (0.198% at slow, 125 °C, 1.62 V, with the card's body coefficient; test ``switch_fraction_by_hand`` in tests/sizer_checks.rs). The array ``dac_adc10_array`` is drawn without series switches. The switches are not drawn yet (``adc10:part:switches``).
+     - The drift is reproduced by the equation test ``ladder_with_leg_on_resistance_drifts`` (tests/equations.rs), and the sizer's network model gives the same 31 to 32 step with leg switches at 0.8% (case ``dr1_ladder_on_resistance`` in tests/sizer_cases.rs, input in tests/cases/sizer). The sizer builds every switch from unit fingers in proportion to its element's conductance and holds every element and leg switch within 0.2% of its element over all 27 cases (0.139% at worst, at slow, 125 °C, 1.62 V, with the card's body coefficient; test ``switch_fraction_by_hand`` in tests/sizer_checks.rs). The array ``dac_adc10_array`` is drawn without series switches, and the drawn switch cells take the sizing's finger counts.
    * - DR2
      - high
      - Trim transmission gates at mid-rail lose their overdrive cold at low supply, so a bank sized at tt misses its range and step at ss, −40 °C, 1.62 V.
      - R_C2 || R_trim at the switched end, gates from unit fingers, range and step predicted at all 27 cases.
-     - The sizer puts R_C2 and the bank at the switched end, builds each gate from unit fingers, takes gate on-resistance from ngspice operating points at all 27 cases (``cumin devices``) and predicts range and step at every case (doc/sizing_adc10.md). Case ``dr2_cold_low_supply_gate`` in tests/sizer_cases.rs redraws the MSB's bank with its gates at mid-rail and shows the miss at ss, −40 °C, 1.62 V, which the design at the rail does not have. The banks are not drawn yet (``adc10:part:trim-banks``). The study in ``benches/study`` measures the 1 µm gate at 11.0 kΩ at tt, 27 °C, 1.8 V and 337 kΩ at ss, −40 °C, 1.62 V at mid-rail, against 0.82 and 0.84 kΩ at the 0 V rail.
+     - The sizer puts R_C2 and the bank at the switched end, builds each gate from unit fingers, takes gate on-resistance from ngspice operating points at all 27 cases (``cumin devices``) and predicts range and step at every case (doc/sizing_adc10.md). Case ``dr2_cold_low_supply_gate`` in tests/sizer_cases.rs redraws the MSB's bank with its gates at mid-rail and shows the miss at ss, −40 °C, 1.62 V, which the design at the rail does not have. The banks are drawn at the switched end (``dac_adc10_trim`` and the ``dac_adc10_tg_*`` cells). The study in ``benches/study`` measures the 1 µm gate at 11.0 kΩ at tt, 27 °C, 1.8 V and 337 kΩ at ss, −40 °C, 1.62 V at mid-rail, against 0.82 and 0.84 kΩ at the 0 V rail.
    * - DR3
      - high
      - A read latch captured on the rising edge stores the precharge level, and an unregistered write address lets a new row's word line rise while CLK is high.
@@ -49,17 +49,17 @@ Findings of the first review
      - high
      - No legal 125 kΩ unit gives 200 µm² of body, and dummy rows double the sites.
      - Long units at w = 1.41 µm, one row with end dummies only, and the area reported before layout.
-     - ``dac_adc10_array`` is one row of 27 units and four end dummies at w = 1.41 µm. Its bounding box is 9,640 µm² (the ``area_um2`` figure of ``signoff run signoff/dac_adc10.toml``). The sizer estimates the whole DAC at 19,160 µm² before layout (doc/sizing_adc10.md), and its array part equals the drawn bounding box (test ``area_of_the_array_against_its_layout`` in tests/sizer_checks.rs). The whole DAC is not drawn yet (``dac_adc10:spec:area``).
+     - ``dac_adc10_array`` is one row of 27 units and four end dummies at w = 1.41 µm. Its bounding box is 9,225 µm² at the sized unit of 190 kΩ (the ``dac_adc10_array.area_um2`` figure of ``signoff run signoff/dac_adc10.toml``). The drawn ``dac_adc10`` is 32,954 µm², over the 20,000 µm² of the area row (``dac_adc10:spec:area``): the trim block's strips and the routing channels take far more than the plan's 5,000 µm² for them. An earlier sum-of-parts model, which packed short strips into shared columns, had predicted 18,857 µm²; the sizer now takes the area from the generated layout (test ``dac_layout_has_every_port_and_the_sizing_area`` in tests/dac.rs), and its array part equals the drawn array's bounding box (test ``area_of_the_array_against_its_layout`` in tests/sizer_checks.rs).
    * - DR8
      - high
      - A yield model with a half-step residual and no switch drift overstates yield.
      - Full-step residual, corner drift and bank mismatch in the sizer's model, at least 99% at every corner.
-     - The sizer's weight Monte Carlo (4,000 samples, seed 1) trims every sample with the sign-based loop from mid-code at each of the 27 cases, with the switches at that case and every bank branch's own mismatch, and keeps only designs with a chance of at least 0.99 that 38 of 40 samples pass at every case (0.9963 at worst for the adc10 design, doc/sizing_adc10.md). Its mismatch matches a hand propagation within 1.3% (test ``yield_model_spread_against_its_analytic_sigma`` in tests/sizer_checks.rs). The yield row on the drawn DAC is not run yet (``dac_adc10:spec:mc_yield``).
+     - The sizer's weight Monte Carlo (4,000 samples, seed 1) trims every sample with the sign-based loop from mid-code at each of the 27 cases, with the switches at that case and every bank branch's own mismatch, and keeps only designs with a chance of at least 0.99 that 38 of 40 samples pass at every case (0.9935 at worst for the adc10 design, doc/sizing_adc10.md). Its mismatch matches a hand propagation within 1.3% (test ``yield_model_spread_against_its_analytic_sigma`` in tests/sizer_checks.rs). The yield row on the drawn DAC is not run yet (``dac_adc10:spec:mc_yield``).
    * - DR9
      - medium
      - A narrow top branch of a trim bank has a sigma of several trim steps at the bank's carry.
      - Top branches wide or split into unit branches, bank mismatch in the yield model.
-     - The sizer widens a bank branch, or splits it into equal strings at the widest strip, until every carry step of the bank stays within the 0.5 LSB step limit at 4 sigma, and the yield model draws each branch's mismatch. Case ``dr9_narrow_top_branch`` in tests/sizer_cases.rs redraws the MSB's top branch at 0.35 µm and shows the carry past the limit. The banks are not drawn yet (``adc10:part:trim-banks``).
+     - The sizer widens a bank branch, or splits it into equal strings at the widest strip, until every carry step of the bank stays within the 0.5 LSB step limit at 4 sigma, and the yield model draws each branch's mismatch. Case ``dr9_narrow_top_branch`` in tests/sizer_cases.rs redraws the MSB's top branch at 0.35 µm and shows the carry past the limit. The banks are drawn in ``dac_adc10_trim``.
    * - DR10
      - medium
      - The calibration loop has no exit at the code ends.
@@ -74,7 +74,7 @@ Findings of the first review
      - medium
      - ngspice 45 drops the body temperature coefficient of res_xhigh_po, and a clean ``make`` would need sign-off output for the datasheet.
      - The sizer budgets with the model card's coefficient, and the datasheet is its own target.
-     - The kit module reads the coefficient from the model card in ``$PDK_ROOT`` (−2.47e-3 per kelvin, test ``card_from_the_kit`` in tests/kit.rs). The sizer budgets current, range, step and switch share with it and prints every worst figure both with it and as ngspice shows it; the worst reference current is 131 µA with it and 104 µA without (doc/sizing_adc10.md), and a hand sum at tt agrees with the sizer (test ``worst_reference_current_by_hand`` in tests/sizer_checks.rs). The datasheet is not built yet (``adc10:view:datasheet``).
+     - The kit module reads the coefficient from the model card in ``$PDK_ROOT`` (−2.47e-3 per kelvin, test ``card_from_the_kit`` in tests/kit.rs). The sizer budgets current, range, step and switch share with it and prints every worst figure both with it and as ngspice shows it; the worst reference current is 138 µA with it and 110 µA without (doc/sizing_adc10.md), and a hand sum at tt agrees with the sizer (test ``worst_reference_current_by_hand`` in tests/sizer_checks.rs). The datasheet is not built yet (``adc10:view:datasheet``).
 
 Findings of the second review
 -----------------------------

@@ -8,7 +8,7 @@ use cumin_ladder::corners::{Corners, Limits};
 use cumin_ladder::devices;
 use cumin_ladder::equations;
 use cumin_ladder::kit::{ResCorner, XhighCard};
-use cumin_ladder::layout::{array, gds, lef};
+use cumin_ladder::layout::{array, dac, gds, lef, switch, trim, Cell};
 use cumin_ladder::matching;
 use cumin_ladder::sizer::{self, report, Kit, Sizer, Sizing};
 use cumin_ladder::spec::Config;
@@ -18,6 +18,7 @@ const USAGE: &str = "usage:
   cumin devices [--out DIR]        switch and gate on-resistance at every case: DIR/kit/devices.toml
   cumin size CONFIG [--out DIR]    size the DAC: DIR/CONFIG/sizing.toml and doc/sizing_CONFIG.md
   cumin array CONFIG [--out DIR]   draw the resistor array from DIR/CONFIG/sizing.toml: GDS, LEF and SPICE
+  cumin cells CONFIG [--out DIR]   draw the element switches and trim gates of the sizing: GDS, LEF and SPICE
   cumin unit CONFIG [--out DIR]    print the sized unit resistor against the kit's model card
   cumin values CONFIG [--out DIR]  print the element values of the equations for the sized unit
   cumin configs                    list the configurations";
@@ -54,6 +55,9 @@ fn run(args: &[String]) -> Result<(), String> {
         "unit" => unit(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "values" => values(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "array" => build_array(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "cells" => build_cells(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "trim" => build_trim(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "dac" => build_dac(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
@@ -109,10 +113,13 @@ fn size(config: &Config, out: &Path) -> Result<(), String> {
     let mut step_spec = config.dac.clone();
     step_spec.sizing.step_lsb = 0.2;
     let step_sizer = Sizer { spec: &step_spec, limits: &limits, corners: &corners, kit: &kit };
-    let step_design = step_sizer.design(sizing.design.unit_ohm)?;
+    let step_design = step_sizer.design(sizing.design.unit_ohm, sizing.design.trim_rows)?;
     let step_study = report::StepStudy {
         step_lsb: step_spec.sizing.step_lsb,
-        site_um2: sizer::design::site_area(&step_design.network.trimmed[0]),
+        site_um2: sizer::design::site_area(
+            &step_design.network.trimmed[0],
+            sizer::design::trim_strip_max_um(step_design.unit.length_um, step_design.trim_rows),
+        ),
         area_um2: sizer::area::estimate(&step_spec, &step_design)?.total_um2,
     };
 
@@ -156,30 +163,56 @@ fn values(config: &Config, out: &Path) -> Result<(), String> {
 }
 
 fn build_array(config: &Config, out: &Path) -> Result<(), String> {
-    let dac = &config.dac;
     let sizing = read_sizing(config, out)?;
     let length = cumin_ladder::rules::snap_um(sizing.design.unit.length_um);
-    let plan = array::ArrayPlan::new(dac, length)?;
+    let plan = array::ArrayPlan::new(&config.dac, length)?;
     let cell = array::layout(&plan)?;
+    let what = format!("{} strips, unit l = {} um", plan.strips.len(), plan.length_um());
+    write_views(out, config, &cell, &array::netlist(&plan), &what)
+}
 
-    // Views
-    let dir = out.join(dac.name);
+/// Write a cell's GDS, LEF and SPICE into DIR/CONFIG and print its size after `what`
+fn write_views(out: &Path, config: &Config, cell: &Cell, netlist: &str, what: &str) -> Result<(), String> {
+    let dir = out.join(config.dac.name);
     std::fs::create_dir_all(&dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    let base = dir.join(&plan.cell);
-    gds::write(&cell, &base.with_extension("gds"))?;
-    lef::write(&cell, &base.with_extension("lef"))?;
+    let base = dir.join(&cell.name);
+    gds::write(cell, &base.with_extension("gds"))?;
+    lef::write(cell, &base.with_extension("lef"))?;
     let spice = base.with_extension("spice");
-    std::fs::write(&spice, array::netlist(&plan)).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
-
+    std::fs::write(&spice, netlist).map_err(|e| format!("cannot write {}: {e}", spice.display()))?;
     let bbox = cell.bbox();
     println!(
-        "{}: {} strips, unit l = {} um, {:.2} x {:.2} um, {:.0} um2",
-        plan.cell,
-        plan.strips.len(),
-        plan.length_um(),
+        "{}: {what}, {:.2} x {:.2} um, {:.0} um2",
+        cell.name,
         f64::from(bbox.width()) / 1000.0,
         f64::from(bbox.height()) / 1000.0,
         f64::from(bbox.width()) * f64::from(bbox.height()) / 1e6
     );
+    Ok(())
+}
+
+fn build_dac(config: &Config, out: &Path) -> Result<(), String> {
+    let sizing = read_sizing(config, out)?;
+    let plan = dac::DacPlan::new(&config.dac, &sizing.design)?;
+    let cell = dac::layout(&plan)?;
+    write_views(out, config, &cell, &dac::netlist(&plan), &format!("{} blocks", plan.instances.len()))
+}
+
+fn build_trim(config: &Config, out: &Path) -> Result<(), String> {
+    let sizing = read_sizing(config, out)?;
+    let plan = trim::TrimPlan::new(config.dac.name, &sizing.design.network, sizing.design.trim_rows)?;
+    let cell = trim::layout(&plan)?;
+    let what = format!("{} strips in {} rows", plan.units().count(), plan.rows.len());
+    write_views(out, config, &cell, &trim::netlist(&plan), &what)
+}
+
+fn build_cells(config: &Config, out: &Path) -> Result<(), String> {
+    let sizing = read_sizing(config, out)?;
+    for plan in &switch::plans(config.dac.name, &sizing.design.network)? {
+        let cell = switch::layout(plan)?;
+        let fingers: Vec<String> = plan.parts.iter().map(|p| format!("{} {}", p.name, p.fingers)).collect();
+        let what = format!("{}, for {}", fingers.join(", "), plan.users.join(" "));
+        write_views(out, config, &cell, &switch::netlist(plan), &what)?;
+    }
     Ok(())
 }

@@ -201,7 +201,7 @@ fn carry_sigma_of_bodies(element: &TrimmedElement, model: &CaseModel, coefficien
     let mut sigmas = Vec::new();
 
     // Hold R_C1 and R_C2 at their nominal values
-    let grids = element.rc1_grid * element.rc1_grid + element.rc2_grid * element.rc2_grid;
+    let grids = element.rc1_series() * element.rc1_grid + element.rc2_series() * element.rc2_grid;
     sigmas.resize(grids as usize, 0.0);
     for branch in &element.branches {
         for _ in 0..branch.copies {

@@ -104,8 +104,8 @@ fn gate_high_by_hand(model: &CaseModel, element: &TrimmedElement, gate: Fingers)
 
 /// Trimmed element from the vdd rail to VG at a trim code, by hand
 fn trimmed_high_by_hand(model: &CaseModel, element: &TrimmedElement, code: u32) -> f64 {
-    let rc1 = grid_by_hand(model, &element.rc1, element.rc1_grid, element.rc1_grid);
-    let rc2 = grid_by_hand(model, &element.rc2, element.rc2_grid, element.rc2_grid);
+    let rc1 = grid_by_hand(model, &element.rc1, element.rc1_series(), element.rc1_grid);
+    let rc2 = grid_by_hand(model, &element.rc2, element.rc2_series(), element.rc2_grid);
     let mut g = 1.0 / rc2;
     for (i, b) in element.branches.iter().enumerate() {
         if code >> i & 1 == 1 {
@@ -138,7 +138,7 @@ fn element_resistance_matches_an_operating_point() {
     let unit = &net.untrimmed[0];
     eprintln!(
         "R_C1 {} x {} of {} x {} um, segment of branch {branch_index} {} x {} um, {} {} x {} of {} x {} um",
-        msb.rc1_grid,
+        msb.rc1_series(),
         msb.rc1_grid,
         msb.rc1.width_um,
         msb.rc1.length_um,
@@ -164,7 +164,7 @@ fn element_resistance_matches_an_operating_point() {
         "* Sized MSB R_C1, bank segment and MSB-3 element at tt, 27 C\n{}\n.temp 27\n",
         ngspice::lib_line(&pdk, "tt").unwrap()
     );
-    strip_network(&mut deck, "rc1", &msb.rc1, msb.rc1_grid, msb.rc1_grid);
+    strip_network(&mut deck, "rc1", &msb.rc1, msb.rc1_series(), msb.rc1_grid);
     strip_network(&mut deck, "seg", &segment, 1, 1);
     strip_network(&mut deck, "unit", &unit.unit, unit.series, unit.parallel);
     deck.push_str("\n.control\nop\n");
@@ -206,7 +206,7 @@ fn element_resistance_matches_an_operating_point() {
     let gate_mean = |g: Fingers| (o.gate(g, Position::High) + o.gate(g, Position::Low)) / 2.0;
     let string_target = 1.0 / (g0 * f64::from(1u32 << branch_index)) - gate_mean(branch.gate);
     let segment_target = string_target * f64::from(branch.copies) / branch.segments.len() as f64;
-    let rc2 = grid_by_hand(&m, &msb.rc2, msb.rc2_grid, msb.rc2_grid);
+    let rc2 = grid_by_hand(&m, &msb.rc2, msb.rc2_series(), msb.rc2_grid);
     let d_rc2 = off(rc2, rc2_target);
     let d_segment = off(sizer_segment, segment_target);
     eprintln!("R_C2 {rc2:.1} ohm against {rc2_target:.1} ohm for +-{range:.2} LSB, off by {:.4}%", d_rc2 * 100.0);

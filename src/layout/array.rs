@@ -387,7 +387,7 @@ pub fn layout(plan: &ArrayPlan) -> Result<Cell, String> {
 }
 
 /// One res_xhigh_po strip with its two heads, body from y = 0 to y = l
-fn draw_strip(cell: &mut Cell, x0: i32, w: i32, l: i32) {
+pub(crate) fn draw_strip(cell: &mut Cell, x0: i32, w: i32, l: i32) {
     let head = nm::POLY_RES_HEAD;
     let x1 = x0 + w;
 
@@ -399,8 +399,14 @@ fn draw_strip(cell: &mut Cell, x0: i32, w: i32, l: i32) {
     for side_top in [true, false] {
         // Slot contacts at the body's edge
         let (ya, yb) = if side_top { (l, l + nm::LICON_1C_RES_LENGTH) } else { (-nm::LICON_1C_RES_LENGTH, 0) };
+        // Two slots where they fit side by side, else one in the middle
         let inset = (w - 2 * nm::LICON_1B_RES_WIDTH - nm::LICON_2C_SLOT_SPACE) / 2;
-        for xs in [x0 + inset, x1 - inset - nm::LICON_1B_RES_WIDTH] {
+        let slots = if inset >= 0 {
+            vec![x0 + inset, x1 - inset - nm::LICON_1B_RES_WIDTH]
+        } else {
+            vec![x0 + rules::snap_down((w - nm::LICON_1B_RES_WIDTH) / 2)]
+        };
+        for xs in slots {
             cell.add(rules::LICON, Rect::new(xs, ya, xs + nm::LICON_1B_RES_WIDTH, yb));
         }
 
@@ -446,7 +452,7 @@ pub struct Ring {
 }
 
 /// Closed P+ tap ring on li1 and met1 just outside a rectangle
-fn draw_ring(cell: &mut Cell, inner: Rect) -> Ring {
+pub(crate) fn draw_ring(cell: &mut Cell, inner: Rect) -> Ring {
     let t = pitch::RING_TAP;
     let tap_outer = inner.grow(t);
     let sides = [

@@ -11,7 +11,8 @@ use super::{Cell, Rect};
 use crate::rules::{self, Layer};
 
 /// Routing layers that an abstract shows, with their LEF names
-const METALS: &[(Layer, &str)] = &[(rules::LI1, "li1"), (rules::MET1, "met1"), (rules::MET2, "met2")];
+const METALS: &[(Layer, &str)] =
+    &[(rules::LI1, "li1"), (rules::MET1, "met1"), (rules::MET2, "met2"), (rules::MET3, "met3"), (rules::MET4, "met4")];
 
 fn microns(nm: i32) -> LefDecimal {
     LefDecimal::new(i64::from(nm), 3)

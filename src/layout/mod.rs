@@ -3,6 +3,10 @@
 pub mod array;
 pub mod gds;
 pub mod lef;
+pub mod mos;
+pub mod switch;
+pub mod trim;
+pub mod dac;
 
 use crate::rules::Layer;
 

@@ -18,6 +18,21 @@ pub const MIN_LENGTH_UM: f64 = 2.0;
 /// Largest grid of strips for R_C1 and R_C2
 pub const MAX_GRID: u32 = 4;
 
+/// Height kept for each channel between two rows of the trim block, in um
+///
+/// This is an allowance for about four tracks; the drawn block gives the real figure.
+pub const TRIM_CHANNEL_UM: f64 = 3.5;
+
+/// Rows of the trim block that the sizer tries
+pub const TRIM_ROWS: std::ops::RangeInclusive<usize> = 1..=4;
+
+/// Longest strip of a trim block of `rows` rows, which stands about as tall as one unit strip
+pub fn trim_strip_max_um(unit_length_um: f64, rows: usize) -> f64 {
+    let heads = 2.0 * f64::from(crate::rules::nm::POLY_RES_HEAD) / 1000.0;
+    let k = rows as f64;
+    (unit_length_um + heads - (2.0 * k - 2.0) * TRIM_CHANNEL_UM) / k - heads
+}
+
 /// What the design is sized against
 pub struct Inputs<'a> {
     pub spec: &'a DacSpec,
@@ -31,6 +46,8 @@ pub struct Inputs<'a> {
     pub design: &'a CaseModel,
     pub coefficient: f64,
     pub unit_ohm: f64,
+    /// Rows of the trim block, which set its longest strip
+    pub trim_rows: usize,
     /// Limits of the specification
     pub msb_range_limit_lsb: f64,
     pub step_limit_lsb: f64,
@@ -148,7 +165,7 @@ pub fn trimmed_element(
     let codes = (1u32 << spec.trim_bits) - 1;
     let tt = inputs.design;
     let unit_width = spec.unit_width;
-    let max_um = strip_for(card, unit_width, inputs.unit_ohm)?.length_um;
+    let max_um = trim_strip_max_um(strip_for(card, unit_width, inputs.unit_ohm)?.length_um, inputs.trim_rows);
 
     // Split of R_C2 and the bank
     let ratio = trim_ratio(range_lsb, spec.sizing.step_lsb, codes)?;
@@ -179,14 +196,16 @@ pub fn trimmed_element(
     }
 
     // R_C1 sets the mid-code value at the typical case
-    let rc2_strip = strip_for(card, unit_width, rc2)?;
+    let rc2_segments = segments_for(card, unit_width, rc2, max_um)?;
     let mut element = TrimmedElement {
         name: name.to_string(),
         weight_lsb,
-        rc1: rc2_strip,
+        rc1: rc2_segments[0],
         rc1_grid: grid,
-        rc2: rc2_strip,
+        rc1_segments: rc2_segments.len() as u32,
+        rc2: rc2_segments[0],
         rc2_grid: grid,
+        rc2_segments: rc2_segments.len() as u32,
         branches,
         switch,
         gates_at_rail: at_rail,
@@ -201,7 +220,9 @@ pub fn trimmed_element(
     if !(rc1 > 0.0) {
         return Err(format!("{name}: no room for R_C1 ({rc1:.0} ohm)"));
     }
-    element.rc1 = strip_for(card, unit_width, rc1)?;
+    let rc1_segments = segments_for(card, unit_width, rc1, max_um)?;
+    element.rc1 = rc1_segments[0];
+    element.rc1_segments = rc1_segments.len() as u32;
 
     // Widen branches until every carry holds at the carry sigma
     widen_for_carries(inputs, &mut element, &strings)?;
@@ -263,13 +284,26 @@ pub fn carry_sigmas(element: &TrimmedElement, model: &CaseModel, coefficient: f6
         .collect()
 }
 
+/// Shapes a branch string can take, in order of body area for one resistance
+///
+/// A branch of c equal strings, each of c times its resistance at width w, has
+/// c^2 w^2 times the body area of one string at 1 um, so its sigma falls as 1/(c w).
+pub fn shapes() -> Vec<(u32, XhighWidth)> {
+    let mut all: Vec<(u32, XhighWidth)> = (1..=8).flat_map(|c| WIDTHS.map(|w| (c, w))).collect();
+    all.sort_by(|a, b| {
+        let key = |s: &(u32, XhighWidth)| f64::from(s.0 * s.0) * s.1.microns().powi(2);
+        key(a).total_cmp(&key(b)).then(a.0.cmp(&b.0))
+    });
+    all
+}
+
 /// Widen the branch that adds most to a failing carry until every carry holds
 ///
 /// Each branch keeps its string resistance at the nominal corner and 27 C, `strings`.
 fn widen_for_carries(inputs: &Inputs, element: &mut TrimmedElement, strings: &[f64]) -> Result<(), String> {
     let bits = inputs.spec.trim_bits;
     let tt = &inputs.cases[inputs.typical];
-    let max_um = strip_for(inputs.card, inputs.spec.unit_width, inputs.unit_ohm)?.length_um;
+    let max_um = trim_strip_max_um(strip_for(inputs.card, inputs.spec.unit_width, inputs.unit_ohm)?.length_um, inputs.trim_rows);
     for _ in 0..64 {
         let sigmas = carry_sigmas(element, tt, inputs.coefficient, bits);
         let weights = code_weights(element, tt, bits);
@@ -292,34 +326,43 @@ fn widen_for_carries(inputs: &Inputs, element: &mut TrimmedElement, strings: &[f
                 c(a).total_cmp(&c(b))
             })
             .expect("carry has branches");
+        // Cheapest string shape of more body area: c equal strings of c times the resistance at a width
         let branch = &mut element.branches[pick];
-        let width = branch.segments[0].width();
-        let next = WIDTHS.iter().position(|w| *w == width).map(|k| k + 1);
-        match next.and_then(|k| WIDTHS.get(k)) {
-            Some(wider) => {
-                branch.segments = segments_for(inputs.card, *wider, strings[pick] * f64::from(branch.copies), max_um)?
+        let body = |segments: &[Strip], copies: u32| -> f64 {
+            segments.iter().map(Strip::area_um2).sum::<f64>() * f64::from(copies)
+        };
+        let now = body(&branch.segments, branch.copies);
+        let mut best: Option<(f64, u32, Vec<Strip>)> = None;
+        for (copies, width) in shapes() {
+            let segments = segments_for(inputs.card, width, strings[pick] * f64::from(copies), max_um)?;
+            if segments[0].length_um < MIN_LENGTH_UM || body(&segments, copies) <= now * (1.0 + 1e-9) {
+                continue;
             }
-            None => {
-                // Split into twice as many equal strings at the widest strip
-                branch.copies *= 2;
-                branch.segments =
-                    segments_for(inputs.card, XhighWidth::W5p73, strings[pick] * f64::from(branch.copies), max_um)?;
+            let cost = (width.microns() + 0.48) * (segments.len() as f64) * f64::from(copies);
+            if best.as_ref().is_none_or(|b| cost < b.0) {
+                best = Some((cost, copies, segments));
             }
         }
+        let (_, copies, segments) = best.ok_or_else(|| format!("{}: branch {pick} has no wider shape left", element.name))?;
+        branch.copies = copies;
+        branch.segments = segments;
     }
     Err(format!("{}: the bank's carries stay past the step limit", element.name))
 }
 
 /// Site area of every strip of a trimmed element, each with its heads and spacing, in um2
-pub fn site_area(element: &TrimmedElement) -> f64 {
-    let site = |s: &Strip| (s.width_um + 0.48) * (s.length_um + 4.7);
-    let grid = |s: &Strip, n: u32| site(s) * f64::from(n * n);
+///
+/// Every strip takes a whole column of its row in the trim block, however short,
+/// so a strip costs its pitch times the row's height.
+pub fn site_area(element: &TrimmedElement, row_um: f64) -> f64 {
+    let site = |s: &Strip| (s.width_um + 0.48) * (row_um + 4.7);
     let bank: f64 = element
         .branches
         .iter()
         .map(|b| b.segments.iter().map(site).sum::<f64>() * f64::from(b.copies))
         .sum();
-    grid(&element.rc1, element.rc1_grid) + grid(&element.rc2, element.rc2_grid) + bank
+    let grid = |s: &Strip, series: u32, parallel: u32| site(s) * f64::from(series * parallel);
+    grid(&element.rc1, element.rc1_series(), element.rc1_grid) + grid(&element.rc2, element.rc2_series(), element.rc2_grid) + bank
 }
 
 /// Unit element of `parallel` strings of two units

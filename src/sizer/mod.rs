@@ -115,6 +115,8 @@ pub struct Design {
     pub config: String,
     pub unit_ohm: f64,
     pub unit: Strip,
+    /// Rows of strips in the trim block
+    pub trim_rows: usize,
     pub network: Network,
     /// Trim range each bank was drawn for at the typical case, MSB first
     pub design_range_lsb: Vec<f64>,
@@ -135,8 +137,8 @@ pub struct Sizing {
     pub body_tc1: f64,
     pub samples: usize,
     pub seed: u64,
-    /// Unit resistances tried before this one, with the reason each failed
-    pub rejected: Vec<(f64, String)>,
+    /// Unit resistances and trim rows of the search not kept, with the reason for each
+    pub rejected: Vec<(f64, usize, String)>,
 }
 
 impl Sizing {
@@ -181,7 +183,7 @@ impl Sizer<'_> {
     }
 
     /// Size every element for one unit resistance
-    pub fn design(&self, unit_ohm: f64) -> Result<Design, String> {
+    pub fn design(&self, unit_ohm: f64, trim_rows: usize) -> Result<Design, String> {
         let spec = self.spec;
         let cases = self.cases();
         let models = self.kit.models(&cases, true)?;
@@ -195,6 +197,7 @@ impl Sizer<'_> {
             design: &design_model,
             coefficient: self.kit.coefficient,
             unit_ohm,
+            trim_rows,
             msb_range_limit_lsb: self.limits.trim_down_lsb.max(self.limits.trim_up_lsb),
             step_limit_lsb: self.limits.trim_step_lsb,
         };
@@ -234,7 +237,8 @@ impl Sizer<'_> {
             for grid in 1..=design::MAX_GRID {
                 match self.trimmed_for_grid(&inputs, &template, &name, weight, ohm, switch, floor, grid, target_sigma) {
                     Ok((element, range, sigma)) => {
-                        let area = design::site_area(&element);
+                        let row = design::trim_strip_max_um(inputs.card.length_for_um(spec.unit_width, unit_ohm).map_err(|e| e.to_string())?, trim_rows);
+                        let area = design::site_area(&element, row);
                         if best.as_ref().is_none_or(|b| area < b.0) {
                             best = Some((area, element, range, sigma));
                         }
@@ -253,6 +257,7 @@ impl Sizer<'_> {
             config: spec.name.to_string(),
             unit_ohm,
             unit,
+            trim_rows,
             network: Network { trimmed, untrimmed, redundant, ladder },
             design_range_lsb: ranges,
             untrimmed_sigma_lsb: sigmas,
@@ -328,9 +333,9 @@ impl Sizer<'_> {
             }
         }
         let x = 1.0 / g;
-        let grid_area = |s: &Strip, n: u32| s.area_um2() * f64::from(n * n);
-        let rc1 = ohms.rc1 * a / grid_area(&element.rc1, element.rc1_grid).sqrt();
-        let rc2_g = a / ohms.rc2 / grid_area(&element.rc2, element.rc2_grid).sqrt();
+        let grid_area = |s: &Strip, series: u32, parallel: u32| s.area_um2() * f64::from(series * parallel);
+        let rc1 = ohms.rc1 * a / grid_area(&element.rc1, element.rc1_series(), element.rc1_grid).sqrt();
+        let rc2_g = a / ohms.rc2 / grid_area(&element.rc2, element.rc2_series(), element.rc2_grid).sqrt();
         let bank = x * x * (rc2_g * rc2_g + branch_var).sqrt();
         let rel = (rc1 * rc1 + bank * bank).sqrt() / total;
         ((element.weight_lsb * rel).powi(2) + target_sigma.powi(2)).sqrt()
@@ -435,35 +440,45 @@ impl Sizer<'_> {
         let corner_cases: Vec<Case> = self.corners.corners.clone();
         let all = self.cases();
         progress(&format!(
-            "{:>10} {:>10} {:>9} {:>9} {:>9} {:>9} {:>11}",
-            "unit kohm", "area um2", "iref uA", "range", "step", "dnl", "yield 38/40"
+            "{:>10} {:>5} {:>10} {:>9} {:>9} {:>9} {:>9} {:>11}",
+            "unit kohm", "rows", "area um2", "iref uA", "range", "step", "dnl", "yield 38/40"
         ));
         let count = ((t.unit_last_ohm - t.unit_first_ohm) / t.unit_step_ohm + 1e-6).floor() as usize + 1;
         let mut best: Option<Sizing> = None;
         for k in 0..count {
             let unit_ohm = t.unit_first_ohm + k as f64 * t.unit_step_ohm;
-            let bound = best.as_ref().map(|b| (b.area.total_um2, b.design.unit_ohm));
-            match self.attempt(unit_ohm, bound, &corner_cases, &all, progress) {
-                Ok(sizing) => {
-                    if let Some(previous) = best.take() {
-                        rejected.push((
-                            previous.design.unit_ohm,
-                            format!("{:.0} um2, larger than at {:.0} kohm", previous.area.total_um2, unit_ohm / 1e3),
-                        ));
+            for rows in design::TRIM_ROWS {
+                let bound = best.as_ref().map(|b| (b.area.total_um2, b.design.unit_ohm));
+                match self.attempt(unit_ohm, rows, bound, &corner_cases, &all, progress) {
+                    Ok(sizing) => {
+                        if let Some(previous) = best.take() {
+                            rejected.push((
+                                previous.design.unit_ohm,
+                                previous.design.trim_rows,
+                                format!(
+                                    "{:.0} um2, larger than at {:.0} kohm with {rows} rows",
+                                    previous.area.total_um2,
+                                    unit_ohm / 1e3
+                                ),
+                            ));
+                        }
+                        best = Some(sizing);
                     }
-                    best = Some(sizing);
+                    Err(reason) => rejected.push((unit_ohm, rows, reason)),
                 }
-                Err(reason) => rejected.push((unit_ohm, reason)),
             }
         }
         match best {
             Some(mut sizing) => {
-                rejected.sort_by(|a, b| a.0.total_cmp(&b.0));
+                rejected.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
                 sizing.rejected = rejected;
                 Ok(sizing)
             }
             None => {
-                let last = rejected.last().map(|(u, r)| format!("{:.0} kohm: {r}", u / 1e3)).unwrap_or_default();
+                let last = rejected
+                    .last()
+                    .map(|(u, rows, r)| format!("{:.0} kohm with {rows} rows: {r}", u / 1e3))
+                    .unwrap_or_default();
                 Err(format!(
                     "{}: no unit resistance from {:.0} to {:.0} kohm meets the specification; the last tried failed at {last}",
                     self.spec.name,
@@ -477,12 +492,13 @@ impl Sizer<'_> {
     fn attempt(
         &self,
         unit_ohm: f64,
+        rows: usize,
         bound: Option<(f64, f64)>,
         corner_cases: &[Case],
         all: &[Case],
         progress: &mut dyn FnMut(&str),
     ) -> Result<Sizing, String> {
-        let design = self.design(unit_ohm)?;
+        let design = self.design(unit_ohm, rows)?;
         let area = area::estimate(self.spec, &design)?;
         let cases = self.evaluate(&design, true)?;
         let iref = cases.iter().map(|c| c.iref_max_ua).fold(0.0, f64::max);
@@ -494,8 +510,9 @@ impl Sizer<'_> {
         let dnl = cases.iter().map(|c| c.dnl_lsb).fold(0.0, f64::max);
         let line = |y: &str| {
             format!(
-                "{:>10.0} {:>10.0} {:>9.1} {:>9.2} {:>9.3} {:>9.3} {:>11}",
+                "{:>10.0} {:>5} {:>10.0} {:>9.1} {:>9.2} {:>9.3} {:>9.3} {:>11}",
                 unit_ohm / 1e3,
+                rows,
                 area.total_um2,
                 iref,
                 range,

@@ -153,11 +153,13 @@ pub struct Branch {
 pub struct TrimmedElement {
     pub name: String,
     pub weight_lsb: f64,
-    /// R_C1: a grid of `rc1_grid` x `rc1_grid` equal strips (strings in parallel)
+    /// R_C1: `rc1_grid` strings in parallel, each of `rc1_grid` x `rc1_segments` equal strips
     pub rc1: Strip,
     pub rc1_grid: u32,
+    pub rc1_segments: u32,
     pub rc2: Strip,
     pub rc2_grid: u32,
+    pub rc2_segments: u32,
     pub branches: Vec<Branch>,
     pub switch: Fingers,
     /// Channel position of the bank's gates; the design puts them near a rail
@@ -234,11 +236,20 @@ fn grid(model: &CaseModel, strip: &Strip, series: u32, parallel: u32, draws: &mu
 }
 
 impl TrimmedElement {
+    /// Strips in series in each of the rc1_grid strings of R_C1
+    pub fn rc1_series(&self) -> u32 {
+        self.rc1_grid * self.rc1_segments
+    }
+
+    pub fn rc2_series(&self) -> u32 {
+        self.rc2_grid * self.rc2_segments
+    }
+
     /// Resistances at one case, taking body errors in a fixed order
     pub fn resolve(&self, model: &CaseModel, draws: &mut dyn Draws) -> TrimmedOhms {
         let ohms = &model.ohms;
-        let rc1 = grid(model, &self.rc1, self.rc1_grid, self.rc1_grid, draws);
-        let rc2 = grid(model, &self.rc2, self.rc2_grid, self.rc2_grid, draws);
+        let rc1 = grid(model, &self.rc1, self.rc1_series(), self.rc1_grid, draws);
+        let rc2 = grid(model, &self.rc2, self.rc2_series(), self.rc2_grid, draws);
         let (pos_high, pos_low) =
             if self.gates_at_rail { (Position::High, Position::Low) } else { (Position::Mid, Position::Mid) };
         let branches = self
@@ -268,7 +279,7 @@ impl Network {
     pub fn draw_count(&self) -> usize {
         let mut count = 0;
         for t in &self.trimmed {
-            count += (t.rc1_grid * t.rc1_grid + t.rc2_grid * t.rc2_grid) as usize;
+            count += (t.rc1_series() * t.rc1_grid + t.rc2_series() * t.rc2_grid) as usize;
             for b in &t.branches {
                 count += b.segments.len() * b.copies as usize;
             }

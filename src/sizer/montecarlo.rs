@@ -46,10 +46,10 @@ pub fn draw_sample(network: &Network, coefficient: f64, rng: &mut Gaussian) -> V
     let mut sigmas = Vec::with_capacity(network.draw_count());
     let sigma = |area: f64| coefficient / area.sqrt();
     for t in &network.trimmed {
-        for _ in 0..t.rc1_grid * t.rc1_grid {
+        for _ in 0..t.rc1_series() * t.rc1_grid {
             sigmas.push(sigma(t.rc1.area_um2()));
         }
-        for _ in 0..t.rc2_grid * t.rc2_grid {
+        for _ in 0..t.rc2_series() * t.rc2_grid {
             sigmas.push(sigma(t.rc2.area_um2()));
         }
         for b in &t.branches {

@@ -258,21 +258,22 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
 
     // Area
     let a = &sizing.area;
-    let _ = writeln!(w, "## Area estimate\n");
+    let _ = writeln!(w, "## Area\n");
     let _ = writeln!(
         w,
-        "The array part follows the drawing's own pitches. The trimmed elements and banks are packed into columns \
-         as tall as the unit strip, beside the array, inside a ring of their own. The switch row counts every finger \
-         of the element switches, the termination copy, the trim gates and one inverter a gate, at the finger pitch \
-         times {:.1} for wells, taps, drivers and wiring. That factor is an estimate until the switch cells are \
-         drawn.\n",
-        super::area::SWITCH_OVERHEAD
+        "These are the bounding boxes that the generator draws from this sizing (`cumin dac`): the array, the \
+         trim block with its strips in rows inside a ring of their own, the switch and gate cells in two columns, \
+         and the routing channels and trunks between them, which take the rest of the bounding box.\n"
     );
     let _ = writeln!(w, "| Part | Area (µm²) |\n|---|---|");
     let _ = writeln!(w, "| Resistor array, {:.2} x {:.2} µm | {:.0} |", a.array_width_um, a.array_height_um, a.array_um2);
-    let _ = writeln!(w, "| Trimmed elements and banks, {} columns, {:.2} µm wide | {:.0} |", a.trim_columns, a.trim_block_width_um, a.trim_um2);
-    let _ = writeln!(w, "| Switches and gates, {} NMOS and {} PMOS fingers | {:.0} |", a.nmos_fingers, a.pmos_fingers, a.switch_um2);
-    let _ = writeln!(w, "| Routing channel | {:.0} |", a.channel_um2);
+    let _ = writeln!(
+        w,
+        "| Trim block, {} strips in {} rows, {:.2} x {:.2} µm | {:.0} |",
+        a.trim_strips, d.trim_rows, a.trim_block_width_um, a.trim_block_height_um, a.trim_um2
+    );
+    let _ = writeln!(w, "| Switch and gate cells, {} NMOS and {} PMOS fingers of switching | {:.0} |", a.nmos_fingers, a.pmos_fingers, a.switch_um2);
+    let _ = writeln!(w, "| Channels, trunks and the space the columns leave | {:.0} |", a.channel_um2);
     let _ = writeln!(
         w,
         "| DAC bounding box, {:.2} x {:.2} µm | {:.0} (limit {:.0}) |\n",
@@ -285,9 +286,9 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
     // Search
     if !sizing.rejected.is_empty() {
         let _ = writeln!(w, "The other unit values of the search:\n");
-        let _ = writeln!(w, "| Unit (kΩ) | Reason |\n|---|---|");
-        for (u, reason) in &sizing.rejected {
-            let _ = writeln!(w, "| {:.0} | {reason} |", u / 1e3);
+        let _ = writeln!(w, "| Unit (kΩ) | Trim rows | Reason |\n|---|---|---|");
+        for (u, rows, reason) in &sizing.rejected {
+            let _ = writeln!(w, "| {:.0} | {rows} | {reason} |", u / 1e3);
         }
         let _ = writeln!(w);
     }
@@ -332,7 +333,7 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         spec.sizing.step_lsb,
         step.step_lsb,
         step.site_um2,
-        super::design::site_area(&net.trimmed[0]),
+        super::design::site_area(&net.trimmed[0], super::design::trim_strip_max_um(d.unit.length_um, d.trim_rows)),
         step.area_um2,
         sizing.area.total_um2
     );

@@ -17,8 +17,11 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `cumin devices` | build/kit/devices.toml | on-resistance of one NMOS and one PMOS finger (W = 1 µm, L = 0.15 µm) at the 0 V rail, mid-rail and the vdd rail, at all 27 cases |
 | `cumin size adc10` | build/adc10/sizing.toml, build/adc10/sizing_adc10.md | the sizer, and the study of the MSB trimmed alone |
 | `cumin array adc10` | build/adc10/dac_adc10_array.* | the resistor array from the sizing |
+| `cumin cells adc10` | build/adc10/dac_adc10_sw_* and _tg_* | the switch and trim gate cells |
+| `cumin trim adc10` | build/adc10/dac_adc10_trim.* | the trim block |
+| `cumin dac adc10` | build/adc10/dac_adc10.* | the whole DAC |
 
-`make commit-views` copies the small views and the sizing report into `views/` and `doc/`, where sign-off compares them with a fresh build.
+`make commit-views` copies the small views and the sizing report into `views/` and `doc/`, where sign-off compares them with a fresh build. `make ring-check` runs the guard ring check (scripts/ring_check.py, with KLayout's Python) on the drawn DAC: it passes only where every resistor body lies inside a closed P+ tap ring of at least the kit's minimum width that is contacted to met1 along its whole length.
 
 `make test` is the test command that CI runs through `.ci/run`.
 
@@ -29,6 +32,7 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | Rust (cargo) | the generator and its tests |
 | ngspice 45 | simulations of the kit's devices |
 | Magic, Netgen, KLayout | used by `signoff` for DRC, LVS and extraction |
+| KLayout's Python module (`$PYTHON_EXE`) | the ring check |
 | `signoff` | the project's sign-off |
 | the sky130A kit in `$PDK_ROOT` | device models and rules; nothing else is read from outside |
 
@@ -38,13 +42,35 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 
 | Cell | State | Views |
 |---|---|---|
+| `dac_adc10` | drawn, DRC, LVS and extraction in sign-off; no linearity or trim bench yet | GDS, LEF, SPICE |
 | `dac_adc10_array` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
-| `dac_adc10` | sized (doc/sizing_adc10.md), not drawn yet | none |
+| `dac_adc10_trim` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
+| `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (8 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | register file | not built yet | none |
+
+### dac_adc10
+
+The DAC holds the resistor array, the trim block and 38 cells of switches and trim gates. From left to right it has a column of the switches of the ladder legs, the termination, the redundant element and MSB-3, a routing channel, the array, the trim block, a second channel, and a column of the three trimmed elements' switches and the 24 trim gates. The channels carry one met3 lane a net, reached on met2 from one side and on met4 from the other, and met4 trunks below the blocks carry the supplies and VG across.
+
+| Port | Direction | Description |
+|---|---|---|
+| D0 to D10 | input | DAC code; D10 is the MSB, D6 the redundant element, D5 to D0 the ladder |
+| TM0_0 to TM0_7 | input | trim code of MSB-2, bit 0 first; 1 turns a bank branch on |
+| TM1_0 to TM1_7 | input | trim code of MSB-1 |
+| TM2_0 to TM2_7 | input | trim code of the MSB |
+| VREFP, VREFN | supply | references of the element switches |
+| VG | inout | summing node, held by the virtual ground |
+| VDD, VSS | supply | switch drivers, trim gates and the guard rings |
+
+D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
+
+The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 1 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
+
+`dac_adc10_trim` holds R_C1, R_C2 and the bank strings of the three trimmed elements as res_xhigh_po strips in rows, inside a P+ ring of its own. Its ports are VG, S_msb, S_msb1 and S_msb2 (the switched end of each element, where R_C2 and the bank gates meet) and B_msb_0 to B_msb2_7 (the string end of each bank branch, towards its gate).
 
 ### dac_adc10_array
 
-The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (200 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
+The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (190 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
 
 | Element | Code bit | Units | Value |
 |---|---|---|---|
@@ -82,7 +108,8 @@ The sizer sizes the whole DAC for each unit resistance of its search and keeps t
 | `benches/` | ngspice testbenches, and `benches/study/` for design studies |
 | `signoff/` | sign-off configurations, the locked limits copied from the specification, and `pending` |
 | `views/` | small generated views that sign-off compares with a fresh build (`make commit-views` refreshes them) |
-| `tests/` | Rust tests of the equations, the kit card, the matching fit, the device table, the sizer and its cases (`tests/cases/`), the array and its bench |
+| `scripts/` | the ring check and the script that draws its test layouts |
+| `tests/` | Rust tests of the equations, the kit card, the matching fit, the device table, the sizer and its cases (`tests/cases/`), the cells, the ring check, the array and its bench; planted faults in `tests/faults/` |
 | `doc/` | the design review table and the generated sizing report |
 
 GDS files, waveforms and extraction output are written under `build/` and never committed.

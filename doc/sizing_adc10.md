@@ -4,18 +4,18 @@ This report is written by `cumin size adc10` (`make sizing`) and copied into doc
 
 ## Design
 
-The unit resistor is 200 kΩ, a res_xhigh_po strip of 1.41 x 135.365 um with both heads. The sizer sized the whole DAC for every unit value from 100 kΩ in steps of 10 kΩ up to 400 kΩ and kept the design of least area among those that met every figure below. Every switch is built from unit fingers (W = 1 µm, L = 0.15 µm), and each element's switch has the leg switch's fingers times the element's conductance over a leg's, so that on-resistance is the same share of every element.
+The unit resistor is 190 kΩ, a res_xhigh_po strip of 1.41 x 128.595 um with both heads. The sizer sized the whole DAC for every unit value from 100 kΩ in steps of 10 kΩ up to 400 kΩ and kept the design of least area among those that met every figure below. Every switch is built from unit fingers (W = 1 µm, L = 0.15 µm), and each element's switch has the leg switch's fingers times the element's conductance over a leg's, so that on-resistance is the same share of every element.
 
 | Element | Weight (LSB) | Built from | Switch fingers (NMOS / PMOS) |
 |---|---|---|---|
-| msb | 512 | R_C1 + (R_C2 \|\| bank), trimmed | 32 / 144 |
-| msb1 | 256 | R_C1 + (R_C2 \|\| bank), trimmed | 16 / 72 |
-| msb2 | 128 | R_C1 + (R_C2 \|\| bank), trimmed | 8 / 36 |
-| msb3 | 64 | 2 strings of 2 units | 4 / 18 |
-| redundant | 64 | 2 strings of 2 units | 4 / 18 |
-| ladder legs | 32 to 1 | 2 units each | 2 / 9 |
+| msb | 512 | R_C1 + (R_C2 \|\| bank), trimmed | 48 / 208 |
+| msb1 | 256 | R_C1 + (R_C2 \|\| bank), trimmed | 24 / 104 |
+| msb2 | 128 | R_C1 + (R_C2 \|\| bank), trimmed | 12 / 52 |
+| msb3 | 64 | 2 strings of 2 units | 6 / 26 |
+| redundant | 64 | 2 strings of 2 units | 6 / 26 |
+| ladder legs | 32 to 1 | 2 units each | 3 / 13 |
 | ladder series | | 1 unit each, no switch | |
-| termination | | 2 units | 2 / 9 (NMOS on) |
+| termination | | 2 units | 3 / 13 (NMOS on) |
 
 ## Trimmed elements
 
@@ -23,48 +23,48 @@ R_C2 and the bank sit at the switched end, so the bank's transmission gates see 
 
 | Element | R_C1 | R_C2 | Range (LSB) | Untrimmed sigma (LSB) |
 |---|---|---|---|---|
-| msb | 2 x 2 of 1.41 x 13.605 um | 2 x 2 of 1.41 x 4.235 um | ±23.99 | 2.410 |
-| msb1 | 2 x 2 of 1.41 x 31.250 um | 2 x 2 of 1.41 x 3.825 um | ±7.29 | 0.902 |
-| msb2 | 1 x 1 of 1.41 x 60.800 um | 1 x 1 of 1.41 x 10.280 um | ±4.87 | 0.618 |
+| msb | 2 x 2 of 1.41 x 12.955 um | 2 x 2 of 1.41 x 3.985 um | ±23.91 | 2.475 |
+| msb1 | 1 x 1 of 1.41 x 27.455 um | 1 x 1 of 1.41 x 6.980 um | ±13.92 | 1.723 |
+| msb2 | 1 x 1 of 1.41 x 28.790 um | 1 x 1 of 1.41 x 9.980 um | ±4.97 | 0.634 |
 
 Bank of msb:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 3 of 0.35 x 122.195 um | 1 / 4 |
-| 1 | 1 | 2 of 0.35 x 91.625 um | 1 / 4 |
-| 2 | 1 | 1 of 0.35 x 91.565 um | 1 / 4 |
-| 3 | 1 | 1 of 0.35 x 45.740 um | 1 / 4 |
-| 4 | 1 | 1 of 0.69 x 53.300 um | 1 / 4 |
-| 5 | 1 | 1 of 1.41 x 56.900 um | 2 / 9 |
-| 6 | 1 | 1 of 2.85 x 58.675 um | 4 / 18 |
-| 7 | 2 | 1 of 5.73 x 119.190 um | 8 / 35 |
+| 0 | 1 | 10 of 0.35 x 34.235 um | 1 / 4 |
+| 1 | 1 | 5 of 0.35 x 34.220 um | 1 / 4 |
+| 2 | 1 | 3 of 0.35 x 28.505 um | 1 / 4 |
+| 3 | 1 | 2 of 0.35 x 21.355 um | 1 / 4 |
+| 4 | 1 | 2 of 0.69 x 24.940 um | 2 / 9 |
+| 5 | 3 | 1 of 0.35 x 31.995 um | 3 / 13 |
+| 6 | 1 | 2 of 2.85 x 27.365 um | 5 / 22 |
+| 7 | 3 | 3 of 2.85 x 27.350 um | 9 / 40 |
 
 Bank of msb1:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 2 of 0.35 x 98.515 um | 1 / 4 |
-| 1 | 1 | 1 of 0.35 x 98.455 um | 1 / 4 |
-| 2 | 1 | 1 of 0.35 x 49.185 um | 1 / 4 |
-| 3 | 1 | 1 of 0.35 x 24.550 um | 1 / 4 |
-| 4 | 1 | 1 of 0.35 x 12.290 um | 2 / 9 |
-| 5 | 1 | 1 of 0.35 x 6.160 um | 4 / 18 |
-| 6 | 1 | 1 of 0.69 x 7.165 um | 7 / 31 |
-| 7 | 1 | 1 of 2.85 x 15.720 um | 14 / 62 |
+| 0 | 1 | 11 of 0.35 x 32.580 um | 1 / 4 |
+| 1 | 1 | 6 of 0.35 x 29.855 um | 1 / 4 |
+| 2 | 1 | 3 of 0.35 x 29.835 um | 1 / 4 |
+| 3 | 1 | 2 of 0.35 x 22.355 um | 1 / 4 |
+| 4 | 1 | 1 of 0.35 x 22.295 um | 1 / 4 |
+| 5 | 1 | 1 of 0.69 x 26.040 um | 2 / 9 |
+| 6 | 1 | 1 of 1.41 x 27.775 um | 4 / 18 |
+| 7 | 1 | 1 of 2.85 x 28.620 um | 8 / 35 |
 
 Bank of msb2:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 4 of 0.35 x 131.665 um | 1 / 4 |
-| 1 | 1 | 2 of 0.35 x 131.635 um | 1 / 4 |
-| 2 | 1 | 1 of 0.35 x 131.580 um | 1 / 4 |
-| 3 | 1 | 1 of 0.35 x 65.745 um | 1 / 4 |
-| 4 | 1 | 1 of 0.35 x 32.830 um | 1 / 4 |
-| 5 | 1 | 1 of 0.35 x 16.430 um | 2 / 9 |
-| 6 | 1 | 1 of 0.35 x 8.220 um | 3 / 13 |
-| 7 | 1 | 1 of 0.69 x 9.580 um | 6 / 26 |
+| 0 | 1 | 15 of 0.35 x 34.100 um | 1 / 4 |
+| 1 | 1 | 8 of 0.35 x 31.965 um | 1 / 4 |
+| 2 | 1 | 4 of 0.35 x 31.950 um | 1 / 4 |
+| 3 | 1 | 2 of 0.35 x 31.920 um | 1 / 4 |
+| 4 | 1 | 1 of 0.35 x 31.860 um | 1 / 4 |
+| 5 | 1 | 1 of 0.35 x 15.950 um | 2 / 9 |
+| 6 | 1 | 1 of 0.35 x 7.980 um | 3 / 13 |
+| 7 | 1 | 1 of 0.69 x 9.295 um | 6 / 26 |
 
 ## Figures at every case
 
@@ -72,45 +72,45 @@ These figures include the card's body temperature coefficient (-2.470e-3 per kel
 
 | Case | Trim codes | DNL | INL | Untrimmed DNL | MSB down | MSB up | MSB step | Iref (µA) | Switch share | Gate share |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -40C 1.62V | 123, 125, 127 | 0.185 | 0.092 | 0.519 | 27.37 | 19.66 | 0.267 | 61.9 | 0.099% | 0.53% |
-| tt -40C 1.8V | 123, 125, 127 | 0.177 | 0.088 | 0.527 | 27.36 | 19.70 | 0.267 | 68.8 | 0.086% | 0.46% |
-| tt -40C 1.98V | 123, 124, 126 | 0.086 | 0.046 | 0.532 | 27.35 | 19.72 | 0.267 | 75.7 | 0.078% | 0.42% |
-| tt 27C 1.62V | 129, 130, 129 | 0.023 | 0.029 | 0.044 | 28.22 | 18.90 | 0.268 | 73.0 | 0.116% | 0.61% |
-| tt 27C 1.8V | 129, 130, 129 | 0.027 | 0.030 | 0.040 | 28.20 | 18.94 | 0.268 | 81.1 | 0.103% | 0.54% |
-| tt 27C 1.98V | 129, 130, 129 | 0.029 | 0.031 | 0.037 | 28.19 | 18.97 | 0.268 | 89.2 | 0.095% | 0.50% |
-| tt 125C 1.62V | 131, 131, 129 | 0.106 | 0.077 | 0.242 | 28.55 | 18.50 | 0.268 | 93.0 | 0.193% | 0.97% |
-| tt 125C 1.8V | 130, 130, 129 | 0.030 | 0.027 | 0.229 | 28.53 | 18.56 | 0.268 | 103.4 | 0.173% | 0.88% |
-| tt 125C 1.98V | 130, 130, 129 | 0.028 | 0.024 | 0.220 | 28.51 | 18.60 | 0.268 | 113.7 | 0.160% | 0.81% |
-| slow -40C 1.62V | 123, 124, 126 | 0.049 | 0.035 | 0.596 | 27.26 | 19.76 | 0.267 | 53.4 | 0.098% | 0.52% |
-| slow -40C 1.8V | 122, 124, 126 | 0.193 | 0.097 | 0.605 | 27.24 | 19.80 | 0.267 | 59.3 | 0.083% | 0.44% |
-| slow -40C 1.98V | 122, 124, 126 | 0.188 | 0.094 | 0.610 | 27.23 | 19.82 | 0.267 | 65.3 | 0.075% | 0.40% |
-| slow 27C 1.62V | 129, 129, 129 | 0.128 | 0.077 | 0.035 | 28.12 | 18.98 | 0.268 | 63.5 | 0.116% | 0.61% |
-| slow 27C 1.8V | 127, 127, 127 | 0.051 | 0.042 | 0.046 | 28.10 | 19.03 | 0.268 | 70.5 | 0.103% | 0.53% |
-| slow 27C 1.98V | 127, 127, 127 | 0.048 | 0.039 | 0.052 | 28.09 | 19.06 | 0.268 | 77.5 | 0.094% | 0.49% |
-| slow 125C 1.62V | 130, 130, 129 | 0.034 | 0.031 | 0.237 | 28.54 | 18.50 | 0.268 | 82.5 | 0.198% | 1.00% |
-| slow 125C 1.8V | 130, 130, 129 | 0.030 | 0.027 | 0.223 | 28.52 | 18.56 | 0.268 | 91.7 | 0.177% | 0.89% |
-| slow 125C 1.98V | 130, 130, 129 | 0.028 | 0.028 | 0.214 | 28.50 | 18.60 | 0.268 | 100.8 | 0.163% | 0.82% |
-| fast -40C 1.62V | 124, 125, 127 | 0.105 | 0.055 | 0.420 | 27.53 | 19.53 | 0.267 | 73.5 | 0.103% | 0.55% |
-| fast -40C 1.8V | 124, 125, 127 | 0.097 | 0.051 | 0.428 | 27.51 | 19.56 | 0.267 | 81.6 | 0.091% | 0.49% |
-| fast -40C 1.98V | 124, 125, 127 | 0.093 | 0.049 | 0.433 | 27.51 | 19.58 | 0.267 | 89.8 | 0.084% | 0.45% |
-| fast 27C 1.62V | 130, 130, 129 | 0.099 | 0.064 | 0.122 | 28.36 | 18.78 | 0.268 | 85.8 | 0.118% | 0.63% |
-| fast 27C 1.8V | 130, 130, 129 | 0.108 | 0.066 | 0.112 | 28.34 | 18.82 | 0.268 | 95.3 | 0.106% | 0.56% |
-| fast 27C 1.98V | 130, 130, 129 | 0.114 | 0.067 | 0.106 | 28.33 | 18.84 | 0.268 | 104.9 | 0.098% | 0.52% |
-| fast 125C 1.62V | 131, 131, 129 | 0.073 | 0.062 | 0.275 | 28.60 | 18.46 | 0.268 | 107.4 | 0.192% | 0.97% |
-| fast 125C 1.8V | 131, 131, 129 | 0.086 | 0.065 | 0.262 | 28.58 | 18.51 | 0.268 | 119.3 | 0.174% | 0.88% |
-| fast 125C 1.98V | 131, 131, 129 | 0.094 | 0.066 | 0.254 | 28.56 | 18.55 | 0.268 | 131.3 | 0.161% | 0.81% |
+| tt -40C 1.62V | 123, 126, 126 | 0.047 | 0.035 | 0.582 | 27.17 | 19.72 | 0.267 | 65.2 | 0.072% | 0.54% |
+| tt -40C 1.8V | 122, 125, 125 | 0.103 | 0.075 | 0.586 | 27.16 | 19.75 | 0.267 | 72.5 | 0.063% | 0.47% |
+| tt -40C 1.98V | 122, 125, 125 | 0.100 | 0.073 | 0.589 | 27.15 | 19.77 | 0.267 | 79.7 | 0.057% | 0.43% |
+| tt 27C 1.62V | 129, 129, 129 | 0.082 | 0.047 | 0.036 | 28.04 | 18.93 | 0.268 | 76.8 | 0.084% | 0.63% |
+| tt 27C 1.8V | 126, 127, 127 | 0.184 | 0.092 | 0.041 | 28.03 | 18.97 | 0.268 | 85.3 | 0.074% | 0.55% |
+| tt 27C 1.98V | 126, 127, 127 | 0.183 | 0.091 | 0.043 | 28.03 | 18.99 | 0.268 | 93.8 | 0.068% | 0.51% |
+| tt 125C 1.62V | 131, 130, 129 | 0.146 | 0.085 | 0.156 | 28.37 | 18.56 | 0.268 | 98.0 | 0.135% | 0.94% |
+| tt 125C 1.8V | 130, 129, 129 | 0.073 | 0.053 | 0.150 | 28.35 | 18.61 | 0.268 | 108.9 | 0.121% | 0.84% |
+| tt 125C 1.98V | 130, 129, 129 | 0.076 | 0.053 | 0.146 | 28.34 | 18.64 | 0.269 | 119.8 | 0.112% | 0.78% |
+| slow -40C 1.62V | 122, 125, 125 | 0.095 | 0.052 | 0.660 | 27.04 | 19.83 | 0.267 | 56.2 | 0.071% | 0.53% |
+| slow -40C 1.8V | 122, 125, 125 | 0.089 | 0.048 | 0.664 | 27.03 | 19.86 | 0.267 | 62.5 | 0.061% | 0.46% |
+| slow -40C 1.98V | 122, 125, 125 | 0.085 | 0.046 | 0.666 | 27.03 | 19.88 | 0.267 | 68.7 | 0.055% | 0.41% |
+| slow 27C 1.62V | 126, 127, 127 | 0.120 | 0.070 | 0.102 | 27.94 | 19.02 | 0.268 | 66.8 | 0.083% | 0.63% |
+| slow 27C 1.8V | 126, 127, 127 | 0.118 | 0.066 | 0.107 | 27.93 | 19.06 | 0.268 | 74.2 | 0.073% | 0.55% |
+| slow 27C 1.98V | 126, 127, 127 | 0.116 | 0.063 | 0.110 | 27.92 | 19.08 | 0.268 | 81.6 | 0.066% | 0.50% |
+| slow 125C 1.62V | 130, 130, 129 | 0.069 | 0.058 | 0.149 | 28.36 | 18.56 | 0.268 | 86.9 | 0.139% | 0.96% |
+| slow 125C 1.8V | 130, 129, 129 | 0.080 | 0.057 | 0.143 | 28.34 | 18.61 | 0.268 | 96.5 | 0.124% | 0.86% |
+| slow 125C 1.98V | 130, 129, 129 | 0.084 | 0.057 | 0.139 | 28.33 | 18.64 | 0.268 | 106.2 | 0.114% | 0.79% |
+| fast -40C 1.62V | 123, 126, 126 | 0.146 | 0.073 | 0.483 | 27.33 | 19.58 | 0.267 | 77.4 | 0.075% | 0.57% |
+| fast -40C 1.8V | 123, 126, 126 | 0.144 | 0.072 | 0.487 | 27.32 | 19.61 | 0.267 | 86.0 | 0.066% | 0.50% |
+| fast -40C 1.98V | 123, 126, 126 | 0.143 | 0.071 | 0.489 | 27.31 | 19.62 | 0.267 | 94.6 | 0.061% | 0.46% |
+| fast 27C 1.62V | 129, 129, 129 | 0.017 | 0.021 | 0.055 | 28.19 | 18.80 | 0.268 | 90.3 | 0.086% | 0.65% |
+| fast 27C 1.8V | 129, 129, 129 | 0.022 | 0.021 | 0.051 | 28.18 | 18.84 | 0.268 | 100.4 | 0.077% | 0.58% |
+| fast 27C 1.98V | 129, 129, 129 | 0.026 | 0.021 | 0.048 | 28.17 | 18.86 | 0.268 | 110.4 | 0.071% | 0.54% |
+| fast 125C 1.62V | 131, 130, 130 | 0.079 | 0.052 | 0.189 | 28.42 | 18.52 | 0.268 | 113.1 | 0.135% | 0.94% |
+| fast 125C 1.8V | 131, 130, 129 | 0.119 | 0.077 | 0.183 | 28.41 | 18.56 | 0.269 | 125.7 | 0.122% | 0.85% |
+| fast 125C 1.98V | 130, 129, 129 | 0.043 | 0.038 | 0.180 | 28.40 | 18.59 | 0.269 | 138.2 | 0.113% | 0.78% |
 
 The worst of the 27 cases, with the card's coefficient and as ngspice 45 will show it:
 
 | Figure | Limit | With coefficient | Case | As ngspice shows | Case |
 |---|---|---|---|---|---|
-| DNL after trim (LSB) | at most 0.5 | 0.193 | slow -40C 1.8V | 0.196 | tt 125C 1.8V |
-| INL after trim (LSB) | at most 1 | 0.097 | slow -40C 1.8V | 0.098 | tt 125C 1.8V |
-| MSB trim range down (LSB) | at least 16 | 27.234 | slow -40C 1.98V | 27.303 | slow 125C 1.98V |
-| MSB trim range up (LSB) | at least 16 | 18.460 | fast 125C 1.62V | 18.796 | fast 27C 1.62V |
-| MSB largest step (LSB) | at most 0.5 | 0.268 | fast 125C 1.98V | 0.268 | fast 27C 1.98V |
-| Reference current (µA) | at most 250 | 131.286 | fast 125C 1.98V | 104.405 | fast 27C 1.98V |
-| Switch on-resistance share | at most 0.2% (design) | 0.198 | slow 125C 1.62V | 0.153 | fast 125C 1.62V |
+| DNL after trim (LSB) | at most 0.5 | 0.184 | tt 27C 1.8V | 0.178 | fast -40C 1.62V |
+| INL after trim (LSB) | at most 1 | 0.092 | tt 27C 1.8V | 0.089 | fast -40C 1.62V |
+| MSB trim range down (LSB) | at least 16 | 27.029 | slow -40C 1.98V | 27.083 | slow 125C 1.98V |
+| MSB trim range up (LSB) | at least 16 | 18.516 | fast 125C 1.62V | 18.826 | fast 27C 1.62V |
+| MSB largest step (LSB) | at most 0.5 | 0.269 | fast 125C 1.98V | 0.268 | fast 27C 1.98V |
+| Reference current (µA) | at most 250 | 138.221 | fast 125C 1.98V | 109.919 | fast 27C 1.98V |
+| Switch on-resistance share | at most 0.2% (design) | 0.139 | slow 125C 1.62V | 0.107 | fast 125C 1.62V |
 
 The trim figures of MSB-1 and MSB-2 are in build/adc10/sizing.toml under their own names; no row of the specification judges them.
 
@@ -120,80 +120,173 @@ The weight Monte Carlo draws every strip's body error from the fitted coefficien
 
 | Case | Passed | Saturated | Worst DNL | Worst INL | Yield | Chance of 38 of 40 |
 |---|---|---|---|---|---|---|
-| tt -40C 1.62V | 3976 of 4000 | 0 | 0.712 | 0.524 | 99.40% | 0.9982 |
-| tt -40C 1.8V | 3981 of 4000 | 0 | 0.721 | 0.528 | 99.52% | 0.9991 |
-| tt -40C 1.98V | 3982 of 4000 | 0 | 0.726 | 0.531 | 99.55% | 0.9992 |
-| tt 27C 1.62V | 3970 of 4000 | 0 | 0.685 | 0.516 | 99.25% | 0.9966 |
-| tt 27C 1.8V | 3970 of 4000 | 0 | 0.676 | 0.521 | 99.25% | 0.9966 |
-| tt 27C 1.98V | 3976 of 4000 | 0 | 0.705 | 0.519 | 99.40% | 0.9982 |
-| tt 125C 1.62V | 3976 of 4000 | 0 | 0.655 | 0.523 | 99.40% | 0.9982 |
-| tt 125C 1.8V | 3977 of 4000 | 0 | 0.670 | 0.529 | 99.42% | 0.9984 |
-| tt 125C 1.98V | 3977 of 4000 | 0 | 0.679 | 0.533 | 99.42% | 0.9984 |
-| slow -40C 1.62V | 3971 of 4000 | 0 | 0.626 | 0.520 | 99.28% | 0.9969 |
-| slow -40C 1.8V | 3971 of 4000 | 0 | 0.635 | 0.524 | 99.28% | 0.9969 |
-| slow -40C 1.98V | 3970 of 4000 | 0 | 0.640 | 0.527 | 99.25% | 0.9966 |
-| slow 27C 1.62V | 3971 of 4000 | 0 | 0.753 | 0.525 | 99.28% | 0.9969 |
-| slow 27C 1.8V | 3975 of 4000 | 0 | 0.609 | 0.509 | 99.38% | 0.9980 |
-| slow 27C 1.98V | 3973 of 4000 | 0 | 0.603 | 0.512 | 99.33% | 0.9975 |
-| slow 125C 1.62V | 3975 of 4000 | 0 | 0.660 | 0.523 | 99.38% | 0.9980 |
-| slow 125C 1.8V | 3977 of 4000 | 0 | 0.676 | 0.530 | 99.42% | 0.9984 |
-| slow 125C 1.98V | 3976 of 4000 | 0 | 0.686 | 0.534 | 99.40% | 0.9982 |
-| fast -40C 1.62V | 3972 of 4000 | 0 | 0.742 | 0.530 | 99.30% | 0.9972 |
-| fast -40C 1.8V | 3974 of 4000 | 0 | 0.750 | 0.534 | 99.35% | 0.9977 |
-| fast -40C 1.98V | 3972 of 4000 | 0 | 0.755 | 0.536 | 99.30% | 0.9972 |
-| fast 27C 1.62V | 3975 of 4000 | 0 | 0.734 | 0.518 | 99.38% | 0.9980 |
-| fast 27C 1.8V | 3976 of 4000 | 0 | 0.744 | 0.522 | 99.40% | 0.9982 |
-| fast 27C 1.98V | 3978 of 4000 | 0 | 0.750 | 0.525 | 99.45% | 0.9986 |
-| fast 125C 1.62V | 3969 of 4000 | 0 | 0.728 | 0.542 | 99.22% | 0.9963 |
-| fast 125C 1.8V | 3976 of 4000 | 0 | 0.637 | 0.522 | 99.40% | 0.9982 |
-| fast 125C 1.98V | 3975 of 4000 | 0 | 0.655 | 0.526 | 99.38% | 0.9980 |
+| tt -40C 1.62V | 3973 of 4000 | 0 | 0.584 | 0.444 | 99.33% | 0.9975 |
+| tt -40C 1.8V | 3975 of 4000 | 0 | 0.584 | 0.446 | 99.38% | 0.9980 |
+| tt -40C 1.98V | 3973 of 4000 | 0 | 0.599 | 0.447 | 99.33% | 0.9975 |
+| tt 27C 1.62V | 3975 of 4000 | 0 | 0.726 | 0.453 | 99.38% | 0.9980 |
+| tt 27C 1.8V | 3974 of 4000 | 0 | 0.724 | 0.457 | 99.35% | 0.9977 |
+| tt 27C 1.98V | 3977 of 4000 | 0 | 0.687 | 0.459 | 99.42% | 0.9984 |
+| tt 125C 1.62V | 3964 of 4000 | 0 | 0.615 | 0.471 | 99.10% | 0.9944 |
+| tt 125C 1.8V | 3968 of 4000 | 0 | 0.611 | 0.476 | 99.20% | 0.9959 |
+| tt 125C 1.98V | 3970 of 4000 | 0 | 0.608 | 0.479 | 99.25% | 0.9966 |
+| slow -40C 1.62V | 3973 of 4000 | 0 | 0.681 | 0.457 | 99.33% | 0.9975 |
+| slow -40C 1.8V | 3970 of 4000 | 0 | 0.679 | 0.474 | 99.25% | 0.9966 |
+| slow -40C 1.98V | 3971 of 4000 | 0 | 0.678 | 0.472 | 99.28% | 0.9969 |
+| slow 27C 1.62V | 3966 of 4000 | 0 | 0.624 | 0.447 | 99.15% | 0.9952 |
+| slow 27C 1.8V | 3969 of 4000 | 0 | 0.622 | 0.451 | 99.22% | 0.9963 |
+| slow 27C 1.98V | 3968 of 4000 | 0 | 0.621 | 0.454 | 99.20% | 0.9959 |
+| slow 125C 1.62V | 3969 of 4000 | 0 | 0.607 | 0.472 | 99.22% | 0.9963 |
+| slow 125C 1.8V | 3968 of 4000 | 0 | 0.603 | 0.477 | 99.20% | 0.9959 |
+| slow 125C 1.98V | 3969 of 4000 | 0 | 0.600 | 0.480 | 99.22% | 0.9963 |
+| fast -40C 1.62V | 3965 of 4000 | 0 | 0.606 | 0.453 | 99.12% | 0.9948 |
+| fast -40C 1.8V | 3963 of 4000 | 0 | 0.607 | 0.456 | 99.08% | 0.9939 |
+| fast -40C 1.98V | 3962 of 4000 | 0 | 0.609 | 0.457 | 99.05% | 0.9935 |
+| fast 27C 1.62V | 3966 of 4000 | 0 | 0.651 | 0.503 | 99.15% | 0.9952 |
+| fast 27C 1.8V | 3969 of 4000 | 0 | 0.656 | 0.507 | 99.22% | 0.9963 |
+| fast 27C 1.98V | 3969 of 4000 | 0 | 0.658 | 0.509 | 99.22% | 0.9963 |
+| fast 125C 1.62V | 3965 of 4000 | 0 | 0.609 | 0.464 | 99.12% | 0.9948 |
+| fast 125C 1.8V | 3962 of 4000 | 0 | 0.606 | 0.468 | 99.05% | 0.9935 |
+| fast 125C 1.98V | 3967 of 4000 | 0 | 0.605 | 0.471 | 99.17% | 0.9956 |
 
-## Area estimate
+## Area
 
-The array part follows the drawing's own pitches. The trimmed elements and banks are packed into columns as tall as the unit strip, beside the array, inside a ring of their own. The switch row counts every finger of the element switches, the termination copy, the trim gates and one inverter a gate, at the finger pitch times 2.5 for wells, taps, drivers and wiring. That factor is an estimate until the switch cells are drawn.
+These are the bounding boxes that the generator draws from this sizing (`cumin dac`): the array, the trim block with its strips in rows inside a ring of their own, the switch and gate cells in two columns, and the routing channels and trunks between them, which take the rest of the bounding box.
 
 | Part | Area (µm²) |
 |---|---|
-| Resistor array, 61.34 x 157.16 µm | 9640 |
-| Trimmed elements and banks, 23 columns, 46.18 µm wide | 7257 |
-| Switches and gates, 168 NMOS and 661 PMOS fingers | 1123 |
-| Routing channel | 1140 |
-| DAC bounding box, 107.52 x 178.20 µm | 19160 (limit 20000) |
+| Resistor array, 61.34 x 150.38 µm | 9225 |
+| Trim block, 108 strips in 3 rows, 57.60 x 154.01 µm | 8871 |
+| Switch and gate cells, 175 NMOS and 757 PMOS fingers of switching | 2700 |
+| Channels, trunks and the space the columns leave | 12159 |
+| DAC bounding box, 195.54 x 168.53 µm | 32954 (limit 20000) |
 
 The other unit values of the search:
 
-| Unit (kΩ) | Reason |
-|---|---|
-| 100 | reference current 262.6 uA over the budget |
-| 110 | modelled chance of 38 of 40 is 0.6712 at slow 125C 1.62V |
-| 120 | modelled chance of 38 of 40 is 0.7985 at fast -40C 1.98V |
-| 130 | modelled chance of 38 of 40 is 0.8800 at slow 125C 1.62V |
-| 140 | modelled chance of 38 of 40 is 0.9256 at slow 125C 1.62V |
-| 150 | modelled chance of 38 of 40 is 0.9515 at fast -40C 1.98V |
-| 160 | modelled chance of 38 of 40 is 0.9750 at tt 27C 1.8V |
-| 170 | modelled chance of 38 of 40 is 0.9877 at slow 125C 1.62V |
-| 180 | 19231 um2, larger than at 200 kohm |
-| 190 | modelled chance of 38 of 40 is 0.9891 at tt 27C 1.8V |
-| 210 | 20317 um2, not smaller than the 19160 um2 at 200 kohm |
-| 220 | 21543 um2, not smaller than the 19160 um2 at 200 kohm |
-| 230 | 21963 um2, not smaller than the 19160 um2 at 200 kohm |
-| 240 | 22227 um2, not smaller than the 19160 um2 at 200 kohm |
-| 250 | 23137 um2, not smaller than the 19160 um2 at 200 kohm |
-| 260 | 23435 um2, not smaller than the 19160 um2 at 200 kohm |
-| 270 | 22899 um2, not smaller than the 19160 um2 at 200 kohm |
-| 280 | 23881 um2, not smaller than the 19160 um2 at 200 kohm |
-| 290 | 23981 um2, not smaller than the 19160 um2 at 200 kohm |
-| 300 | 24410 um2, not smaller than the 19160 um2 at 200 kohm |
-| 310 | 25331 um2, not smaller than the 19160 um2 at 200 kohm |
-| 320 | 25718 um2, not smaller than the 19160 um2 at 200 kohm |
-| 330 | 26653 um2, not smaller than the 19160 um2 at 200 kohm |
-| 340 | 27587 um2, not smaller than the 19160 um2 at 200 kohm |
-| 350 | 27793 um2, not smaller than the 19160 um2 at 200 kohm |
-| 360 | 28372 um2, not smaller than the 19160 um2 at 200 kohm |
-| 370 | 28208 um2, not smaller than the 19160 um2 at 200 kohm |
-| 380 | 28706 um2, not smaller than the 19160 um2 at 200 kohm |
-| 390 | 29041 um2, not smaller than the 19160 um2 at 200 kohm |
-| 400 | 29665 um2, not smaller than the 19160 um2 at 200 kohm |
+| Unit (kΩ) | Trim rows | Reason |
+|---|---|---|
+| 100 | 1 | reference current 262.6 uA over the budget |
+| 100 | 2 | reference current 262.6 uA over the budget |
+| 100 | 3 | reference current 262.5 uA over the budget |
+| 100 | 4 | reference current 262.5 uA over the budget |
+| 110 | 1 | modelled chance of 38 of 40 is 0.6628 at fast -40C 1.98V |
+| 110 | 2 | modelled chance of 38 of 40 is 0.6712 at fast -40C 1.98V |
+| 110 | 3 | modelled chance of 38 of 40 is 0.7292 at fast -40C 1.98V |
+| 110 | 4 | modelled chance of 38 of 40 is 0.7017 at slow 125C 1.62V |
+| 120 | 1 | modelled chance of 38 of 40 is 0.7670 at tt 27C 1.8V |
+| 120 | 2 | modelled chance of 38 of 40 is 0.8552 at fast -40C 1.98V |
+| 120 | 3 | modelled chance of 38 of 40 is 0.8062 at tt 27C 1.8V |
+| 120 | 4 | modelled chance of 38 of 40 is 0.8062 at slow 125C 1.62V |
+| 130 | 1 | modelled chance of 38 of 40 is 0.8644 at tt 27C 1.8V |
+| 130 | 2 | modelled chance of 38 of 40 is 0.8886 at tt 27C 1.8V |
+| 130 | 3 | modelled chance of 38 of 40 is 0.9089 at tt 27C 1.8V |
+| 130 | 4 | modelled chance of 38 of 40 is 0.9108 at slow 125C 1.62V |
+| 140 | 1 | modelled chance of 38 of 40 is 0.9239 at slow 125C 1.62V |
+| 140 | 2 | modelled chance of 38 of 40 is 0.9343 at tt 27C 1.8V |
+| 140 | 3 | modelled chance of 38 of 40 is 0.9529 at slow 125C 1.62V |
+| 140 | 4 | modelled chance of 38 of 40 is 0.9239 at slow 125C 1.62V |
+| 150 | 1 | modelled chance of 38 of 40 is 0.9343 at tt 27C 1.8V |
+| 150 | 2 | modelled chance of 38 of 40 is 0.9584 at slow 125C 1.62V |
+| 150 | 3 | modelled chance of 38 of 40 is 0.9696 at fast -40C 1.98V |
+| 150 | 4 | modelled chance of 38 of 40 is 0.9696 at slow 125C 1.62V |
+| 160 | 1 | modelled chance of 38 of 40 is 0.9816 at tt 27C 1.8V |
+| 160 | 2 | modelled chance of 38 of 40 is 0.9718 at slow 125C 1.62V |
+| 160 | 3 | modelled chance of 38 of 40 is 0.9798 at slow 125C 1.62V |
+| 160 | 4 | modelled chance of 38 of 40 is 0.9789 at slow 125C 1.62V |
+| 170 | 1 | modelled chance of 38 of 40 is 0.9848 at tt 27C 1.8V |
+| 170 | 2 | modelled chance of 38 of 40 is 0.9840 at fast -40C 1.98V |
+| 170 | 3 | modelled chance of 38 of 40 is 0.9816 at slow 125C 1.62V |
+| 170 | 4 | modelled chance of 38 of 40 is 0.9832 at fast -40C 1.98V |
+| 180 | 1 | modelled chance of 38 of 40 is 0.9877 at tt 27C 1.8V |
+| 180 | 2 | modelled chance of 38 of 40 is 0.9891 at fast -40C 1.62V |
+| 180 | 3 | modelled chance of 38 of 40 is 0.9897 at slow 125C 1.98V |
+| 180 | 4 | modelled chance of 38 of 40 is 0.9891 at slow 27C 1.8V |
+| 190 | 1 | 38780 um2, larger than at 190 kohm with 2 rows |
+| 190 | 2 | 33944 um2, larger than at 190 kohm with 3 rows |
+| 190 | 4 | 33910 um2, not smaller than the 32954 um2 at 190 kohm |
+| 200 | 1 | 39053 um2, not smaller than the 32954 um2 at 190 kohm |
+| 200 | 2 | 35141 um2, not smaller than the 32954 um2 at 190 kohm |
+| 200 | 3 | 33824 um2, not smaller than the 32954 um2 at 190 kohm |
+| 200 | 4 | 34830 um2, not smaller than the 32954 um2 at 190 kohm |
+| 210 | 1 | 39838 um2, not smaller than the 32954 um2 at 190 kohm |
+| 210 | 2 | 36111 um2, not smaller than the 32954 um2 at 190 kohm |
+| 210 | 3 | 35784 um2, not smaller than the 32954 um2 at 190 kohm |
+| 210 | 4 | 35474 um2, not smaller than the 32954 um2 at 190 kohm |
+| 220 | 1 | 41215 um2, not smaller than the 32954 um2 at 190 kohm |
+| 220 | 2 | 37538 um2, not smaller than the 32954 um2 at 190 kohm |
+| 220 | 3 | 36515 um2, not smaller than the 32954 um2 at 190 kohm |
+| 220 | 4 | 37818 um2, not smaller than the 32954 um2 at 190 kohm |
+| 230 | 1 | 42782 um2, not smaller than the 32954 um2 at 190 kohm |
+| 230 | 2 | 38359 um2, not smaller than the 32954 um2 at 190 kohm |
+| 230 | 3 | 38145 um2, not smaller than the 32954 um2 at 190 kohm |
+| 230 | 4 | 39872 um2, not smaller than the 32954 um2 at 190 kohm |
+| 240 | 1 | 44247 um2, not smaller than the 32954 um2 at 190 kohm |
+| 240 | 2 | 39375 um2, not smaller than the 32954 um2 at 190 kohm |
+| 240 | 3 | 38700 um2, not smaller than the 32954 um2 at 190 kohm |
+| 240 | 4 | 39221 um2, not smaller than the 32954 um2 at 190 kohm |
+| 250 | 1 | 45810 um2, not smaller than the 32954 um2 at 190 kohm |
+| 250 | 2 | 40675 um2, not smaller than the 32954 um2 at 190 kohm |
+| 250 | 3 | 40058 um2, not smaller than the 32954 um2 at 190 kohm |
+| 250 | 4 | 40533 um2, not smaller than the 32954 um2 at 190 kohm |
+| 260 | 1 | 47374 um2, not smaller than the 32954 um2 at 190 kohm |
+| 260 | 2 | 41963 um2, not smaller than the 32954 um2 at 190 kohm |
+| 260 | 3 | 41563 um2, not smaller than the 32954 um2 at 190 kohm |
+| 260 | 4 | 42023 um2, not smaller than the 32954 um2 at 190 kohm |
+| 270 | 1 | 48252 um2, not smaller than the 32954 um2 at 190 kohm |
+| 270 | 2 | 41930 um2, not smaller than the 32954 um2 at 190 kohm |
+| 270 | 3 | 41248 um2, not smaller than the 32954 um2 at 190 kohm |
+| 270 | 4 | 41459 um2, not smaller than the 32954 um2 at 190 kohm |
+| 280 | 1 | 49637 um2, not smaller than the 32954 um2 at 190 kohm |
+| 280 | 2 | 42458 um2, not smaller than the 32954 um2 at 190 kohm |
+| 280 | 3 | 43464 um2, not smaller than the 32954 um2 at 190 kohm |
+| 280 | 4 | 41745 um2, not smaller than the 32954 um2 at 190 kohm |
+| 290 | 1 | 51174 um2, not smaller than the 32954 um2 at 190 kohm |
+| 290 | 2 | 44479 um2, not smaller than the 32954 um2 at 190 kohm |
+| 290 | 3 | 42623 um2, not smaller than the 32954 um2 at 190 kohm |
+| 290 | 4 | 42485 um2, not smaller than the 32954 um2 at 190 kohm |
+| 300 | 1 | 52711 um2, not smaller than the 32954 um2 at 190 kohm |
+| 300 | 2 | 45088 um2, not smaller than the 32954 um2 at 190 kohm |
+| 300 | 3 | 44553 um2, not smaller than the 32954 um2 at 190 kohm |
+| 300 | 4 | 43761 um2, not smaller than the 32954 um2 at 190 kohm |
+| 310 | 1 | 54248 um2, not smaller than the 32954 um2 at 190 kohm |
+| 310 | 2 | 46476 um2, not smaller than the 32954 um2 at 190 kohm |
+| 310 | 3 | 47892 um2, not smaller than the 32954 um2 at 190 kohm |
+| 310 | 4 | 44259 um2, not smaller than the 32954 um2 at 190 kohm |
+| 320 | 1 | 55785 um2, not smaller than the 32954 um2 at 190 kohm |
+| 320 | 2 | 47739 um2, not smaller than the 32954 um2 at 190 kohm |
+| 320 | 3 | 48716 um2, not smaller than the 32954 um2 at 190 kohm |
+| 320 | 4 | 45758 um2, not smaller than the 32954 um2 at 190 kohm |
+| 330 | 1 | 56358 um2, not smaller than the 32954 um2 at 190 kohm |
+| 330 | 2 | 48998 um2, not smaller than the 32954 um2 at 190 kohm |
+| 330 | 3 | 50724 um2, not smaller than the 32954 um2 at 190 kohm |
+| 330 | 4 | 46676 um2, not smaller than the 32954 um2 at 190 kohm |
+| 340 | 1 | 56575 um2, not smaller than the 32954 um2 at 190 kohm |
+| 340 | 2 | 50263 um2, not smaller than the 32954 um2 at 190 kohm |
+| 340 | 3 | 51250 um2, not smaller than the 32954 um2 at 190 kohm |
+| 340 | 4 | 47902 um2, not smaller than the 32954 um2 at 190 kohm |
+| 350 | 1 | 58812 um2, not smaller than the 32954 um2 at 190 kohm |
+| 350 | 2 | 51523 um2, not smaller than the 32954 um2 at 190 kohm |
+| 350 | 3 | 52102 um2, not smaller than the 32954 um2 at 190 kohm |
+| 350 | 4 | 48903 um2, not smaller than the 32954 um2 at 190 kohm |
+| 360 | 1 | 59109 um2, not smaller than the 32954 um2 at 190 kohm |
+| 360 | 2 | 52275 um2, not smaller than the 32954 um2 at 190 kohm |
+| 360 | 3 | 51175 um2, not smaller than the 32954 um2 at 190 kohm |
+| 360 | 4 | 49878 um2, not smaller than the 32954 um2 at 190 kohm |
+| 370 | 1 | 61361 um2, not smaller than the 32954 um2 at 190 kohm |
+| 370 | 2 | 53435 um2, not smaller than the 32954 um2 at 190 kohm |
+| 370 | 3 | 52166 um2, not smaller than the 32954 um2 at 190 kohm |
+| 370 | 4 | 50749 um2, not smaller than the 32954 um2 at 190 kohm |
+| 380 | 1 | 60959 um2, not smaller than the 32954 um2 at 190 kohm |
+| 380 | 2 | 56065 um2, not smaller than the 32954 um2 at 190 kohm |
+| 380 | 3 | 55291 um2, not smaller than the 32954 um2 at 190 kohm |
+| 380 | 4 | 52121 um2, not smaller than the 32954 um2 at 190 kohm |
+| 390 | 1 | 61738 um2, not smaller than the 32954 um2 at 190 kohm |
+| 390 | 2 | 56142 um2, not smaller than the 32954 um2 at 190 kohm |
+| 390 | 3 | 54757 um2, not smaller than the 32954 um2 at 190 kohm |
+| 390 | 4 | 53547 um2, not smaller than the 32954 um2 at 190 kohm |
+| 400 | 1 | 61359 um2, not smaller than the 32954 um2 at 190 kohm |
+| 400 | 2 | 55687 um2, not smaller than the 32954 um2 at 190 kohm |
+| 400 | 3 | 54268 um2, not smaller than the 32954 um2 at 190 kohm |
+| 400 | 4 | 53764 um2, not smaller than the 32954 um2 at 190 kohm |
 
 ## Study: the MSB trimmed alone
 
@@ -201,9 +294,9 @@ The same sizer, run with only the MSB trimmed (the reference paper's scheme), mu
 
 | Scheme | Unit (kΩ) | Units in the array | Unit body (µm²) | Worst chance | Bounding box (µm²) |
 |---|---|---|---|---|---|
-| MSB, MSB-1 and MSB-2 trimmed | 200 | 27 | 190.9 | 0.9963 | 19160 |
-| MSB trimmed alone | 500 | 51 | 477.2 | 0.9939 | 46498 |
+| MSB, MSB-1 and MSB-2 trimmed | 190 | 27 | 181.3 | 0.9935 | 32954 |
+| MSB trimmed alone | 500 | 51 | 477.2 | 0.9903 | 74183 |
 
 ## Study: the largest-step target
 
-The banks are drawn for a largest step of 0.3 LSB at the typical case. The step falls from code 0 to the top code, and the loop converges a few codes from mid-code, where the step is smaller than the largest. A lower target needs a smaller trim conductance against R_C2 and so longer branch strings, but it also leaves the range less lopsided about mid-code, so the range grows less. Redrawn for 0.2 LSB at the same unit, the MSB's trimmed element and bank take 2715 µm² of strip sites against 2738 µm², and the DAC's bounding box is 19780 µm² against 19160 µm².
+The banks are drawn for a largest step of 0.3 LSB at the typical case. The step falls from code 0 to the top code, and the loop converges a few codes from mid-code, where the step is smaller than the largest. A lower target needs a smaller trim conductance against R_C2 and so longer branch strings, but it also leaves the range less lopsided about mid-code, so the range grows less. Redrawn for 0.2 LSB at the same unit, the MSB's trimmed element and bank take 3400 µm² of strip sites against 2936 µm², and the DAC's bounding box is 35202 µm² against 32954 µm².
