@@ -5,7 +5,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CUMIN := target/release/cumin
-SIGNOFF_CONFIGS := signoff/dac_adc10.toml
+SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
 .PHONY: all sizing views layouts ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
 
@@ -38,6 +38,7 @@ define draw_cells
 	$(CUMIN) cells $(CONFIG) --out $(BUILD)
 	$(CUMIN) trim $(CONFIG) --out $(BUILD)
 	$(CUMIN) dac $(CONFIG) --out $(BUILD)
+	$(CUMIN) regfile $(CONFIG) --out $(BUILD)
 endef
 
 views: $(SIZING)

@@ -39,12 +39,12 @@ Findings of the first review
      - medium
      - A fixed LSB current in a bench doubles the trim range it reports, the worst reference current needs D6 set, and MSB-1 figures under MSB names would be judged by MSB rows.
      - LSB measured in the same run, reference current over all 2048 codes, each trimmed element's figures under their own names.
-     - The array bench (benches/array.sp) takes its LSB from the same run. The trim and linearity benches are not built yet (``adc10:part:trim-bench``, ``adc10:part:linearity-bench``).
+     - Every bench takes its LSB from the same run. benches/trim.sp prints each trimmed element's figures under its own names, and its LSB matches vdd / (64 R_u) to 0.0002% (tests/trim_bench.rs). benches/linearity.sp takes the reference current over all 2048 codes; a sweep of the 64 ladder codes with D6 to D10 high agrees with it (test ``iref_hand_check`` in tests/linearity_bench.rs), and the worst ladder code is 53, not 63.
    * - DR6
      - high
      - Full-code linearity runs at every corner do not fit CI's hour.
      - Superposition bench with the major carries simulated directly, and a budget from one timed extracted run.
-     - Not built yet (``adc10:part:linearity-bench``).
+     - benches/linearity.sp measures by superposition and prints its error against eight carry codes simulated directly (at most 5e-5 LSB over 40 mismatch samples). A full 1024-code sweep at tt gives the same DNL and INL (test ``superposition_against_full_sweep``). One run takes about 13 s at tt and up to 49 s cold, against the 6 s budget (``adc10:bench:time-budget``).
    * - DR7
      - high
      - No legal 125 kΩ unit gives 200 µm² of body, and dummy rows double the sites.
@@ -54,7 +54,7 @@ Findings of the first review
      - high
      - A yield model with a half-step residual and no switch drift overstates yield.
      - Full-step residual, corner drift and bank mismatch in the sizer's model, at least 99% at every corner.
-     - The sizer's weight Monte Carlo (4,000 samples, seed 1) trims every sample with the sign-based loop from mid-code at each of the 27 cases, with the switches at that case and every bank branch's own mismatch, and keeps only designs with a chance of at least 0.99 that 38 of 40 samples pass at every case (0.9935 at worst for the adc10 design, doc/sizing_adc10.md). Its mismatch matches a hand propagation within 1.3% (test ``yield_model_spread_against_its_analytic_sigma`` in tests/sizer_checks.rs). The yield row on the drawn DAC is not run yet (``dac_adc10:spec:mc_yield``).
+     - The sizer's weight Monte Carlo (4,000 samples, seed 1) trims every sample with the sign-based loop from mid-code at each of the 27 cases, with the switches at that case and every bank branch's own mismatch, and keeps only designs with a chance of at least 0.99 that 38 of 40 samples pass at every case (0.9935 at worst for the adc10 design, doc/sizing_adc10.md). Its mismatch matches a hand propagation within 1.3% (test ``yield_model_spread_against_its_analytic_sigma`` in tests/sizer_checks.rs). On the drawn DAC, the 40-sample yield row passes every sample at the three corners (``signoff sim signoff/dac_adc10.toml linearity --samples 40``).
    * - DR9
      - medium
      - A narrow top branch of a trim bank has a sigma of several trim steps at the bank's carry.
@@ -64,12 +64,12 @@ Findings of the first review
      - medium
      - The calibration loop has no exit at the code ends.
      - Stop at 0 and 255 with a saturation flag and pass = 0, and a 256-step bound.
-     - Not built yet (``adc10:part:calibrate``, ``adc10:part:linearity-bench``).
+     - The bench's loop stops at 0 and 255 with a saturation flag and pass = 0 (test ``out_of_range_target_saturates`` and the behavioural cases in tests/linearity_bench.rs); the sizer's loop has the same exits (tests/sizer_cases.rs). The calibrate module is not built yet (``adc10:part:calibrate``).
    * - DR11
      - medium
      - The trim-switch fault cannot fail trim_down, because code 0 opens every branch.
      - The fault fails spec:trim_up only.
-     - Not built yet (``adc10:fault:trim-switch-min``).
+     - The fault entry ``trim_switch_min_up`` fails spec:trim_up only as planned, but it is not caught: with the gates next to a rail (DR2), one finger a side leaves the MSB range up at 16.4 to 17.5 LSB. The same patch fails spec:trim_step (``trim_switch_min_step``, 1.5 LSB). The miss is listed (``dac_adc10:faults:trim_switch_min_up``).
    * - DR12
      - medium
      - ngspice 45 drops the body temperature coefficient of res_xhigh_po, and a clean ``make`` would need sign-off output for the datasheet.
@@ -130,3 +130,28 @@ Both were measured on the extracted ``dac_adc10_array``.
      - ngspice 45 applies no body temperature coefficient to res_xhigh_po. The continuous card that the combined library loads gives −2.47e-3 per kelvin at 2 kΩ/sq, but the drawn unit reads 199.84 kΩ at −40 °C and 199.82 kΩ at 125 °C in the array bench, so every simulated temperature case lacks a body drift of about 22% at 125 °C.
      - The sizer budgets current, range, step and switch share with the card's coefficient and prints each worst figure with it and as ngspice shows it.
      - Kit test ``card_from_the_kit`` (the coefficient and the 0.78 body factor at 125 °C), the sizing report doc/sizing_adc10.md, and the pending row ``adc10:case:resistor-tc``.
+
+Findings of the register file's review
+--------------------------------------
+
+The register file's limits and budgets had one more review, which gave RF1 and RF2. Both concern the periphery, which is not built yet, so each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RF1
+     - high
+     - A read word line of the previous address stays selected for 122 to 324 ps after the edge while the registered address is decoded. With precharge already off, it pulled a 10 fF bit line from 1.8 V to 0.48 V at tt and to 0.13 V at ss, −40 °C, 1.62 V, so the next word reads the previous word's bit.
+     - Precharge release and word-line enable come from a dummy address path, and the replica word line from its dummy row.
+     - Not built yet (``regfile:case:rf1-previous-word``); the pattern bench must read a word and then one with the opposite bits at every corner.
+   * - RF2
+     - high
+     - The write pulse starts at the edge, but the write word line may only rise after the read ends. The read tracks the NMOS stack, slowest hot, so at ss, 125 °C, 1.62 V the read ended at 1,436 ps and a 34-inverter chain at 1,406 ps, and no write happened.
+     - The write pulse starts when the read word line falls and is ended by a write replica; the minimum clock period goes into the Liberty.
+     - Not built yet (``regfile:case:rf2-write-pulse``); the pattern bench at five corners and the Liberty minimum period.

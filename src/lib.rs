@@ -7,6 +7,7 @@ pub mod kit;
 pub mod layout;
 pub mod matching;
 pub mod ngspice;
+pub mod regfile;
 pub mod rules;
 pub mod sizer;
 pub mod spec;

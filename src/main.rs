@@ -10,6 +10,7 @@ use cumin_ladder::equations;
 use cumin_ladder::kit::{ResCorner, XhighCard};
 use cumin_ladder::layout::{array, dac, gds, lef, switch, trim, Cell};
 use cumin_ladder::matching;
+use cumin_ladder::regfile;
 use cumin_ladder::sizer::{self, report, Kit, Sizer, Sizing};
 use cumin_ladder::spec::Config;
 
@@ -19,6 +20,7 @@ const USAGE: &str = "usage:
   cumin size CONFIG [--out DIR]    size the DAC: DIR/CONFIG/sizing.toml and doc/sizing_CONFIG.md
   cumin array CONFIG [--out DIR]   draw the resistor array from DIR/CONFIG/sizing.toml: GDS, LEF and SPICE
   cumin cells CONFIG [--out DIR]   draw the element switches and trim gates of the sizing: GDS, LEF and SPICE
+  cumin regfile CONFIG [--out DIR] size and draw the register file's cells and array: GDS, LEF and SPICE
   cumin unit CONFIG [--out DIR]    print the sized unit resistor against the kit's model card
   cumin values CONFIG [--out DIR]  print the element values of the equations for the sized unit
   cumin configs                    list the configurations";
@@ -58,6 +60,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "cells" => build_cells(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "trim" => build_trim(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "dac" => build_dac(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "regfile" => build_regfile(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
@@ -215,4 +218,38 @@ fn build_cells(config: &Config, out: &Path) -> Result<(), String> {
         write_views(out, config, &cell, &switch::netlist(plan), &what)?;
     }
     Ok(())
+}
+
+fn build_regfile(config: &Config, out: &Path) -> Result<(), String> {
+    // Cell sizer: device table and a read-stack run at tt
+    let runs = out.join(config.dac.name).join("runs/regfile_read");
+    let sizing = regfile::size(&out.join("kit"), &runs)?;
+    println!("== register-file cell sizer");
+    for line in regfile::report(&sizing) {
+        println!("{line}");
+    }
+
+    // Bit cells, then the array of both
+    let mut drawn = Vec::new();
+    for tapped in [false, true] {
+        let plan = regfile::cell::plan(&sizing.cell, tapped);
+        let cell = regfile::cell::layout(&plan)?;
+        let frame = cell.frame;
+        let what = format!(
+            "{} devices, pitch {:.3} x {:.3} um ({:.2} um2)",
+            plan.parts.len(),
+            f64::from(frame.width()) / 1000.0,
+            f64::from(frame.height()) / 1000.0,
+            f64::from(frame.width()) * f64::from(frame.height()) / 1e6
+        );
+        write_views(out, config, &cell.cell, &regfile::cell::netlist(&plan), &what)?;
+        drawn.push(cell);
+    }
+    let plan = regfile::array::ArrayPlan::new(&config.regfile)?;
+    let cell = regfile::array::layout(&plan, &drawn[0], &drawn[1])?;
+    let what = format!(
+        "{} words of {} bits, {} tapped, and the replica column",
+        plan.words, plan.bits, plan.static_words
+    );
+    write_views(out, config, &cell, &regfile::array::netlist(&plan), &what)
 }

@@ -151,6 +151,7 @@ pub mod nm {
     pub const LICON_14_DIFF_SPACE: i32 = 190; // licon.14, poly contact to diffusion
     pub const LICON_15_NPC_ENCLOSE: i32 = 100; // licon.15, npc around a poly contact
     pub const NPC_1_WIDTH: i32 = 270; // npc.1
+    pub const NPC_4_GATE_SPACE: i32 = 90; // npc.4, npc to gate
 }
 
 /// Round a length up to the drawing grid

@@ -1,0 +1,640 @@
+// Trim bench deck
+
+mod common;
+
+use std::fs;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+use std::thread;
+
+use cumin_ladder::corners::Corners;
+use cumin_ladder::ngspice::{self, Run};
+use cumin_ladder::sizer::linearity::trim_figures;
+use cumin_ladder::sizer::model::{Currents, Nominal};
+use cumin_ladder::sizer::{Kit, Sizing};
+
+const VDD: f64 = 1.8;
+const SEED: u64 = 1;
+
+// Body of res_xhigh_po_1p41 at tt: 2000 ohm/sq over weff = 1.41 - 0.056 um.
+// Lengthening a strip adds body only; the heads stay.
+const BODY_OHM_PER_UM: f64 = 2000.0 / (1.41 - 0.056);
+
+// Strips of the MSB in the hierarchical netlist: R_C1 is a 2 x 2 grid and
+// bank branch 7 holds 3 strings of 3 segments.
+const MSB_RC1: &str = "Xmsb_rc1_";
+const MSB_RC1_STRIPS: usize = 4;
+const MSB_BRANCH7: &str = "Xmsb_b7_";
+const MSB_BRANCH7_STRIPS: usize = 9;
+
+const FIGURE_NAMES: [&str; 18] = [
+    "range_down_lsb",
+    "range_up_lsb",
+    "step_max_lsb",
+    "msb1_range_down_lsb",
+    "msb1_range_up_lsb",
+    "msb1_step_max_lsb",
+    "msb2_range_down_lsb",
+    "msb2_range_up_lsb",
+    "msb2_step_max_lsb",
+    "monotonic",
+    "lsb_na",
+    "w_msb_127",
+    "w_msb_128",
+    "step_msb_127",
+    "step_max_code",
+    "msb1_step_max_code",
+    "msb2_step_max_code",
+    "solver_retries",
+];
+
+#[derive(Clone, Debug, PartialEq)]
+struct Figures {
+    range_down_lsb: f64,
+    range_up_lsb: f64,
+    step_max_lsb: f64,
+    msb1_range_down_lsb: f64,
+    msb1_range_up_lsb: f64,
+    msb1_step_max_lsb: f64,
+    msb2_range_down_lsb: f64,
+    msb2_range_up_lsb: f64,
+    msb2_step_max_lsb: f64,
+    monotonic: f64,
+    lsb_na: f64,
+    w_msb_127: f64,
+    w_msb_128: f64,
+    step_msb_127: f64,
+    step_max_code: f64,
+    msb1_step_max_code: f64,
+    msb2_step_max_code: f64,
+    solver_retries: f64,
+}
+
+// Figure parser
+fn parse_figures(output: &str) -> Result<Figures, String> {
+    let v = common::parse_figures(output, &FIGURE_NAMES)?;
+    Ok(Figures {
+        range_down_lsb: v[0],
+        range_up_lsb: v[1],
+        step_max_lsb: v[2],
+        msb1_range_down_lsb: v[3],
+        msb1_range_up_lsb: v[4],
+        msb1_step_max_lsb: v[5],
+        msb2_range_down_lsb: v[6],
+        msb2_range_up_lsb: v[7],
+        msb2_step_max_lsb: v[8],
+        monotonic: v[9],
+        lsb_na: v[10],
+        w_msb_127: v[11],
+        w_msb_128: v[12],
+        step_msb_127: v[13],
+        step_max_code: v[14],
+        msb1_step_max_code: v[15],
+        msb2_step_max_code: v[16],
+        solver_retries: v[17],
+    })
+}
+
+fn describe(f: &Figures) -> String {
+    format!(
+        "msb down {:.4} up {:.4} step {:.5} at {}, msb1 down {:.4} up {:.4} step {:.5} at {}, \
+         msb2 down {:.4} up {:.4} step {:.5} at {}, monotonic {}, lsb_na {:.3}, \
+         w_msb_127 {:.3}, w_msb_128 {:.3}, step_msb_127 {:+.5}, solver retries {}",
+        f.range_down_lsb,
+        f.range_up_lsb,
+        f.step_max_lsb,
+        f.step_max_code,
+        f.msb1_range_down_lsb,
+        f.msb1_range_up_lsb,
+        f.msb1_step_max_lsb,
+        f.msb1_step_max_code,
+        f.msb2_range_down_lsb,
+        f.msb2_range_up_lsb,
+        f.msb2_step_max_lsb,
+        f.msb2_step_max_code,
+        f.monotonic,
+        f.lsb_na,
+        f.w_msb_127,
+        f.w_msb_128,
+        f.step_msb_127,
+        f.solver_retries
+    )
+}
+
+fn progress(case: &str, message: &str) {
+    // Write to stderr directly; the harness holds print! output until a test fails.
+    let _ = writeln!(std::io::stderr().lock(), "trim_bench {case}: {message}");
+}
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn run_folder(case: &str) -> PathBuf {
+    common::run_folder("trim_bench", case)
+}
+
+fn sizing() -> Sizing {
+    Sizing::read(&root().join("build/adc10/sizing.toml")).expect("the sizing must be built first (make sizing)")
+}
+
+// Hierarchical netlist of the DAC and every cell below it
+fn hierarchical_netlist() -> String {
+    let folder = root().join("build/adc10");
+    let mut paths: Vec<PathBuf> = fs::read_dir(&folder)
+        .unwrap_or_else(|error| panic!("cannot list {}: {error} (make views)", folder.display()))
+        .map(|entry| entry.expect("unreadable entry").path())
+        .filter(|path| {
+            let name = path.file_name().and_then(|name| name.to_str()).unwrap_or("");
+            name.starts_with("dac_adc10") && name.ends_with(".spice")
+        })
+        .collect();
+    paths.sort();
+    let text: String = paths
+        .iter()
+        .map(|path| fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display())))
+        .collect::<Vec<_>>()
+        .join("\n");
+    assert!(text.contains(".subckt dac_adc10 "), "no dac_adc10 subcircuit under {}", folder.display());
+    text
+}
+
+// Bench text
+fn bench_text() -> String {
+    fs::read_to_string(root().join("benches/trim.sp")).expect("cannot read benches/trim.sp")
+}
+
+// Deck header after the title: models, supply and temperature
+fn deck_header() -> String {
+    header_at("tt", VDD)
+}
+
+fn header_at(section: &str, vdd: f64) -> String {
+    let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
+    let lib = ngspice::lib_line(&pdk_root, section).expect("no model library in the kit");
+    format!("{lib}\n.param vdd={vdd}\n.temp 27\n")
+}
+
+fn compose_deck(netlist: &str) -> String {
+    compose_with(&bench_text(), &deck_header(), netlist)
+}
+
+fn compose_with(bench: &str, header: &str, netlist: &str) -> String {
+    // Keep the title line first
+    let (title, body) = bench.split_once('\n').expect("benches/trim.sp has no body");
+    format!("{title}\n{header}{netlist}\n{body}")
+}
+
+// Deck run through the shared runner
+fn simulate(case: &str, deck: &str) -> Result<String, String> {
+    let folder = run_folder(case);
+    let pdk_root = ngspice::pdk_root().map_err(|error| error.to_string())?;
+    let run = Run::new(&folder, SEED).map_err(|error| error.to_string())?;
+    run.simulate(&pdk_root, deck).map_err(|error| error.to_string())
+}
+
+fn run_bench(case: &str, netlist: &str) -> Figures {
+    progress(case, "running benches/trim.sp");
+    let output = simulate(case, &compose_deck(netlist)).unwrap_or_else(|error| panic!("{case}: {error}"));
+    let figures = parse_figures(&output).unwrap_or_else(|error| panic!("{case}: {error}"));
+    progress(case, &describe(&figures));
+    figures
+}
+
+// Nominal run, shared by the tests
+fn nominal() -> &'static Figures {
+    static NOMINAL: OnceLock<Figures> = OnceLock::new();
+    NOMINAL.get_or_init(|| run_bench("nominal", &hierarchical_netlist()))
+}
+
+// Strip lengthening
+// Scales the trailing l= of every instance whose name starts with the prefix,
+// and returns the edited netlist with the original lengths.
+fn scale_strips(netlist: &str, prefix: &str, scale: f64) -> (String, Vec<f64>) {
+    let mut lengths = Vec::new();
+    let mut edited = String::new();
+    for line in netlist.lines() {
+        let name = line.split_whitespace().next().unwrap_or("");
+        if name.starts_with(prefix) {
+            let (head, length) = line.rsplit_once("l=").expect("strip without l=");
+            let length: f64 = length.trim().parse().expect("l= is not a number");
+            edited += &format!("{head}l={:.4}\n", length * scale);
+            lengths.push(length);
+        } else {
+            edited += &format!("{line}\n");
+        }
+    }
+    (edited, lengths)
+}
+
+// Hand deck of one state
+// Every input is written as a fixed level, with no control section beyond one
+// operating point, and the default solver.
+fn state_deck(netlist: &str, label: &str, code_high: &[usize], tm2_code: u32) -> String {
+    let mut sources = String::new();
+    for bit in 0..11 {
+        let level = if code_high.contains(&bit) { "{vdd}" } else { "0" };
+        sources += &format!("Vd{bit} in_d{bit} 0 {level}\n");
+    }
+    for word in 0..3 {
+        for bit in 0..8 {
+            let high = word == 2 && tm2_code >> bit & 1 == 1;
+            let level = if high { "{vdd}" } else { "0" };
+            sources += &format!("Vtm{word}_{bit} in_tm{word}_{bit} 0 {level}\n");
+        }
+    }
+    let codes: Vec<String> = (0..11).map(|bit| format!("in_d{bit}")).collect();
+    let trims: Vec<String> =
+        (0..3).flat_map(|word| (0..8).map(move |bit| format!("in_tm{word}_{bit}"))).collect();
+    format!(
+        "* trim hand check, {label}\n{}{netlist}\n{sources}\
+         Vrefp refp 0 {{vdd}}\nVrefn refn 0 0\nVg vg 0 {{vdd/2}}\nVsupply supply 0 {{vdd}}\n\
+         Xdac {} {} refp refn vg supply 0 dac_adc10\n\
+         .control\nset num_threads=1\nop\nset numdgt=12\nprint vg#branch\n.endc\n.end\n",
+        deck_header(),
+        codes.join(" "),
+        trims.join(" ")
+    )
+}
+
+// Output current of each hand state, each in its own run
+fn hand_currents(netlist: &str, states: &[(&str, Vec<usize>, u32)]) -> Vec<f64> {
+    thread::scope(|scope| {
+        let handles: Vec<_> = states
+            .iter()
+            .map(|(label, high, tm2_code)| {
+                let deck = state_deck(netlist, label, high, *tm2_code);
+                scope.spawn(move || {
+                    let case = format!("hand_{label}");
+                    let output = simulate(&case, &deck).unwrap_or_else(|error| panic!("{case}: {error}"));
+                    let value = common::parse_figures(&output, &["vg#branch"])
+                        .unwrap_or_else(|error| panic!("{case}: {error}"))[0];
+                    progress(&case, &format!("current into Vg {value:.9e} A"));
+                    value
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("hand run panicked")).collect()
+    })
+}
+
+// Codes listed in the deck
+fn deck_codes(bench: &str) -> Vec<u32> {
+    let lines: Vec<&str> = bench.lines().filter(|line| line.trim_start().starts_with("compose codes values")).collect();
+    assert_eq!(lines.len(), 1, "benches/trim.sp must list its codes once");
+    lines[0]
+        .split_whitespace()
+        .skip(3)
+        .map(|code| code.parse().unwrap_or_else(|_| panic!("code {code:?} is not a number")))
+        .collect()
+}
+
+// Test 1: hand check of one MSB step and of the LSB
+#[test]
+fn hand_step_and_lsb() {
+    let case = "hand";
+    let netlist = hierarchical_netlist();
+
+    // Take each state from a run of its own
+    // TM0 and TM1 stay at 0 here, while the bench sets every word to the code,
+    // so the check also covers the independence of the elements.
+    let ladder: Vec<usize> = (0..6).collect();
+    let states = [
+        ("low_127", vec![], 127),
+        ("msb_127", vec![10], 127),
+        ("low_128", vec![], 128),
+        ("msb_128", vec![10], 128),
+        ("ladder_0", vec![], 0),
+        ("ladder_63", ladder, 0),
+    ];
+    let bench = thread::spawn(nominal);
+    let currents = hand_currents(&netlist, &states);
+    let figures = bench.join().expect("nominal bench run panicked");
+
+    // Work out the weights by hand
+    let lsb = (currents[5] - currents[4]) / 63.0;
+    let w127 = (currents[1] - currents[0]) / lsb;
+    let w128 = (currents[3] - currents[2]) / lsb;
+    let step = w128 - w127;
+    progress(
+        case,
+        &format!(
+            "hand lsb {:.4} nA, W(127) {w127:.4}, W(128) {w128:.4}, step {step:+.5} LSB; \
+             bench W(127) {:.3}, W(128) {:.3}, step {:+.5} LSB ({:+.3} % off the hand step)",
+            lsb * 1e9,
+            figures.w_msb_127,
+            figures.w_msb_128,
+            figures.step_msb_127,
+            (figures.step_msb_127 / step - 1.0) * 100.0
+        ),
+    );
+    assert!(step > 0.05, "hand step {step} is too small to check against");
+    assert!((figures.step_msb_127 / step - 1.0).abs() < 0.01, "step_msb_127 {} against {step}", figures.step_msb_127);
+    assert!((figures.w_msb_127 - w127).abs() < 0.01, "w_msb_127 {} against {w127}", figures.w_msb_127);
+    assert!((figures.w_msb_128 - w128).abs() < 0.01, "w_msb_128 {} against {w128}", figures.w_msb_128);
+
+    // Check that the printed step is the difference of the printed weights
+    // Both weights carry six digits, so they agree to about 0.001 LSB.
+    let printed = figures.w_msb_128 - figures.w_msb_127;
+    assert!((printed - figures.step_msb_127).abs() < 0.002, "w_msb_128 - w_msb_127 = {printed}");
+
+    // Check the LSB against vdd / (64 R_u)
+    let unit_ohm = sizing().design.unit_ohm;
+    let lsb_hand_na = VDD / (64.0 * unit_ohm) * 1e9;
+    let apart = figures.lsb_na / lsb_hand_na - 1.0;
+    progress(
+        case,
+        &format!(
+            "lsb_na {:.3} against vdd / (64 R_u) = {lsb_hand_na:.3} nA with R_u = {:.0} ohm: {:+.4} % \
+             (switch on-resistance and heads); hand ladder {:.4} nA",
+            figures.lsb_na,
+            unit_ohm,
+            apart * 100.0,
+            lsb * 1e9
+        ),
+    );
+    assert!(apart.abs() < 0.01, "lsb_na {} against {lsb_hand_na}", figures.lsb_na);
+    assert!((figures.lsb_na / (lsb * 1e9) - 1.0).abs() < 1e-4, "lsb_na {} against the hand ladder", figures.lsb_na);
+}
+
+// Hand weight after adding series resistance to the element
+// The element's swing is vdd / R with VG at mid-rail, so R = vdd / (W lsb).
+fn weight_with_series(weight: f64, lsb_na: f64, extra_ohm: f64) -> f64 {
+    weight / (1.0 + weight * extra_ohm * lsb_na * 1e-9 / VDD)
+}
+
+// Test 2: the range follows R_C1 of the MSB, both ways
+#[test]
+fn range_follows_rc1() {
+    let netlist = hierarchical_netlist();
+    let runs: Vec<(&str, f64)> = vec![("rc1_longer", 1.02), ("rc1_shorter", 0.98)];
+    let edited: Vec<(String, Vec<f64>)> = runs.iter().map(|(_, scale)| scale_strips(&netlist, MSB_RC1, *scale)).collect();
+    for (lengths, (case, _)) in edited.iter().map(|(_, lengths)| lengths).zip(&runs) {
+        progress(case, &format!("R_C1 strips of the MSB at l = {lengths:?}"));
+        assert_eq!(lengths.len(), MSB_RC1_STRIPS, "R_C1 of the MSB must have {MSB_RC1_STRIPS} strips");
+    }
+
+    // Run the nominal and both edits side by side
+    let results: Vec<Figures> = thread::scope(|scope| {
+        let nominal = scope.spawn(nominal);
+        let handles: Vec<_> = edited
+            .iter()
+            .zip(&runs)
+            .map(|((text, _), (case, _))| scope.spawn(move || run_bench(case, text)))
+            .collect();
+        let mut all = vec![nominal.join().expect("nominal run panicked").clone()];
+        all.extend(handles.into_iter().map(|handle| handle.join().expect("bench run panicked")));
+        all
+    });
+    let nominal = &results[0];
+
+    for (index, (case, scale)) in runs.iter().enumerate() {
+        let figures = &results[index + 1];
+
+        // Predict the new range by hand
+        // The grid is two strings of two strips in parallel, so it changes as one strip.
+        let extra_ohm = BODY_OHM_PER_UM * (scale - 1.0) * edited[index].1[0];
+        let w0 = 512.0 - nominal.range_down_lsb;
+        let w255 = 512.0 + nominal.range_up_lsb;
+        let down_hand = 512.0 - weight_with_series(w0, nominal.lsb_na, extra_ohm);
+        let up_hand = weight_with_series(w255, nominal.lsb_na, extra_ohm) - 512.0;
+        progress(
+            case,
+            &format!(
+                "R_C1 {extra_ohm:+.1} ohm: range_down {:.4} -> {:.4} (hand {down_hand:.4}), \
+                 range_up {:.4} -> {:.4} (hand {up_hand:.4})",
+                nominal.range_down_lsb, figures.range_down_lsb, nominal.range_up_lsb, figures.range_up_lsb
+            ),
+        );
+
+        // Check the sense
+        if *scale > 1.0 {
+            assert!(figures.range_down_lsb > nominal.range_down_lsb + 1.0, "{case}: range_down did not rise");
+            assert!(figures.range_up_lsb < nominal.range_up_lsb - 1.0, "{case}: range_up did not fall");
+        } else {
+            assert!(figures.range_down_lsb < nominal.range_down_lsb - 1.0, "{case}: range_down did not fall");
+            assert!(figures.range_up_lsb > nominal.range_up_lsb + 1.0, "{case}: range_up did not rise");
+        }
+
+        // Check the size of the change against the hand figure
+        let moved_down = figures.range_down_lsb - nominal.range_down_lsb;
+        let moved_up = figures.range_up_lsb - nominal.range_up_lsb;
+        let hand_down = down_hand - nominal.range_down_lsb;
+        let hand_up = up_hand - nominal.range_up_lsb;
+        assert!((moved_down / hand_down - 1.0).abs() < 0.03, "{case}: range_down moved {moved_down}, hand {hand_down}");
+        assert!((moved_up / hand_up - 1.0).abs() < 0.03, "{case}: range_up moved {moved_up}, hand {hand_up}");
+
+        // Check that the other elements did not move
+        for (name, value, reference) in [
+            ("msb1_range_down_lsb", figures.msb1_range_down_lsb, nominal.msb1_range_down_lsb),
+            ("msb2_range_up_lsb", figures.msb2_range_up_lsb, nominal.msb2_range_up_lsb),
+        ] {
+            assert!((value - reference).abs() < 1e-3, "{case}: {name} moved from {reference} to {value}");
+        }
+    }
+}
+
+// Test 3: a weak top branch makes the mid-code carry the largest step
+// Branch 7 of the MSB carries about 128 times the conductance of branch 0, so
+// 3% more length turns the step at 127 to 128 negative by several times its
+// nominal size. The nominal bank has its largest step at code 0, the first
+// pair of the list, so the two runs pick the largest step in both orders.
+#[test]
+fn weak_top_branch_breaks_monotonic() {
+    let case = "branch7_longer";
+    let (netlist, lengths) = scale_strips(&hierarchical_netlist(), MSB_BRANCH7, 1.03);
+    progress(case, &format!("branch 7 strips of the MSB at l = {lengths:?}"));
+    assert_eq!(lengths.len(), MSB_BRANCH7_STRIPS, "branch 7 of the MSB must have {MSB_BRANCH7_STRIPS} strips");
+
+    let nominal_run = thread::spawn(nominal);
+    let figures = run_bench(case, &netlist);
+    let nominal = nominal_run.join().expect("nominal run panicked");
+
+    // Check the nominal order: largest step at code 0, above the mid-code step
+    assert_eq!(nominal.step_max_code, 0.0, "nominal largest step at {}", nominal.step_max_code);
+    assert!(nominal.step_max_lsb > nominal.step_msb_127, "nominal {} against {}", nominal.step_max_lsb, nominal.step_msb_127);
+    assert_eq!(nominal.monotonic, 1.0, "the nominal bank is not monotonic");
+
+    // Check the weak branch: negative mid-code step, picked as the largest
+    progress(
+        case,
+        &format!(
+            "step at 127 {:+.5} LSB (nominal {:+.5}), step_max_lsb {:.5} at {}, monotonic {}",
+            figures.step_msb_127, nominal.step_msb_127, figures.step_max_lsb, figures.step_max_code, figures.monotonic
+        ),
+    );
+    assert!(figures.step_msb_127 < -nominal.step_max_lsb, "step at 127 is {}", figures.step_msb_127);
+    assert_eq!(figures.step_max_code, 127.0, "largest step at {}", figures.step_max_code);
+    assert!(
+        (figures.step_max_lsb - figures.step_msb_127.abs()).abs() < 1e-4,
+        "step_max_lsb {} against |step at 127| {}",
+        figures.step_max_lsb,
+        figures.step_msb_127.abs()
+    );
+    assert_eq!(figures.monotonic, 0.0, "a negative step must clear monotonic");
+
+    // Check that only the mid-code weights moved
+    assert!((figures.range_down_lsb - nominal.range_down_lsb).abs() < 0.05, "range_down {}", figures.range_down_lsb);
+    assert!((figures.msb1_step_max_lsb - nominal.msb1_step_max_lsb).abs() < 1e-4, "msb1 step {}", figures.msb1_step_max_lsb);
+}
+
+// Test 4: the codes cover the sizer's largest step at every case
+#[test]
+fn codes_cover_carries_and_predicted_step() {
+    let case = "codes";
+    let codes = deck_codes(&bench_text());
+    progress(case, &format!("{} codes: {codes:?}", codes.len()));
+
+    // Check the list: 0, 255, every carry and its complement, ascending
+    assert!(codes.windows(2).all(|pair| pair[0] < pair[1]), "codes are not ascending");
+    let pairs: Vec<u32> = codes.windows(2).filter(|pair| pair[1] == pair[0] + 1).map(|pair| pair[0]).collect();
+    progress(case, &format!("{} adjacent pairs, from codes {pairs:?}", pairs.len()));
+    assert_eq!((codes[0], codes[codes.len() - 1]), (0, 255));
+    for j in 0..8 {
+        let carry = (1u32 << j) - 1;
+        assert!(pairs.contains(&carry), "no step from {carry}");
+        assert!(pairs.contains(&(254 - carry)), "no step from {}", 254 - carry);
+    }
+
+    // Check the deck's fixed positions of codes 127 and 128
+    assert_eq!((codes[13], codes[14]), (127, 128), "w_msb_127 and w_msb_128 read positions 13 and 14");
+
+    // Take the sizer's largest step at each case
+    let sizing = sizing();
+    let kit = Kit::read(&root().join("build/kit")).expect("the kit data must be built first (make sizing)");
+    let cases = Corners::for_dac("adc10").expect("no corners").cases();
+    for body_tc in [false, true] {
+        let models = kit.models(&cases, body_tc).expect("no case models");
+        for model in &models {
+            let dac = sizing.design.network.resolve(model, &mut Nominal);
+            let currents = Currents::new(&dac);
+            for (index, element) in sizing.design.network.trimmed.iter().enumerate() {
+                let predicted = trim_figures(&currents, index, element.weight_lsb, 8);
+                assert!(
+                    pairs.contains(&predicted.step_max_code),
+                    "{} {} (body coefficient {body_tc}): predicted largest step {:.4} LSB at {} is not measured",
+                    model.case.label(),
+                    element.name,
+                    predicted.step_max_lsb,
+                    predicted.step_max_code
+                );
+            }
+        }
+        progress(case, &format!("sizer's largest steps measured at all {} cases, body coefficient {body_tc}", models.len()));
+    }
+}
+
+// Test 5: garbled or missing figures
+#[test]
+fn garbled_figures_refused() {
+    let case = "garbled";
+    let folder = root().join("tests/cases/trim");
+    let good = fs::read_to_string(folder.join("good.txt")).expect("no tests/cases/trim/good.txt");
+    let parsed = parse_figures(&good);
+    progress(case, &format!("good.txt: {parsed:?}"));
+    let figures = parsed.expect("good.txt must parse");
+    assert_eq!(figures.range_down_lsb, 27.9764);
+    assert_eq!(figures.msb2_step_max_code, 0.0);
+
+    let mut garbled: Vec<PathBuf> = fs::read_dir(&folder)
+        .expect("no tests/cases/trim")
+        .map(|entry| entry.expect("unreadable entry").path())
+        .filter(|path| path.file_name().and_then(|name| name.to_str()).is_some_and(|name| name.starts_with("garbled_")))
+        .collect();
+    garbled.sort();
+    assert!(garbled.len() >= 8, "only {} garbled samples", garbled.len());
+    for path in garbled {
+        let text = fs::read_to_string(&path).expect("unreadable sample");
+        let parsed = parse_figures(&text);
+        progress(case, &format!("{}: {parsed:?}", path.file_name().unwrap().to_string_lossy()));
+        assert!(parsed.is_err(), "{} parsed as {parsed:?}", path.display());
+    }
+}
+
+// Test 6: missing netlist
+#[test]
+fn missing_netlist_fails() {
+    let case = "missing_netlist";
+    let result = simulate(case, &compose_deck(""));
+    progress(case, &format!("ngspice: {}", result.as_ref().err().map_or("ran", String::as_str)));
+    assert!(result.is_err(), "the deck ran without a DAC netlist");
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("trim_bench").join(case);
+    let output = fs::read_to_string(folder.join("run.out")).expect("no run.out from the failed run");
+    assert!(parse_figures(&output).is_err(), "figures came out without a DAC netlist");
+}
+
+// Test 7: one copy of the DAC
+#[test]
+fn bench_has_one_dac() {
+    // Join continuation lines first
+    let mut logical: Vec<String> = Vec::new();
+    for line in bench_text().lines() {
+        match line.strip_prefix('+') {
+            Some(rest) if !logical.is_empty() => {
+                let last = logical.last_mut().unwrap();
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => logical.push(line.to_string()),
+        }
+    }
+    let copies = logical
+        .iter()
+        .filter(|line| line.trim_start().to_ascii_lowercase().starts_with('x'))
+        .filter(|line| line.split_whitespace().last() == Some("dac_adc10"))
+        .count();
+    let ports =
+        logical.iter().find(|line| line.starts_with("Xdac ")).map(|line| line.split_whitespace().count() - 2).unwrap_or(0);
+    progress("one_dac", &format!("{copies} instance(s) of dac_adc10 in benches/trim.sp, {ports} ports"));
+    assert_eq!(copies, 1, "benches/trim.sp must hold exactly one copy of the DAC");
+    assert_eq!(ports, 11 + 24 + 5, "the DAC has 40 ports");
+}
+
+// Test 8: solver fallback at ss and high supply
+// At ss, 1.98 V the direct operating point of MSB-1 high lands on a state
+// with R_C1 and R_C2 at tens of volts. The resistors are typical here as at
+// tt, so the recovered figures must stay close to the nominal run.
+#[test]
+fn fallback_recovers_at_high_supply() {
+    let case = "ss_1v98";
+    let deck = compose_with(&bench_text(), &header_at("ss", 1.98), &hierarchical_netlist());
+    let nominal_run = thread::spawn(nominal);
+    progress(case, "running benches/trim.sp at ss, 27 C, 1.98 V");
+    let output = simulate(case, &deck).unwrap_or_else(|error| panic!("{case}: {error}"));
+    let figures = parse_figures(&output).unwrap_or_else(|error| panic!("{case}: {error}"));
+    progress(case, &describe(&figures));
+    let nominal = nominal_run.join().expect("nominal run panicked");
+
+    assert!(figures.solver_retries >= 1.0, "no fallback was needed, so this case no longer exercises it");
+    for (name, value, reference) in [
+        ("range_down_lsb", figures.range_down_lsb, nominal.range_down_lsb),
+        ("range_up_lsb", figures.range_up_lsb, nominal.range_up_lsb),
+        ("msb1_range_down_lsb", figures.msb1_range_down_lsb, nominal.msb1_range_down_lsb),
+        ("msb1_range_up_lsb", figures.msb1_range_up_lsb, nominal.msb1_range_up_lsb),
+        ("msb2_range_down_lsb", figures.msb2_range_down_lsb, nominal.msb2_range_down_lsb),
+        ("msb2_range_up_lsb", figures.msb2_range_up_lsb, nominal.msb2_range_up_lsb),
+    ] {
+        progress(case, &format!("{name} {value:.4} against {reference:.4} at tt"));
+        assert!((value - reference).abs() < 0.2, "{name} {value} against {reference} at tt");
+    }
+    assert_eq!(figures.monotonic, 1.0, "monotonic after the fallback");
+}
+
+// Test 9: implausible weights print no figures
+// A window below zero refuses every operating point, so the deck must run
+// through every fallback at code 0 and then print nothing that parses.
+#[test]
+fn implausible_weights_give_no_figures() {
+    let case = "no_window";
+    let bench = bench_text();
+    assert_eq!(bench.matches("let window = 0.2\n").count(), 1, "benches/trim.sp must set its window once");
+    let refusing = bench.replace("let window = 0.2\n", "let window = -1\n");
+    let output = simulate(case, &compose_with(&refusing, &deck_header(), &hierarchical_netlist()))
+        .unwrap_or_else(|error| panic!("{case}: {error}"));
+    let message = output.lines().find(|line| line.starts_with("trim bench:")).unwrap_or("");
+    let parsed = parse_figures(&output);
+    progress(case, &format!("{message:?}; parser: {parsed:?}"));
+    assert!(message.contains("no figures, trim code 0"), "the deck did not report the refused code");
+    assert!(parsed.is_err(), "figures came out of a refused sweep: {parsed:?}");
+}

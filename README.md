@@ -42,11 +42,13 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 
 | Cell | State | Views |
 |---|---|---|
-| `dac_adc10` | drawn, DRC, LVS and extraction in sign-off; no linearity or trim bench yet | GDS, LEF, SPICE |
+| `dac_adc10` | drawn, DRC, LVS and extraction in sign-off; linearity and trim benches at 27 cases, linearity in Monte Carlo | GDS, LEF, SPICE |
 | `dac_adc10_array` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `dac_adc10_trim` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (8 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
-| register file | not built yet | none |
+| `regfile_cell`, `regfile_cell_tap` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
+| `regfile_array` | drawn, DRC, LVS and extraction in sign-off; array bench at five corners | GDS, LEF, SPICE |
+| `regfile_8x8` (periphery) | not built yet | none |
 
 ### dac_adc10
 
@@ -63,6 +65,8 @@ The DAC holds the resistor array, the trim block and 38 cells of switches and tr
 | VDD, VSS | supply | switch drivers, trim gates and the guard rings |
 
 D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
+
+Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names.
 
 The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 1 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
 
@@ -94,6 +98,22 @@ The 27 units are placed about the centre of the row. Every element of two or mor
 Ports other than VSS are met2 tracks that reach the left edge of the cell. VSS is the ring's met1.
 
 The array has its own testbench, `benches/array.sp`, which sign-off runs on the extracted netlist at every corner, temperature and supply of the specification. It holds one copy of the array, because the kit draws the mismatch of every resistor instance, and takes one operating point after another with VG held at mid-rail: a baseline with every port low, then each element alone at vdd. It prints the largest systematic weight error (`weight_err_lsb`, row `array_weight`), the unit resistance (`unit_kohm`, stretch row `array_unit`, within 5% of the sized unit), the LSB current of the same run and the signed weight error of EL7 (`el7_err_lsb`, for Monte Carlo runs).
+
+### regfile_array
+
+The trim words are held in an 8 x 8 array of 8T cells under the kit's logic rules, with words 0 to 2 built from the tapped cell. A cell stores Q in a cross-coupled inverter pair, is written through two NMOS from WBL and WBLB while WWL is high, and is read through a two-NMOS stack that discharges the precharged RBL when RWL is high and Q = 1, so a read never disturbs Q. The tapped cell adds an inverter from QB, so TQ = Q. A replica column of eight cells that always store 1 discharges RBL_R whenever a read word line rises, for the strobe timing of the periphery.
+
+| Port | Direction | Description |
+|---|---|---|
+| WWL0 to WWL7 | input | write word lines, met1 at the left edge |
+| RWL0 to RWL7 | input | read word lines, met1 at the left edge |
+| WBL0 to WBL7, WBLB0 to WBLB7 | inout | write bit lines of each bit, met2 at the bottom |
+| RBL0 to RBL7 | output | read bit lines, discharged on a read of 1 |
+| RBL_R | output | replica read bit line |
+| TQ0_0 to TQ2_7 | output | static value of bit i of words 0 to 2, to TM0 to TM2 of the DAC |
+| VDD, VSS | supply | |
+
+The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tapped cell. `benches/array_rw.sp` writes an inverse checkerboard, a checkerboard and the inverse again into one copy of the array, reads every word back against vdd/2 at the end of a 1 ns window with 10 fF on every line, and compares all 24 TQ bits after every write. It prints the error count (row `array_errors`, at most 0 at the five corners tt, slow, fast, sf and fs), the least read swing (stretch row `array_swing`), the slowest write and the replica's discharge time. The decoders, drivers, precharge, timing and latches are not built yet.
 
 ## Sizing
 
