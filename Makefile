@@ -7,7 +7,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
-.PHONY: all sizing views layouts ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts extracted ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -62,8 +62,12 @@ commit-views: views
 test-equations:
 	$(CARGO) test --release --locked --test equations
 
-# The other tests read the kit data, the sizing and the views under build/
-test-unit: test-equations views
+# Extracted netlist of the whole DAC, which the bench tests simulate
+extracted: views
+	signoff extract signoff/dac_$(CONFIG).toml dac_$(CONFIG)
+
+# The other tests read the kit data, the sizing, the views and the extracted netlist under build/
+test-unit: test-equations views extracted
 	$(CARGO) test --release --locked
 
 # Sign-off of each configuration; OPEN and PASS exit 0, FAIL and ERROR do not
