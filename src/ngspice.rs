@@ -113,9 +113,14 @@ pub fn seeded(deck: &str, seed: u64) -> String {
 }
 
 /// Lines by which ngspice reports a failed deck while still exiting 0
-fn is_error_line(line: &str) -> bool {
+///
+/// A figure the deck prints itself, such as `errors = 0`, is not one of them.
+pub fn is_error_line(line: &str) -> bool {
     let t = line.trim_start().to_ascii_lowercase();
-    t.starts_with("error") || t.contains("fatal error") || t.starts_with("simulation interrupted")
+    let figure = t.split_once('=').is_some_and(|(name, value)| {
+        !name.trim().contains(' ') && value.trim().parse::<f64>().is_ok()
+    });
+    !figure && (t.starts_with("error") || t.contains("fatal error") || t.starts_with("simulation interrupted"))
 }
 
 /// Figures printed as 'name = number', in the order of names
