@@ -15,13 +15,14 @@ all: views
 $(CUMIN): Cargo.toml Cargo.lock $(shell find src configs -name '*.rs')
 	$(CARGO) build --release --locked --bin cumin
 
-# Kit data: fitted mismatch coefficient and device on-resistance, from ngspice runs
-KIT := $(BUILD)/kit/matching.toml $(BUILD)/kit/devices.toml
+# Kit data: fitted mismatch coefficient and device on-resistance of the bit cell's
+# and the switch's finger, from ngspice runs
+KIT := $(BUILD)/kit/matching.toml $(BUILD)/kit/devices.toml $(BUILD)/kit/devices_switch.toml
 
 $(BUILD)/kit/matching.toml: $(CUMIN)
 	$(CUMIN) matching --out $(BUILD)
 
-$(BUILD)/kit/devices.toml: $(CUMIN) signoff/dac_$(CONFIG).limits.toml
+$(BUILD)/kit/devices.toml $(BUILD)/kit/devices_switch.toml &: $(CUMIN) signoff/dac_$(CONFIG).limits.toml
 	$(CUMIN) devices --out $(BUILD)
 
 # Sizing and its report
@@ -82,9 +83,11 @@ pending:
 	@cat signoff/pending
 
 # Test cases that still miss, each with a row in signoff/pending; printed, not gating
-listed-misses: views
+listed-misses: views extracted
 	@echo "== listed misses (not gating; see signoff/pending)"
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
+	-$(CARGO) test --release --locked --test linearity_bench -- --ignored
+	-$(CARGO) test --release --locked --test trim_bench -- --ignored
 
 test: test-unit listed-misses ring-check signoff
 

@@ -108,14 +108,16 @@ let probe_current = -{$op_plot}.vprobe#branch
 destroy $op_plot
 
 * Solver start when cold
-* Below 0 C, Newton iteration from the zero start oscillates on the extracted
+* Below 0 C, Newton iteration from the zero start overflows on the extracted
 * netlist, and every operating point falls back to gmin stepping after 100
-* iterations. The probe gives the temperature, and a cold run goes straight to
-* gmin stepping in steps of 100. One run at ff, -40 C, 1.98 V took 41 s so,
-* against 90 s with the default start.
+* iterations (about 240 iterations a point). The probe gives the temperature,
+* and a cold run goes straight to source stepping in two fixed steps, about 42
+* iterations a point. At ff, -40 C, 1.98 V a point took 0.58 s with the default
+* start and 0.1 s so.
 let probe_temp = 27 + 100 * (1 / (1000 * probe_current) - 1)
 if probe_temp lt 0
-  option noopiter gminfactor=100
+  optran 0 0 1 1n 1n 0
+  option srcsteps=2
 end
 
 * Untrimmed D8, D9 and D10 alone
@@ -142,10 +144,17 @@ end
 * Code A is the element alone (D8, D9 or D10), code B the binary elements below
 * it and the redundant element, so that B = A - 64. Both are taken at the trial
 * trim code. The loop keeps the first code where the sign flips, and flags
-* saturation at code 0 or 255 or after 256 steps.
+* saturation at code 0 or 255 or after 256 steps. A saturated word ends the
+* calibration: each element above it is calibrated against a target that holds
+* it, so their codes would carry its error. The words not reached stay at
+* mid-code, and the run fails (pass = 0).
 let sat = vector(3) * 0
 let steps_total = 0
+let stopped = 0
 foreach word 0 1 2
+  if stopped eq 1
+    continue
+  end
   let code_a = 256 * 2^$word
   let code_b = code_a - 64
   let trial = floor(trim_start + 0.5)
@@ -203,6 +212,7 @@ foreach word 0 1 2
     end
   end
   let steps_total = steps_total + steps
+  let stopped = sat[$word]
 end
 
 * Ladder codes 0 to 63 with the binary bits low

@@ -8,9 +8,9 @@
 * of that code: out(element high, trim c) - out(every bit low, trim c).
 
 * Codes measured
-* One operating point takes about 0.1 s on the extracted netlist, after about
-* 7 s of loading the kit, so the full sweep (256 codes of four points each,
-* about 2 minutes a run) does not fit. Each element is measured at the 28
+* One operating point takes about 0.03 s on the extracted netlist at 27 C and
+* about 0.1 s at -40 C, after about 3 s of loading the kit, so the full sweep
+* (256 codes of four points each, about 1 to 2 minutes a run) does not fit. Each element is measured at the 28
 * codes of the list below instead: 0 and 255, every carry 2^j - 1 to 2^j
 * (j = 1 to 7), its complement 255 - 2^j to 256 - 2^j, and the neighbours
 * these bring in. The step figures cover only the 17 adjacent pairs of the
@@ -71,6 +71,10 @@ Vtm2_5 in_tm2_5 0 {tm2_5*vdd}
 Vtm2_6 in_tm2_6 0 {tm2_6*vdd}
 Vtm2_7 in_tm2_7 0 {tm2_7*vdd}
 
+* Temperature probe, apart from the DAC
+Vprobe probe 0 1
+Rprobe probe 0 1k tc1=0.01
+
 * References, summing node and supply
 Vrefp refp 0 {vdd}
 Vrefn refn 0 0
@@ -107,14 +111,25 @@ let plausible = 0
 let retries = 0
 let failed = 0
 let failed_code = -1
+let probe_temp = 27
 
 * Largest relative departure of a weight from its target that is accepted
 * The trim moves each weight by less than 7% of its target.
 let window = 0.2
 
-* Take the supply from the first point
+* Take the supply and the temperature from the first point
 op
 let const.level = v(refp)
+let const.probe_temp = 27 + 100 * (1 / (-1000 * vprobe#branch) - 1)
+
+* Solver start when cold
+* Below 0 C, Newton iteration from the zero start overflows on the extracted
+* netlist and falls back to gmin stepping at every point, as in the linearity
+* bench; a cold run goes straight to source stepping in two fixed steps.
+if const.probe_temp < 0
+  optran 0 0 1 1n 1n 0
+  option srcsteps=2
+end
 
 * Sweep the trim codes
 while const.pos < const.count

@@ -10,9 +10,17 @@ use serde::{Deserialize, Serialize};
 use crate::corners::{Case, Corners};
 use crate::ngspice::{self, Run, SimError};
 
-/// Drawn width of one unit finger in um
+/// Drawn width of one unit finger of the register-file bit cells in um
 pub const FINGER_W_UM: f64 = 1.0;
-/// Drawn length of one unit finger in um
+/// Drawn width of one finger of the DAC's switches and trim gates in um
+///
+/// Twice the bit cell's finger. With 1 um fingers the extracted DAC held 1,040
+/// transistors, and ngspice took about 15 s to load it and 15 ms an iteration;
+/// with 2 um fingers it holds 486, and the cells draw in less area. A 4 um
+/// finger halves the count again, but its cells are taller and the DAC grew to
+/// 36,087 um2.
+pub const SWITCH_FINGER_W_UM: f64 = 2.0;
+/// Drawn length of every finger in um
 pub const FINGER_L_UM: f64 = 0.15;
 /// Drop across the channel in V
 pub const DROP_V: f64 = 0.01;
@@ -184,9 +192,11 @@ impl DeviceRow {
     }
 }
 
-/// Unit finger on-resistance at every case
+/// Finger on-resistance at every case, for one finger width
 #[derive(Clone, Debug, PartialEq)]
 pub struct DeviceTable {
+    /// Drawn width of the finger in um
+    pub finger_w_um: f64,
     pub rows: Vec<DeviceRow>,
 }
 
@@ -206,13 +216,21 @@ impl DeviceTable {
         self.rows.iter().find(|r| r.matches(case))
     }
 
-    /// Path of the table in a kit folder
+    /// Path of the bit-cell finger's table (FINGER_W_UM) in a kit folder
     pub fn path(kit_dir: &Path) -> PathBuf {
         kit_dir.join("devices.toml")
     }
 
+    /// Path of the switch finger's table (SWITCH_FINGER_W_UM) in a kit folder
+    pub fn switch_path(kit_dir: &Path) -> PathBuf {
+        kit_dir.join("devices_switch.toml")
+    }
+
     /// Refuse an empty table, repeated cases and values that are not finite and positive
     pub fn check(&self) -> Result<(), DeviceError> {
+        if !(self.finger_w_um.is_finite() && self.finger_w_um > 0.0) {
+            return Err(DeviceError(format!("the finger width {} um is not a positive number", self.finger_w_um)));
+        }
         if self.rows.is_empty() {
             return Err(DeviceError("the table has no rows".into()));
         }
@@ -249,29 +267,29 @@ impl DeviceTable {
     pub fn to_toml(&self) -> Result<String, DeviceError> {
         self.check()?;
         let file = TableFile {
-            finger_w_um: FINGER_W_UM,
+            finger_w_um: self.finger_w_um,
             finger_l_um: FINGER_L_UM,
             drop_v: DROP_V,
             row: self.rows.clone(),
         };
         let body = toml::to_string(&file).map_err(|e| DeviceError(format!("cannot write the table: {e}")))?;
-        Ok(format!("# Unit finger on-resistance in ohm from ngspice operating points\n\n{body}"))
+        Ok(format!("# Finger on-resistance in ohm from ngspice operating points\n\n{body}"))
     }
 
-    /// Read the text of devices.toml
-    pub fn parse(text: &str) -> Result<DeviceTable, DeviceError> {
+    /// Read the text of a table, which must be for a finger of width finger_w_um
+    pub fn parse(text: &str, finger_w_um: f64) -> Result<DeviceTable, DeviceError> {
         let file: TableFile = toml::from_str(text).map_err(|e| DeviceError(e.to_string()))?;
         let same = |a: f64, b: f64| (a - b).abs() < 1e-12;
-        if !same(file.finger_w_um, FINGER_W_UM) || !same(file.finger_l_um, FINGER_L_UM) {
+        if !same(file.finger_w_um, finger_w_um) || !same(file.finger_l_um, FINGER_L_UM) {
             return Err(DeviceError(format!(
-                "the table is for a {} x {} um finger, not {FINGER_W_UM} x {FINGER_L_UM} um",
+                "the table is for a {} x {} um finger, not {finger_w_um} x {FINGER_L_UM} um",
                 file.finger_w_um, file.finger_l_um
             )));
         }
         if !same(file.drop_v, DROP_V) {
             return Err(DeviceError(format!("the table was taken at a {} V drop, not {DROP_V} V", file.drop_v)));
         }
-        let table = DeviceTable { rows: file.row };
+        let table = DeviceTable { finger_w_um: file.finger_w_um, rows: file.row };
         table.check()?;
         Ok(table)
     }
@@ -284,9 +302,9 @@ impl DeviceTable {
         fs::write(path, text).map_err(|e| DeviceError(format!("cannot write {}: {e}", path.display())))
     }
 
-    pub fn read(path: &Path) -> Result<DeviceTable, DeviceError> {
+    pub fn read(path: &Path, finger_w_um: f64) -> Result<DeviceTable, DeviceError> {
         let text = fs::read_to_string(path).map_err(|e| DeviceError(format!("cannot read {}: {e}", path.display())))?;
-        DeviceTable::parse(&text).map_err(|e| DeviceError(format!("{}: {}", path.display(), e.0)))
+        DeviceTable::parse(&text, finger_w_um).map_err(|e| DeviceError(format!("{}: {}", path.display(), e.0)))
     }
 }
 
@@ -359,10 +377,10 @@ fn volts(v: f64) -> String {
 /// command rather than at a deck default. The channel current
 /// is the drain current of the kit's inner BSIM4 instance, because at the off
 /// positions the gmin leakage of the junctions is larger than it.
-pub fn corner_deck(library_line: &str, points: &[Case]) -> Result<String, DeviceError> {
+pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Result<String, DeviceError> {
     let first = points.first().ok_or_else(|| DeviceError("no cases for a corner deck".into()))?;
     let mut deck = format!(
-        "* Unit finger on-resistance, {} corner ({} models)\n{library_line}\n\n",
+        "* On-resistance of a {finger_w_um} um finger, {} corner ({} models)\n{library_line}\n\n",
         first.corner, first.process
     );
 
@@ -377,7 +395,7 @@ pub fn corner_deck(library_line: &str, points: &[Case]) -> Result<String, Device
             deck.push_str(&format!("V{name}_a {name}_a 0 {}\n", volts(upper)));
             deck.push_str(&format!("V{name}_b {name}_b 0 {}\n", volts(lower)));
             deck.push_str(&format!(
-                "X{name} {name}_a {gate} {name}_b {body} {} w={FINGER_W_UM} l={FINGER_L_UM} nf=1\n",
+                "X{name} {name}_a {gate} {name}_b {body} {} w={finger_w_um} l={FINGER_L_UM} nf=1\n",
                 device.model()
             ));
         }
@@ -473,9 +491,14 @@ fn group_by_corner(cases: &[Case]) -> Result<Vec<Vec<Case>>, DeviceError> {
     Ok(groups)
 }
 
-/// Simulate the unit fingers at every case, one deck per corner under run_root
-pub fn characterise(pdk_root: &Path, run_root: &Path, cases: &[Case]) -> Result<DeviceTable, DeviceError> {
-    characterise_with(pdk_root, run_root, cases, &mut |_| {})
+/// Simulate one finger of each device at every case, one deck per corner under run_root
+pub fn characterise(
+    pdk_root: &Path,
+    run_root: &Path,
+    cases: &[Case],
+    finger_w_um: f64,
+) -> Result<DeviceTable, DeviceError> {
+    characterise_with(pdk_root, run_root, cases, finger_w_um, &mut |_| {})
 }
 
 /// As characterise, handing each row to report as its corner finishes
@@ -483,10 +506,14 @@ pub fn characterise_with(
     pdk_root: &Path,
     run_root: &Path,
     cases: &[Case],
+    finger_w_um: f64,
     report: &mut dyn FnMut(&DeviceRow),
 ) -> Result<DeviceTable, DeviceError> {
     if cases.is_empty() {
         return Err(DeviceError("no cases to characterise".into()));
+    }
+    if !(finger_w_um.is_finite() && finger_w_um > 0.0) {
+        return Err(DeviceError(format!("the finger width {finger_w_um} um is not a positive number")));
     }
     let groups = group_by_corner(cases)?;
 
@@ -500,7 +527,7 @@ pub fn characterise_with(
     for (group, line) in groups.iter().zip(&lines) {
         let corner = &group[0].corner;
         let run = Run::new(&run_root.join(corner), SEED)?;
-        let deck = corner_deck(line, group)?;
+        let deck = corner_deck(line, group, finger_w_um)?;
         let output = run.simulate(pdk_root, &deck)?;
         let temps: Vec<f64> = group.iter().map(|c| c.temp_c).collect();
         let in_folder = |e: DeviceError| DeviceError(format!("{} (in {})", e.0, run.folder.display()));
@@ -511,14 +538,14 @@ pub fn characterise_with(
         }
     }
 
-    let table = DeviceTable { rows };
+    let table = DeviceTable { finger_w_um, rows };
     table.check()?;
     Ok(table)
 }
 
 /// On-resistance of one transmission gate from its own operating point
 ///
-/// The NMOS is one device of w = n_fingers x FINGER_W_UM with nf = n_fingers,
+/// The NMOS is one device of w = n_fingers x finger_w_um with nf = n_fingers,
 /// and the PMOS likewise with p_fingers. The deck sets the temperature with
 /// .temp and the supply with fixed sources. The current is the mean of the
 /// currents at the two terminals, which cancels most of the junction leakage.
@@ -529,6 +556,7 @@ pub fn gate_on_resistance_op(
     n_fingers: u32,
     p_fingers: u32,
     position: Position,
+    finger_w_um: f64,
 ) -> Result<f64, DeviceError> {
     if n_fingers == 0 || p_fingers == 0 {
         return Err(DeviceError(format!(
@@ -538,8 +566,8 @@ pub fn gate_on_resistance_op(
     check_case(case)?;
     let line = library_line(pdk_root, &case.process)?;
     let (upper, lower) = position.terminals(case.vdd);
-    let w_n = f64::from(n_fingers) * FINGER_W_UM;
-    let w_p = f64::from(p_fingers) * FINGER_W_UM;
+    let w_n = f64::from(n_fingers) * finger_w_um;
+    let w_p = f64::from(p_fingers) * finger_w_um;
     let deck = format!(
         "* Transmission gate on-resistance, {label}, {position} position
 {line}
@@ -594,25 +622,31 @@ fn print_row(row: &DeviceRow) {
     );
 }
 
-/// The action of `cumin devices`: simulate every case and write kit_dir/devices.toml
-pub fn command(kit_dir: &Path) -> Result<DeviceTable, String> {
-    let start = Instant::now();
+/// The action of `cumin devices`: simulate every case for the bit cell's finger
+/// and the switch finger, and write kit_dir/devices.toml and kit_dir/devices_switch.toml
+pub fn command(kit_dir: &Path) -> Result<Vec<DeviceTable>, String> {
     let pdk_root = ngspice::pdk_root().map_err(|e| e.to_string())?;
     let cases = Corners::for_dac(DAC)?.cases();
-    let run_root = kit_dir.join("runs/devices");
-
-    println!("unit fingers w = {FINGER_W_UM} um, l = {FINGER_L_UM} um, {DROP_V} V drop, ohm per finger");
-    print_header();
-    let table = characterise_with(&pdk_root, &run_root, &cases, &mut |row| print_row(row)).map_err(|e| e.to_string())?;
-
-    let path = DeviceTable::path(kit_dir);
-    table.write(&path).map_err(|e| e.to_string())?;
-    println!(
-        "wrote {} ({} rows) in {:.1} s, runs in {}",
-        path.display(),
-        table.rows.len(),
-        start.elapsed().as_secs_f64(),
-        run_root.display()
-    );
-    Ok(table)
+    let mut tables = Vec::new();
+    for (finger_w_um, path, runs) in [
+        (FINGER_W_UM, DeviceTable::path(kit_dir), "runs/devices"),
+        (SWITCH_FINGER_W_UM, DeviceTable::switch_path(kit_dir), "runs/devices_switch"),
+    ] {
+        let start = Instant::now();
+        let run_root = kit_dir.join(runs);
+        println!("fingers w = {finger_w_um} um, l = {FINGER_L_UM} um, {DROP_V} V drop, ohm per finger");
+        print_header();
+        let table = characterise_with(&pdk_root, &run_root, &cases, finger_w_um, &mut |row| print_row(row))
+            .map_err(|e| e.to_string())?;
+        table.write(&path).map_err(|e| e.to_string())?;
+        println!(
+            "wrote {} ({} rows) in {:.1} s, runs in {}",
+            path.display(),
+            table.rows.len(),
+            start.elapsed().as_secs_f64(),
+            run_root.display()
+        );
+        tables.push(table);
+    }
+    Ok(tables)
 }

@@ -5,7 +5,7 @@ use std::sync::OnceLock;
 use std::time::Instant;
 
 use cumin_ladder::corners::{Case, Corners};
-use cumin_ladder::devices::{self, Device, DeviceRow, DeviceTable, Position};
+use cumin_ladder::devices::{self, Device, DeviceRow, DeviceTable, Position, FINGER_W_UM, SWITCH_FINGER_W_UM};
 use cumin_ladder::ngspice::{self, Run};
 
 /// Folder of one test under target/
@@ -28,18 +28,29 @@ fn case(corner: &str, temp_c: f64, vdd: f64) -> Case {
         .unwrap_or_else(|| panic!("no case {corner} {temp_c}C {vdd}V"))
 }
 
-/// Table of the command, run once and shared by the tests
-fn table() -> &'static DeviceTable {
-    static TABLE: OnceLock<DeviceTable> = OnceLock::new();
-    TABLE.get_or_init(|| {
+/// Tables of the command (bit-cell finger, then switch finger), run once and shared by the tests
+fn tables() -> &'static [DeviceTable] {
+    static TABLES: OnceLock<Vec<DeviceTable>> = OnceLock::new();
+    TABLES.get_or_init(|| {
         let kit_dir = folder("kit");
         let _ = std::fs::remove_dir_all(&kit_dir);
         eprintln!("running devices::command into {}", kit_dir.display());
         let start = Instant::now();
-        let table = devices::command(&kit_dir).expect("devices command");
+        let tables = devices::command(&kit_dir).expect("devices command");
         eprintln!("devices::command took {:.1} s", start.elapsed().as_secs_f64());
-        table
+        assert_eq!(tables.len(), 2, "one table for each finger");
+        tables
     })
+}
+
+/// Table of the switch finger, which the DAC's sizer reads
+fn table() -> &'static DeviceTable {
+    &tables()[1]
+}
+
+/// Table of the bit cell's finger, which the register-file sizer reads
+fn cell_table() -> &'static DeviceTable {
+    &tables()[0]
 }
 
 fn print_row(row: &DeviceRow) {
@@ -63,6 +74,52 @@ fn relative(a: f64, b: f64) -> f64 {
 }
 
 #[test]
+fn tables_are_for_their_fingers() {
+    let tables = tables();
+    assert_eq!(tables[0].finger_w_um, FINGER_W_UM);
+    assert_eq!(tables[1].finger_w_um, SWITCH_FINGER_W_UM);
+
+    // Read back each file the command wrote, and refuse it for the other finger
+    let kit = folder("kit");
+    for (path, table, other) in [
+        (DeviceTable::path(&kit), &tables[0], SWITCH_FINGER_W_UM),
+        (DeviceTable::switch_path(&kit), &tables[1], FINGER_W_UM),
+    ] {
+        let read = DeviceTable::read(&path, table.finger_w_um).expect("the table reads back");
+        assert_eq!(&read, table);
+        let e = DeviceTable::read(&path, other).unwrap_err();
+        eprintln!("{} read for a {other} um finger: {e}", path.display());
+        assert!(e.0.contains("finger"));
+    }
+
+    // Where a device is on (NMOS at 0 V, PMOS at vdd), the wider finger conducts
+    // about as much more as it is wider, at every case; where it is nearly off,
+    // junction leakage sets the figure and no such ratio holds
+    let width_ratio = SWITCH_FINGER_W_UM / FINGER_W_UM;
+    for (narrow, wide) in tables[0].rows.iter().zip(&tables[1].rows) {
+        assert_eq!((narrow.corner.as_str(), narrow.temp_c, narrow.vdd), (wide.corner.as_str(), wide.temp_c, wide.vdd));
+        for (device, position) in [(Device::Nmos, Position::Low), (Device::Pmos, Position::High)] {
+            let ratio = narrow.ohm(device, position) / wide.ohm(device, position);
+            assert!(
+                ratio > 0.8 * width_ratio && ratio < 1.3 * width_ratio,
+                "{} {} C {} V {device:?} {position:?}: ratio {ratio}",
+                narrow.corner,
+                narrow.temp_c,
+                narrow.vdd
+            );
+        }
+    }
+    let tt = case("tt", 27.0, 1.8);
+    let (narrow, wide) = (tables[0].row(&tt).unwrap(), tables[1].row(&tt).unwrap());
+    eprintln!(
+        "tt: NMOS at 0 V {:.4e} ohm ({FINGER_W_UM} um) and {:.4e} ohm ({SWITCH_FINGER_W_UM} um), ratio {:.3}",
+        narrow.n_low,
+        wide.n_low,
+        narrow.n_low / wide.n_low
+    );
+}
+
+#[test]
 fn table_covers_every_case() {
     let table = table();
     let cases = cases();
@@ -80,9 +137,10 @@ fn table_covers_every_case() {
     }
 
     // Read back the file the command wrote
-    let read = DeviceTable::read(&DeviceTable::path(&folder("kit"))).expect("devices.toml reads back");
+    let read = DeviceTable::read(&DeviceTable::switch_path(&folder("kit")), SWITCH_FINGER_W_UM)
+        .expect("devices_switch.toml reads back");
     assert_eq!(&read, table);
-    eprintln!("devices.toml reads back equal");
+    eprintln!("devices_switch.toml reads back equal");
 
     for (label, c) in [
         ("tt 27 C 1.8 V", case("tt", 27.0, 1.8)),
@@ -97,7 +155,7 @@ fn table_covers_every_case() {
 /// Figures of benches/study/README.md for the same 1 um devices, in ohm
 #[test]
 fn table_matches_the_study() {
-    let table = table();
+    let table = cell_table();
     let tt = table.row(&case("tt", 27.0, 1.8)).unwrap();
     let ss = table.row(&case("slow", -40.0, 1.62)).unwrap();
     let checks = [
@@ -122,7 +180,7 @@ fn table_matches_the_study() {
 /// The on and mid-rail devices are measured by the mean of their two terminal
 /// currents. The nearly-off devices take the inner drain current, as the
 /// table does, because their junction gmin leakage is larger than the channel current.
-fn single_point(name: &str, process: &str, temp_c: f64, vdd: f64) -> [f64; 6] {
+fn single_point(name: &str, process: &str, temp_c: f64, vdd: f64, w: f64) -> [f64; 6] {
     let root = pdk_root();
     let lib = ngspice::lib_line(&root, process).unwrap();
     let (mid_a, mid_b) = (vdd / 2.0 + 0.005, vdd / 2.0 - 0.005);
@@ -135,22 +193,22 @@ fn single_point(name: &str, process: &str, temp_c: f64, vdd: f64) -> [f64; 6] {
 Vdd vdd 0 {vdd}
 Vnla nla 0 0.01
 Vnlb nlb 0 0
-Xnl nla vdd nlb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+Xnl nla vdd nlb 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=1
 Vnma nma 0 {mid_a:.6}
 Vnmb nmb 0 {mid_b:.6}
-Xnm nma vdd nmb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+Xnm nma vdd nmb 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=1
 Vnha nha 0 {vdd}
 Vnhb nhb 0 {high_b:.6}
-Xnh nha vdd nhb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+Xnh nha vdd nhb 0 sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf=1
 Vpla pla 0 0.01
 Vplb plb 0 0
-Xpl pla 0 plb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+Xpl pla 0 plb vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 nf=1
 Vpma pma 0 {mid_a:.6}
 Vpmb pmb 0 {mid_b:.6}
-Xpm pma 0 pmb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+Xpm pma 0 pmb vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 nf=1
 Vpha pha 0 {vdd}
 Vphb phb 0 {high_b:.6}
-Xph pha 0 phb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+Xph pha 0 phb vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 nf=1
 
 .control
 op
@@ -192,10 +250,15 @@ fn compare_with_single_point(row: &DeviceRow, single: [f64; 6]) {
 
 #[test]
 fn single_point_deck_agrees_cold() {
+    // The bit cell's finger first, then the switch finger
+    let cell_row = cell_table().row(&case("slow", -40.0, 1.62)).unwrap();
+    let single = single_point("single_point_ss_m40_1v62_w1", "ss", -40.0, 1.62, FINGER_W_UM);
+    eprintln!("ss -40 C 1.62 V, {FINGER_W_UM} um finger");
+    compare_with_single_point(cell_row, single);
     let table = table();
     let row = table.row(&case("slow", -40.0, 1.62)).unwrap();
-    let single = single_point("single_point_ss_m40_1v62", "ss", -40.0, 1.62);
-    eprintln!("ss -40 C 1.62 V");
+    let single = single_point("single_point_ss_m40_1v62", "ss", -40.0, 1.62, SWITCH_FINGER_W_UM);
+    eprintln!("ss -40 C 1.62 V, {SWITCH_FINGER_W_UM} um finger");
     compare_with_single_point(row, single);
 
     // The same supply at 27 C must differ, so the agreement is not a deck default
@@ -209,8 +272,8 @@ fn single_point_deck_agrees_cold() {
 fn single_point_deck_agrees_hot() {
     let table = table();
     let row = table.row(&case("slow", 125.0, 1.98)).unwrap();
-    let single = single_point("single_point_ss_125_1v98", "ss", 125.0, 1.98);
-    eprintln!("ss 125 C 1.98 V");
+    let single = single_point("single_point_ss_125_1v98", "ss", 125.0, 1.98, SWITCH_FINGER_W_UM);
+    eprintln!("ss 125 C 1.98 V, {SWITCH_FINGER_W_UM} um finger");
     compare_with_single_point(row, single);
 }
 
@@ -223,7 +286,7 @@ fn gate_op_matches_unit_fingers() {
     for position in [Position::Low, Position::High] {
         let name = format!("gate_8n_24p_{}", position.name());
         eprintln!("running {name} at {}", c.label());
-        let simulated = devices::gate_on_resistance_op(&root, &folder(&name), &c, 8, 24, position).unwrap();
+        let simulated = devices::gate_on_resistance_op(&root, &folder(&name), &c, 8, 24, position, SWITCH_FINGER_W_UM).unwrap();
         let predicted = row.gate_ohm(8, 24, position);
         let diff = relative(simulated, predicted);
         eprintln!(
@@ -345,18 +408,19 @@ fn table_file_refuses_bad_input() {
     std::fs::create_dir_all(&dir).unwrap();
 
     // Missing file
-    let e = DeviceTable::read(&dir.join("devices.toml")).unwrap_err();
+    let e = DeviceTable::read(&dir.join("devices.toml"), SWITCH_FINGER_W_UM).unwrap_err();
     eprintln!("missing: {e}");
     assert!(e.0.contains("cannot read"));
 
     // Round trip, then damaged copies
     let text = table.to_toml().unwrap();
-    assert_eq!(&DeviceTable::parse(&text).unwrap(), table);
+    assert_eq!(&DeviceTable::parse(&text, SWITCH_FINGER_W_UM).unwrap(), table);
     let damaged = [
         ("truncated", text[..text.len() / 2].to_string()),
         ("not toml", "this is not a table\n".to_string()),
-        ("no rows", "finger_w_um = 1.0\nfinger_l_um = 0.15\ndrop_v = 0.01\nrow = []\n".to_string()),
+        ("no rows", "finger_w_um = 2.0\nfinger_l_um = 0.15\ndrop_v = 0.01\nrow = []\n".to_string()),
         ("other finger", text.replacen("finger_l_um = 0.15", "finger_l_um = 0.18", 1)),
+        ("other width", text.replacen("finger_w_um = 2.0", "finger_w_um = 2.005", 1)),
         ("other drop", text.replacen("drop_v = 0.01", "drop_v = 0.02", 1)),
         ("unknown field", text.replacen("n_low =", "n_extra = 1.0\nn_low =", 1)),
         ("negative value", text.replacen("n_low = ", "n_low = -", 1)),
@@ -366,7 +430,7 @@ fn table_file_refuses_bad_input() {
     for (what, bad) in damaged {
         let path = dir.join(format!("{}.toml", what.replace(' ', "_")));
         std::fs::write(&path, &bad).unwrap();
-        let e = DeviceTable::read(&path).unwrap_err();
+        let e = DeviceTable::read(&path, SWITCH_FINGER_W_UM).unwrap_err();
         eprintln!("{what}: {e}");
     }
 }
@@ -414,10 +478,11 @@ fn table_refuses_cases_it_does_not_hold() {
 fn runs_refuse_a_missing_kit() {
     let nokit = Path::new("/nonexistent/nokit");
     let c = case("tt", 27.0, 1.8);
-    let e = devices::characterise(nokit, &folder("nokit"), std::slice::from_ref(&c)).unwrap_err();
+    let e = devices::characterise(nokit, &folder("nokit"), std::slice::from_ref(&c), SWITCH_FINGER_W_UM).unwrap_err();
     eprintln!("characterise: {e}");
     assert!(e.0.contains("no model library"));
-    let e = devices::gate_on_resistance_op(nokit, &folder("nokit_gate"), &c, 1, 1, Position::Low).unwrap_err();
+    let e = devices::gate_on_resistance_op(nokit, &folder("nokit_gate"), &c, 1, 1, Position::Low, SWITCH_FINGER_W_UM)
+        .unwrap_err();
     eprintln!("gate op: {e}");
     assert!(e.0.contains("no model library"));
 }
@@ -427,14 +492,14 @@ fn runs_refuse_bad_requests() {
     let root = pdk_root();
     let c = case("tt", 27.0, 1.8);
     let checks = [
-        ("no cases", devices::characterise(&root, &folder("bad"), &[]).unwrap_err()),
+        ("no cases", devices::characterise(&root, &folder("bad"), &[], SWITCH_FINGER_W_UM).unwrap_err()),
         (
             "repeated case",
-            devices::characterise(&root, &folder("bad"), &[c.clone(), c.clone()]).unwrap_err(),
+            devices::characterise(&root, &folder("bad"), &[c.clone(), c.clone()], SWITCH_FINGER_W_UM).unwrap_err(),
         ),
         (
             "process not in the kit",
-            devices::characterise(&root, &folder("bad"), &[Case { process: "nokit".into(), ..c.clone() }])
+            devices::characterise(&root, &folder("bad"), &[Case { process: "nokit".into(), ..c.clone() }], SWITCH_FINGER_W_UM)
                 .unwrap_err(),
         ),
         (
@@ -443,16 +508,17 @@ fn runs_refuse_bad_requests() {
                 &root,
                 &folder("bad"),
                 &[c.clone(), Case { process: "ss".into(), vdd: 1.62, ..c.clone() }],
+                SWITCH_FINGER_W_UM,
             )
             .unwrap_err(),
         ),
         (
             "supply too low",
-            devices::characterise(&root, &folder("bad"), &[Case { vdd: 0.04, ..c.clone() }]).unwrap_err(),
+            devices::characterise(&root, &folder("bad"), &[Case { vdd: 0.04, ..c.clone() }], SWITCH_FINGER_W_UM).unwrap_err(),
         ),
         (
             "gate without PMOS",
-            devices::gate_on_resistance_op(&root, &folder("bad_gate"), &c, 1, 0, Position::Low).unwrap_err(),
+            devices::gate_on_resistance_op(&root, &folder("bad_gate"), &c, 1, 0, Position::Low, SWITCH_FINGER_W_UM).unwrap_err(),
         ),
     ];
     for (what, e) in checks {

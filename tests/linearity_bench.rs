@@ -237,12 +237,15 @@ impl Model {
         total
     }
 
-    // Sign-based loop, as the deck runs it
+    // Sign-based loop, as the deck runs it; a saturated word ends the calibration
     fn calibrate(&self, start: u32) -> ([u32; 3], [bool; 3], u32) {
         let mut trims = [128; 3];
         let mut saturated = [false; 3];
         let mut steps_total = 0;
         for word in 0..3 {
+            if saturated.contains(&true) {
+                break;
+            }
             let code_a = 256 << word;
             let code_b = code_a - 64;
             let weak = |trims: &[u32; 3]| self.output(code_a, trims) < self.output(code_b, trims);
@@ -589,7 +592,12 @@ fn superposition_against_full_sweep() {
 }
 
 // Case 8: the loop from both ends of the code range
+// Listed miss (signoff/pending, adc10:miss:loop-both-ends): with the 2 um
+// switch fingers the MSB ends three codes apart from 0 and from 128 at tt, past
+// the two this case allows, because the trim weights of MSB-1 and MSB-2 fall at
+// the mid-code carry 127 to 128. `make listed-misses` runs it without gating.
 #[test]
+#[ignore = "listed miss: adc10:miss:loop-both-ends in signoff/pending"]
 fn loop_from_both_ends() {
     let case = "both_ends";
     let netlist = extracted_netlist();

@@ -29,7 +29,7 @@ fn sizing() -> &'static Sizing {
 }
 
 fn table() -> DeviceTable {
-    DeviceTable::read(Path::new("build/kit/devices.toml")).expect("run `make` first for build/kit/devices.toml")
+    DeviceTable::read(Path::new("build/kit/devices.toml"), cumin_ladder::devices::FINGER_W_UM).expect("run `make` first for build/kit/devices.toml")
 }
 
 fn tt() -> Case {

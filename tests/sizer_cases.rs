@@ -22,7 +22,7 @@ use cumin_ladder::spec::Config;
 
 // Build products and case files
 
-const BUILT: [&str; 3] = ["kit/matching.toml", "kit/devices.toml", "adc10/sizing.toml"];
+const BUILT: [&str; 3] = ["kit/matching.toml", "kit/devices_switch.toml", "adc10/sizing.toml"];
 
 fn build_dir() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("build")
@@ -486,7 +486,7 @@ fn dr2_cold_low_supply_gate() {
     // Check the gate at both rails against its own ngspice runs
     let pdk_root = ngspice::pdk_root().expect("PDK_ROOT");
     let simulate = |name: &str, fingers: Fingers, position| -> Result<f64, DeviceError> {
-        devices::gate_on_resistance_op(&pdk_root, &run_folder(name), &case, fingers.nmos, fingers.pmos, position)
+        devices::gate_on_resistance_op(&pdk_root, &run_folder(name), &case, fingers.nmos, fingers.pmos, position, devices::SWITCH_FINGER_W_UM)
     };
     let spice_high = simulate("dr2_gate_high", g, devices::Position::High).expect("ngspice gate at the vdd rail");
     let spice_low = simulate("dr2_gate_low", g, devices::Position::Low).expect("ngspice gate at the 0 V rail");
@@ -555,6 +555,7 @@ fn dr2_mid_rail_gate_against_ngspice() {
         g.nmos,
         g.pmos,
         devices::Position::Mid,
+        devices::SWITCH_FINGER_W_UM,
     )
     .expect("ngspice gate at mid-rail");
     eprintln!(

@@ -20,7 +20,7 @@ const NETWORK_V: f64 = 0.05;
 /// Build folder of `make views`, refused when any input is missing
 fn build() -> PathBuf {
     let build = Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
-    for file in ["kit/matching.toml", "kit/devices.toml", "adc10/sizing.toml"] {
+    for file in ["kit/matching.toml", "kit/devices_switch.toml", "adc10/sizing.toml"] {
         let path = build.join(file);
         assert!(path.is_file(), "{} is missing: run make views first", path.display());
     }
@@ -393,6 +393,7 @@ fn gate_on_resistance_against_ngspice() {
             gate.nmos,
             gate.pmos,
             run_position,
+            devices::SWITCH_FINGER_W_UM,
         )
         .unwrap();
         let d = off(predicted, simulated);
@@ -434,8 +435,8 @@ echo \"p_ohm = $&p_ohm\"
         lib = ngspice::lib_line(&pdk, &slow.process).unwrap(),
         temp = slow.temp_c,
         vdd = slow.vdd,
-        wn = f64::from(switch.nmos) * devices::FINGER_W_UM,
-        wp = f64::from(switch.pmos) * devices::FINGER_W_UM,
+        wn = f64::from(switch.nmos) * devices::SWITCH_FINGER_W_UM,
+        wp = f64::from(switch.pmos) * devices::SWITCH_FINGER_W_UM,
         l = devices::FINGER_L_UM,
         nf_n = switch.nmos,
         nf_p = switch.pmos,
@@ -496,16 +497,18 @@ fn switch_fraction_by_hand() {
     let kit = kit();
     let net = &sizing.design.network;
     let target = configs::adc10::config().dac.sizing.switch_fraction;
-    let slow = case("slow", 125.0, 1.62);
-    let m = model(&kit, &slow, true);
 
-    // Worst case by hand and by the sizer
-    let hand = leg_switch_fraction_by_hand(&kit, &m, &net.ladder.unit, net.ladder.switch);
-    let computed = sizer::switch_fraction(net, &m);
+    // Worst case by hand over the 27 cases, and the sizer's figure there
+    let models = kit.models(&cases(), true).unwrap();
+    let by_hand: Vec<f64> =
+        models.iter().map(|cm| leg_switch_fraction_by_hand(&kit, cm, &net.ladder.unit, net.ladder.switch)).collect();
+    let worst = (0..models.len()).fold(0, |w, i| if by_hand[i] > by_hand[w] { i } else { w });
+    let (m, hand) = (&models[worst], by_hand[worst]);
+    let computed = sizer::switch_fraction(net, m);
     let d = off(computed, hand);
     eprintln!(
         "{}: leg switch {} n + {} p fingers, by hand {hand:.6}, sizer {computed:.6}, off by {:.4}%",
-        slow.label(),
+        m.case.label(),
         net.ladder.switch.nmos,
         net.ladder.switch.pmos,
         d * 100.0
@@ -513,7 +516,6 @@ fn switch_fraction_by_hand() {
     assert!(d < 1e-9, "the sizer's worst switch is not the ladder leg's");
 
     // Every case within the target
-    let models = kit.models(&cases(), true).unwrap();
     for cm in &models {
         let f = leg_switch_fraction_by_hand(&kit, cm, &net.ladder.unit, net.ladder.switch);
         let printed = sizing.cases.iter().find(|c| c.case == cm.case.label()).expect("sizing has every case");
@@ -533,7 +535,7 @@ fn switch_fraction_by_hand() {
     assert!(
         off(computed, largest) < 1e-9,
         "sizer {computed} at {} against the largest printed {largest}",
-        slow.label()
+        m.case.label()
     );
 }
 

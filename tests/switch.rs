@@ -40,7 +40,7 @@ struct Line {
     body: String,
 }
 
-/// Device lines of a generated netlist; anything but a unit finger is an error
+/// Device lines of a generated netlist; anything but a switch finger is an error
 fn parse(netlist: &str) -> Result<(Vec<String>, Vec<Line>), String> {
     let mut ports = None;
     let mut lines = Vec::new();
@@ -55,8 +55,8 @@ fn parse(netlist: &str) -> Result<(Vec<String>, Vec<Line>), String> {
                 if !w.starts_with("XM") {
                     return Err(format!("device {w} is not named XMn"));
                 }
-                if words[6] != "w=1" || words[7] != "l=0.15" {
-                    return Err(format!("not a 1 x 0.15 um finger: {text:?}"));
+                if words[6] != "w=2" || words[7] != "l=0.15" {
+                    return Err(format!("not a 2 x 0.15 um switch finger: {text:?}"));
                 }
                 if !words[5].starts_with("sky130_fd_pr__") {
                     return Err(format!("not a kit device: {text:?}"));
@@ -127,9 +127,12 @@ fn check_gate_netlist(plan: &CellPlan, fingers: Fingers) {
 }
 
 #[test]
-fn unit_finger_is_the_device_table_finger() {
+fn drawn_fingers_are_the_device_table_fingers() {
     assert_eq!(mos::FINGER_W, rules::snap_um(devices::FINGER_W_UM));
+    assert_eq!(mos::SWITCH_FINGER_W, rules::snap_um(devices::SWITCH_FINGER_W_UM));
     assert_eq!(mos::FINGER_L, rules::snap_um(devices::FINGER_L_UM));
+    // The parser of the generated netlists reads the switch finger as w=2
+    assert_eq!(devices::SWITCH_FINGER_W_UM, 2.0);
 }
 
 #[test]
@@ -140,7 +143,7 @@ fn rows_fold_past_the_maximum() {
     assert!(mos::rows(25, 1).is_err(), "a 25-finger row");
     assert!(mos::rows(3, 4).is_err(), "a row without fingers");
     assert!(mos::rows(0, 1).is_err(), "no fingers");
-    assert!(mos::draw(Kind::Nmos, 0, 1, "none").is_err());
+    assert!(mos::draw(Kind::Nmos, 0, mos::SWITCH_FINGER_W, 1, "none").is_err());
 }
 
 #[test]
@@ -245,10 +248,11 @@ fn gate_netlists_follow_the_sizing() {
 
 #[test]
 fn parser_refuses_garbled_lines() {
-    let good = ".subckt c A B\nXM0 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends c\n";
+    let good = ".subckt c A B\nXM0 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends c\n";
     assert!(parse(good).is_ok());
     assert!(parse(&good.replace("l=0.15", "l=0.15 m=2")).is_err(), "an m= multiplier");
-    assert!(parse(&good.replace("w=1", "w=2")).is_err(), "a wide finger");
+    assert!(parse(&good.replace("w=2", "w=4")).is_err(), "a wider finger");
+    assert!(parse(&good.replace("w=2", "w=1")).is_err(), "the bit cell's finger");
     assert!(parse(&good.replace("XM0", "X0")).is_err(), "a name that is not XMn");
     assert!(parse(&good.replace("sky130_fd_pr__nfet_01v8", "nfet")).is_err(), "a model from elsewhere");
     assert!(parse("XM0 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n").is_err(), "no .subckt line");
@@ -301,7 +305,7 @@ fn layouts_have_every_port_on_the_grid() {
 fn devices_fold_to_the_tallest_row_count() {
     let p = plan("dac_adc10_sw_msb");
     let cell = switch::layout(&p).unwrap();
-    let mp = mos::draw(Kind::Pmos, p.parts[0].fingers, mos::min_rows(p.parts[0].fingers), "mp").unwrap();
+    let mp = mos::draw(Kind::Pmos, p.parts[0].fingers, mos::SWITCH_FINGER_W, mos::min_rows(p.parts[0].fingers), "mp").unwrap();
     let height = mp.cell.bbox().height();
     eprintln!("msb PMOS: {} rows, {} nm; cell {} nm", mp.rows.len(), height, cell.bbox().height());
     assert_eq!(cell.bbox().height(), height, "the cell is as tall as its largest device");
@@ -318,7 +322,7 @@ fn devices_fold_to_the_tallest_row_count() {
 fn device_terminals_are_met1_inside_the_device() {
     for kind in [Kind::Nmos, Kind::Pmos] {
         for fingers in [1, 2, 24, 25, 49] {
-            let d = mos::draw(kind, fingers, mos::min_rows(fingers), "d").unwrap();
+            let d = mos::draw(kind, fingers, mos::SWITCH_FINGER_W, mos::min_rows(fingers), "d").unwrap();
             let bbox = d.cell.bbox();
             for (name, t) in [("source", d.source), ("drain", d.drain), ("gate", d.gate), ("body", d.body)] {
                 let inside = t.x0 >= bbox.x0 && t.x1 <= bbox.x1 && t.y0 >= bbox.y0 && t.y1 <= bbox.y1;
@@ -335,7 +339,7 @@ fn device_terminals_are_met1_inside_the_device() {
 // ngspice checks at the typical case
 
 fn tt_row() -> DeviceRow {
-    let table = DeviceTable::read(Path::new("build/kit/devices.toml")).expect("run `make` for build/kit first");
+    let table = DeviceTable::read(Path::new("build/kit/devices_switch.toml"), cumin_ladder::devices::SWITCH_FINGER_W_UM).expect("run `make` for build/kit first");
     table
         .rows
         .into_iter()
@@ -470,7 +474,7 @@ fn t_high_turns_the_gate_on() {
 
 #[test]
 fn strap_rectangles_are_distinct() {
-    let d = mos::draw(Kind::Pmos, 13, 1, "d").unwrap();
+    let d = mos::draw(Kind::Pmos, 13, mos::SWITCH_FINGER_W, 1, "d").unwrap();
     let straps: [Rect; 4] = [d.source, d.drain, d.gate, d.body];
     for (i, a) in straps.iter().enumerate() {
         for b in &straps[i + 1..] {

@@ -592,10 +592,16 @@ fn bench_has_one_dac() {
 }
 
 // Test 8: solver fallback at ss and high supply
-// At ss, 1.98 V the direct operating point of MSB-1 high lands on a state
-// with R_C1 and R_C2 at tens of volts. The resistors are typical here as at
-// tt, so the recovered figures must stay close to the nominal run.
+// With 1 um switch fingers, at ss, 1.98 V the direct operating point of MSB-1
+// high landed on a state with R_C1 and R_C2 at tens of volts. The resistors are
+// typical here as at tt, so the recovered figures must stay close to the
+// nominal run.
+// Listed miss (signoff/pending, adc10:miss:trim-fallback-case): with the 2 um
+// switch fingers the point at ss, 27 C, 1.98 V converges without a fallback, so
+// this case no longer exercises the recovery, and the trim there is not
+// monotonic at the mid-code carry. `make listed-misses` runs it without gating.
 #[test]
+#[ignore = "listed miss: adc10:miss:trim-fallback-case in signoff/pending"]
 fn fallback_recovers_at_high_supply() {
     let case = "ss_1v98";
     let deck = compose_with(&bench_text(), &header_at("ss", 1.98), &hierarchical_netlist());

@@ -20,8 +20,10 @@ impl Kind {
     }
 }
 
-/// Unit finger width in nm, as devices::FINGER_W_UM
+/// Finger width of the register-file bit cells in nm, as devices::FINGER_W_UM
 pub const FINGER_W: i32 = 1000;
+/// Finger width of the DAC's switches and trim gates in nm, as devices::SWITCH_FINGER_W_UM
+pub const SWITCH_FINGER_W: i32 = 2000;
 /// Unit finger length in nm, as devices::FINGER_L_UM
 pub const FINGER_L: i32 = 150;
 
@@ -104,8 +106,7 @@ struct Geometry {
 }
 
 impl Geometry {
-    fn new() -> Result<Geometry, String> {
-        let w = FINGER_W;
+    fn new(w: i32) -> Result<Geometry, String> {
         if FINGER_L < nm::POLY_1A_WIDTH || w < nm::DIFFTAP_2_GATE_WIDTH {
             return Err(format!("a {w} x {FINGER_L} nm finger is below the minimum device"));
         }
@@ -203,19 +204,18 @@ impl Geometry {
     }
 }
 
-/// Draw a device of unit fingers with shared source and drain diffusion
+/// Draw a device of fingers of width w (nm) with shared source and drain diffusion
 ///
 /// Even contact columns are the source, odd ones the drain. Each row has its
 /// drain bus below and its source bus above on met1. The straps that join the
 /// rows are vertical met1: gate and source on the left, drain and then the
 /// body tap on the right.
-pub fn draw(kind: Kind, fingers: u32, row_count: u32, name: &str) -> Result<Device, String> {
+pub fn draw(kind: Kind, fingers: u32, w: i32, row_count: u32, name: &str) -> Result<Device, String> {
     let rows = rows(fingers, row_count)?;
-    let g = Geometry::new()?;
+    let g = Geometry::new(w)?;
     let mut cell = Cell::new(name);
     let widest = rows[0];
     let last_row = (rows.len() - 1) as i32 * g.row_pitch;
-    let w = FINGER_W;
 
     // Straps beside the rows
     let column_m1 = |j: u32| (g.column_x(j) - nm::M1_4_ENCLOSE_CT, g.column_x(j) + nm::CT_1_SIZE + nm::M1_4_ENCLOSE_CT);

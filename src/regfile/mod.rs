@@ -320,7 +320,7 @@ pub fn size_from(table: &DeviceTable, tt: &Case, read_points: &[ReadPoint]) -> R
 
 /// Size the cell: device table from kit_dir, read stack simulated in folder
 pub fn size(kit_dir: &Path, folder: &Path) -> Result<Sizing, String> {
-    let table = DeviceTable::read(&DeviceTable::path(kit_dir)).map_err(|e| e.to_string())?;
+    let table = DeviceTable::read(&DeviceTable::path(kit_dir), FINGER_W_UM).map_err(|e| e.to_string())?;
     let tt = typical_case()?;
     let pdk_root = ngspice::pdk_root().map_err(|e| e.to_string())?;
     let points = simulate_read(&pdk_root, folder, &tt)?;

@@ -36,7 +36,8 @@ impl Kit {
         let fit = crate::matching::MatchingFit::read(&kit_dir.join("matching.toml"))
             .map_err(|e| format!("{e} (run cumin matching first)"))?;
         let devices =
-            DeviceTable::read(&DeviceTable::path(kit_dir)).map_err(|e| format!("{e} (run cumin devices first)"))?;
+            DeviceTable::read(&DeviceTable::switch_path(kit_dir), crate::devices::SWITCH_FINGER_W_UM)
+                .map_err(|e| format!("{e} (run cumin devices first)"))?;
         Ok(Kit {
             nominal: card(ResCorner::Nominal)?,
             low: card(ResCorner::Low)?,

@@ -61,13 +61,15 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         "The unit resistor is {:.0} kΩ, a res_xhigh_po strip of {} with both heads. The sizer sized the whole DAC \
          for every unit value from {:.0} kΩ in steps of {:.0} kΩ up to {:.0} kΩ and kept the design of least area among those that \
          met every figure below. Every switch is \
-         built from unit fingers (W = 1 µm, L = 0.15 µm), and each element's switch has the leg switch's fingers times \
+         built from fingers of W = {} µm, L = {} µm, and each element's switch has the leg switch's fingers times \
          the element's conductance over a leg's, so that on-resistance is the same share of every element.\n",
         d.unit_ohm / 1e3,
         strip(&d.unit),
         spec.sizing.unit_first_ohm / 1e3,
         spec.sizing.unit_step_ohm / 1e3,
-        spec.sizing.unit_last_ohm / 1e3
+        spec.sizing.unit_last_ohm / 1e3,
+        crate::devices::SWITCH_FINGER_W_UM,
+        crate::devices::FINGER_L_UM
     );
     let _ = writeln!(w, "| Element | Weight (LSB) | Built from | Switch fingers (NMOS / PMOS) |");
     let _ = writeln!(w, "|---|---|---|---|");

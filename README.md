@@ -14,7 +14,7 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | Step | Writes | What it does |
 |---|---|---|
 | `cumin matching` | build/kit/matching.toml | ngspice Monte Carlo of res_xhigh_po at five geometries (tt_mm, seed 1, 1000 instances each), and the fitted relative-sigma coefficient |
-| `cumin devices` | build/kit/devices.toml | on-resistance of one NMOS and one PMOS finger (W = 1 µm, L = 0.15 µm) at the 0 V rail, mid-rail and the vdd rail, at all 27 cases |
+| `cumin devices` | build/kit/devices.toml, build/kit/devices_switch.toml | on-resistance of one NMOS and one PMOS finger at the 0 V rail, mid-rail and the vdd rail, at all 27 cases: the register-file bit cell's finger (W = 1 µm, L = 0.15 µm) and the DAC's switch finger (W = 2 µm, L = 0.15 µm) |
 | `cumin size adc10` | build/adc10/sizing.toml, build/adc10/sizing_adc10.md | the sizer, and the study of the MSB trimmed alone |
 | `cumin array adc10` | build/adc10/dac_adc10_array.* | the resistor array from the sizing |
 | `cumin cells adc10` | build/adc10/dac_adc10_sw_* and _tg_* | the switch and trim gate cells |
@@ -66,9 +66,9 @@ The DAC holds the resistor array, the trim block and 38 cells of switches and tr
 
 D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
 
-Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names.
+Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255; a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names.
 
-The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 1 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
+The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 2 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
 
 `dac_adc10_trim` holds R_C1, R_C2 and the bank strings of the three trimmed elements as res_xhigh_po strips in rows, inside a P+ ring of its own. Its ports are VG, S_msb, S_msb1 and S_msb2 (the switched end of each element, where R_C2 and the bank gates meet) and B_msb_0 to B_msb2_7 (the string end of each bank branch, towards its gate).
 
@@ -117,7 +117,7 @@ The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tappe
 
 ## Sizing
 
-The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from unit fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them.
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them.
 
 ## Files
 
