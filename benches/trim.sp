@@ -10,8 +10,8 @@
 * Codes measured
 * One operating point takes about 0.03 s on the extracted netlist at 27 C and
 * about 0.1 s at -40 C, after about 3 s of loading the kit, so the full sweep
-* (256 codes of four points each, about 1 to 2 minutes a run) does not fit. Each element is measured at the 28
-* codes of the list below instead: 0 and 255, every carry 2^j - 1 to 2^j
+* (256 codes of four points each, about 1 to 2 minutes a run) does not fit.
+* Each element is measured at the 28 codes of the list below instead: 0 and 255, every carry 2^j - 1 to 2^j
 * (j = 1 to 7), its complement 255 - 2^j to 256 - 2^j, and the neighbours
 * these bring in. The step figures cover only the 17 adjacent pairs of the
 * list (0-1, 1-2, 2-3, 3-4, 7-8, 15-16, 31-32, 63-64, 127-128, 191-192,
