@@ -49,7 +49,7 @@ Findings of the first review
      - high
      - No legal 125 kΩ unit gives 200 µm² of body, and dummy rows double the sites.
      - Long units at w = 1.41 µm, one row with end dummies only, and the area reported before layout.
-     - ``dac_adc10_array`` is one row of 27 units and four end dummies at w = 1.41 µm. Its bounding box is 9,225 µm² at the sized unit of 190 kΩ (the ``dac_adc10_array.area_um2`` figure of ``signoff run signoff/dac_adc10.toml``). The drawn ``dac_adc10`` is 32,954 µm², over the 20,000 µm² of the area row (``dac_adc10:spec:area``): the trim block's strips and the routing channels take far more than the plan's 5,000 µm² for them. An earlier sum-of-parts model, which packed short strips into shared columns, had predicted 18,857 µm²; the sizer now takes the area from the generated layout (test ``dac_layout_has_every_port_and_the_sizing_area`` in tests/dac.rs), and its array part equals the drawn array's bounding box (test ``area_of_the_array_against_its_layout`` in tests/sizer_checks.rs).
+     - ``dac_adc10_array`` is one row of 27 units and four end dummies at w = 1.41 µm. Its bounding box is 9,225 µm² at the sized unit of 190 kΩ (the ``dac_adc10_array.area_um2`` figure of ``signoff run signoff/dac_adc10.toml``). The drawn ``dac_adc10`` is 31,308 µm² (32,954 µm² in the first drawn attempt, with 1 µm switch fingers), over the 20,000 µm² of the area row (``dac_adc10:spec:area``): the trim block's strips and the routing channels take far more than the plan's 5,000 µm² for them. An earlier sum-of-parts model, which packed short strips into shared columns, had predicted 18,857 µm²; the sizer now takes the area from the generated layout (test ``dac_layout_has_every_port_and_the_sizing_area`` in tests/dac.rs), and its array part equals the drawn array's bounding box (test ``area_of_the_array_against_its_layout`` in tests/sizer_checks.rs).
    * - DR8
      - high
      - A yield model with a half-step residual and no switch drift overstates yield.
@@ -69,7 +69,7 @@ Findings of the first review
      - medium
      - The trim-switch fault cannot fail trim_down, because code 0 opens every branch.
      - The fault fails spec:trim_up only.
-     - The fault entry ``trim_switch_min_up`` fails spec:trim_up only as planned, but it is not caught: with the gates next to a rail (DR2), one finger a side leaves the MSB range up at 16.4 to 17.5 LSB. The same patch fails spec:trim_step (``trim_switch_min_step``, 1.5 LSB). The miss is listed (``dac_adc10:faults:trim_switch_min_up``).
+     - The patch ``tests/faults/trim_switch_min.patch`` draws each side of every trim gate as one transistor of the kit's minimum width (0.42 µm, rule difftap.2), and the patched DAC is still clean in DRC and LVS. The entry ``trim_switch_min_up`` fails spec:trim_up: in a spec run on the patched copy (``signoff run signoff/dac_adc10.toml --only spec``) the MSB range up fell to 13.6 to 15.0 LSB over the 27 cases, below the 16 LSB row. The entry ``trim_switch_min_step`` fails spec:trim_step with the same patch (2.6 to 3.5 LSB). An earlier patch drew one 2 µm finger a side, the smallest gate of the cell generator; the gates sit next to a rail (DR2), so the range up stayed at 17.8 LSB or more and that fault was not caught.
    * - DR12
      - medium
      - ngspice 45 drops the body temperature coefficient of res_xhigh_po, and a clean ``make`` would need sign-off output for the datasheet.

@@ -228,9 +228,7 @@ impl DeviceTable {
 
     /// Refuse an empty table, repeated cases and values that are not finite and positive
     pub fn check(&self) -> Result<(), DeviceError> {
-        if !(self.finger_w_um.is_finite() && self.finger_w_um > 0.0) {
-            return Err(DeviceError(format!("the finger width {} um is not a positive number", self.finger_w_um)));
-        }
+        check_finger_width(self.finger_w_um)?;
         if self.rows.is_empty() {
             return Err(DeviceError("the table has no rows".into()));
         }
@@ -321,6 +319,15 @@ fn library_line(pdk_root: &Path, process: &str) -> Result<String, DeviceError> {
 }
 
 /// Refuse a supply that leaves no room for the drop, or a temperature that is not a number
+/// Refuse a finger width that is not a finite positive number of um
+fn check_finger_width(finger_w_um: f64) -> Result<(), DeviceError> {
+    if finger_w_um.is_finite() && finger_w_um > 0.0 {
+        Ok(())
+    } else {
+        Err(DeviceError(format!("the finger width {finger_w_um} um is not a positive number")))
+    }
+}
+
 fn check_case(case: &Case) -> Result<(), DeviceError> {
     if !(case.temp_c.is_finite() && case.vdd.is_finite() && case.vdd > 4.0 * DROP_V) {
         return Err(DeviceError(format!("case {} has no usable temperature or supply", case.label())));
@@ -512,9 +519,7 @@ pub fn characterise_with(
     if cases.is_empty() {
         return Err(DeviceError("no cases to characterise".into()));
     }
-    if !(finger_w_um.is_finite() && finger_w_um > 0.0) {
-        return Err(DeviceError(format!("the finger width {finger_w_um} um is not a positive number")));
-    }
+    check_finger_width(finger_w_um)?;
     let groups = group_by_corner(cases)?;
 
     // Check the kit before the first run
@@ -563,6 +568,7 @@ pub fn gate_on_resistance_op(
             "a gate needs at least one finger of each device, not {n_fingers} and {p_fingers}"
         )));
     }
+    check_finger_width(finger_w_um)?;
     check_case(case)?;
     let line = library_line(pdk_root, &case.process)?;
     let (upper, lower) = position.terminals(case.vdd);

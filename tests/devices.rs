@@ -520,6 +520,18 @@ fn runs_refuse_bad_requests() {
             "gate without PMOS",
             devices::gate_on_resistance_op(&root, &folder("bad_gate"), &c, 1, 0, Position::Low, SWITCH_FINGER_W_UM).unwrap_err(),
         ),
+        (
+            "finger of no width",
+            devices::characterise(&root, &folder("bad"), std::slice::from_ref(&c), 0.0).unwrap_err(),
+        ),
+        (
+            "gate of fingers of no width",
+            devices::gate_on_resistance_op(&root, &folder("bad_gate"), &c, 1, 1, Position::Low, 0.0).unwrap_err(),
+        ),
+        (
+            "gate of fingers of width NaN",
+            devices::gate_on_resistance_op(&root, &folder("bad_gate"), &c, 1, 1, Position::Low, f64::NAN).unwrap_err(),
+        ),
     ];
     for (what, e) in checks {
         eprintln!("{what}: {e}");

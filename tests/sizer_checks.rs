@@ -516,8 +516,7 @@ fn switch_fraction_by_hand() {
     assert!(d < 1e-9, "the sizer's worst switch is not the ladder leg's");
 
     // Every case within the target
-    for cm in &models {
-        let f = leg_switch_fraction_by_hand(&kit, cm, &net.ladder.unit, net.ladder.switch);
+    for (cm, &f) in models.iter().zip(&by_hand) {
         let printed = sizing.cases.iter().find(|c| c.case == cm.case.label()).expect("sizing has every case");
         eprintln!(
             "  {:>16}: leg by hand {f:.6}, sizing switch_fraction_max {:.6}",

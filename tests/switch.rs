@@ -336,6 +336,62 @@ fn device_terminals_are_met1_inside_the_device() {
     }
 }
 
+#[test]
+fn narrow_pmos_well_keeps_the_minimum_width() {
+    let well_of = |w: i32| {
+        let d = mos::draw(Kind::Pmos, 1, w, 1, "d").unwrap();
+        let diff = *d.cell.on(rules::DIFF).next().expect("diffusion");
+        (d.nwell.expect("a PMOS has a well"), diff)
+    };
+    // 0.42 um: diffusion and enclosure give 0.78 um, so the well grows to 0.84 um
+    let (well, diff) = well_of(rules::nm::DIFFTAP_2_GATE_WIDTH);
+    assert_eq!(well.height(), rules::nm::NWELL_1_WIDTH, "well of a 0.42 um finger");
+    for enclosure in [diff.y0 - well.y0, well.y1 - diff.y1, diff.x0 - well.x0] {
+        assert!(enclosure >= rules::nm::DIFFTAP_8_NWELL_ENCLOSE_PDIFF, "enclosure {enclosure} nm");
+    }
+    // 2 um: the enclosure alone sets the height
+    let (well, diff) = well_of(mos::SWITCH_FINGER_W);
+    assert_eq!(well.height(), diff.height() + 2 * rules::nm::DIFFTAP_8_NWELL_ENCLOSE_PDIFF);
+}
+
+#[test]
+fn narrow_gate_beside_its_driver_joins_the_wells() {
+    // A gate whose pass devices are single 0.42 um fingers next to a driver of 2 um fingers
+    let mut p = switch::trim_gate("tg_narrow", Fingers { nmos: 1, pmos: 1 }).unwrap();
+    for part in p.parts.iter_mut().filter(|part| part.name == "mp" || part.name == "mn") {
+        part.width = rules::nm::DIFFTAP_2_GATE_WIDTH;
+    }
+    let netlist = switch::netlist(&p);
+    assert_eq!(netlist.matches(" w=0.42 ").count(), 2, "{netlist}");
+    assert_eq!(netlist.matches(" w=2 ").count(), 3, "{netlist}");
+
+    let cell = switch::layout(&p).unwrap();
+    let wells: Vec<Rect> = cell.on(rules::NWELL).copied().collect();
+    let bridge = *wells.iter().min_by_key(|r| r.width()).unwrap();
+    assert!(bridge.height() >= rules::nm::NWELL_1_WIDTH, "bridge {bridge:?}");
+
+    // Well that covers a column x around the bridge's span, merged from every rectangle there
+    let column = |x: i32| {
+        let mut spans: Vec<(i32, i32)> =
+            wells.iter().filter(|r| r.x0 <= x && x < r.x1).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut merged: Vec<(i32, i32)> = Vec::new();
+        for (y0, y1) in spans {
+            match merged.last_mut() {
+                Some(last) if y0 <= last.1 => last.1 = last.1.max(y1),
+                _ => merged.push((y0, y1)),
+            }
+        }
+        *merged.iter().find(|(y0, y1)| *y0 <= bridge.y0 && bridge.y1 <= *y1).expect("a well across the bridge")
+    };
+    // No neck where the short well, the bridge and the tall well meet
+    let columns = [column(bridge.x0 - 1), column(bridge.x0), column(bridge.x1)];
+    for pair in columns.windows(2) {
+        let overlap = pair[0].1.min(pair[1].1) - pair[0].0.max(pair[1].0);
+        assert!(overlap >= rules::nm::NWELL_1_WIDTH, "wells {pair:?} overlap by {overlap} nm");
+    }
+}
+
 // ngspice checks at the typical case
 
 fn tt_row() -> DeviceRow {

@@ -331,9 +331,15 @@ pub fn draw(kind: Kind, fingers: u32, w: i32, row_count: u32, name: &str) -> Res
     let nwell = match kind {
         Kind::Nmos => None,
         Kind::Pmos => {
-            let well = diffusion
+            let mut well = diffusion
                 .grow(nm::DIFFTAP_8_NWELL_ENCLOSE_PDIFF)
                 .union(&tap.grow(nm::DIFFTAP_10_NWELL_ENCLOSE_NTAP));
+            // A row of narrow fingers gives a well below the minimum width: widen it evenly
+            let short = nm::NWELL_1_WIDTH - well.height();
+            if short > 0 {
+                let below = rules::snap_up(short / 2);
+                well = Rect::new(well.x0, well.y0 - below, well.x1, well.y0 - below + nm::NWELL_1_WIDTH);
+            }
             cell.add(rules::NWELL, well);
             Some(well)
         }

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use super::mos::{self, Kind};
 use super::{Cell, Pin, Rect};
-use crate::devices::{FINGER_L_UM, SWITCH_FINGER_W_UM};
+use crate::devices::FINGER_L_UM;
 use crate::rules::{self, nm};
 use crate::sizer::model::{Fingers, Network};
 
@@ -17,12 +17,14 @@ pub const VSS: &str = "VSS";
 /// Fingers of the inverter that drives a switch or a gate
 pub const DRIVER: Fingers = Fingers { nmos: 1, pmos: 2 };
 
-/// One device of a cell: unit fingers in parallel between two nets
+/// One device of a cell: equal fingers in parallel between two nets
 #[derive(Clone, Debug, PartialEq)]
 pub struct Part {
     pub name: String,
     pub kind: Kind,
     pub fingers: u32,
+    /// Width of one finger in nm
+    pub width: i32,
     pub drain: String,
     pub gate: String,
     pub source: String,
@@ -46,6 +48,7 @@ fn part(name: &str, kind: Kind, fingers: u32, drain: &str, gate: &str, source: &
         name: name.to_string(),
         kind,
         fingers,
+        width: mos::SWITCH_FINGER_W,
         drain: drain.to_string(),
         gate: gate.to_string(),
         source: source.to_string(),
@@ -173,12 +176,13 @@ pub fn netlist(plan: &CellPlan) -> String {
         out.push_str(&format!("* {}: {} fingers of {}\n", p.name, p.fingers, p.kind.model()));
         for _ in 0..p.fingers {
             out.push_str(&format!(
-                "XM{index} {} {} {} {} {} w={SWITCH_FINGER_W_UM} l={FINGER_L_UM}\n",
+                "XM{index} {} {} {} {} {} w={} l={FINGER_L_UM}\n",
                 p.drain,
                 p.gate,
                 p.source,
                 p.body,
-                p.kind.model()
+                p.kind.model(),
+                f64::from(p.width) / 1000.0
             ));
             index += 1;
         }
@@ -216,7 +220,7 @@ pub fn layout(plan: &CellPlan) -> Result<Cell, String> {
     let mut previous_well: Option<Rect> = None;
     for p in &plan.parts {
         let count = tallest.min(p.fingers);
-        let device = mos::draw(p.kind, p.fingers, mos::SWITCH_FINGER_W, count, &format!("{}_{}", plan.cell, p.name))?;
+        let device = mos::draw(p.kind, p.fingers, p.width, count, &format!("{}_{}", plan.cell, p.name))?;
         for (layer, r) in &device.cell.shapes {
             cell.add(*layer, r.translate(x, 0));
         }
@@ -227,7 +231,17 @@ pub fn layout(plan: &CellPlan) -> Result<Cell, String> {
         // Join the wells of neighbouring PMOS devices
         let well = device.nwell.map(|r| r.translate(x, 0));
         if let (Some(a), Some(b)) = (previous_well, well) {
-            let bridge = Rect::new(a.x1, a.y0.max(b.y0), b.x0, a.y1.min(b.y1));
+            let mut bridge = Rect::new(a.x1, a.y0.max(b.y0), b.x0, a.y1.min(b.y1));
+            if bridge.height() < nm::NWELL_1_WIDTH && bridge.height() > 0 {
+                // A short well beside a tall one: the short well grows up until the two
+                // overlap by the minimum width, so that no neck forms where they join
+                let (short, tall) = if a.height() < b.height() { (a, b) } else { (b, a) };
+                let top = a.y0.max(b.y0) + nm::NWELL_1_WIDTH;
+                if top <= tall.y1 && top > short.y1 {
+                    cell.add(rules::NWELL, Rect::new(short.x0, short.y0, short.x1, top));
+                }
+                bridge = Rect::new(a.x1, a.y0.max(b.y0), b.x0, top.min(tall.y1));
+            }
             if bridge.height() < nm::NWELL_1_WIDTH {
                 return Err(format!("{}: the wells of two neighbours overlap too little to join", plan.cell));
             }

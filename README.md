@@ -45,14 +45,14 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `dac_adc10` | drawn, DRC, LVS and extraction in sign-off; linearity and trim benches at 27 cases, linearity in Monte Carlo | GDS, LEF, SPICE |
 | `dac_adc10_array` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `dac_adc10_trim` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
-| `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (8 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
+| `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (4 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `regfile_cell`, `regfile_cell_tap` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `regfile_array` | drawn, DRC, LVS and extraction in sign-off; array bench at five corners | GDS, LEF, SPICE |
 | `regfile_8x8` (periphery) | not built yet | none |
 
 ### dac_adc10
 
-The DAC holds the resistor array, the trim block and 38 cells of switches and trim gates. From left to right it has a column of the switches of the ladder legs, the termination, the redundant element and MSB-3, a routing channel, the array, the trim block, a second channel, and a column of the three trimmed elements' switches and the 24 trim gates. The channels carry one met3 lane a net, reached on met2 from one side and on met4 from the other, and met4 trunks below the blocks carry the supplies and VG across.
+The DAC holds the resistor array, the trim block and 36 instances of the switch and trim gate cells. From left to right it has a column of the switches of the ladder legs, the termination, the redundant element and MSB-3, a routing channel, the array, the trim block, a second channel, and a column of the three trimmed elements' switches and the 24 trim gates. The channels carry one met3 lane a net, reached on met2 from one side and on met4 from the other, and met4 trunks below the blocks carry the supplies and VG across.
 
 | Port | Direction | Description |
 |---|---|---|
