@@ -7,7 +7,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
-.PHONY: all sizing views layouts extracted ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -67,6 +67,10 @@ test-equations:
 extracted: views
 	signoff extract signoff/dac_$(CONFIG).toml dac_$(CONFIG)
 
+# The same netlist with wire resistance, which the sign-off leaves out; the wire allowance case reads it
+extracted-rc: views
+	signoff extract -D wires=rc --out $(BUILD)/extracted_rc/logs --to $(BUILD)/extracted_rc signoff/dac_$(CONFIG).toml dac_$(CONFIG)
+
 # The other tests read the kit data, the sizing, the views and the extracted netlist under build/
 test-unit: test-equations views extracted
 	$(CARGO) test --release --locked
@@ -83,7 +87,7 @@ pending:
 	@cat signoff/pending
 
 # Test cases that still miss, each with a row in signoff/pending; printed, not gating
-listed-misses: views extracted
+listed-misses: views extracted extracted-rc
 	@echo "== listed misses (not gating; see signoff/pending)"
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
 	-$(CARGO) test --release --locked --test linearity_bench -- --ignored

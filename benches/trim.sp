@@ -269,11 +269,14 @@ while pos < last
   let pos = pos + 1
 end
 
-* Weights either side of mid-code, for the hand check
+* Weights either side of mid-code, for the hand check, and each element's
+* mid-code weight, for the wire allowance test
 * Codes 127 and 128 are entries 13 and 14 of the list.
 let w_msb_127 = w_msb[13]
 let w_msb_128 = w_msb[14]
 let step_msb_127 = w_msb_128 - w_msb_127
+let w_msb1_128 = w_msb1[14]
+let w_msb2_128 = w_msb2[14]
 let lsb_na = lsb * 1e9
 
 if failed = 1
@@ -293,6 +296,8 @@ else
   echo "w_msb_127 = $&w_msb_127"
   echo "w_msb_128 = $&w_msb_128"
   echo "step_msb_127 = $&step_msb_127"
+  echo "w_msb1_128 = $&w_msb1_128"
+  echo "w_msb2_128 = $&w_msb2_128"
   echo "step_max_code = $&step_max_code"
   echo "msb1_step_max_code = $&msb1_step_max_code"
   echo "msb2_step_max_code = $&msb2_step_max_code"

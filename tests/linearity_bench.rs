@@ -592,10 +592,12 @@ fn superposition_against_full_sweep() {
 }
 
 // Case 8: the loop from both ends of the code range
-// Listed miss (signoff/pending, adc10:miss:loop-both-ends): with the 2 um
-// switch fingers the MSB ends three codes apart from 0 and from 128 at tt, past
-// the two this case allows, because the trim weights of MSB-1 and MSB-2 fall at
-// the mid-code carry 127 to 128. `make listed-misses` runs it without gating.
+// Listed miss (signoff/pending, adc10:miss:loop-both-ends): at tt the MSB ends
+// at 129 from code 0 and at 126 from 128, three codes apart, past the two this
+// case allows. The bound below takes each word's step at code 0, the largest of
+// its bank, but near mid-code the MSB steps by only 0.18 LSB, so the 0.23 LSB
+// that MSB-1 and MSB-2 gain from below moves its target by 1.3 of its own steps.
+// `make listed-misses` runs it without gating.
 #[test]
 #[ignore = "listed miss: adc10:miss:loop-both-ends in signoff/pending"]
 fn loop_from_both_ends() {

@@ -1040,3 +1040,26 @@ fn model_gates_match_the_device_table() {
         assert!((sizer - from_table).abs() < 1e-9 * from_table, "{position:?}: {sizer} against {from_table}");
     }
 }
+
+// The wire allowance sits in series with the whole element
+#[test]
+fn wire_allowance_is_in_series_at_every_code() {
+    let setup = Setup::read();
+    let tt = setup.case("tt", 27.0, 1.8);
+    let model = setup.model(&tt, false);
+    let sized = setup.sizing.design.network.trimmed[0].clone();
+    let mut wired = sized.clone();
+    wired.wire_ohm = sized.wire_ohm + 150.0;
+    let (a, b) = (element_ohms(&sized, &model), element_ohms(&wired, &model));
+    for code in [0u32, 1, 127, 128, 255] {
+        for high in [true, false] {
+            let added = b.total(code, high) - a.total(code, high);
+            assert!((added - 150.0).abs() < 1e-6, "code {code}, high {high}: the allowance adds {added} ohm");
+        }
+    }
+    // A weaker element at mid-code: less swing than the same element without wiring
+    let swing = |o: &TrimmedOhms| 1.0 / o.total(128, true) + 1.0 / o.total(128, false);
+    let ratio = swing(&b) / swing(&a);
+    eprintln!("MSB with 150 ohm more wiring: mid-code swing {ratio:.5} of the sized one");
+    assert!(ratio < 1.0 && ratio > 0.99, "swing ratio {ratio}");
+}

@@ -214,16 +214,17 @@ fn element_resistance_matches_an_operating_point() {
     assert!(d_rc2 < 1e-3);
     assert!(d_segment < 1e-3);
 
-    // R_C1 sets the mid-code element to its weight plus the share of an untrimmed switch
+    // R_C1 sets the mid-code element, with its wiring, to its weight plus the share of an untrimmed switch
     let leg = 2.0 * m.strip(&net.ladder.unit, 0.0);
     let fraction = (o.switch(net.ladder.switch, true) + o.switch(net.ladder.switch, false)) / 2.0 / leg;
     let switch_mean = (o.switch(msb.switch, true) + o.switch(msb.switch, false)) / 2.0;
     let mid = 1u32 << (spec.trim_bits - 1);
     let bank_mid = trimmed_high_by_hand(&m, msb, mid) - o.switch(msb.switch, true) - sizer_rc1;
-    let rc1_target = element_ohm * (1.0 + fraction) - switch_mean - bank_mid;
+    let rc1_target = element_ohm * (1.0 + fraction) - switch_mean - bank_mid - msb.wire_ohm;
     let d = off(sizer_rc1, rc1_target);
     eprintln!(
-        "R_C1 {sizer_rc1:.1} ohm against {rc1_target:.1} ohm (element {element_ohm:.1}, switch share {fraction:.5}, bank at mid-code {bank_mid:.1}), off by {:.4}%",
+        "R_C1 {sizer_rc1:.1} ohm against {rc1_target:.1} ohm (element {element_ohm:.1}, switch share {fraction:.5}, bank at mid-code {bank_mid:.1}, wiring {:.1}), off by {:.4}%",
+        msb.wire_ohm,
         d * 100.0
     );
     assert!(d < 1e-3);
@@ -298,8 +299,8 @@ fn worst_reference_current_by_hand() {
     let o = &m.ohms;
     let mut binary = 0.0;
     for (t, &code) in net.trimmed.iter().zip(trims) {
-        let r = trimmed_high_by_hand(&m, t, code);
-        eprintln!("  {:>9}: {r:.1} ohm at code {code}, {:.3} uA", t.name, half / r * 1e6);
+        let r = trimmed_high_by_hand(&m, t, code) + t.wire_ohm;
+        eprintln!("  {:>9}: {r:.1} ohm at code {code} with {:.0} ohm of wiring, {:.3} uA", t.name, t.wire_ohm, half / r * 1e6);
         binary += half / r;
     }
     for e in net.untrimmed.iter().chain(std::iter::once(&net.redundant)) {

@@ -28,7 +28,7 @@ const MSB_RC1_STRIPS: usize = 4;
 const MSB_BRANCH7: &str = "Xmsb_b7_";
 const MSB_BRANCH7_STRIPS: usize = 9;
 
-const FIGURE_NAMES: [&str; 18] = [
+const FIGURE_NAMES: [&str; 20] = [
     "range_down_lsb",
     "range_up_lsb",
     "step_max_lsb",
@@ -43,6 +43,8 @@ const FIGURE_NAMES: [&str; 18] = [
     "w_msb_127",
     "w_msb_128",
     "step_msb_127",
+    "w_msb1_128",
+    "w_msb2_128",
     "step_max_code",
     "msb1_step_max_code",
     "msb2_step_max_code",
@@ -65,6 +67,8 @@ struct Figures {
     w_msb_127: f64,
     w_msb_128: f64,
     step_msb_127: f64,
+    w_msb1_128: f64,
+    w_msb2_128: f64,
     step_max_code: f64,
     msb1_step_max_code: f64,
     msb2_step_max_code: f64,
@@ -89,10 +93,12 @@ fn parse_figures(output: &str) -> Result<Figures, String> {
         w_msb_127: v[11],
         w_msb_128: v[12],
         step_msb_127: v[13],
-        step_max_code: v[14],
-        msb1_step_max_code: v[15],
-        msb2_step_max_code: v[16],
-        solver_retries: v[17],
+        w_msb1_128: v[14],
+        w_msb2_128: v[15],
+        step_max_code: v[16],
+        msb1_step_max_code: v[17],
+        msb2_step_max_code: v[18],
+        solver_retries: v[19],
     })
 }
 
@@ -100,7 +106,8 @@ fn describe(f: &Figures) -> String {
     format!(
         "msb down {:.4} up {:.4} step {:.5} at {}, msb1 down {:.4} up {:.4} step {:.5} at {}, \
          msb2 down {:.4} up {:.4} step {:.5} at {}, monotonic {}, lsb_na {:.3}, \
-         w_msb_127 {:.3}, w_msb_128 {:.3}, step_msb_127 {:+.5}, solver retries {}",
+         w_msb_127 {:.3}, w_msb_128 {:.3}, step_msb_127 {:+.5}, w_msb1_128 {:.3}, w_msb2_128 {:.3}, \
+         solver retries {}",
         f.range_down_lsb,
         f.range_up_lsb,
         f.step_max_lsb,
@@ -118,6 +125,8 @@ fn describe(f: &Figures) -> String {
         f.w_msb_127,
         f.w_msb_128,
         f.step_msb_127,
+        f.w_msb1_128,
+        f.w_msb2_128,
         f.solver_retries
     )
 }
@@ -643,4 +652,66 @@ fn implausible_weights_give_no_figures() {
     progress(case, &format!("{message:?}; parser: {parsed:?}"));
     assert!(message.contains("no figures, trim code 0"), "the deck did not report the refused code");
     assert!(parsed.is_err(), "figures came out of a refused sweep: {parsed:?}");
+}
+
+// Test 10: the sizer's wire allowance against the DAC extracted with wire resistance
+// Listed miss (signoff/pending, adc10:case:wire-resistance): the configuration
+// has no wire allowance yet, while the wiring is about 146, 210 and 290 ohm.
+// `make listed-misses` runs it without gating.
+// Each trimmed element's mid-code weight is taken on the netlist extracted with
+// capacitance only (the sign-off's) and on the one with wire resistance (make
+// extracted-rc). The wiring is the series resistance that turns the first into
+// the second, R_el (w_c / w_rc - 1), with R_el the element's value. It must be
+// the allowance the sizer drew R_C1 short by, within 25% or 30 ohm, and on the
+// netlist with wiring each mid-code weight must then lie within the weight of
+// 50 ohm of its target.
+#[test]
+#[ignore = "listed miss: adc10:case:wire-resistance in signoff/pending"]
+fn wire_allowance_against_the_rc_extraction() {
+    let case = "wire_allowance";
+    let read = |path: &str| {
+        fs::read_to_string(root().join(path)).unwrap_or_else(|error| panic!("cannot read {path}: {error} (make extracted extracted-rc)"))
+    };
+    let c_only = read("build/extracted/dac_adc10.spice");
+    let with_wires = read("build/extracted_rc/dac_adc10.spice");
+    assert!(!c_only.lines().any(|l| l.starts_with("Rw")), "the sign-off's netlist holds wire resistors");
+    let wires = with_wires.lines().filter(|l| l.starts_with("Rw")).count();
+    assert!(wires > 100, "the netlist with wire resistance holds only {wires} wire resistors");
+
+    let (c, rc) = thread::scope(|scope| {
+        let c = scope.spawn(|| run_bench("wire_allowance_c", &c_only));
+        let rc = scope.spawn(|| run_bench("wire_allowance_rc", &with_wires));
+        (c.join().expect("the c run panicked"), rc.join().expect("the rc run panicked"))
+    });
+
+    let sizing = sizing();
+    let spec = cumin_ladder::configs::adc10::config().dac;
+    let unit = sizing.design.unit_ohm;
+    let mids = [(c.w_msb_128, rc.w_msb_128), (c.w_msb1_128, rc.w_msb1_128), (c.w_msb2_128, rc.w_msb2_128)];
+    let mut failures = Vec::new();
+    for (i, (element, (w_c, w_rc))) in sizing.design.network.trimmed.iter().zip(mids).enumerate() {
+        let r_el = spec.binary_ohm(unit, i as u8);
+        let measured = r_el * (w_c / w_rc - 1.0);
+        let allowed = element.wire_ohm;
+        let tolerance = (0.25 * allowed).max(30.0);
+        let weight_tolerance = element.weight_lsb * 50.0 / r_el;
+        progress(
+            case,
+            &format!(
+                "{}: mid-code {w_c:.3} LSB without wiring, {w_rc:.3} LSB with {wires} wire resistors; wiring {measured:.0} ohm \
+                 against the allowance of {allowed:.0} ohm (within {tolerance:.0}); {:+.3} LSB from {} (within {weight_tolerance:.3})",
+                element.name,
+                w_rc - element.weight_lsb,
+                element.weight_lsb
+            ),
+        );
+        if (measured - allowed).abs() > tolerance {
+            failures.push(format!("{}: wiring {measured:.0} ohm against the allowance {allowed:.0} ohm", element.name));
+        }
+        if (w_rc - element.weight_lsb).abs() > weight_tolerance {
+            failures.push(format!("{}: mid-code weight {w_rc:.3} LSB with wiring, target {}", element.name, element.weight_lsb));
+        }
+    }
+    progress(case, &format!("MSB range with wiring: down {:.3}, up {:.3} LSB", rc.range_down_lsb, rc.range_up_lsb));
+    assert!(failures.is_empty(), "{failures:?}");
 }

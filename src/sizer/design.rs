@@ -159,6 +159,7 @@ pub fn trimmed_element(
     range_lsb: f64,
     grid: u32,
     at_rail: bool,
+    wire_ohm: f64,
 ) -> Result<(TrimmedElement, TrimPlan), String> {
     let spec = inputs.spec;
     let card = inputs.card;
@@ -195,7 +196,7 @@ pub fn trimmed_element(
         strings.push(string);
     }
 
-    // R_C1 sets the mid-code value at the typical case
+    // R_C1 sets the mid-code value at the typical case, with the wiring in series
     let rc2_segments = segments_for(card, unit_width, rc2, max_um)?;
     let mut element = TrimmedElement {
         name: name.to_string(),
@@ -209,14 +210,15 @@ pub fn trimmed_element(
         branches,
         switch,
         gates_at_rail: at_rail,
+        wire_ohm,
     };
     let mid = 1u32 << (spec.trim_bits - 1);
     let bank_mid = {
         let trial = element_ohms(&element, tt);
-        trial.total(mid, true) - trial.switch_high - trial.rc1
+        trial.total(mid, true) - trial.switch_high - trial.rc1 - trial.wire
     };
     let switch_tt = (tt.ohms.switch(switch, true) + tt.ohms.switch(switch, false)) / 2.0;
-    let rc1 = element_ohm + element_ohm * inputs_switch_fraction_tt(inputs) - switch_tt - bank_mid;
+    let rc1 = element_ohm + element_ohm * inputs_switch_fraction_tt(inputs) - switch_tt - bank_mid - wire_ohm;
     if !(rc1 > 0.0) {
         return Err(format!("{name}: no room for R_C1 ({rc1:.0} ohm)"));
     }

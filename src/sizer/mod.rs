@@ -231,12 +231,13 @@ impl Sizer<'_> {
             let floor = if i == 0 { self.limits.trim_down_lsb.max(self.limits.trim_up_lsb) } else { 0.0 };
             let name = element_name(spec, i);
             let target_sigma = self.target_sigma(&untrimmed, &redundant, i);
+            let wire = spec.sizing.wire_ohm.get(usize::from(i)).copied().ok_or_else(|| format!("{name}: no wire resistance"))?;
 
             // Each grid of R_C1 and R_C2 with the range it then needs; the smallest sites win
             let mut best: Option<(f64, TrimmedElement, f64, f64)> = None;
             let mut last_error = String::new();
             for grid in 1..=design::MAX_GRID {
-                match self.trimmed_for_grid(&inputs, &template, &name, weight, ohm, switch, floor, grid, target_sigma) {
+                match self.trimmed_for_grid(&inputs, &template, &name, weight, ohm, switch, wire, floor, grid, target_sigma) {
                     Ok((element, range, sigma)) => {
                         let row = design::trim_strip_max_um(inputs.card.length_for_um(spec.unit_width, unit_ohm).map_err(|e| e.to_string())?, trim_rows);
                         let area = design::site_area(&element, row);
@@ -278,6 +279,7 @@ impl Sizer<'_> {
         weight: f64,
         ohm: f64,
         switch: Fingers,
+        wire: f64,
         floor: f64,
         grid: u32,
         target_sigma: f64,
@@ -285,7 +287,7 @@ impl Sizer<'_> {
         let spec = self.spec;
         let typical = inputs.typical;
         let mut range = if floor > 0.0 { spec.sizing.msb_range_lsb.max(floor) } else { spec.sizing.step_lsb * 10.0 };
-        let mut element = trimmed_element(inputs, name, weight, ohm, switch, range, grid, true)?.0;
+        let mut element = trimmed_element(inputs, name, weight, ohm, switch, range, grid, true, wire)?.0;
         let mut sigma = self.element_sigma(&element, &inputs.cases[typical], target_sigma);
         for _ in 0..12 {
             let need = (spec.sizing.range_sigmas * sigma).max(floor);
@@ -294,7 +296,7 @@ impl Sizer<'_> {
                 return Ok((element, range, sigma));
             }
             range *= worst * 1.02;
-            element = trimmed_element(inputs, name, weight, ohm, switch, range, grid, true)?.0;
+            element = trimmed_element(inputs, name, weight, ohm, switch, range, grid, true, wire)?.0;
             sigma = self.element_sigma(&element, &inputs.cases[typical], target_sigma);
         }
         Err(format!("{name}: the trim range does not settle on a {grid} x {grid} grid"))

@@ -164,6 +164,8 @@ pub struct TrimmedElement {
     pub switch: Fingers,
     /// Channel position of the bank's gates; the design puts them near a rail
     pub gates_at_rail: bool,
+    /// Wire resistance in series at every case, in ohms, which R_C1 is drawn short by
+    pub wire_ohm: f64,
 }
 
 /// 6-bit R-2R ladder, legs bottom first
@@ -194,6 +196,8 @@ pub struct TrimmedOhms {
     pub branches: Vec<(f64, f64, f64)>,
     pub switch_high: f64,
     pub switch_low: f64,
+    /// Wiring in series with the element
+    pub wire: f64,
 }
 
 impl TrimmedOhms {
@@ -205,7 +209,7 @@ impl TrimmedOhms {
                 g += 1.0 / (string + if high { gate_high } else { gate_low });
             }
         }
-        (if high { self.switch_high } else { self.switch_low }) + 1.0 / g + self.rc1
+        (if high { self.switch_high } else { self.switch_low }) + 1.0 / g + self.rc1 + self.wire
     }
 }
 
@@ -270,6 +274,7 @@ impl TrimmedElement {
             branches,
             switch_high: ohms.switch(self.switch, true),
             switch_low: ohms.switch(self.switch, false),
+            wire: self.wire_ohm,
         }
     }
 }

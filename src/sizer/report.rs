@@ -105,7 +105,8 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
     let _ = writeln!(
         w,
         "R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or \
-         VREFN. R_C1 is set so that mid-code ({}) gives the element's weight at tt, 27 °C, 1.8 V. Each bank was \
+         VREFN. R_C1 is set so that mid-code ({}) gives the element's weight at tt, 27 °C, 1.8 V, with the \
+         configuration's wire allowance in series (column Wire, the same at every case). Each bank was \
          drawn for a trim range about the weight at the typical case (column Range). The range grows until, at \
          every case, it holds {} sigma of the element's untrimmed error beyond the offset of its mid-code weight, \
          and for the MSB also the {} LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, \
@@ -114,12 +115,12 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         spec.sizing.range_sigmas,
         limits.trim_down_lsb
     );
-    let _ = writeln!(w, "| Element | R_C1 | R_C2 | Range (LSB) | Untrimmed sigma (LSB) |");
-    let _ = writeln!(w, "|---|---|---|---|---|");
+    let _ = writeln!(w, "| Element | R_C1 | R_C2 | Wire (Ω) | Range (LSB) | Untrimmed sigma (LSB) |");
+    let _ = writeln!(w, "|---|---|---|---|---|---|");
     for (i, t) in net.trimmed.iter().enumerate() {
         let _ = writeln!(
             w,
-            "| {} | {} x {} of {} | {} x {} of {} | ±{:.2} | {:.3} |",
+            "| {} | {} x {} of {} | {} x {} of {} | {:.0} | ±{:.2} | {:.3} |",
             t.name,
             t.rc1_grid,
             t.rc1_grid,
@@ -127,6 +128,7 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
             t.rc2_grid,
             t.rc2_grid,
             strip(&t.rc2),
+            t.wire_ohm,
             d.design_range_lsb[i],
             d.untrimmed_sigma_lsb[i]
         );

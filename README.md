@@ -21,6 +21,8 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `cumin trim adc10` | build/adc10/dac_adc10_trim.* | the trim block |
 | `cumin dac adc10` | build/adc10/dac_adc10.* | the whole DAC |
 
+`make extracted-rc` extracts the DAC with wire resistance into `build/extracted_rc/`, which the sign-off's capacitance-only extraction leaves out; the effect of that wiring and why the sign-off does not hold it stand in the open items (row `adc10:case:wire-resistance`).
+
 `make commit-views` copies the small views and the sizing report into `views/` and `doc/`, where sign-off compares them with a fresh build. `make ring-check` runs the guard ring check (scripts/ring_check.py, with KLayout's Python) on the drawn DAC: it passes only where every resistor body lies inside a closed P+ tap ring of at least the kit's minimum width that is contacted to met1 along its whole length.
 
 `make test` is the test command that CI runs through `.ci/run`.

@@ -19,13 +19,13 @@ The unit resistor is 190 kΩ, a res_xhigh_po strip of 1.41 x 128.595 um with bot
 
 ## Trimmed elements
 
-R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or VREFN. R_C1 is set so that mid-code (128) gives the element's weight at tt, 27 °C, 1.8 V. Each bank was drawn for a trim range about the weight at the typical case (column Range). The range grows until, at every case, it holds 5 sigma of the element's untrimmed error beyond the offset of its mid-code weight, and for the MSB also the 16 LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, and the grid with the smallest strip area was kept.
+R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or VREFN. R_C1 is set so that mid-code (128) gives the element's weight at tt, 27 °C, 1.8 V, with the configuration's wire allowance in series (column Wire, the same at every case). Each bank was drawn for a trim range about the weight at the typical case (column Range). The range grows until, at every case, it holds 5 sigma of the element's untrimmed error beyond the offset of its mid-code weight, and for the MSB also the 16 LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, and the grid with the smallest strip area was kept.
 
-| Element | R_C1 | R_C2 | Range (LSB) | Untrimmed sigma (LSB) |
-|---|---|---|---|---|
-| msb | 2 x 2 of 1.41 x 12.885 um | 2 x 2 of 1.41 x 4.060 um | ±24.08 | 2.472 |
-| msb1 | 1 x 1 of 1.41 x 27.430 um | 1 x 1 of 1.41 x 7.020 um | ±14.00 | 1.722 |
-| msb2 | 1 x 1 of 1.41 x 28.765 um | 1 x 1 of 1.41 x 10.055 um | ±5.01 | 0.633 |
+| Element | R_C1 | R_C2 | Wire (Ω) | Range (LSB) | Untrimmed sigma (LSB) |
+|---|---|---|---|---|---|
+| msb | 2 x 2 of 1.41 x 12.885 um | 2 x 2 of 1.41 x 4.060 um | 0 | ±24.08 | 2.472 |
+| msb1 | 1 x 1 of 1.41 x 27.430 um | 1 x 1 of 1.41 x 7.020 um | 0 | ±14.00 | 1.722 |
+| msb2 | 1 x 1 of 1.41 x 28.765 um | 1 x 1 of 1.41 x 10.055 um | 0 | ±5.01 | 0.633 |
 
 Bank of msb:
 
