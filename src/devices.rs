@@ -318,7 +318,6 @@ fn library_line(pdk_root: &Path, process: &str) -> Result<String, DeviceError> {
     Ok(ngspice::lib_line(pdk_root, process)?)
 }
 
-/// Refuse a supply that leaves no room for the drop, or a temperature that is not a number
 /// Refuse a finger width that is not a finite positive number of um
 fn check_finger_width(finger_w_um: f64) -> Result<(), DeviceError> {
     if finger_w_um.is_finite() && finger_w_um > 0.0 {
@@ -328,6 +327,7 @@ fn check_finger_width(finger_w_um: f64) -> Result<(), DeviceError> {
     }
 }
 
+/// Refuse a supply that leaves no room for the drop, or a temperature that is not a number
 fn check_case(case: &Case) -> Result<(), DeviceError> {
     if !(case.temp_c.is_finite() && case.vdd.is_finite() && case.vdd > 4.0 * DROP_V) {
         return Err(DeviceError(format!("case {} has no usable temperature or supply", case.label())));
