@@ -82,10 +82,11 @@ pub struct SizingTargets {
     pub yield_chance: f64,
     pub samples: usize,
     pub seed: u64,
-    /// Wire resistance in series with each trimmed element at the typical case, MSB first, in ohms
+    /// Wire resistance in series with each trimmed element, MSB first, in ohms
     ///
-    /// The sizer draws R_C1 short by this much, so that mid-code gives the
-    /// element's weight on the drawn DAC with its wiring.
+    /// The sizer takes it at every case and draws R_C1 short by it, so that
+    /// mid-code gives the element's weight at the typical case on the drawn
+    /// DAC with its wiring.
     pub wire_ohm: &'static [f64],
 }
 

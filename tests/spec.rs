@@ -85,9 +85,11 @@ fn wire_resistances_one_for_each_trimmed_element() {
     config.dac.sizing.wire_ohm = &[0.0, 0.0, 0.0];
     config.validate().unwrap();
 
-    // The study of the MSB trimmed alone keeps the MSB's allowance
-    let study = configs::msb_only(&adc10().dac);
-    assert_eq!(study.sizing.wire_ohm, &adc10().dac.sizing.wire_ohm[..1]);
+    // The study of the MSB trimmed alone keeps the MSB's allowance, not another element's
+    let mut dac = adc10().dac;
+    dac.sizing.wire_ohm = &[146.0, 210.0, 290.0];
+    let study = configs::msb_only(&dac);
+    assert_eq!(study.sizing.wire_ohm, &[146.0]);
     study.validate().unwrap();
 }
 
