@@ -7,7 +7,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
-.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views calibration calibration-report test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -71,6 +71,15 @@ extracted: views
 extracted-rc: views
 	signoff extract -D wires=rc --out $(BUILD)/extracted_rc/logs --to $(BUILD)/extracted_rc signoff/dac_$(CONFIG).toml dac_$(CONFIG)
 
+# Calibration model of the extracted DAC at each corner: build/CONFIG/calibration_CORNER.toml
+calibration: extracted
+	for corner in tt slow fast; do $(CUMIN) calibrate $(CONFIG) --corner $$corner --out $(BUILD) || exit 1; done
+
+# The model and the sizer against the benches at every corner and case, and the committed report
+calibration-report: extracted
+	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --out $(BUILD)
+	cp $(BUILD)/$(CONFIG)/calibration_$(CONFIG).md doc/
+
 # The other tests read the kit data, the sizing, the views and the extracted netlist under build/
 test-unit: test-equations views extracted
 	$(CARGO) test --release --locked
@@ -92,6 +101,7 @@ listed-misses: views extracted extracted-rc
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
 	-$(CARGO) test --release --locked --test linearity_bench -- --ignored
 	-$(CARGO) test --release --locked --test trim_bench -- --ignored
+	-$(CARGO) test --release --locked --test calibrate_proof -- --ignored
 
 test: test-unit listed-misses ring-check signoff
 

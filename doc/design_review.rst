@@ -64,7 +64,7 @@ Findings of the first review
      - medium
      - The calibration loop has no exit at the code ends.
      - Stop at 0 and 255 with a saturation flag and pass = 0, and a 256-step bound.
-     - The bench's loop stops at 0 and 255 with a saturation flag and pass = 0 (test ``out_of_range_target_saturates`` and the behavioural cases in tests/linearity_bench.rs); the sizer's loop has the same exits (tests/sizer_cases.rs). The calibrate module is not built yet (``adc10:part:calibrate``).
+     - The bench's loop stops at 0 and 255 with a saturation flag and pass = 0 (test ``out_of_range_target_saturates`` and the behavioural cases in tests/linearity_bench.rs); the sizer's loop has the same exits (tests/sizer_cases.rs). The calibrate module's loop has the same exits and the bench's loop order: its tests run a hand-solved three-element network from mid-code, from both ends and with the target out of range in each direction (tests/calibrate.rs), and the case ``out_of_range`` saturates the MSB in the model and in the bench alike (tests/calibrate_proof.rs). The sign-inversion fault has both halves: ``calibration_sign`` in the bench fails ``spec:inl`` and ``calibration_sign_model`` in the calibrate module fails the hand-solved test.
    * - DR11
      - medium
      - The trim-switch fault cannot fail trim_down, because code 0 opens every branch.

@@ -61,6 +61,28 @@ pub struct XhighCard {
     pub head_tc1: f64,
     pub head_tc2: f64,
     pub head_tnom_c: f64,
+    /// Voltage dependence of the body
+    pub voltco: Voltco,
+}
+
+/// Fitting terms of the body's dependence on its own voltage and on the substrate
+///
+/// The body resistance is rbody0 (1 - bp2 + bp2 sqrt(1 + (bq2 |v| efac)^2)) times
+/// a substrate factor in v(sub, r1), as the card writes it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Voltco {
+    pub bp2: f64,
+    pub bq2: f64,
+    pub bp22: f64,
+    pub bp23: f64,
+    /// efac = 1 / leff (1 + bp22 / w + bp23 min(efac_cap, leff - efac_offset) ln(leff / w))
+    pub efac_cap_um: f64,
+    pub efac_offset_um: f64,
+    pub sub1: f64,
+    pub sub2: f64,
+    pub sub3: f64,
+    pub sub4: f64,
+    pub sub5: f64,
 }
 
 impl XhighCard {
@@ -128,6 +150,39 @@ impl XhighCard {
         )?;
         let head_tc = find_pattern(body, ".modelresheadrtc1=#tc2=#tnom=#", "res_xhigh_po head temperature coefficient")?;
 
+        // Voltage dependence of the body, in the form read below
+        let term = |name: &str| -> Result<f64, KitError> {
+            Ok(find_pattern(body, &format!("{name}=#"), &format!("res_xhigh_po voltage term {name}"))?[0])
+        };
+        let efac = find_pattern(
+            body,
+            "Efac={1/leff*(1+bp22/w+bp23*min(#,leff-#)*log(leff/w))}",
+            "res_xhigh_po voltage scale",
+        )?;
+        find_pattern(
+            body,
+            "rbodyt1t2resbodyr={rbody*(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*",
+            "res_xhigh_po body voltage dependence",
+        )?;
+        find_pattern(
+            body,
+            "(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5)))/(sub1+sub2*tanh(sub3*sub5))}",
+            "res_xhigh_po substrate dependence",
+        )?;
+        let voltco = Voltco {
+            bp2: term("bp2")?,
+            bq2: term("bq2")?,
+            bp22: term("bp22")?,
+            bp23: term("bp23")?,
+            efac_cap_um: efac[0],
+            efac_offset_um: efac[1],
+            sub1: term("sub1")?,
+            sub2: term("sub2")?,
+            sub3: term("sub3")?,
+            sub4: term("sub4")?,
+            sub5: term("sub5")?,
+        };
+
         // Head and body crowding terms must agree
         if head[1] != crowd[0] || head[2] != crowd[1] {
             return Err(KitError(format!(
@@ -152,6 +207,7 @@ impl XhighCard {
             head_tc1: head_tc[0],
             head_tc2: head_tc[1],
             head_tnom_c: head_tc[2],
+            voltco,
         })
     }
 
@@ -214,6 +270,18 @@ impl XhighCard {
         let body = self.body_ohm(width, l_um) * if body_tc { self.body_temperature_factor(temp_c) } else { 1.0 };
         let heads = 2.0 * self.head_ohm(width) * self.head_factor * self.head_temperature_factor(temp_c);
         body + heads
+    }
+
+    /// Body resistance over its zero-bias value, at a voltage across the body and
+    /// a voltage of the substrate terminal against r1
+    pub fn body_voltage_factor(&self, width: XhighWidth, l_um: f64, v_body: f64, v_sub_r1: f64) -> f64 {
+        let c = &self.voltco;
+        let w = width.microns();
+        let leff = l_um - self.length_offset_um;
+        let efac = (1.0 + c.bp22 / w + c.bp23 * c.efac_cap_um.min(leff - c.efac_offset_um) * (leff / w).ln()) / leff;
+        let own = 1.0 - c.bp2 + c.bp2 * (1.0 + (c.bq2 * v_body.abs() * efac).powi(2)).sqrt();
+        let substrate = |v: f64| c.sub1 + c.sub2 * (c.sub3 * ((2.0 * v).min(c.sub4) + c.sub5)).tanh();
+        own * substrate(v_sub_r1) / substrate(0.0)
     }
 
     /// Drawn length in um of a strip of a given zero-bias resistance at tnom, off the grid

@@ -1,5 +1,6 @@
 // cumin-ladder generator
 
+pub mod calibrate;
 pub mod corners;
 pub mod devices;
 pub mod equations;

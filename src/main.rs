@@ -3,6 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use cumin_ladder::calibrate::{self, proof};
 use cumin_ladder::configs;
 use cumin_ladder::corners::{Corners, Limits};
 use cumin_ladder::devices;
@@ -23,6 +24,10 @@ const USAGE: &str = "usage:
   cumin regfile CONFIG [--out DIR] size and draw the register file's cells and array: GDS, LEF and SPICE
   cumin unit CONFIG [--out DIR]    print the sized unit resistor against the kit's model card
   cumin values CONFIG [--out DIR]  print the element values of the equations for the sized unit
+  cumin calibrate CONFIG [--corner NAME] [--sample N] [--netlist FILE] [--body-tc] [--out DIR]
+                                   calibration loop on the extracted DAC: DIR/CONFIG/calibration_NAME.toml
+  cumin calibrate CONFIG --report CASES [--netlist FILE] [--out DIR]
+                                   the model against the benches at every corner and case: DIR/CONFIG/calibration_CONFIG.md
   cumin configs                    list the configurations";
 
 fn main() -> ExitCode {
@@ -61,6 +66,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "trim" => build_trim(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "dac" => build_dac(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
         "regfile" => build_regfile(&config(args.get(1))?, &out_dir(args.get(2..).unwrap_or(&[]))?),
+        "calibrate" => calibrate(&config(args.get(1))?, args.get(2..).unwrap_or(&[])),
         "-h" | "--help" | "help" => {
             println!("{USAGE}");
             Ok(())
@@ -252,4 +258,129 @@ fn build_regfile(config: &Config, out: &Path) -> Result<(), String> {
         plan.words, plan.bits, plan.static_words
     );
     write_views(out, config, &cell, &regfile::array::netlist(&plan), &what)
+}
+
+/// Options of `cumin calibrate`
+#[derive(Default)]
+struct CalibrateOptions {
+    corner: Option<String>,
+    sample: Option<u64>,
+    netlist: Option<PathBuf>,
+    report: Option<PathBuf>,
+    body_tc: bool,
+    out: Option<PathBuf>,
+}
+
+fn calibrate_options(rest: &[String]) -> Result<CalibrateOptions, String> {
+    let mut options = CalibrateOptions::default();
+    let mut k = 0;
+    while k < rest.len() {
+        let value = || rest.get(k + 1).cloned().ok_or_else(|| format!("{} needs a value\n{USAGE}", rest[k]));
+        match rest[k].as_str() {
+            "--corner" => options.corner = Some(value()?),
+            "--sample" => {
+                let text = value()?;
+                options.sample = Some(text.parse().map_err(|_| format!("--sample {text} is not a sample number"))?);
+            }
+            "--netlist" => options.netlist = Some(PathBuf::from(value()?)),
+            "--report" => options.report = Some(PathBuf::from(value()?)),
+            "--out" => options.out = Some(PathBuf::from(value()?)),
+            "--body-tc" => {
+                options.body_tc = true;
+                k += 1;
+                continue;
+            }
+            other => return Err(format!("unknown option '{other}'\n{USAGE}")),
+        }
+        k += 2;
+    }
+    if options.report.is_some() && (options.corner.is_some() || options.sample.is_some() || options.body_tc) {
+        return Err("--report runs every corner and case, so it takes no --corner, --sample or --body-tc".into());
+    }
+    Ok(options)
+}
+
+fn calibrate(config: &Config, rest: &[String]) -> Result<(), String> {
+    let options = calibrate_options(rest)?;
+    let out = options.out.clone().unwrap_or_else(|| PathBuf::from("build"));
+    let name = config.dac.name;
+    let cell = format!("dac_{name}");
+    let netlist_path = options.netlist.clone().unwrap_or_else(|| PathBuf::from(format!("build/extracted/{cell}.spice")));
+    let dir = out.join(name);
+    let pdk_root = cumin_ladder::ngspice::pdk_root().map_err(|e| e.to_string())?;
+
+    // Every corner and case against the benches
+    if let Some(case_dir) = &options.report {
+        let cases = proof::cases(name, case_dir).map_err(|e| e.to_string())?;
+        let workers = std::thread::available_parallelism().map_or(1, |n| n.get()).min(cases.len()).max(1);
+        println!("== {} cases on {workers} workers", cases.len());
+        let next = std::sync::atomic::AtomicUsize::new(0);
+        let results: Vec<std::sync::Mutex<Option<Result<proof::Comparison, String>>>> =
+            cases.iter().map(|_| std::sync::Mutex::new(None)).collect();
+        std::thread::scope(|scope| {
+            for _ in 0..workers {
+                scope.spawn(|| loop {
+                    let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                    let Some(case) = cases.get(k) else { break };
+                    let folder = dir.join("calibration").join(&case.name);
+                    let result = proof::run_case(Path::new("."), name, case, &netlist_path, &folder).map_err(|e| e.to_string());
+                    match &result {
+                        Ok(c) => println!("{}", proof::row(c)),
+                        Err(e) => println!("{}: {e}", case.name),
+                    }
+                    *results[k].lock().unwrap() = Some(result);
+                });
+            }
+        });
+        let comparisons: Vec<proof::Comparison> = results
+            .into_iter()
+            .map(|r| r.into_inner().unwrap().unwrap_or_else(|| Err("not run".into())))
+            .collect::<Result<_, _>>()?;
+        let sizing = read_sizing(config, &out)?;
+        let doc = dir.join(format!("calibration_{name}.md"));
+        let simulator = cumin_ladder::ngspice::version().map_err(|e| e.to_string())?;
+        std::fs::write(&doc, proof::report(name, &comparisons, &sizing, &simulator)).map_err(|e| format!("cannot write {}: {e}", doc.display()))?;
+        println!("wrote {}", doc.display());
+        return Ok(());
+    }
+
+    // One corner, perhaps one sample
+    let corner = options.corner.clone().unwrap_or_else(|| "tt".to_string());
+    let case = calibrate::corner_case(name, &corner).map_err(|e| e.to_string())?;
+    let (text, netlist) = calibrate::read_netlist(&netlist_path, &cell, &dir).map_err(|e| e.to_string())?;
+    let setup = calibrate::Setup {
+        case,
+        sample: options.sample,
+        netlist_path: netlist_path.clone(),
+        netlist_text: text,
+        netlist,
+        body_tc: options.body_tc,
+    };
+    let stem = calibrate::prediction_name(&corner, options.sample);
+    let folder = dir.join("calibration").join(stem.trim_end_matches(".toml"));
+    let prediction = calibrate::run(&setup, &pdk_root, &folder).map_err(|e| e.to_string())?;
+    let c = &prediction.calibration;
+    println!("== {cell} at {}{}", setup.case.label(), options.sample.map_or(String::new(), |s| format!(", sample {s}")));
+    for (word, label) in ["MSB-2", "MSB-1", "MSB"].iter().enumerate() {
+        println!(
+            "{label:6} code {:3}{} after {} steps, trim step {:.4} LSB (largest of all 255: {:.4} at code {})",
+            c.codes[word],
+            if c.saturated[word] { " saturated" } else { "" },
+            c.steps[word],
+            prediction.trim[word].step_max_lsb,
+            prediction.trim[word].step_all_lsb,
+            prediction.trim[word].step_all_code
+        );
+    }
+    println!("DNL {:.4} LSB at code {}, INL {:.4} LSB at code {}", prediction.dnl_max_lsb, prediction.dnl_code, prediction.inl_max_lsb, prediction.inl_code);
+    println!("untrimmed DNL {:.4} LSB, LSB {:.4} nA, reference current {:.3} uA", prediction.dnl_untrimmed_lsb, prediction.lsb_na, prediction.iref_max_ua);
+    println!("carry       predicted   ngspice");
+    for carry in &prediction.carries {
+        let simulated = carry.simulated_dnl_lsb.map_or("none".to_string(), |s| format!("{s:9.4}"));
+        println!("{:4} to {:4} {:9.4} {simulated}", carry.code, carry.code + 1, carry.predicted_dnl_lsb);
+    }
+    let path = dir.join(&stem);
+    std::fs::write(&path, prediction.to_toml().map_err(|e| e.to_string())?).map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+    println!("wrote {}", path.display());
+    Ok(())
 }

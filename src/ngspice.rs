@@ -5,6 +5,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use crate::corners::Case;
+use crate::kit::ResCorner;
+
 /// Failure to run a deck or to read what it printed
 #[derive(Clone, Debug, PartialEq)]
 pub struct SimError(pub String);
@@ -38,6 +41,60 @@ pub fn kit_library(pdk_root: &Path) -> Result<PathBuf, SimError> {
 /// The .lib line of a deck for a kit section (tt, ss, ff, tt_mm and so on)
 pub fn lib_line(pdk_root: &Path, section: &str) -> Result<String, SimError> {
     Ok(format!(".lib \"{}\" {section}", kit_library(pdk_root)?.display()))
+}
+
+/// Version of the ngspice on the path, such as "ngspice-45"
+pub fn version() -> Result<String, SimError> {
+    let out = Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .map_err(|e| SimError(format!("cannot start ngspice: {e}")))?;
+    let text = String::from_utf8_lossy(&out.stdout);
+    text.split_whitespace()
+        .find(|word| word.starts_with("ngspice-"))
+        .map(str::to_string)
+        .ok_or_else(|| SimError("ngspice --version printed no version".into()))
+}
+
+/// Model lines, seed, temperature and supply of a deck at one case
+///
+/// The lines are those of the sign-off's own header: the process's transistor
+/// parameters, resistors and capacitors at the case's resistor corner, and
+/// mismatch drawn only for a sample, whose number is the seed.
+pub fn case_header(pdk_root: &Path, case: &Case, sample: Option<u64>) -> Result<String, SimError> {
+    let dir = pdk_root.join("sky130A/libs.tech/combined");
+    let (parameters, rescap) = match case.res {
+        ResCorner::Nominal => ("nom", "typical"),
+        ResCorner::High => ("high", "high"),
+        ResCorner::Low => ("low", "low"),
+    };
+    let process = case.process.as_str();
+    let mut files = vec![
+        format!("continuous/parameters_fet_{process}.spice"),
+        format!("continuous/parameters_res_{parameters}.spice"),
+        format!("continuous/parameters_cap_{parameters}.spice"),
+    ];
+    for models in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"] {
+        files.push(format!("continuous/models_{models}.spice"));
+    }
+    files.push(format!("corners/{process}.spice"));
+    files.push(format!("corners/{process}/specialized_cells.spice"));
+    files.push(format!("rescap/res_{rescap}__cap_{rescap}.spice"));
+    files.push(format!("rescap/res_{rescap}__cap_{rescap}__lin.spice"));
+
+    let mut header = format!(
+        ".param MC_MM_SWITCH={}\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n",
+        u8::from(sample.is_some())
+    );
+    for file in files {
+        let path = dir.join(&file);
+        if !path.is_file() {
+            return Err(SimError(format!("no model file {} for case {}", path.display(), case.label())));
+        }
+        header += &format!(".include {}\n", path.display());
+    }
+    header += &format!(".option seed={}\n.temp {}\n.param vdd={}\n", sample.unwrap_or(1), case.temp_c, case.vdd);
+    Ok(header)
 }
 
 /// One deck run in its own folder

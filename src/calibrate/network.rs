@@ -1,0 +1,719 @@
+// Nodal model of the extracted DAC
+
+use std::cell::RefCell;
+use std::collections::HashMap;
+
+use super::netlist::{Kind, Netlist};
+use super::CalibrateError;
+use crate::kit::XhighCard;
+
+/// Conductance of an on transistor against the mean voltage of its channel
+///
+/// Points are taken at equal steps from 0 to the supply, with a small drop
+/// across the channel, by an ngspice sweep of one device of each geometry.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SwitchCurve {
+    pub nmos: bool,
+    pub w_um: f64,
+    pub l_um: f64,
+    /// Channel voltages, rising, in V
+    pub volts: Vec<f64>,
+    /// Conductance at each voltage, in S
+    pub siemens: Vec<f64>,
+    /// Channel current with the gate off, where it was swept
+    pub off: Option<OffTable>,
+}
+
+/// Channel current of an off transistor against the channel's mean voltage and its drop
+///
+/// Subthreshold current grows with the drop only over a few thermal voltages,
+/// so a conductance at a small drop would overstate it across a whole rail.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OffTable {
+    pub vm_step: f64,
+    pub vds_step: f64,
+    pub vm_points: usize,
+    /// Drops from -vds_step (vds_points - 1) / 2 to +vds_step (vds_points - 1) / 2
+    pub vds_points: usize,
+    /// Drain current, mean voltage major, in A
+    pub current: Vec<f64>,
+}
+
+impl OffTable {
+    fn at(&self, vm: f64, vds: f64) -> f64 {
+        let half = (self.vds_points - 1) as f64 / 2.0;
+        let x = (vm / self.vm_step).clamp(0.0, (self.vm_points - 1) as f64);
+        let y = (vds / self.vds_step + half).clamp(0.0, (self.vds_points - 1) as f64);
+        let (i, j) = ((x.floor() as usize).min(self.vm_points - 2), (y.floor() as usize).min(self.vds_points - 2));
+        let (fx, fy) = (x - i as f64, y - j as f64);
+        let value = |a: usize, b: usize| self.current[a * self.vds_points + b];
+        value(i, j) * (1.0 - fx) * (1.0 - fy)
+            + value(i + 1, j) * fx * (1.0 - fy)
+            + value(i, j + 1) * (1.0 - fx) * fy
+            + value(i + 1, j + 1) * fx * fy
+    }
+
+    /// Secant conductance between two channel ends, and the slope at zero drop
+    pub fn siemens(&self, va: f64, vz: f64) -> f64 {
+        let (vm, vds) = (0.5 * (va + vz), va - vz);
+        let g = if vds.abs() < self.vds_step {
+            (self.at(vm, self.vds_step) - self.at(vm, -self.vds_step)) / (2.0 * self.vds_step)
+        } else {
+            self.at(vm, vds) / vds
+        };
+        g.max(0.0)
+    }
+
+    /// Refuse a table of the wrong size or with a value that is not finite
+    pub fn check(&self) -> Result<(), CalibrateError> {
+        let sized = self.vm_points >= 2 && self.vds_points >= 3 && self.vds_points % 2 == 1;
+        if !sized || self.current.len() != self.vm_points * self.vds_points || !self.current.iter().all(|i| i.is_finite()) {
+            return Err(CalibrateError("the off-state table is not a full grid of finite currents".into()));
+        }
+        Ok(())
+    }
+}
+
+impl SwitchCurve {
+    /// Conductance at a channel voltage, linear between points and held at the ends
+    pub fn at(&self, v: f64) -> f64 {
+        let n = self.volts.len();
+        if v <= self.volts[0] {
+            return self.siemens[0];
+        }
+        if v >= self.volts[n - 1] {
+            return self.siemens[n - 1];
+        }
+        let k = self.volts.partition_point(|&x| x <= v).min(n - 1);
+        let (v0, v1) = (self.volts[k - 1], self.volts[k]);
+        let t = (v - v0) / (v1 - v0);
+        self.siemens[k - 1] * (1.0 - t) + self.siemens[k] * t
+    }
+
+    /// Refuse a curve that is short, unordered, not finite or nowhere conducting
+    ///
+    /// Where the device is off, junction leakage can make the sweep's current
+    /// change sign; such points are taken as no conductance.
+    pub fn check(&mut self) -> Result<(), CalibrateError> {
+        let ordered = self.volts.windows(2).all(|p| p[1] > p[0]);
+        let finite = self.siemens.iter().chain(&self.volts).all(|g| g.is_finite());
+        let conducts = self.siemens.iter().any(|g| *g > 0.0);
+        for g in &mut self.siemens {
+            *g = g.max(0.0);
+        }
+        if self.volts.len() < 2 || self.volts.len() != self.siemens.len() || !ordered || !finite || !conducts {
+            return Err(CalibrateError(format!(
+                "the switch curve of the {} um {} is not a rising list of conductances",
+                self.w_um,
+                if self.nmos { "nfet" } else { "pfet" }
+            )));
+        }
+        Ok(())
+    }
+}
+
+/// Zero-bias values of one strip at the run's case
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct StripOhms {
+    /// Head at r0 and head at r1
+    pub head_ohm: [f64; 2],
+    pub body_ohm: f64,
+}
+
+/// Element values at one case: strips, switch curves and each transistor's factor on its curve
+#[derive(Clone, Debug)]
+pub struct Values {
+    pub card: XhighCard,
+    pub vdd: f64,
+    /// Every strip of the netlist by device index
+    pub strips: HashMap<usize, StripOhms>,
+    pub curves: Vec<SwitchCurve>,
+    /// A Monte Carlo sample's conductance over its curve's, by device index; 1 where absent
+    pub switch_factor: HashMap<usize, f64>,
+}
+
+impl Values {
+    /// Strip values from the drawn size and the card
+    ///
+    /// The heads follow their temperature coefficients. The body follows the
+    /// card's coefficient only with body_tc set, because ngspice 45 applies none.
+    pub fn from_card(netlist: &Netlist, card: &XhighCard, temp_c: f64, body_tc: bool) -> HashMap<usize, StripOhms> {
+        let mut strips = HashMap::new();
+        for (k, device) in netlist.devices.iter().enumerate() {
+            if let Kind::Strip { width, l_um } = device.kind {
+                let head = card.head_ohm(width) * card.head_factor * card.head_temperature_factor(temp_c);
+                let mut body = card.body_ohm(width, l_um);
+                if body_tc {
+                    body *= card.body_temperature_factor(temp_c);
+                }
+                strips.insert(k, StripOhms { head_ohm: [head, head], body_ohm: body });
+            }
+        }
+        strips
+    }
+
+    /// Index of the curve of a geometry
+    pub fn curve(&self, nmos: bool, w_um: f64, l_um: f64) -> Option<usize> {
+        let same = |a: f64, b: f64| (a - b).abs() < 1e-9;
+        self.curves.iter().position(|c| c.nmos == nmos && same(c.w_um, w_um) && same(c.l_um, l_um))
+    }
+}
+
+/// Code and trim inputs
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Inputs {
+    /// D10 to D0, D0 as bit 0
+    pub code: u32,
+    /// TM0 (MSB-2), TM1 (MSB-1), TM2 (MSB)
+    pub trims: [u32; 3],
+}
+
+/// Level of a gate: an input port or a constant, possibly inverted
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Source {
+    Code(u32),
+    Trim(usize, u32),
+    Constant(bool),
+}
+
+impl Source {
+    fn level(self, inputs: &Inputs) -> bool {
+        match self {
+            Source::Code(bit) => inputs.code >> bit & 1 == 1,
+            Source::Trim(word, bit) => inputs.trims[word] >> bit & 1 == 1,
+            Source::Constant(level) => level,
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+enum Branch {
+    Strip { device: usize, ends: [Node; 2], sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
+    Wire { ends: [Node; 2], siemens: f64 },
+    Switch { device: usize, ends: [Node; 2], gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
+}
+
+/// End of a branch: a node of the component or a held net at a voltage
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Node {
+    Free(usize),
+    Held(f64, Port),
+}
+
+/// Held nets whose current is reported
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Port {
+    Vg,
+    Vrefp,
+    Other,
+}
+
+#[derive(Clone, Debug)]
+struct Component {
+    nodes: usize,
+    branches: Vec<Branch>,
+    /// Switch branches, in order, whose state keys the cache
+    switches: Vec<usize>,
+}
+
+/// Currents out of one solve
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Currents {
+    /// Current into the held VG net, as the benches read it from their VG source
+    pub vg: f64,
+    /// Current drawn from VREFP
+    pub vrefp: f64,
+}
+
+/// The extracted DAC as a network of conductances
+#[derive(Debug)]
+pub struct Network {
+    components: Vec<Component>,
+    curves: Vec<SwitchCurve>,
+    card: XhighCard,
+    cache: RefCell<HashMap<(usize, Vec<bool>), Currents>>,
+}
+
+/// Largest number of Newton-free passes for the bias dependence of one solve
+const PASS_LIMIT: usize = 60;
+/// Node voltage change at which the passes stop, in V
+const SETTLED_V: f64 = 1e-13;
+/// Conductance from every node to ground, so that a net behind off switches stays defined
+const GMIN: f64 = 1e-15;
+/// Largest component the dense solve takes
+const NODE_LIMIT: usize = 2000;
+
+impl Network {
+    /// Build the network of a DAC netlist with its ports VREFP, VREFN, VG, VDD and VSS
+    pub fn build(netlist: &Netlist, values: &Values) -> Result<Network, CalibrateError> {
+        let vdd = values.vdd;
+        let held_of = |name: &str| -> Option<(f64, Port)> {
+            match name {
+                "vrefp" => Some((vdd, Port::Vrefp)),
+                "vrefn" | "vss" => Some((0.0, Port::Other)),
+                "vg" => Some((vdd / 2.0, Port::Vg)),
+                "vdd" => Some((vdd, Port::Other)),
+                _ => None,
+            }
+        };
+        for name in ["vrefp", "vrefn", "vg", "vdd", "vss"] {
+            let net = netlist.find(name).ok_or_else(|| CalibrateError(format!("the netlist has no net {name}")))?;
+            if !netlist.ports.contains(&net) {
+                return Err(CalibrateError(format!("net {name} is not a port of {}", netlist.cell)));
+            }
+        }
+        let held: Vec<Option<(f64, Port)>> = (0..netlist.nets.len())
+            .map(|net| if netlist.ports.contains(&net) { held_of(&netlist.nets[net]) } else { None })
+            .collect();
+
+        // A rail or gate reached only through wire resistance means an extraction with "rc"
+        let hint = if netlist.devices.iter().any(|d| matches!(d.kind, Kind::Wire { .. })) {
+            " (the netlist holds wire resistors: the model reads an extraction with capacitance only)"
+        } else {
+            ""
+        };
+
+        // Gate levels, and the inverters that make them
+        let logic = Logic::resolve(netlist)?;
+
+        // Branches of the analog part: strips, wires and the switches that are not inverters
+        let mut branches: Vec<(Vec<usize>, BranchSpec)> = Vec::new();
+        for (k, device) in netlist.devices.iter().enumerate() {
+            match &device.kind {
+                Kind::Strip { width, l_um } => {
+                    if device.nets[0] == device.nets[1] {
+                        continue;
+                    }
+                    let sub = held[device.nets[2]].ok_or_else(|| {
+                        CalibrateError(format!("strip {} has its substrate on a net that is not held{hint}", device.name))
+                    })?;
+                    let ohms = *values
+                        .strips
+                        .get(&k)
+                        .ok_or_else(|| CalibrateError(format!("no value for strip {}", device.name)))?;
+                    branches.push((
+                        device.nets[..2].to_vec(),
+                        BranchSpec::Strip { device: k, sub_v: sub.0, ohms, width: *width, l_um: *l_um },
+                    ));
+                }
+                Kind::Wire { ohm } => {
+                    if device.nets[0] != device.nets[1] {
+                        branches.push((device.nets.clone(), BranchSpec::Wire { siemens: 1.0 / ohm }));
+                    }
+                }
+                Kind::Nfet { w_um, l_um } | Kind::Pfet { w_um, l_um } => {
+                    if logic.drivers.contains(&k) {
+                        continue;
+                    }
+                    let nmos = matches!(device.kind, Kind::Nfet { .. });
+                    let (d, g, s, b) = (device.nets[0], device.nets[1], device.nets[2], device.nets[3]);
+                    let body = if nmos { "vss" } else { "vdd" };
+                    if netlist.nets[b] != body {
+                        return Err(CalibrateError(format!(
+                            "transistor {} has its body on {}, not {body}{hint}",
+                            device.name, netlist.nets[b]
+                        )));
+                    }
+                    if d == s {
+                        continue;
+                    }
+                    let gate = logic.level(netlist, g).map_err(|e| CalibrateError(format!("{}{hint}", e.0)))?;
+                    let curve = values
+                        .curve(nmos, *w_um, *l_um)
+                        .ok_or_else(|| CalibrateError(format!("no switch curve for transistor {} ({w_um} x {l_um} um)", device.name)))?;
+                    let factor = values.switch_factor.get(&k).copied().unwrap_or(1.0);
+                    branches.push((vec![d, s], BranchSpec::Switch { device: k, gate, nmos, curve, factor }));
+                }
+            }
+        }
+
+        // Components: free nets joined by branches
+        let mut parent: Vec<usize> = (0..netlist.nets.len()).collect();
+        fn root(parent: &mut [usize], mut x: usize) -> usize {
+            while parent[x] != x {
+                parent[x] = parent[parent[x]];
+                x = parent[x];
+            }
+            x
+        }
+        for (nets, _) in &branches {
+            if held[nets[0]].is_none() && held[nets[1]].is_none() {
+                let (a, b) = (root(&mut parent, nets[0]), root(&mut parent, nets[1]));
+                parent[a] = b;
+            }
+        }
+        let mut groups: HashMap<usize, Vec<usize>> = HashMap::new();
+        for (k, (nets, _)) in branches.iter().enumerate() {
+            let free = nets.iter().find(|n| held[**n].is_none());
+            let key = match free {
+                Some(&net) => root(&mut parent, net),
+                // A branch between two held nets is a component of its own
+                None => netlist.nets.len() + k,
+            };
+            groups.entry(key).or_default().push(k);
+        }
+        let mut keys: Vec<usize> = groups.keys().copied().collect();
+        keys.sort();
+        let mut components = Vec::new();
+        for key in keys {
+            let members = &groups[&key];
+            let mut local: HashMap<usize, usize> = HashMap::new();
+            let mut component = Component { nodes: 0, branches: Vec::new(), switches: Vec::new() };
+            let mut touches_output = false;
+            for &k in members {
+                let (nets, spec) = &branches[k];
+                let mut ends = [Node::Free(0); 2];
+                for (i, &net) in nets.iter().enumerate() {
+                    ends[i] = match held[net] {
+                        Some((v, port)) => {
+                            touches_output |= port != Port::Other;
+                            Node::Held(v, port)
+                        }
+                        None => {
+                            let next = local.len();
+                            Node::Free(*local.entry(net).or_insert(next))
+                        }
+                    };
+                }
+                if let BranchSpec::Switch { .. } = spec {
+                    component.switches.push(component.branches.len());
+                }
+                component.branches.push(spec.branch(ends));
+            }
+            component.nodes = local.len();
+            if component.nodes > NODE_LIMIT {
+                return Err(CalibrateError(format!(
+                    "a part of the network has {} nodes, more than the {NODE_LIMIT} the dense solve takes",
+                    component.nodes
+                )));
+            }
+            if touches_output {
+                components.push(component);
+            }
+        }
+        Ok(Network { components, curves: values.curves.clone(), card: values.card.clone(), cache: RefCell::new(HashMap::new()) })
+    }
+
+    /// Currents at one code and trim setting
+    pub fn currents(&self, inputs: &Inputs) -> Result<Currents, CalibrateError> {
+        let mut total = Currents::default();
+        for (index, component) in self.components.iter().enumerate() {
+            let states: Vec<bool> = component
+                .switches
+                .iter()
+                .map(|&b| match &component.branches[b] {
+                    Branch::Switch { gate, nmos, .. } => (gate.0.level(inputs) != gate.1) == *nmos,
+                    _ => unreachable!(),
+                })
+                .collect();
+            let key = (index, states);
+            let cached = self.cache.borrow().get(&key).copied();
+            let part = match cached {
+                Some(part) => part,
+                None => {
+                    let part = self.solve(component, &key.1)?;
+                    self.cache.borrow_mut().insert(key, part);
+                    part
+                }
+            };
+            total.vg += part.vg;
+            total.vrefp += part.vrefp;
+        }
+        Ok(total)
+    }
+
+    /// Output current into VG
+    pub fn output(&self, code: u32, trims: [u32; 3]) -> Result<f64, CalibrateError> {
+        Ok(self.currents(&Inputs { code, trims })?.vg)
+    }
+
+    fn solve(&self, component: &Component, on: &[bool]) -> Result<Currents, CalibrateError> {
+        let n = component.nodes;
+        let mut v = vec![0.0; n];
+        let mut state: Vec<bool> = vec![true; component.branches.len()];
+        for (i, &b) in component.switches.iter().enumerate() {
+            state[b] = on[i];
+        }
+        let voltage = |v: &[f64], node: Node| match node {
+            Node::Free(i) => v[i],
+            Node::Held(x, _) => x,
+        };
+        let mut settled = false;
+        for _ in 0..PASS_LIMIT {
+            let mut matrix = vec![0.0; n * n];
+            let mut rhs = vec![0.0; n];
+            for i in 0..n {
+                matrix[i * n + i] = GMIN;
+            }
+            for (b, branch) in component.branches.iter().enumerate() {
+                let g = self.conductance(branch, state[b], voltage(&v, branch.ends()[0]), voltage(&v, branch.ends()[1]));
+                stamp(&mut matrix, &mut rhs, n, branch.ends(), g);
+            }
+            let next = lu_solve(matrix, rhs, n)?;
+            let change = next.iter().zip(&v).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+            v = next;
+            if change < SETTLED_V {
+                settled = true;
+                break;
+            }
+        }
+        if !settled {
+            return Err(CalibrateError(format!("the bias of a part of the network did not settle in {PASS_LIMIT} passes")));
+        }
+
+        // Currents into VG and out of VREFP
+        let mut out = Currents::default();
+        for (b, branch) in component.branches.iter().enumerate() {
+            let [a, z] = branch.ends();
+            let (va, vz) = (voltage(&v, a), voltage(&v, z));
+            let g = self.conductance(branch, state[b], va, vz);
+            for (end, here, there) in [(a, va, vz), (z, vz, va)] {
+                match end {
+                    Node::Held(_, Port::Vg) => out.vg += g * (there - here),
+                    Node::Held(_, Port::Vrefp) => out.vrefp += g * (here - there),
+                    _ => {}
+                }
+            }
+        }
+        Ok(out)
+    }
+
+    fn conductance(&self, branch: &Branch, on: bool, va: f64, vz: f64) -> f64 {
+        match branch {
+            Branch::Wire { siemens, .. } => *siemens,
+            Branch::Switch { curve, factor, .. } => {
+                if on {
+                    factor * self.curves[*curve].at(0.5 * (va + vz))
+                } else {
+                    self.curves[*curve].off.as_ref().map_or(0.0, |off| off.siemens(va, vz))
+                }
+            }
+            Branch::Strip { sub_v, ohms, width, l_um, .. } => {
+                // The body's share of the drop, found in a few passes
+                let heads = ohms.head_ohm[0] + ohms.head_ohm[1];
+                let mut body = ohms.body_ohm;
+                for _ in 0..4 {
+                    let v_body = (va - vz) * body / (body + heads);
+                    body = ohms.body_ohm * self.card.body_voltage_factor(*width, *l_um, v_body, sub_v - vz);
+                }
+                1.0 / (body + heads)
+            }
+        }
+    }
+
+    /// Number of parts of the network that reach VG or VREFP
+    pub fn parts(&self) -> usize {
+        self.components.len()
+    }
+
+    /// Strip and switch device indices of the network
+    pub fn devices(&self) -> (Vec<usize>, Vec<usize>) {
+        let mut strips = Vec::new();
+        let mut switches = Vec::new();
+        for component in &self.components {
+            for branch in &component.branches {
+                match branch {
+                    Branch::Strip { device, .. } => strips.push(*device),
+                    Branch::Switch { device, .. } => switches.push(*device),
+                    Branch::Wire { .. } => {}
+                }
+            }
+        }
+        (strips, switches)
+    }
+}
+
+/// Branch before its ends are numbered
+enum BranchSpec {
+    Strip { device: usize, sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
+    Wire { siemens: f64 },
+    Switch { device: usize, gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
+}
+
+impl BranchSpec {
+    fn branch(&self, ends: [Node; 2]) -> Branch {
+        match *self {
+            BranchSpec::Strip { device, sub_v, ohms, width, l_um } => Branch::Strip { device, ends, sub_v, ohms, width, l_um },
+            BranchSpec::Wire { siemens } => Branch::Wire { ends, siemens },
+            BranchSpec::Switch { device, gate, nmos, curve, factor } => Branch::Switch { device, ends, gate, nmos, curve, factor },
+        }
+    }
+}
+
+impl Branch {
+    fn ends(&self) -> [Node; 2] {
+        match self {
+            Branch::Strip { ends, .. } | Branch::Wire { ends, .. } | Branch::Switch { ends, .. } => *ends,
+        }
+    }
+}
+
+fn stamp(matrix: &mut [f64], rhs: &mut [f64], n: usize, ends: [Node; 2], g: f64) {
+    match ends {
+        [Node::Free(a), Node::Free(b)] => {
+            matrix[a * n + a] += g;
+            matrix[b * n + b] += g;
+            matrix[a * n + b] -= g;
+            matrix[b * n + a] -= g;
+        }
+        [Node::Free(a), Node::Held(v, _)] | [Node::Held(v, _), Node::Free(a)] => {
+            matrix[a * n + a] += g;
+            rhs[a] += g * v;
+        }
+        [Node::Held(..), Node::Held(..)] => {}
+    }
+}
+
+/// Dense solve with partial pivoting
+fn lu_solve(mut a: Vec<f64>, mut b: Vec<f64>, n: usize) -> Result<Vec<f64>, CalibrateError> {
+    for col in 0..n {
+        let pivot = (col..n).max_by(|&i, &j| a[i * n + col].abs().total_cmp(&a[j * n + col].abs())).unwrap();
+        if !(a[pivot * n + col].abs() > 0.0) {
+            return Err(CalibrateError("the network's conductance matrix is singular".into()));
+        }
+        if pivot != col {
+            for k in 0..n {
+                a.swap(pivot * n + k, col * n + k);
+            }
+            b.swap(pivot, col);
+        }
+        let diagonal = a[col * n + col];
+        for row in col + 1..n {
+            let f = a[row * n + col] / diagonal;
+            if f == 0.0 {
+                continue;
+            }
+            for k in col..n {
+                a[row * n + k] -= f * a[col * n + k];
+            }
+            b[row] -= f * b[col];
+        }
+    }
+    let mut x = vec![0.0; n];
+    for row in (0..n).rev() {
+        let mut sum = b[row];
+        for k in row + 1..n {
+            sum -= a[row * n + k] * x[k];
+        }
+        x[row] = sum / a[row * n + row];
+    }
+    if x.iter().all(|v| v.is_finite()) {
+        Ok(x)
+    } else {
+        Err(CalibrateError("the network's solve gave a value that is not finite".into()))
+    }
+}
+
+/// Gate levels of the netlist and the inverters that drive them
+struct Logic {
+    /// Transistors that form inverters, left out of the analog network
+    drivers: Vec<usize>,
+    /// Each inverter's output net and the input net it inverts
+    inverters: HashMap<usize, usize>,
+}
+
+impl Logic {
+    fn resolve(netlist: &Netlist) -> Result<Logic, CalibrateError> {
+        let find = |name: &str| netlist.find(name);
+        let (vdd, vss) = (find("vdd"), find("vss"));
+        let mut drivers = Vec::new();
+        let mut inverters: HashMap<usize, usize> = HashMap::new();
+
+        // A pfet from VDD or an nfet to VSS with its other channel end on a gate net
+        let gates: Vec<usize> = netlist
+            .devices
+            .iter()
+            .filter(|d| matches!(d.kind, Kind::Nfet { .. } | Kind::Pfet { .. }))
+            .map(|d| d.nets[1])
+            .collect();
+        for (k, device) in netlist.devices.iter().enumerate() {
+            let rail = match device.kind {
+                Kind::Nfet { .. } => vss,
+                Kind::Pfet { .. } => vdd,
+                _ => continue,
+            };
+            let (d, g, s) = (device.nets[0], device.nets[1], device.nets[2]);
+            let out = if Some(s) == rail && d != s {
+                d
+            } else if Some(d) == rail && d != s {
+                s
+            } else {
+                continue;
+            };
+            if !gates.contains(&out) || netlist.ports.contains(&out) {
+                continue;
+            }
+            if let Some(&input) = inverters.get(&out) {
+                if input != g {
+                    return Err(CalibrateError(format!(
+                        "net {} is driven from both {} and {}",
+                        netlist.nets[out], netlist.nets[input], netlist.nets[g]
+                    )));
+                }
+            }
+            inverters.insert(out, g);
+            drivers.push(k);
+        }
+        Ok(Logic { drivers, inverters })
+    }
+
+    /// Source of a gate net and whether it is inverted on the way
+    fn level(&self, netlist: &Netlist, gate: usize) -> Result<(Source, bool), CalibrateError> {
+        let mut net = gate;
+        let mut inverted = false;
+        for _ in 0..16 {
+            let name = netlist.nets[net].as_str();
+            if netlist.ports.contains(&net) {
+                let source = match name {
+                    "vdd" => Source::Constant(true),
+                    "vss" => Source::Constant(false),
+                    _ => port_source(name).ok_or_else(|| CalibrateError(format!("gate on port {name}, which is not a code or trim input")))?,
+                };
+                return Ok((source, inverted));
+            }
+            net = *self
+                .inverters
+                .get(&net)
+                .ok_or_else(|| CalibrateError(format!("gate net {name} is neither a port nor an inverter's output")))?;
+            inverted = !inverted;
+        }
+        Err(CalibrateError(format!("gate net {} sits behind more than 16 inverters", netlist.nets[gate])))
+    }
+}
+
+/// Code input Dk or trim input TMw_b
+fn port_source(name: &str) -> Option<Source> {
+    if let Some(bit) = name.strip_prefix('d') {
+        let bit: u32 = bit.parse().ok()?;
+        return (bit <= 10).then_some(Source::Code(bit));
+    }
+    let (word, bit) = name.strip_prefix("tm")?.split_once('_')?;
+    let (word, bit): (usize, u32) = (word.parse().ok()?, bit.parse().ok()?);
+    (word < 3 && bit < 8).then_some(Source::Trim(word, bit))
+}
+
+/// Whether a port is a code or trim input
+pub fn is_input(name: &str) -> bool {
+    port_source(name).is_some()
+}
+
+/// Whether each transistor of the analog network conducts at one setting, by device index
+///
+/// The transistors of the inverters are left out.
+pub fn conducting(netlist: &Netlist, inputs: &Inputs) -> Result<HashMap<usize, bool>, CalibrateError> {
+    let logic = Logic::resolve(netlist)?;
+    let mut states = HashMap::new();
+    for (k, device) in netlist.devices.iter().enumerate() {
+        let nmos = match device.kind {
+            Kind::Nfet { .. } => true,
+            Kind::Pfet { .. } => false,
+            _ => continue,
+        };
+        if logic.drivers.contains(&k) {
+            continue;
+        }
+        let (source, inverted) = logic.level(netlist, device.nets[1])?;
+        states.insert(k, (source.level(inputs) != inverted) == nmos);
+    }
+    Ok(states)
+}

@@ -1,0 +1,363 @@
+// Calibration model: loop, network, netlist reading and picks
+
+use std::collections::HashMap;
+use std::fs;
+use std::io::Write;
+use std::path::{Path, PathBuf};
+
+use cumin_ladder::calibrate::netlist::{check_counts, schematic_counts, Netlist};
+use cumin_ladder::calibrate::network::{Network, OffTable, SwitchCurve, Values};
+use cumin_ladder::calibrate::proof::{BenchFigures, Comparison, ProofCase};
+use cumin_ladder::calibrate::{self, sim, CarryStep, Loop, Prediction, TrimPrediction};
+use cumin_ladder::kit::{ResCorner, XhighCard};
+use cumin_ladder::ngspice;
+use cumin_ladder::sizer::linearity::linearity;
+
+fn progress(case: &str, message: &str) {
+    let _ = writeln!(std::io::stderr().lock(), "calibrate {case}: {message}");
+}
+
+fn manifest_path(relative: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+fn read(relative: &str) -> String {
+    let path = manifest_path(relative);
+    fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()))
+}
+
+// Three-element network, fixed conductances
+// Switches of 2 um conduct 10 mS (100 ohm) and the gates' devices of 1 um 1 mS
+// each, so that a branch's gate is 500 ohm.
+const VDD: f64 = 1.8;
+
+fn flat_curve(nmos: bool, w_um: f64, siemens: f64) -> SwitchCurve {
+    SwitchCurve { nmos, w_um, l_um: 0.15, volts: vec![0.0, VDD], siemens: vec![siemens; 2], off: None }
+}
+
+fn hand_values() -> Values {
+    let card = XhighCard::from_env(ResCorner::Nominal).expect("the kit's card");
+    Values {
+        card,
+        vdd: VDD,
+        strips: HashMap::new(),
+        curves: vec![
+            flat_curve(true, 2.0, 1e-2),
+            flat_curve(false, 2.0, 1e-2),
+            flat_curve(true, 1.0, 1e-3),
+            flat_curve(false, 1.0, 1e-3),
+        ],
+        switch_factor: HashMap::new(),
+    }
+}
+
+fn hand_network(text: &str) -> Network {
+    let netlist = Netlist::parse(text, "three_element").expect("the network must parse");
+    Network::build(&netlist, &hand_values()).expect("the network must build")
+}
+
+fn three_element(rc1_ohm: u32) -> Network {
+    let text = read("tests/cases/calibration_network/three_element.spice");
+    assert_eq!(text.matches("RC1 j VG 48000").count(), 1, "the network must hold R_C1 once");
+    hand_network(&text.replace("RC1 j VG 48000", &format!("RC1 j VG {rc1_ohm}")))
+}
+
+// Conductance of MSB-2 by hand: R_C1 + (R_C2 || trim) + 100 ohm of switch
+fn hand_msb2_siemens(rc1_ohm: f64, code: u32) -> f64 {
+    let trim: f64 = (0..8).filter(|k| code >> k & 1 == 1).map(|k| f64::from(1u32 << k) / 512e3).sum();
+    1.0 / (rc1_ohm + 1.0 / (1.0 / 4000.0 + trim) + 100.0)
+}
+
+// Target: MSB-3 and the redundant element, 100 kohm and a switch each
+fn hand_target_siemens() -> f64 {
+    2.0 / 100_100.0
+}
+
+#[test]
+fn hand_solved_three_element_network() {
+    // By hand the first code with MSB-2 at or above its target is 135: G(134) is
+    // 8.4e-5 below the target and G(135) 6.5e-5 above it.
+    let first_strong = (0..256).find(|&c| hand_msb2_siemens(48e3, c) >= hand_target_siemens()).unwrap();
+    assert_eq!(first_strong, 135, "hand solution");
+
+    // Check the network's currents against the hand values at one code
+    let network = three_element(48_000);
+    let half = VDD / 2.0;
+    let a = network.output(256, [150, 128, 128]).unwrap();
+    let expected = half * (hand_msb2_siemens(48e3, 150) - hand_target_siemens());
+    progress("three_element", &format!("code A at trim 150: {a:.6e} A, by hand {expected:.6e} A"));
+    // The solver's 1e-15 S from every node to ground leaves a few parts in 1e8
+    assert!((a / expected - 1.0).abs() < 1e-6, "{a} against {expected}");
+
+    let result = calibrate::calibrate(&network, 128).unwrap();
+    progress("three_element", &format!("{result:?}"));
+    assert_eq!(result.codes[0], 135, "the loop on the three-element network must stop at code 135: {result:?}");
+    assert!(!result.saturated[0], "the loop on the three-element network must not saturate: {result:?}");
+    assert_eq!(result.steps[0], 7, "seven steps up from 128");
+}
+
+// Loop from both ends
+#[test]
+fn loop_from_both_ends() {
+    let network = three_element(48_000);
+    let bottom = calibrate::calibrate(&network, 0).unwrap();
+    let top = calibrate::calibrate(&network, 255).unwrap();
+    progress("both_ends", &format!("from 0 {:?}, from 255 {:?}", bottom.codes, top.codes));
+
+    // From below the loop stops at the first strong code, from above at the last weak one
+    assert_eq!((bottom.codes[0], bottom.saturated[0], bottom.steps[0]), (135, false, 135));
+    assert_eq!((top.codes[0], top.saturated[0], top.steps[0]), (134, false, 121));
+}
+
+// Target out of range in each direction
+#[test]
+fn out_of_range_targets_saturate() {
+    // R_C1 of 60 kohm leaves MSB-2 18.5% weak at code 255, 40 kohm 13.5% strong at code 0
+    let weak = calibrate::calibrate(&three_element(60_000), 128).unwrap();
+    let strong = calibrate::calibrate(&three_element(40_000), 128).unwrap();
+    progress("out_of_range", &format!("weak {weak:?}, strong {strong:?}"));
+    assert_eq!((weak.codes[0], weak.saturated[0], weak.steps[0]), (255, true, 127));
+    assert_eq!((strong.codes[0], strong.saturated[0], strong.steps[0]), (0, true, 128));
+
+    // A saturated word ends the loop; the words above stay at mid-code
+    for result in [weak, strong] {
+        assert_eq!(result.codes[1..], [128, 128]);
+        assert_eq!(result.saturated[1..], [false, false]);
+    }
+}
+
+// Worst DNL and INL picks, unequal values in both orders
+#[test]
+fn worst_dnl_and_inl_picks() {
+    let ramp = |errors: &[(usize, f64)]| -> Vec<f64> {
+        let mut curve: Vec<f64> = (0..64).map(f64::from).collect();
+        for &(code, error) in errors {
+            for value in &mut curve[code..] {
+                *value += error;
+            }
+        }
+        // Keep the endpoints where they are
+        let last = curve[63] - 63.0;
+        curve.iter().enumerate().map(|(k, v)| v - last * k as f64 / 63.0).collect()
+    };
+    let first = linearity(&ramp(&[(10, 0.3), (40, -0.2)]));
+    let second = linearity(&ramp(&[(10, 0.2), (40, -0.3)]));
+    progress("picks", &format!("{first:?} then {second:?}"));
+    assert_eq!(first.dnl_code, 9, "{first:?}");
+    assert_eq!(second.dnl_code, 39, "{second:?}");
+    assert!(first.dnl_lsb > 0.29 && second.dnl_lsb > 0.29);
+    assert!((first.inl_code as usize) >= 10 && (first.inl_code as usize) < 40, "{first:?}");
+    assert!((second.inl_code as usize) >= 10 && (second.inl_code as usize) < 40, "{second:?}");
+}
+
+// Comparison bounds, just inside and just past each
+fn comparison() -> Comparison {
+    let trim = TrimPrediction {
+        range_down_lsb: 20.0,
+        range_up_lsb: 20.0,
+        step_max_lsb: 0.3,
+        step_max_code: 0,
+        step_all_lsb: 0.3,
+        step_all_code: 0,
+        monotonic_list: true,
+        fall_max_lsb: 0.0,
+        fall_code: 0,
+    };
+    let prediction = Prediction {
+        corner: "tt".into(),
+        process: "tt".into(),
+        temp_c: 27.0,
+        vdd: 1.8,
+        sample: None,
+        netlist: "netlist".into(),
+        body_tc: false,
+        calibration: Loop { codes: [127, 127, 126], saturated: [false; 3], steps: [1, 1, 2] },
+        dnl_max_lsb: 0.2,
+        dnl_code: 511,
+        inl_max_lsb: 0.1,
+        inl_code: 511,
+        dnl_untrimmed_lsb: 0.05,
+        lsb_na: 148.0,
+        iref_max_ua: 85.0,
+        trim: [trim; 3],
+        carries: vec![CarryStep { code: 511, predicted_dnl_lsb: -0.2, simulated_dnl_lsb: Some(-0.2) }],
+    };
+    let bench = BenchFigures {
+        codes: [127.0, 127.0, 126.0],
+        saturated: [false; 3],
+        dnl_max_lsb: 0.2,
+        inl_max_lsb: 0.1,
+        dnl_untrimmed_lsb: 0.05,
+        iref_max_ua: 85.0,
+        trim: [[20.0, 20.0, 0.3]; 3],
+        monotonic: true,
+    };
+    Comparison { case: ProofCase::corner("tt"), prediction, bench, folder: PathBuf::new() }
+}
+
+#[test]
+fn comparison_bounds() {
+    assert!(comparison().misses().is_empty(), "{:?}", comparison().misses());
+    let check = |change: &dyn Fn(&mut Comparison), fails: bool, what: &str| {
+        let mut c = comparison();
+        change(&mut c);
+        let misses = c.misses();
+        progress("bounds", &format!("{what}: {misses:?}"));
+        assert_eq!(!misses.is_empty(), fails, "{what}: {misses:?}");
+    };
+    check(&|c| c.bench.codes[2] = 127.0, false, "MSB one code above");
+    check(&|c| c.bench.codes[2] = 124.0, true, "MSB two codes below");
+    check(&|c| c.prediction.calibration.codes[0] = 129, true, "MSB-2 two codes above in the model");
+    check(&|c| c.bench.dnl_max_lsb = 0.299, false, "DNL 0.099 apart");
+    check(&|c| c.bench.dnl_max_lsb = 0.301, true, "DNL 0.101 apart");
+    check(&|c| c.prediction.dnl_max_lsb = 0.301, true, "DNL 0.101 apart in the model");
+    check(&|c| c.bench.inl_max_lsb = 0.201, true, "INL 0.101 apart");
+    check(&|c| c.bench.trim[2][2] = 0.3 / 1.099, false, "MSB step 9.9% apart");
+    check(&|c| c.bench.trim[1][2] = 0.3 / 1.11, true, "MSB-1 step 11% apart");
+    check(&|c| c.bench.saturated[0] = true, true, "saturation in the bench alone");
+    check(&|c| c.prediction.carries[0].simulated_dnl_lsb = Some(-0.301), true, "carry 0.101 apart");
+    check(&|c| c.prediction.carries[0].simulated_dnl_lsb = None, true, "carry not simulated");
+    check(&|c| c.case.saturates = true, true, "a saturating case that does not saturate");
+    check(&|c| c.bench.monotonic = false, true, "monotonic in the model alone");
+    check(&|c| c.prediction.trim[1].monotonic_list = false, true, "monotonic in the bench alone");
+}
+
+// A body reached through wire resistance, as in an extraction with "rc"
+#[test]
+fn wire_resistance_extraction_refused() {
+    let text = read("tests/cases/calibration_network/three_element.spice");
+    let line = "Xs6n s6 d6b VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15";
+    assert_eq!(text.matches(line).count(), 1);
+    let wired = text.replace(line, "Xs6n s6 d6b VREFN VSS__p1 sky130_fd_pr__nfet_01v8 w=2 l=0.15\nRw0 VSS VSS__p1 1.5");
+    let netlist = Netlist::parse(&wired, "three_element").unwrap();
+    let result = Network::build(&netlist, &hand_values());
+    let message = result.err().expect("a body behind a wire must be refused").0;
+    progress("wires", &message);
+    assert!(message.contains("capacitance only"), "{message}");
+}
+
+// Netlist reading: missing, truncated, garbled, and a device count unlike the schematic's
+fn extracted() -> String {
+    read("build/extracted/dac_adc10.spice")
+}
+
+fn schematic() -> Vec<String> {
+    let dir = manifest_path("build/adc10");
+    let mut texts = Vec::new();
+    for entry in fs::read_dir(&dir).expect("run make views first") {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|x| x == "spice") {
+            texts.push(fs::read_to_string(&path).unwrap());
+        }
+    }
+    texts
+}
+
+#[test]
+fn netlist_refusals() {
+    let missing = calibrate::read_netlist(Path::new("/nonexistent/dac_adc10.spice"), "dac_adc10", &manifest_path("build/adc10"));
+    assert!(missing.as_ref().is_err_and(|e| e.0.contains("cannot read")), "{missing:?}");
+
+    let text = extracted();
+    let counts = schematic_counts(&schematic(), "dac_adc10").unwrap();
+    let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
+    check_counts(&netlist, &counts).expect("the extracted netlist holds the schematic's devices");
+    progress("refusals", &format!("schematic counts {counts:?}"));
+
+    // Truncated: cut in the middle of the device lines
+    let cut = &text[..text.len() / 2];
+    let truncated = Netlist::parse(cut, "dac_adc10");
+    assert!(truncated.as_ref().is_err_and(|e| e.0.contains("truncated")), "{truncated:?}");
+
+    // Garbled: a length that is not a number, an unknown model, a missing net
+    let line = text.lines().find(|l| l.contains("res_xhigh_po_1p41")).unwrap();
+    let garbled = [
+        line.replace(" l=", " l=x"),
+        line.replace("res_xhigh_po_1p41", "res_xhigh_po_9p99"),
+        line.replacen(" VSS ", " ", 1),
+        line.replacen(" l=", " l ", 1),
+    ];
+    for bad in &garbled {
+        let result = Netlist::parse(&text.replace(line, bad), "dac_adc10");
+        progress("refusals", &format!("{bad:?}: {result:?}", result = result.as_ref().err()));
+        assert!(result.is_err(), "the garbled line {bad:?} must be refused");
+    }
+    assert!(Netlist::parse(&text, "dac_other").is_err(), "a netlist of another cell must be refused");
+    assert!(Netlist::parse("", "dac_adc10").is_err(), "an empty netlist must be refused");
+
+    // One strip fewer than the schematic
+    let fewer = Netlist::parse(&text.replace(&format!("{line}\n"), ""), "dac_adc10").unwrap();
+    let count = check_counts(&fewer, &counts);
+    progress("refusals", &format!("one strip fewer: {count:?}"));
+    assert!(count.is_err_and(|e| e.0.contains("differs from the schematic")));
+
+    // A transistor more
+    let fet = text.lines().find(|l| l.contains("nfet_01v8")).unwrap();
+    let more = Netlist::parse(&text.replace(fet, &format!("{fet}\nXextra{}", &fet[fet.find(' ').unwrap()..])), "dac_adc10").unwrap();
+    assert!(check_counts(&more, &counts).is_err());
+}
+
+// Strip and switch values by two routes at tt: the card and the curves, and
+// operating points of the whole DAC without mismatch
+#[test]
+fn card_values_against_operating_points() {
+    let pdk_root = ngspice::pdk_root().unwrap();
+    let case = calibrate::corner_case("adc10", "tt").unwrap();
+    let text = extracted();
+    let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
+    let card = XhighCard::read(&pdk_root, ResCorner::Nominal).unwrap();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("calibrate").join("two_routes");
+    let curves = sim::switch_curves(&pdk_root, &case, &sim::geometries(&netlist), &folder.join("switches")).unwrap();
+    let (strips, factors) = sim::sample_values(&pdk_root, &case, None, &netlist, &text, &card, &curves, &folder.join("points")).unwrap();
+    let from_card = Values::from_card(&netlist, &card, case.temp_c, false);
+    let mut worst = 0.0f64;
+    for (k, ohms) in &strips {
+        let c = from_card[k];
+        for (a, b) in [(ohms.body_ohm, c.body_ohm), (ohms.head_ohm[0], c.head_ohm[0]), (ohms.head_ohm[1], c.head_ohm[1])] {
+            worst = worst.max((a / b - 1.0).abs());
+        }
+    }
+    let (low, high) = factors.values().fold((f64::MAX, f64::MIN), |(l, h), f| (l.min(*f), h.max(*f)));
+    progress("two_routes", &format!("{} strips within {worst:.2e}; {} switch factors from {low:.5} to {high:.5}", strips.len(), factors.len()));
+    assert_eq!(strips.len(), 137, "every strip of the network but the ten dummies");
+    assert!(worst < 1e-6, "strip values differ by {worst:e}");
+    assert!(low > 0.998 && high < 1.002, "switch factors from {low} to {high}");
+}
+
+// Switch curves and off-state tables: interpolation and refusals
+#[test]
+fn switch_curve_and_off_table() {
+    let mut curve = SwitchCurve { nmos: true, w_um: 2.0, l_um: 0.15, volts: vec![0.0, 0.9, 1.8], siemens: vec![3e-3, 1e-3, -1e-9], off: None };
+    curve.check().expect("a rising curve");
+    assert_eq!(curve.siemens[2], 0.0, "a leakage point of the wrong sign is taken as no conductance");
+    assert!((curve.at(0.45) - 2e-3).abs() < 1e-15, "half way between the first two points");
+    assert_eq!(curve.at(-0.1), 3e-3, "held at the low end");
+    assert_eq!(curve.at(2.0), 0.0, "held at the high end");
+    let refused = [
+        SwitchCurve { volts: vec![0.0, 0.9, 0.9], ..curve.clone() },
+        SwitchCurve { siemens: vec![1e-3, f64::NAN, 1e-3], ..curve.clone() },
+        SwitchCurve { siemens: vec![0.0, -1e-9, 0.0], ..curve.clone() },
+        SwitchCurve { volts: vec![0.0], siemens: vec![1e-3], ..curve.clone() },
+    ];
+    for mut bad in refused {
+        assert!(bad.check().is_err(), "{bad:?} must be refused");
+    }
+
+    // A channel of 1 uS up to 2 thermal voltages of drop, then a flat current
+    let (vm_points, vds_points, step) = (3usize, 9usize, 0.05);
+    let mut current = Vec::new();
+    for _ in 0..vm_points {
+        for j in 0..vds_points {
+            let vds = (j as f64 - 4.0) * step;
+            current.push(1e-6 * vds.clamp(-0.1, 0.1));
+        }
+    }
+    let table = OffTable { vm_step: 0.9, vds_step: step, vm_points, vds_points, current };
+    table.check().expect("a full grid");
+    assert!((table.siemens(0.9, 0.88) - 1e-6).abs() < 1e-12, "small drop: the slope");
+    assert!((table.siemens(0.95, 0.85) - 1e-6).abs() < 1e-12, "within the linear part");
+    assert!((table.siemens(1.0, 0.8) - 0.5e-6).abs() < 1e-12, "past it the secant falls");
+    assert!((table.siemens(0.8, 1.0) - 0.5e-6).abs() < 1e-12, "the same either way round");
+    assert!(OffTable { vds_points: 8, ..table.clone() }.check().is_err(), "an even count of drops");
+    assert!(OffTable { current: vec![0.0; 5], ..table.clone() }.check().is_err(), "a short grid");
+}

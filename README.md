@@ -21,6 +21,8 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `cumin trim adc10` | build/adc10/dac_adc10_trim.* | the trim block |
 | `cumin dac adc10` | build/adc10/dac_adc10.* | the whole DAC |
 
+`cumin calibrate adc10 [--corner NAME] [--sample N]` runs the calibration model on the extracted DAC at one corner of the specification (tt by default), or on one Monte Carlo sample there, and writes `build/adc10/calibration_NAME.toml` (see Calibration model below). `make calibration` runs it at tt, slow and fast, and `make calibration-report` sets the model and the sizer beside the benches at every corner and case and copies the generated report into `doc/`.
+
 `make extracted-rc` extracts the DAC with wire resistance into `build/extracted_rc/`, which the sign-off's capacitance-only extraction leaves out; the effect of that wiring and why the sign-off does not hold it stand in the open items (row `adc10:case:wire-resistance`).
 
 `make commit-views` copies the small views and the sizing report into `views/` and `doc/`, where sign-off compares them with a fresh build. `make ring-check` runs the guard ring check (scripts/ring_check.py, with KLayout's Python) on the drawn DAC: it passes only where every resistor body lies inside a closed P+ tap ring of at least the kit's minimum width that is contacted to met1 along its whole length.
@@ -74,6 +76,22 @@ The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS whe
 
 `dac_adc10_trim` holds R_C1, R_C2 and the bank strings of the three trimmed elements as res_xhigh_po strips in rows, inside a P+ ring of its own. Its ports are VG, S_msb, S_msb1 and S_msb2 (the switched end of each element, where R_C2 and the bank gates meet) and B_msb_0 to B_msb2_7 (the string end of each bank branch, towards its gate).
 
+### Calibration model
+
+`cumin calibrate` is the generator's own model of the trimmed DAC, built from the extracted netlist that `signoff extract signoff/dac_adc10.toml dac_adc10` writes (`build/extracted/dac_adc10.spice`). It refuses a netlist that is missing, truncated or garbled, or whose count of each device kind differs from the schematic's.
+
+| Part | Taken from |
+|---|---|
+| strips | drawn length and the kit's res_xhigh_po card at the case's resistor corner, with the body's voltage terms at its own bias and the heads' temperature coefficient; the body's coefficient only with `--body-tc`, because ngspice 45 applies none |
+| switches and trim gates that are on | an ngspice sweep of one device of each geometry at the case, conductance against the channel's voltage |
+| transistors that are off | an ngspice sweep of the subthreshold current against the channel's voltage and drop |
+| a Monte Carlo sample (`--sample N`) | two operating points of one copy of the DAC with that seed, for every strip and every on transistor |
+| gate levels | the code and trim inputs through the inverters of the netlist |
+
+The network is solved nodally, and the sign-based loop of the linearity bench runs on it: MSB-2, MSB-1 and the MSB in turn, each compared at the same trial trim code against the elements below it and the redundant one, from mid-code, stopping at the flip, at code 0 or 255 with a saturation flag, or after 256 steps. The model then gives the converged codes, DNL and INL as the linearity bench takes them, the untrimmed DNL, the reference current, and each element's trim range and step both at the trim bench's 28 codes and over all 256. Last, ngspice simulates the seven major carries (127 to 128 up to 895 to 896) at the converged trims, and each step is printed beside its prediction.
+
+`cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. `tests/calibrate_proof.rs` runs every case again in CI and checks its rows of the committed report.
+
 ### dac_adc10_array
 
 The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (190 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
@@ -125,13 +143,13 @@ The sizer sizes the whole DAC for each unit resistance of its search and keeps t
 
 | Path | Contents |
 |---|---|
-| `src/` | the generator: spec, corners and limits, equations, kit card reader, ngspice runs, matching fit, device table, sizer, rules, layout and its writers |
+| `src/` | the generator: spec, corners and limits, equations, kit card reader, ngspice runs, matching fit, device table, sizer, calibration model, rules, layout and its writers |
 | `configs/` | configurations as Rust code |
 | `benches/` | ngspice testbenches, and `benches/study/` for design studies |
 | `signoff/` | sign-off configurations, the locked limits copied from the specification, and `pending` |
 | `views/` | small generated views that sign-off compares with a fresh build (`make commit-views` refreshes them) |
 | `scripts/` | the ring check and the script that draws its test layouts |
-| `tests/` | Rust tests of the equations, the kit card, the matching fit, the device table, the sizer and its cases (`tests/cases/`), the cells, the ring check, the array and its bench; planted faults in `tests/faults/` |
-| `doc/` | the design review table and the generated sizing report |
+| `tests/` | Rust tests of the equations, the kit card, the matching fit, the device table, the sizer and its cases (`tests/cases/`), the cells, the ring check, the array and its bench, the benches of the DAC, and the calibration model and its cases; planted faults in `tests/faults/` |
+| `doc/` | the design review table, and the generated sizing and calibration reports |
 
 GDS files, waveforms and extraction output are written under `build/` and never committed.
