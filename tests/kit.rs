@@ -10,8 +10,20 @@ const MODELS: &str = "\
 + w=1 l=1
 .param  leff = {l-0.0592}
 + weff = {w-0.056+2*sw_polycd}
++ bp2 = -0.1228
++ bq2 = 1.304
++ bp22 = -0.2874
++ bp23 = 0.5252
++ sub1 = 1.2 ;  y-axis offset
++ sub2 = 41.26e-3 ;  top-bottom scale
++ sub3 = 8.697e-3 ;  slope of tanh
++ sub4 = 24 ;  half of the plateau voltage (12V)
++ sub5 = 39.86 ;  offset voltage of tanh function
 + rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
 + rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))} ;  crowding
++ Efac = {1/leff*(1+bp22/w+bp23*min(0.2,leff-0.5)*log(leff/w))}
+rbody t1 t2 resbody r = {rbody*(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*
++ (sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5)) }
 .model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
 .model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
 .ends sky130_fd_pr__res_xhigh_po
@@ -107,6 +119,37 @@ fn garbled_card_is_refused() {
     // Head and body crowding out of step
     let uneven = MODELS.replace("(weff-0.0672*max(0.69-w,0))}", "(weff-0.07*max(0.69-w,0))}");
     assert!(XhighCard::parse(&uneven, PARAMS).is_err());
+
+    // Voltage terms missing or in another form
+    assert!(XhighCard::parse(&MODELS.replace("+ bq2 = 1.304\n", ""), PARAMS).is_err());
+    assert!(XhighCard::parse(&MODELS.replace("abs(v(t1,t2))", "v(t1,t2)"), PARAMS).is_err());
+    assert!(XhighCard::parse(&MODELS.replace("min(v(sub,r1)+v(sub,r1),sub4)", "v(sub,r1)"), PARAMS).is_err());
+}
+
+#[test]
+fn body_voltage_factor_against_a_hand_calculation() {
+    let card = XhighCard::parse(MODELS, PARAMS).unwrap();
+    assert_eq!(card.voltco.bq2, 1.304);
+    assert_eq!((card.voltco.efac_cap_um, card.voltco.efac_offset_um), (0.2, 0.5));
+
+    // Hand, for l = 28.765 um at 1.41 um: leff = 28.7058 um and
+    // efac = (1 - 0.2874 / 1.41 + 0.5252 x 0.2 x ln(28.7058 / 1.41)) / 28.7058 = 0.0387625,
+    // the value ngspice lists for the same strip
+    let (l, v_body, v_sub_r1) = (28.765, 0.889, -0.0081);
+    let efac = (1.0 - 0.2874 / 1.41 + 0.5252 * 0.2 * (28.7058f64 / 1.41).ln()) / 28.7058;
+    assert!((efac - 0.0387625).abs() < 1e-6, "efac {efac}");
+    let own = 1.0 + 0.1228 - 0.1228 * (1.0 + (1.304 * v_body * efac).powi(2)).sqrt();
+    let substrate = |v: f64| 1.2 + 41.26e-3 * (8.697e-3 * (2.0 * v + 39.86)).tanh();
+    let hand = own * substrate(v_sub_r1) / substrate(0.0);
+    let factor = card.body_voltage_factor(XhighWidth::W1p41, l, v_body, v_sub_r1);
+    println!("body factor at {v_body} V across and {v_sub_r1} V substrate: {factor:.9}, hand {hand:.9}");
+    assert!((factor - hand).abs() < 1e-12);
+    assert!(factor < 1.0, "a drop across the body and a substrate below r1 both lower it");
+    assert_eq!(card.body_voltage_factor(XhighWidth::W1p41, l, 0.0, 0.0), 1.0);
+
+    // The plateau: the substrate term stops at sub4 = 24 V
+    let far = card.body_voltage_factor(XhighWidth::W1p41, l, 0.0, 20.0);
+    assert_eq!(far, card.body_voltage_factor(XhighWidth::W1p41, l, 0.0, 12.0));
 }
 
 #[test]
