@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 
 use cumin_ladder::calibrate::netlist::{check_counts, schematic_counts, Netlist};
 use cumin_ladder::calibrate::network::{Network, OffTable, SwitchCurve, Values};
-use cumin_ladder::calibrate::proof::{BenchFigures, Comparison, ProofCase};
+use cumin_ladder::calibrate::proof::{self, BenchFigures, Comparison, ProofCase};
 use cumin_ladder::calibrate::{self, sim, CarryStep, Loop, Prediction, TrimPrediction};
 use cumin_ladder::kit::{ResCorner, XhighCard};
 use cumin_ladder::ngspice;
@@ -146,8 +146,72 @@ fn worst_dnl_and_inl_picks() {
     assert_eq!(first.dnl_code, 9, "{first:?}");
     assert_eq!(second.dnl_code, 39, "{second:?}");
     assert!(first.dnl_lsb > 0.29 && second.dnl_lsb > 0.29);
-    assert!((first.inl_code as usize) >= 10 && (first.inl_code as usize) < 40, "{first:?}");
-    assert!((second.inl_code as usize) >= 10 && (second.inl_code as usize) < 40, "{second:?}");
+
+    // Hand, endpoint fit: 0.3 - 0.1 k / 63 is largest at k = 10, and 0.2 + 0.1 k / 63 at k = 39
+    assert_eq!((first.inl_code, second.inl_code), (10, 39));
+    assert!((first.inl_lsb - (0.3 - 1.0 / 63.0)).abs() < 1e-12, "{first:?}");
+    assert!((second.inl_lsb - (0.2 + 3.9 / 63.0)).abs() < 1e-12, "{second:?}");
+}
+
+// Trim step, fall and range picks, unequal values in both orders
+#[test]
+fn trim_step_picks() {
+    let ramp = |steps: &[(usize, f64)]| -> Vec<f64> {
+        let mut weights = vec![500.0];
+        for c in 1..256 {
+            let step = steps.iter().find(|(at, _)| *at == c - 1).map_or(0.1, |(_, s)| *s);
+            weights.push(weights[c - 1] + step);
+        }
+        weights
+    };
+    // Steps at 31 to 32 and 127 to 128 (both bench pairs), and at 100 to 101 (not one)
+    let first = calibrate::step_figures(&ramp(&[(31, 0.4), (127, 0.3), (100, 0.45)]), 512.0).unwrap();
+    let second = calibrate::step_figures(&ramp(&[(31, 0.3), (127, 0.4), (100, 0.2)]), 512.0).unwrap();
+    progress("trim_picks", &format!("{first:?} then {second:?}"));
+    assert_eq!((first.step_max_code, second.step_max_code), (31, 127));
+    assert!((first.step_max_lsb - 0.4).abs() < 1e-9 && (second.step_max_lsb - 0.4).abs() < 1e-9);
+    assert_eq!((first.step_all_code, second.step_all_code), (100, 127), "all steps count, not only the bench's");
+    assert!(first.monotonic_list && first.fall_max_lsb == 0.0);
+    assert!((first.range_down_lsb - 12.0).abs() < 1e-9);
+
+    // Two falls of unequal size, in both orders
+    let falls = calibrate::step_figures(&ramp(&[(127, -0.05), (63, -0.02)]), 512.0).unwrap();
+    let other = calibrate::step_figures(&ramp(&[(127, -0.02), (63, -0.05)]), 512.0).unwrap();
+    assert_eq!((falls.fall_code, other.fall_code), (127, 63));
+    assert!((falls.fall_max_lsb - 0.05).abs() < 1e-9);
+    assert!(!falls.monotonic_list, "127 to 128 is a pair of the bench's list");
+
+    // Short or garbled weights
+    assert!(calibrate::step_figures(&[500.0; 255], 512.0).is_err());
+    let mut garbled = ramp(&[]);
+    garbled[7] = f64::NAN;
+    assert!(calibrate::step_figures(&garbled, 512.0).is_err());
+}
+
+// The network without a ladder gives no LSB, and its trim figures are refused
+#[test]
+fn no_ladder_no_trim_figures() {
+    let result = calibrate::trim_figures(&three_element(48_000));
+    progress("no_ladder", &format!("{:?}", result.as_ref().err()));
+    assert!(result.is_err_and(|e| e.0.contains("LSB")));
+}
+
+// Largest disagreement over the cases, unequal values in both orders
+#[test]
+fn largest_disagreement_pick() {
+    let named = |name: &str, dnl: f64| {
+        let mut c = comparison();
+        c.case.name = name.to_string();
+        c.bench.dnl_max_lsb = dnl;
+        c
+    };
+    let pick: fn(&Comparison) -> f64 = |c| (c.prediction.dnl_max_lsb - c.bench.dnl_max_lsb).abs();
+    let forward = proof::largest(&[named("a", 0.25), named("b", 0.13)], pick).unwrap();
+    let backward = proof::largest(&[named("a", 0.13), named("b", 0.25)], pick).unwrap();
+    assert_eq!(forward.1, "b", "0.07 apart beats 0.05: {forward:?}");
+    assert_eq!(backward.1, "a", "{backward:?}");
+    assert!((forward.0 - 0.07).abs() < 1e-12);
+    assert!(proof::largest(&[], pick).is_none());
 }
 
 // Comparison bounds, just inside and just past each
@@ -360,4 +424,40 @@ fn switch_curve_and_off_table() {
     assert!((table.siemens(0.8, 1.0) - 0.5e-6).abs() < 1e-12, "the same either way round");
     assert!(OffTable { vds_points: 8, ..table.clone() }.check().is_err(), "an even count of drops");
     assert!(OffTable { current: vec![0.0; 5], ..table.clone() }.check().is_err(), "a short grid");
+}
+
+// Case files: every committed case reads, and a garbled one is refused
+#[test]
+fn case_files() {
+    let cases = ProofCase::read_dir(&manifest_path("tests/cases/calibration")).expect("the committed cases");
+    progress("cases", &format!("{} case files", cases.len()));
+    assert!(cases.len() >= 5, "the five perturbed cases at least");
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("calibrate").join("case_files");
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    let bad = [
+        ("unknown_key", "about = \"x\"\ncorner = \"tt\"\ncolour = 1\n"),
+        ("no_corner", "about = \"x\"\n"),
+        ("factor", "about = \"x\"\ncorner = \"tt\"\n[[scale]]\nfrom = \"el6\"\nstrips = 4\nlength = 3.0\n"),
+        ("supply", "about = \"x\"\ncorner = \"tt\"\nvdd = 18\n"),
+        ("temperature", "about = \"x\"\ncorner = \"tt\"\ntemp = nan\n"),
+    ];
+    for (name, text) in bad {
+        let path = folder.join(format!("{name}.toml"));
+        fs::write(&path, text).unwrap();
+        let result = ProofCase::read(&path);
+        progress("cases", &format!("{name}: {:?}", result.as_ref().err()));
+        assert!(result.is_err(), "case file {name} must be refused");
+    }
+
+    // A walk that finds another number of strips than the file says
+    let text = extracted();
+    let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
+    let mut case = ProofCase::read(&manifest_path("tests/cases/calibration/redundant_short.toml")).unwrap();
+    let scaled = case.apply(&netlist, &text).unwrap();
+    assert_eq!(scaled.lines().filter(|l| l.ends_with("l=127.9520")).count(), 4, "four units 0.5% short");
+    case.scale[0].strips = 3;
+    assert!(case.apply(&netlist, &text).is_err_and(|e| e.0.contains("4 strips")));
+    case.scale[0].from = "no_such_net".into();
+    assert!(case.apply(&netlist, &text).is_err());
 }

@@ -208,6 +208,9 @@ pub fn figures(network: &Network, trims: [u32; 3]) -> Result<Figures, CalibrateE
     let worst = linearity(&trimmed);
     let untrimmed = linearity(&curve(&mid_swing));
     let lsb = (trimmed[1023] - trimmed[0]) / 1023.0;
+    if !(lsb.is_finite() && lsb > 0.0) {
+        return Err(CalibrateError(format!("the endpoints give an LSB of {lsb} A")));
+    }
 
     // Worst reference current: every element high at the worst ladder code
     let iref = ladder_iref.iter().copied().fold(f64::MIN, f64::max)
@@ -241,50 +244,57 @@ pub fn figures(network: &Network, trims: [u32; 3]) -> Result<Figures, CalibrateE
 pub fn trim_figures(network: &Network) -> Result<[TrimPrediction; 3], CalibrateError> {
     let zero = [0; 3];
     let lsb = (network.output(63, zero)? - network.output(0, zero)?) / 63.0;
-    let mut weights = vec![[0.0; 3]; 256];
+    if !(lsb.is_finite() && lsb > 0.0) {
+        return Err(CalibrateError(format!("the ladder's rise over 63 codes gives an LSB of {lsb} A")));
+    }
+    let mut weights = vec![Vec::with_capacity(256); 3];
     for c in 0..=TOP {
         let trims = [c; 3];
         let base = network.output(0, trims)?;
-        for (word, weight) in weights[c as usize].iter_mut().enumerate() {
-            *weight = (network.output(256 << word, trims)? - base) / lsb;
+        for (word, list) in weights.iter_mut().enumerate() {
+            list.push((network.output(256 << word, trims)? - base) / lsb);
         }
     }
-    let mut figures = [TrimPrediction {
-        range_down_lsb: 0.0,
-        range_up_lsb: 0.0,
+    let figure = |word: usize| step_figures(&weights[word], WEIGHTS[word]);
+    Ok([figure(0)?, figure(1)?, figure(2)?])
+}
+
+/// Range, steps and falls of one element's weights at the 256 trim codes, against its target
+pub fn step_figures(weights: &[f64], target: f64) -> Result<TrimPrediction, CalibrateError> {
+    if weights.len() != TOP as usize + 1 || !weights.iter().all(|w| w.is_finite()) {
+        return Err(CalibrateError(format!("{} trim weights, not 256 finite ones", weights.len())));
+    }
+    let w = |c: u32| weights[c as usize];
+    let mut figure = TrimPrediction {
+        range_down_lsb: target - w(0),
+        range_up_lsb: w(TOP) - target,
         step_max_lsb: 0.0,
         step_max_code: 0,
         step_all_lsb: 0.0,
         step_all_code: 0,
-        monotonic_list: true,
+        monotonic_list: BENCH_TRIM_CODES.windows(2).all(|p| w(p[1]) > w(p[0])),
         fall_max_lsb: 0.0,
         fall_code: 0,
-    }; 3];
-    for (word, figure) in figures.iter_mut().enumerate() {
-        let w = |c: u32| weights[c as usize][word];
-        figure.range_down_lsb = WEIGHTS[word] - w(0);
-        figure.range_up_lsb = w(TOP) - WEIGHTS[word];
-        for pair in BENCH_TRIM_CODES.windows(2).filter(|p| p[1] == p[0] + 1) {
-            let step = (w(pair[1]) - w(pair[0])).abs();
-            if step > figure.step_max_lsb {
-                figure.step_max_lsb = step;
-                figure.step_max_code = pair[0];
-            }
-        }
-        figure.monotonic_list = BENCH_TRIM_CODES.windows(2).all(|p| w(p[1]) > w(p[0]));
-        for c in 0..TOP {
-            let step = w(c + 1) - w(c);
-            if -step > figure.fall_max_lsb {
-                figure.fall_max_lsb = -step;
-                figure.fall_code = c;
-            }
-            if step.abs() > figure.step_all_lsb {
-                figure.step_all_lsb = step.abs();
-                figure.step_all_code = c;
-            }
+    };
+    for pair in BENCH_TRIM_CODES.windows(2).filter(|p| p[1] == p[0] + 1) {
+        let step = (w(pair[1]) - w(pair[0])).abs();
+        if step > figure.step_max_lsb {
+            figure.step_max_lsb = step;
+            figure.step_max_code = pair[0];
         }
     }
-    Ok(figures)
+    for c in 0..TOP {
+        let step = w(c + 1) - w(c);
+        if -step > figure.fall_max_lsb {
+            figure.fall_max_lsb = -step;
+            figure.fall_code = c;
+        }
+        if step.abs() > figure.step_all_lsb {
+            figure.step_all_lsb = step.abs();
+            figure.step_all_code = c;
+        }
+    }
+    Ok(figure)
 }
 
 /// What one calibration run reads

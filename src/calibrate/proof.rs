@@ -69,6 +69,11 @@ impl ProofCase {
         let text = std::fs::read_to_string(path).map_err(|e| CalibrateError(format!("cannot read {}: {e}", path.display())))?;
         let mut case: ProofCase = toml::from_str(&text).map_err(|e| CalibrateError(format!("{}: {e}", path.display())))?;
         case.name = path.file_stem().and_then(|s| s.to_str()).unwrap_or("case").to_string();
+        if case.temp.is_some_and(|t| !(t.is_finite() && (-60.0..=175.0).contains(&t)))
+            || case.vdd.is_some_and(|v| !(v.is_finite() && v > 0.0 && v < 2.5))
+        {
+            return Err(CalibrateError(format!("{}: temperature or supply out of the kit's range", path.display())));
+        }
         for scale in &case.scale {
             if !(scale.length.is_finite() && scale.length > 0.5 && scale.length < 2.0) {
                 return Err(CalibrateError(format!("{}: length factor {} is not between 0.5 and 2", path.display(), scale.length)));
@@ -558,7 +563,7 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
     let _ = writeln!(doc, "| Figure | Largest difference | Case |");
     let _ = writeln!(doc, "|---|---|---|");
     for (label, unit, pick) in disagreements() {
-        if let Some((value, case)) = comparisons.iter().map(|c| (pick(c), c.case.name.clone())).max_by(|a, b| a.0.total_cmp(&b.0)) {
+        if let Some((value, case)) = largest(comparisons, pick) {
             let _ = writeln!(doc, "| {label} | {value:.4} {unit} | {case} |");
         }
     }
@@ -576,6 +581,20 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
 }
 
 type Pick = fn(&Comparison) -> f64;
+
+/// Largest value of a figure over the comparisons, and the case that gives it
+///
+/// Of equal values the first case is named.
+pub fn largest(comparisons: &[Comparison], pick: Pick) -> Option<(f64, String)> {
+    let mut best: Option<(f64, String)> = None;
+    for c in comparisons {
+        let value = pick(c);
+        if best.as_ref().is_none_or(|(b, _)| value > *b) {
+            best = Some((value, c.case.name.clone()));
+        }
+    }
+    best
+}
 
 /// Figures whose largest disagreement the report gives
 pub fn disagreements() -> Vec<(&'static str, &'static str, Pick)> {
