@@ -11,7 +11,7 @@ use crate::spec::XhighWidth;
 pub enum Kind {
     /// res_xhigh_po strip: r0, r1, sub
     Strip { width: XhighWidth, l_um: f64 },
-    /// Wire resistance of an extraction with "rc": a, b
+    /// Plain resistor, such as the wire resistance of an extraction with "rc": a, b
     Wire { ohm: f64 },
     /// 1.8 V transistors: d, g, s, b
     Nfet { w_um: f64, l_um: f64 },

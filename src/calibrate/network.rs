@@ -188,9 +188,9 @@ impl Source {
 
 #[derive(Clone, Debug)]
 enum Branch {
-    Strip { device: usize, ends: [Node; 2], sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
+    Strip { ends: [Node; 2], sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
     Wire { ends: [Node; 2], siemens: f64 },
-    Switch { device: usize, ends: [Node; 2], gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
+    Switch { ends: [Node; 2], gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
 }
 
 /// End of a branch: a node of the component or a held net at a voltage
@@ -234,7 +234,7 @@ pub struct Network {
     cache: RefCell<HashMap<(usize, Vec<bool>), Currents>>,
 }
 
-/// Largest number of Newton-free passes for the bias dependence of one solve
+/// Largest number of fixed-point passes for the bias dependence of one solve
 const PASS_LIMIT: usize = 60;
 /// Node voltage change at which the passes stop, in V
 const SETTLED_V: f64 = 1e-13;
@@ -293,7 +293,7 @@ impl Network {
                         .ok_or_else(|| CalibrateError(format!("no value for strip {}", device.name)))?;
                     branches.push((
                         device.nets[..2].to_vec(),
-                        BranchSpec::Strip { device: k, sub_v: sub.0, ohms, width: *width, l_um: *l_um },
+                        BranchSpec::Strip { sub_v: sub.0, ohms, width: *width, l_um: *l_um },
                     ));
                 }
                 Kind::Wire { ohm } => {
@@ -322,7 +322,7 @@ impl Network {
                         .curve(nmos, *w_um, *l_um)
                         .ok_or_else(|| CalibrateError(format!("no switch curve for transistor {} ({w_um} x {l_um} um)", device.name)))?;
                     let factor = values.switch_factor.get(&k).copied().unwrap_or(1.0);
-                    branches.push((vec![d, s], BranchSpec::Switch { device: k, gate, nmos, curve, factor }));
+                    branches.push((vec![d, s], BranchSpec::Switch { gate, nmos, curve, factor }));
                 }
             }
         }
@@ -500,42 +500,21 @@ impl Network {
             }
         }
     }
-
-    /// Number of parts of the network that reach VG or VREFP
-    pub fn parts(&self) -> usize {
-        self.components.len()
-    }
-
-    /// Strip and switch device indices of the network
-    pub fn devices(&self) -> (Vec<usize>, Vec<usize>) {
-        let mut strips = Vec::new();
-        let mut switches = Vec::new();
-        for component in &self.components {
-            for branch in &component.branches {
-                match branch {
-                    Branch::Strip { device, .. } => strips.push(*device),
-                    Branch::Switch { device, .. } => switches.push(*device),
-                    Branch::Wire { .. } => {}
-                }
-            }
-        }
-        (strips, switches)
-    }
 }
 
 /// Branch before its ends are numbered
 enum BranchSpec {
-    Strip { device: usize, sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
+    Strip { sub_v: f64, ohms: StripOhms, width: crate::spec::XhighWidth, l_um: f64 },
     Wire { siemens: f64 },
-    Switch { device: usize, gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
+    Switch { gate: (Source, bool), nmos: bool, curve: usize, factor: f64 },
 }
 
 impl BranchSpec {
     fn branch(&self, ends: [Node; 2]) -> Branch {
         match *self {
-            BranchSpec::Strip { device, sub_v, ohms, width, l_um } => Branch::Strip { device, ends, sub_v, ohms, width, l_um },
+            BranchSpec::Strip { sub_v, ohms, width, l_um } => Branch::Strip { ends, sub_v, ohms, width, l_um },
             BranchSpec::Wire { siemens } => Branch::Wire { ends, siemens },
-            BranchSpec::Switch { device, gate, nmos, curve, factor } => Branch::Switch { device, ends, gate, nmos, curve, factor },
+            BranchSpec::Switch { gate, nmos, curve, factor } => Branch::Switch { ends, gate, nmos, curve, factor },
         }
     }
 }
