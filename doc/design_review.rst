@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the plan's design review (DR1 to DR12), of the second review of the plan (SR1 to SR4) and of the measurements on the first drawn array (M1 and M2) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+This table follows each finding of the plan's design review (DR1 to DR12), of the second review of the plan (SR1 to SR4) and of the measurements on the first drawn array (M1 and M2) and of the calibration model on the drawn DAC (C1 and C2) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -130,6 +130,31 @@ Both were measured on the extracted ``dac_adc10_array``.
      - ngspice 45 applies no body temperature coefficient to res_xhigh_po. The continuous card that the combined library loads gives −2.47e-3 per kelvin at 2 kΩ/sq, but the drawn unit reads 199.84 kΩ at −40 °C and 199.82 kΩ at 125 °C in the array bench, so every simulated temperature case lacks a body drift of about 22% at 125 °C.
      - The sizer budgets current, range, step and switch share with the card's coefficient and prints each worst figure with it and as ngspice shows it.
      - Kit test ``card_from_the_kit`` (the coefficient and the 0.78 body factor at 125 °C), the sizing report doc/sizing_adc10.md, and the pending row ``adc10:case:resistor-tc``.
+
+Findings of the calibration model
+---------------------------------
+
+Both came from setting the calibration model and the sizer beside the linearity and trim benches on the extracted ``dac_adc10`` (the calibration report, ``cumin calibrate adc10 --report tests/cases/calibration``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - medium
+     - The off trim gates leak. At 125 °C the bench's largest trim steps exceed the sizer's by 11% to 22% at tt, 1.8 V and by 36% to 50% at fast, 1.98 V (MSB 0.427 LSB against 0.267 LSB), and at fast the sizer's codes sit two and three codes from the bench's. The calibration model without the off transistors' current missed the bench by the same amount at tt, 125 °C (MSB step 0.267 against 0.306 LSB).
+     - The calibration model takes each off transistor's subthreshold current from an ngspice sweep over the channel's voltage and drop, and agrees with the bench within 4% at both hot cases. The sizer's model does not hold it yet.
+     - Cases ``tt_hot`` and ``fast_hot`` in tests/calibrate_proof.rs for the model; the listed misses ``sizer_typical_hot`` and ``sizer_fast_hot`` and the pending row ``adc10:miss:sizer-leakage`` for the sizer. The sign-off's ``trim_step`` row is met at all 27 cases (0.443 LSB at most).
+   * - C2
+     - low
+     - Under mismatch a bank can fall at its own carries. Over all 256 codes the model finds MSB-2 falling by 0.012 LSB and MSB-1 by 0.051 LSB at 127 to 128 in sample 38 at tt, and MSB-2 by 0.085 LSB at 63 to 64 in sample 8 at slow. The trim bench prints monotonic = 0 for sample 38 as well. The loop still converges in both, and DNL after trim is 0.131 and 0.538 LSB, the latter the sample that fails the yield row.
+     - None yet. The plan asks for monotonic banks over all codes, which no row judges. Without mismatch every bank rises over all 256 codes at all 27 cases (test ``trim_steps_and_falls_at_every_case`` in tests/calibrate.rs).
+     - Cases ``sample_38_tt`` and ``sample_8_slow`` in tests/calibrate_proof.rs (the model and the trim bench agree on the flag), and the pending row ``adc10:case:trim-monotonic``.
 
 Findings of the register file's review
 --------------------------------------

@@ -367,15 +367,15 @@ fn calibrate(config: &Config, rest: &[String]) -> Result<(), String> {
             c.codes[word],
             if c.saturated[word] { " saturated" } else { "" },
             c.steps[word],
-            prediction.trim[word].step_max_lsb,
-            prediction.trim[word].step_all_lsb,
-            prediction.trim[word].step_all_code
+            prediction.figures.trim[word].step_max_lsb,
+            prediction.figures.trim[word].step_all_lsb,
+            prediction.figures.trim[word].step_all_code
         );
     }
-    println!("DNL {:.4} LSB at code {}, INL {:.4} LSB at code {}", prediction.dnl_max_lsb, prediction.dnl_code, prediction.inl_max_lsb, prediction.inl_code);
-    println!("untrimmed DNL {:.4} LSB, LSB {:.4} nA, reference current {:.3} uA", prediction.dnl_untrimmed_lsb, prediction.lsb_na, prediction.iref_max_ua);
+    println!("DNL {:.4} LSB at code {}, INL {:.4} LSB at code {}", prediction.figures.dnl_max_lsb, prediction.figures.dnl_code, prediction.figures.inl_max_lsb, prediction.figures.inl_code);
+    println!("untrimmed DNL {:.4} LSB, LSB {:.4} nA, reference current {:.3} uA", prediction.figures.dnl_untrimmed_lsb, prediction.figures.lsb_na, prediction.figures.iref_max_ua);
     println!("carry       predicted   ngspice");
-    for carry in &prediction.carries {
+    for carry in &prediction.figures.carries {
         let simulated = carry.simulated_dnl_lsb.map_or("none".to_string(), |s| format!("{s:9.4}"));
         println!("{:4} to {:4} {:9.4} {simulated}", carry.code, carry.code + 1, carry.predicted_dnl_lsb);
     }

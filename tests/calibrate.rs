@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use cumin_ladder::calibrate::netlist::{check_counts, schematic_counts, Netlist};
 use cumin_ladder::calibrate::network::{Network, OffTable, SwitchCurve, Values};
 use cumin_ladder::calibrate::proof::{self, BenchFigures, Comparison, ProofCase};
-use cumin_ladder::calibrate::{self, sim, CarryStep, Loop, Prediction, TrimPrediction};
+use cumin_ladder::calibrate::{self, sim, CarryStep, Figures, Loop, Prediction, TrimPrediction};
 use cumin_ladder::kit::{ResCorner, XhighCard};
 use cumin_ladder::ngspice;
 use cumin_ladder::sizer::linearity::linearity;
@@ -205,7 +205,7 @@ fn largest_disagreement_pick() {
         c.bench.dnl_max_lsb = dnl;
         c
     };
-    let pick: fn(&Comparison) -> f64 = |c| (c.prediction.dnl_max_lsb - c.bench.dnl_max_lsb).abs();
+    let pick: fn(&Comparison) -> f64 = |c| (c.prediction.figures.dnl_max_lsb - c.bench.dnl_max_lsb).abs();
     let forward = proof::largest(&[named("a", 0.25), named("b", 0.13)], pick).unwrap();
     let backward = proof::largest(&[named("a", 0.13), named("b", 0.25)], pick).unwrap();
     assert_eq!(forward.1, "b", "0.07 apart beats 0.05: {forward:?}");
@@ -236,15 +236,17 @@ fn comparison() -> Comparison {
         netlist: "netlist".into(),
         body_tc: false,
         calibration: Loop { codes: [127, 127, 126], saturated: [false; 3], steps: [1, 1, 2] },
-        dnl_max_lsb: 0.2,
-        dnl_code: 511,
-        inl_max_lsb: 0.1,
-        inl_code: 511,
-        dnl_untrimmed_lsb: 0.05,
-        lsb_na: 148.0,
-        iref_max_ua: 85.0,
-        trim: [trim; 3],
-        carries: vec![CarryStep { code: 511, predicted_dnl_lsb: -0.2, simulated_dnl_lsb: Some(-0.2) }],
+        figures: Figures {
+            dnl_max_lsb: 0.2,
+            dnl_code: 511,
+            inl_max_lsb: 0.1,
+            inl_code: 511,
+            dnl_untrimmed_lsb: 0.05,
+            lsb_na: 148.0,
+            iref_max_ua: 85.0,
+            trim: [trim; 3],
+            carries: vec![CarryStep { code: 511, predicted_dnl_lsb: -0.2, simulated_dnl_lsb: Some(-0.2) }],
+        },
     };
     let bench = BenchFigures {
         codes: [127.0, 127.0, 126.0],
@@ -274,16 +276,16 @@ fn comparison_bounds() {
     check(&|c| c.prediction.calibration.codes[0] = 129, true, "MSB-2 two codes above in the model");
     check(&|c| c.bench.dnl_max_lsb = 0.299, false, "DNL 0.099 apart");
     check(&|c| c.bench.dnl_max_lsb = 0.301, true, "DNL 0.101 apart");
-    check(&|c| c.prediction.dnl_max_lsb = 0.301, true, "DNL 0.101 apart in the model");
+    check(&|c| c.prediction.figures.dnl_max_lsb = 0.301, true, "DNL 0.101 apart in the model");
     check(&|c| c.bench.inl_max_lsb = 0.201, true, "INL 0.101 apart");
     check(&|c| c.bench.trim[2][2] = 0.3 / 1.099, false, "MSB step 9.9% apart");
     check(&|c| c.bench.trim[1][2] = 0.3 / 1.11, true, "MSB-1 step 11% apart");
     check(&|c| c.bench.saturated[0] = true, true, "saturation in the bench alone");
-    check(&|c| c.prediction.carries[0].simulated_dnl_lsb = Some(-0.301), true, "carry 0.101 apart");
-    check(&|c| c.prediction.carries[0].simulated_dnl_lsb = None, true, "carry not simulated");
+    check(&|c| c.prediction.figures.carries[0].simulated_dnl_lsb = Some(-0.301), true, "carry 0.101 apart");
+    check(&|c| c.prediction.figures.carries[0].simulated_dnl_lsb = None, true, "carry not simulated");
     check(&|c| c.case.saturates = true, true, "a saturating case that does not saturate");
     check(&|c| c.bench.monotonic = false, true, "monotonic in the model alone");
-    check(&|c| c.prediction.trim[1].monotonic_list = false, true, "monotonic in the bench alone");
+    check(&|c| c.prediction.figures.trim[1].monotonic_list = false, true, "monotonic in the bench alone");
 }
 
 // A body reached through wire resistance, as in an extraction with "rc"
@@ -460,4 +462,96 @@ fn case_files() {
     assert!(case.apply(&netlist, &text).is_err_and(|e| e.0.contains("4 strips")));
     case.scale[0].from = "no_such_net".into();
     assert!(case.apply(&netlist, &text).is_err());
+}
+
+// Bench figures: complete, missing and garbled output
+#[test]
+fn bench_figures_parse() {
+    let linearity = "trim_msb2 = 127\ntrim_msb1 = 127\ntrim_msb = 126\nsat_msb2 = 0\nsat_msb1 = 0\nsat_msb = 1\n\
+                     dnl_max_lsb = 0.18\ninl_max_lsb = 0.09\ndnl_untrimmed_lsb = 0.05\niref_max_ua = 84.9\n";
+    let trim = "msb2_range_down_lsb = 6.4\nmsb2_range_up_lsb = 3.4\nmsb2_step_max_lsb = 0.07\n\
+                msb1_range_down_lsb = 17.5\nmsb1_range_up_lsb = 9.6\nmsb1_step_max_lsb = 0.19\n\
+                range_down_lsb = 28.2\nrange_up_lsb = 19.2\nstep_max_lsb = 0.27\nmonotonic = 1\n";
+    let figures = BenchFigures::parse(linearity, trim).expect("complete output");
+    assert_eq!(figures.codes, [127.0, 127.0, 126.0]);
+    assert_eq!(figures.saturated, [false, false, true]);
+    assert_eq!(figures.trim[2], [28.2, 19.2, 0.27], "the MSB's figures last");
+    assert_eq!(figures.trim[0][2], 0.07);
+    assert!(figures.monotonic);
+
+    let refused = [
+        (linearity.replace("inl_max_lsb = 0.09\n", ""), trim.to_string()),
+        (linearity.replace("sat_msb = 1", "sat_msb = 0.5"), trim.to_string()),
+        (linearity.replace("dnl_max_lsb = 0.18", "dnl_max_lsb = nan"), trim.to_string()),
+        (linearity.to_string(), trim.replace("monotonic = 1", "monotonic = 2")),
+        (linearity.to_string(), trim.replace("step_max_lsb = 0.27\n", "")),
+        (linearity.to_string(), format!("{trim}range_up_lsb = 19.2\n")),
+    ];
+    for (l, t) in refused {
+        let result = BenchFigures::parse(&l, &t);
+        progress("bench_figures", &format!("{:?}", result.as_ref().err()));
+        assert!(result.is_err());
+    }
+}
+
+// Every case of the specification, model alone: the largest of all 255 trim
+// steps lies on one of the trim bench's 17 pairs, so the bench's step figure is
+// the largest step of each bank at every case, and no bank falls anywhere
+#[test]
+fn trim_steps_and_falls_at_every_case() {
+    let pdk_root = ngspice::pdk_root().unwrap();
+    let corners = cumin_ladder::corners::Corners::for_dac("adc10").unwrap();
+    let text = extracted();
+    let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
+    let cases = corners.cases();
+    let results: Vec<(String, [TrimPrediction; 3])> = std::thread::scope(|scope| {
+        let runs: Vec<_> = cases
+            .chunks(4)
+            .map(|chunk| {
+                let (text, netlist, pdk_root) = (&text, &netlist, &pdk_root);
+                scope.spawn(move || {
+                    chunk
+                        .iter()
+                        .map(|case| {
+                            let setup = calibrate::Setup {
+                                case: case.clone(),
+                                sample: None,
+                                netlist_path: PathBuf::from("build/extracted/dac_adc10.spice"),
+                                netlist_text: text.clone(),
+                                netlist: netlist.clone(),
+                                body_tc: false,
+                            };
+                            let label = case.label().replace(' ', "_");
+                            let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("calibrate").join("cases").join(&label);
+                            let network = calibrate::build(&setup, pdk_root, &folder).unwrap_or_else(|e| panic!("{label}: {e}"));
+                            (case.label(), calibrate::trim_figures(&network).unwrap_or_else(|e| panic!("{label}: {e}")))
+                        })
+                        .collect::<Vec<_>>()
+                })
+            })
+            .collect();
+        runs.into_iter().flat_map(|run| run.join().expect("a case panicked")).collect()
+    });
+    assert_eq!(results.len(), 27);
+    let mut worst = (0.0, String::new());
+    for (label, figures) in &results {
+        for (name, figure) in ["MSB-2", "MSB-1", "MSB"].iter().zip(figures) {
+            assert!(
+                figure.step_all_lsb <= figure.step_max_lsb * (1.0 + 1e-12),
+                "{label} {name}: {:.4} LSB at code {} off the bench's pairs, {:.4} LSB on them",
+                figure.step_all_lsb,
+                figure.step_all_code,
+                figure.step_max_lsb
+            );
+        }
+        if figures[2].step_all_lsb > worst.0 {
+            worst = (figures[2].step_all_lsb, format!("{label} at code {}", figures[2].step_all_code));
+        }
+
+        // Without mismatch every bank rises over all 256 codes
+        for (name, figure) in ["MSB-2", "MSB-1", "MSB"].iter().zip(figures) {
+            assert_eq!(figure.fall_max_lsb, 0.0, "{label} {name} falls by {} LSB at code {}", figure.fall_max_lsb, figure.fall_code);
+        }
+    }
+    progress("every_case", &format!("27 cases; the MSB's largest step is {:.4} LSB at {}", worst.0, worst.1));
 }

@@ -131,16 +131,7 @@ pub struct Prediction {
     pub body_tc: bool,
     #[serde(rename = "loop")]
     pub calibration: Loop,
-    pub dnl_max_lsb: f64,
-    pub dnl_code: u32,
-    pub inl_max_lsb: f64,
-    pub inl_code: u32,
-    pub dnl_untrimmed_lsb: f64,
-    pub lsb_na: f64,
-    pub iref_max_ua: f64,
-    /// MSB-2, MSB-1 and MSB
-    pub trim: [TrimPrediction; 3],
-    pub carries: Vec<CarryStep>,
+    pub figures: Figures,
 }
 
 /// Every figure of the model at one case, from the loop's start code
@@ -151,7 +142,7 @@ pub fn predict(network: &Network, start: u32) -> Result<(Loop, Figures), Calibra
 }
 
 /// Linearity, reference current and trim figures of the model at fixed trims
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Figures {
     pub dnl_max_lsb: f64,
     pub dnl_code: u32,
@@ -160,6 +151,7 @@ pub struct Figures {
     pub dnl_untrimmed_lsb: f64,
     pub lsb_na: f64,
     pub iref_max_ua: f64,
+    /// MSB-2, MSB-1 and MSB
     pub trim: [TrimPrediction; 3],
     pub carries: Vec<CarryStep>,
 }
@@ -369,15 +361,7 @@ pub fn run(setup: &Setup, pdk_root: &Path, folder: &Path) -> Result<Prediction, 
         netlist: setup.netlist_path.display().to_string(),
         body_tc: setup.body_tc,
         calibration,
-        dnl_max_lsb: figures.dnl_max_lsb,
-        dnl_code: figures.dnl_code,
-        inl_max_lsb: figures.inl_max_lsb,
-        inl_code: figures.inl_code,
-        dnl_untrimmed_lsb: figures.dnl_untrimmed_lsb,
-        lsb_na: figures.lsb_na,
-        iref_max_ua: figures.iref_max_ua,
-        trim: figures.trim,
-        carries: figures.carries,
+        figures,
     })
 }
 

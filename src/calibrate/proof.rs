@@ -22,7 +22,8 @@ pub const STEP_APART: f64 = 0.1;
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct ProofCase {
-    #[serde(default)]
+    /// The file's name
+    #[serde(skip)]
     pub name: String,
     pub about: String,
     pub corner: String,
@@ -72,7 +73,7 @@ impl ProofCase {
         if case.temp.is_some_and(|t| !(t.is_finite() && (-60.0..=175.0).contains(&t)))
             || case.vdd.is_some_and(|v| !(v.is_finite() && v > 0.0 && v < 2.5))
         {
-            return Err(CalibrateError(format!("{}: temperature or supply out of the kit's range", path.display())));
+            return Err(CalibrateError(format!("{}: temperature outside -60 to 175 C or supply outside 0 to 2.5 V", path.display())));
         }
         for scale in &case.scale {
             if !(scale.length.is_finite() && scale.length > 0.5 && scale.length < 2.0) {
@@ -241,9 +242,9 @@ impl Predicted {
         Predicted {
             codes: p.calibration.codes.map(f64::from),
             saturated: p.calibration.saturated,
-            dnl_max_lsb: p.dnl_max_lsb,
-            inl_max_lsb: p.inl_max_lsb,
-            steps: [p.trim[0].step_max_lsb, p.trim[1].step_max_lsb, p.trim[2].step_max_lsb],
+            dnl_max_lsb: p.figures.dnl_max_lsb,
+            inl_max_lsb: p.figures.inl_max_lsb,
+            steps: [p.figures.trim[0].step_max_lsb, p.figures.trim[1].step_max_lsb, p.figures.trim[2].step_max_lsb],
         }
     }
 
@@ -299,7 +300,7 @@ impl Comparison {
         let p = &self.prediction;
         let b = &self.bench;
         let mut misses = Predicted::from_model(p).misses(b);
-        for carry in &p.carries {
+        for carry in &p.figures.carries {
             if let Some(simulated) = carry.simulated_dnl_lsb {
                 if (simulated - carry.predicted_dnl_lsb).abs() > LINEARITY_APART_LSB {
                     misses.push(format!(
@@ -311,7 +312,7 @@ impl Comparison {
                 misses.push(format!("carry {} was not simulated", carry.code));
             }
         }
-        let monotonic = p.trim.iter().all(|t| t.monotonic_list);
+        let monotonic = p.figures.trim.iter().all(|t| t.monotonic_list);
         if monotonic != b.monotonic {
             misses.push(format!("monotonic over the trim bench's codes {monotonic} against {}", b.monotonic));
         }
@@ -382,13 +383,13 @@ pub fn row(c: &Comparison) -> String {
         c.case.name,
         sat(p.calibration.saturated),
         sat(b.saturated),
-        p.dnl_max_lsb,
+        p.figures.dnl_max_lsb,
         b.dnl_max_lsb,
-        p.inl_max_lsb,
+        p.figures.inl_max_lsb,
         b.inl_max_lsb,
-        p.trim[2].step_max_lsb,
+        p.figures.trim[2].step_max_lsb,
         b.trim[2][2],
-        p.dnl_untrimmed_lsb,
+        p.figures.dnl_untrimmed_lsb,
         b.dnl_untrimmed_lsb,
         if misses.is_empty() { "yes".to_string() } else { format!("no: {}", misses.join("; ")) }
     )
@@ -398,7 +399,7 @@ pub fn row(c: &Comparison) -> String {
 fn falls(p: &Prediction) -> String {
     let list: Vec<String> = ["MSB-2", "MSB-1", "MSB"]
         .iter()
-        .zip(&p.trim)
+        .zip(&p.figures.trim)
         .filter(|(_, t)| t.fall_max_lsb > 0.0)
         .map(|(name, t)| format!("{name} {:.4} at code {}", t.fall_max_lsb, t.fall_code))
         .collect();
@@ -505,16 +506,16 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
             doc,
             "| {} | {:.3} / {:.3} | {:.3} / {:.3} | {:.4} / {:.4} | {:.4} / {:.4} | {:.4} at code {} | {} |",
             c.case.name,
-            p.trim[2].range_down_lsb,
+            p.figures.trim[2].range_down_lsb,
             b.trim[2][0],
-            p.trim[2].range_up_lsb,
+            p.figures.trim[2].range_up_lsb,
             b.trim[2][1],
-            p.trim[1].step_max_lsb,
+            p.figures.trim[1].step_max_lsb,
             b.trim[1][2],
-            p.trim[0].step_max_lsb,
+            p.figures.trim[0].step_max_lsb,
             b.trim[0][2],
-            p.trim[2].step_all_lsb,
-            p.trim[2].step_all_code,
+            p.figures.trim[2].step_all_lsb,
+            p.figures.trim[2].step_all_code,
             falls(p)
         );
     }
@@ -524,7 +525,7 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
         doc,
         "The sizer predicts every case from its own element values before layout (build/{dac}/sizing.toml, the cases \
          without the body coefficient, as ngspice runs them). Each drawn corner with no sample is set here beside the \
-         same benches, with the same bounds.\n"
+         same benches, with the same bounds. The sizer's step is its largest over all 255 steps.\n"
     );
     let _ = writeln!(
         doc,
@@ -552,7 +553,7 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
     let _ = writeln!(doc, "{header}\n{rule}");
     for c in comparisons {
         let mut line = format!("| {} |", c.case.name);
-        for carry in &c.prediction.carries {
+        for carry in &c.prediction.figures.carries {
             let simulated = carry.simulated_dnl_lsb.map_or("none".to_string(), |s| format!("{s:.3}"));
             line += &format!(" {:.3} / {simulated} |", carry.predicted_dnl_lsb);
         }
@@ -602,19 +603,20 @@ pub fn disagreements() -> Vec<(&'static str, &'static str, Pick)> {
         ("Converged code", "codes", |c| {
             (0..3).map(|w| (f64::from(c.prediction.calibration.codes[w]) - c.bench.codes[w]).abs()).fold(0.0, f64::max)
         }),
-        ("DNL", "LSB", |c| (c.prediction.dnl_max_lsb - c.bench.dnl_max_lsb).abs()),
-        ("INL", "LSB", |c| (c.prediction.inl_max_lsb - c.bench.inl_max_lsb).abs()),
+        ("DNL", "LSB", |c| (c.prediction.figures.dnl_max_lsb - c.bench.dnl_max_lsb).abs()),
+        ("INL", "LSB", |c| (c.prediction.figures.inl_max_lsb - c.bench.inl_max_lsb).abs()),
         ("Trim step, relative", "", |c| {
-            (0..3).map(|w| (c.prediction.trim[w].step_max_lsb / c.bench.trim[w][2] - 1.0).abs()).fold(0.0, f64::max)
+            (0..3).map(|w| (c.prediction.figures.trim[w].step_max_lsb / c.bench.trim[w][2] - 1.0).abs()).fold(0.0, f64::max)
         }),
-        ("Untrimmed DNL", "LSB", |c| (c.prediction.dnl_untrimmed_lsb - c.bench.dnl_untrimmed_lsb).abs()),
+        ("Untrimmed DNL", "LSB", |c| (c.prediction.figures.dnl_untrimmed_lsb - c.bench.dnl_untrimmed_lsb).abs()),
         ("Carry DNL against ngspice", "LSB", |c| {
             c.prediction
+                .figures
                 .carries
                 .iter()
                 .filter_map(|k| k.simulated_dnl_lsb.map(|s| (s - k.predicted_dnl_lsb).abs()))
                 .fold(0.0, f64::max)
         }),
-        ("Reference current", "uA", |c| (c.prediction.iref_max_ua - c.bench.iref_max_ua).abs()),
+        ("Reference current", "uA", |c| (c.prediction.figures.iref_max_ua - c.bench.iref_max_ua).abs()),
     ]
 }

@@ -40,7 +40,7 @@ pub fn geometries(netlist: &Netlist) -> Vec<(bool, f64, f64)> {
     list
 }
 
-/// Conductance curves of every geometry at one case, from one ngspice sweep
+/// Conductance curves and off-state tables of every geometry at one case, from one ngspice run
 ///
 /// Each device sits with its gate at the rail that turns it on and its body
 /// on its own rail, as every switch and trim gate of the DAC does. A second
@@ -93,43 +93,24 @@ pub fn switch_curves(pdk_root: &Path, case: &Case, geometries: &[(bool, f64, f64
 
     let run = Run::new(folder, 1).map_err(error)?;
     run.simulate(pdk_root, &deck).map_err(error)?;
-    let text = fs::read_to_string(folder.join("curves.txt"))
-        .map_err(|e| CalibrateError(format!("the switch sweep wrote no table in {}: {e}", folder.display())))?;
-
     // Columns: sweep value and conductance, once for each geometry
+    let rows = read_table(&folder.join("curves.txt"), 2 * geometries.len(), "switch table")?;
     let mut curves: Vec<SwitchCurve> = geometries
         .iter()
-        .map(|&(nmos, w_um, l_um)| SwitchCurve { nmos, w_um, l_um, volts: Vec::new(), siemens: Vec::new(), off: None })
+        .enumerate()
+        .map(|(k, &(nmos, w_um, l_um))| SwitchCurve {
+            nmos,
+            w_um,
+            l_um,
+            volts: rows.iter().map(|r| r[2 * k]).collect(),
+            siemens: rows.iter().map(|r| r[2 * k + 1]).collect(),
+            off: None,
+        })
         .collect();
-    for line in text.lines().filter(|l| !l.trim().is_empty()) {
-        let numbers: Vec<f64> = line
-            .split_whitespace()
-            .map(|t| t.parse::<f64>().map_err(|_| CalibrateError(format!("switch table: '{t}' is not a number"))))
-            .collect::<Result<_, _>>()?;
-        if numbers.len() != 2 * geometries.len() {
-            return Err(CalibrateError(format!("switch table: a row of {} numbers, not {}", numbers.len(), 2 * geometries.len())));
-        }
-        for (k, curve) in curves.iter_mut().enumerate() {
-            curve.volts.push(numbers[2 * k]);
-            curve.siemens.push(numbers[2 * k + 1]);
-        }
-    }
+
     // Off-state table: rows of drop, fastest, within mean voltage
-    let text = fs::read_to_string(folder.join("off.txt"))
-        .map_err(|e| CalibrateError(format!("the off-state sweep wrote no table in {}: {e}", folder.display())))?;
-    let mut currents: Vec<Vec<f64>> = vec![Vec::new(); geometries.len()];
-    for line in text.lines().filter(|l| !l.trim().is_empty()) {
-        let numbers: Vec<f64> = line
-            .split_whitespace()
-            .map(|t| t.parse::<f64>().map_err(|_| CalibrateError(format!("off-state table: '{t}' is not a number"))))
-            .collect::<Result<_, _>>()?;
-        if numbers.len() != 2 * geometries.len() {
-            return Err(CalibrateError(format!("off-state table: a row of {} numbers, not {}", numbers.len(), 2 * geometries.len())));
-        }
-        for (k, list) in currents.iter_mut().enumerate() {
-            list.push(numbers[2 * k + 1]);
-        }
-    }
+    let rows = read_table(&folder.join("off.txt"), 2 * geometries.len(), "off-state table")?;
+    let currents: Vec<Vec<f64>> = (0..geometries.len()).map(|k| rows.iter().map(|r| r[2 * k + 1]).collect()).collect();
     for (curve, current) in curves.iter_mut().zip(currents) {
         let off = network::OffTable {
             vm_step: case.vdd / OFF_VM_STEPS as f64,
@@ -149,6 +130,23 @@ pub fn switch_curves(pdk_root: &Path, case: &Case, geometries: &[(bool, f64, f64
         curve.check()?;
     }
     Ok(curves)
+}
+
+/// Rows of numbers that wrdata wrote, each of `columns` numbers
+fn read_table(path: &Path, columns: usize, what: &str) -> Result<Vec<Vec<f64>>, CalibrateError> {
+    let text = fs::read_to_string(path).map_err(|e| CalibrateError(format!("{what}: cannot read {}: {e}", path.display())))?;
+    let mut rows = Vec::new();
+    for line in text.lines().filter(|l| !l.trim().is_empty()) {
+        let numbers: Vec<f64> = line
+            .split_whitespace()
+            .map(|t| t.parse::<f64>().map_err(|_| CalibrateError(format!("{what}: '{t}' is not a number"))))
+            .collect::<Result<_, _>>()?;
+        if numbers.len() != columns {
+            return Err(CalibrateError(format!("{what}: a row of {} numbers, not {columns}", numbers.len())));
+        }
+        rows.push(numbers);
+    }
+    Ok(rows)
 }
 
 /// Sources, the DAC's instance and the netlist of a deck that drives the DAC's inputs

@@ -70,7 +70,7 @@ The DAC holds the resistor array, the trim block and 36 instances of the switch 
 
 D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
 
-Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255; a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names.
+Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255; a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names. Over all 256 codes, the calibration model puts every bank's largest step on one of the bench's 17 adjacent pairs and finds every bank rising, at each of the 27 cases (test `trim_steps_and_falls_at_every_case` in tests/calibrate.rs).
 
 The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 2 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
 
@@ -137,7 +137,7 @@ The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tappe
 
 ## Sizing
 
-The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them.
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agrees with the bench (calibration report, The sizer's predictions on the drawn block).
 
 ## Files
 
