@@ -63,7 +63,7 @@ Ranges are the MSB's, steps each element's largest over the trim bench's 28 code
 
 ## The sizer's predictions on the drawn block
 
-The sizer predicts every case from its own element values before layout (build/adc10/sizing.toml, the cases without the body coefficient, as ngspice runs them). Each drawn corner with no sample is set here beside the same benches, with the same bounds.
+The sizer predicts every case from its own element values before layout (build/adc10/sizing.toml, the cases without the body coefficient, as ngspice runs them). Each drawn corner with no sample is set here beside the same benches, with the same bounds. The sizer's step is its largest over all 255 steps.
 
 | Case | Codes, sizer | Codes, bench | DNL, sizer | DNL, bench | INL, sizer | INL, bench | Step, sizer | Step, bench | MSB range up, sizer | MSB range up, bench | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ DNL at each carry of the 10-bit code, predicted by the model and simulated in ng
 
 | Figure | Largest difference | Case |
 |---|---|---|
-| Converged code | 0.0000 codes | tt_hot |
+| Converged code | 0.0000 codes | tt |
 | DNL | 0.0086 LSB | fast_hot |
 | INL | 0.0043 LSB | fast_hot |
 | Trim step, relative | 0.0343  | fast_hot |
