@@ -605,8 +605,8 @@ pub fn disagreements() -> Vec<(&'static str, &'static str, Pick)> {
         }),
         ("DNL", "LSB", |c| (c.prediction.figures.dnl_max_lsb - c.bench.dnl_max_lsb).abs()),
         ("INL", "LSB", |c| (c.prediction.figures.inl_max_lsb - c.bench.inl_max_lsb).abs()),
-        ("Trim step, relative", "", |c| {
-            (0..3).map(|w| (c.prediction.figures.trim[w].step_max_lsb / c.bench.trim[w][2] - 1.0).abs()).fold(0.0, f64::max)
+        ("Trim step", "%", |c| {
+            (0..3).map(|w| 100.0 * (c.prediction.figures.trim[w].step_max_lsb / c.bench.trim[w][2] - 1.0).abs()).fold(0.0, f64::max)
         }),
         ("Untrimmed DNL", "LSB", |c| (c.prediction.figures.dnl_untrimmed_lsb - c.bench.dnl_untrimmed_lsb).abs()),
         ("Carry DNL against ngspice", "LSB", |c| {

@@ -99,7 +99,7 @@ DNL at each carry of the 10-bit code, predicted by the model and simulated in ng
 | Converged code | 0.0000 codes | tt |
 | DNL | 0.0086 LSB | fast_hot |
 | INL | 0.0043 LSB | fast_hot |
-| Trim step, relative | 0.0343  | fast_hot |
+| Trim step | 3.4327 % | fast_hot |
 | Untrimmed DNL | 0.0065 LSB | fast_hot |
 | Carry DNL against ngspice | 0.0088 LSB | fast_hot |
 | Reference current | 0.0389 uA | fast_hot |
