@@ -150,7 +150,7 @@ impl XhighCard {
         )?;
         let head_tc = find_pattern(body, ".modelresheadrtc1=#tc2=#tnom=#", "res_xhigh_po head temperature coefficient")?;
 
-        // Voltage dependence of the body, in the form read below
+        // Voltage terms of the body, and the form of the expression that uses them
         let term = |name: &str| -> Result<f64, KitError> {
             Ok(find_pattern(body, &format!("{name}=#"), &format!("res_xhigh_po voltage term {name}"))?[0])
         };
