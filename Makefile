@@ -26,9 +26,11 @@ $(BUILD)/kit/devices.toml $(BUILD)/kit/devices_switch.toml &: $(CUMIN) signoff/d
 	$(CUMIN) devices --out $(BUILD)
 
 # Sizing and its report
+# The step tables of the trim banks, which the linearity bench reads, come with it
 SIZING := $(BUILD)/$(CONFIG)/sizing.toml
+TRIM_TABLE := $(BUILD)/$(CONFIG)/trim_table.inc
 
-$(SIZING): $(CUMIN) $(KIT) signoff/dac_$(CONFIG).limits.toml
+$(SIZING) $(TRIM_TABLE) &: $(CUMIN) $(KIT) signoff/dac_$(CONFIG).limits.toml
 	$(CUMIN) size $(CONFIG) --out $(BUILD)
 
 sizing: $(SIZING)

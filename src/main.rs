@@ -135,6 +135,9 @@ fn size(config: &Config, out: &Path) -> Result<(), String> {
     // Sizing file and report, which `make commit-views` copies into doc/
     let path = sizing_path(config, out);
     sizing.write(&path)?;
+    let table = out.join(config.dac.name).join("trim_table.inc");
+    std::fs::write(&table, sizer::table_include(config.dac.name, &sizing.trim_tables)?)
+        .map_err(|e| format!("cannot write {}: {e}", table.display()))?;
     let doc = out.join(config.dac.name).join(format!("sizing_{}.md", config.dac.name));
     std::fs::write(&doc, report::markdown(&config.dac, &limits, &sizing, &msb_only, &step_study))
         .map_err(|e| format!("cannot write {}: {e}", doc.display()))?;

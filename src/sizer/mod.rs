@@ -140,6 +140,18 @@ pub struct Sizing {
     pub seed: u64,
     /// Unit resistances and trim rows of the search not kept, with the reason for each
     pub rejected: Vec<(f64, usize, String)>,
+    /// Weight of each trimmed element at every trim code, MSB first
+    pub trim_tables: Vec<TrimTable>,
+}
+
+/// Weight of one trimmed element against its trim code at one case, in LSB of that case
+///
+/// The linearity bench reads it to compute each loop's start code.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TrimTable {
+    pub element: String,
+    pub case: String,
+    pub weight_lsb: Vec<f64>,
 }
 
 impl Sizing {
@@ -475,6 +487,7 @@ impl Sizer<'_> {
             Some(mut sizing) => {
                 rejected.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
                 sizing.rejected = rejected;
+                sizing.trim_tables = trim_tables(self, &sizing.design)?;
                 Ok(sizing)
             }
             None => {
@@ -572,8 +585,49 @@ impl Sizer<'_> {
             samples: self.spec.sizing.samples,
             seed: self.spec.sizing.seed,
             rejected: Vec::new(),
+            trim_tables: Vec::new(),
         })
     }
+}
+
+/// Step tables of every trimmed element at the typical case, as ngspice runs it
+pub fn trim_tables(sizer: &Sizer, design: &Design) -> Result<Vec<TrimTable>, String> {
+    let cases = sizer.cases();
+    let typical = Sizer::typical_index(&cases)?;
+    let model = sizer.kit.models(&cases[typical..=typical], false)?.remove(0);
+    let dac = design.network.resolve(&model, &mut Nominal);
+    let currents = Currents::new(&dac);
+    let top = top_code(usize::from(sizer.spec.trim_bits));
+    Ok(design
+        .network
+        .trimmed
+        .iter()
+        .enumerate()
+        .map(|(i, t)| TrimTable {
+            element: t.name.clone(),
+            case: model.case.label(),
+            weight_lsb: (0..=top).map(|c| currents.trimmed_swing(i, c) / currents.lsb()).collect(),
+        })
+        .collect())
+}
+
+/// Control-section lines of the step tables for the linearity bench
+///
+/// Trim word n holds the element n places above the lowest trimmed one, so the
+/// vectors are named by word: table_0 is the lowest trimmed element.
+pub fn table_include(config: &str, tables: &[TrimTable]) -> Result<String, String> {
+    let mut text = format!(
+        "* Trim step tables of {config}\n* Written by cumin size with build/{config}/sizing.toml; do not edit.\n\n"
+    );
+    for (word, table) in tables.iter().rev().enumerate() {
+        if table.weight_lsb.iter().any(|w| !w.is_finite() || *w <= 0.0) {
+            return Err(format!("the step table of {} holds a weight that is not positive", table.element));
+        }
+        let values: Vec<String> = table.weight_lsb.iter().map(|w| format!("{w:.9e}")).collect();
+        text += &format!("* {} at {}, LSB at codes 0 to {}\n", table.element, table.case, values.len() - 1);
+        text += &format!("compose table_{word} values {}\n", values.join(" "));
+    }
+    Ok(text)
 }
 
 /// Name of binary element i, 0 being the MSB
