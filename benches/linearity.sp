@@ -5,8 +5,19 @@
 * not used, because the reset it needs reloads the whole extracted netlist
 * (about 1.5 s each).
 
+* Operating points
+* A run takes 25 points when each loop flips after one step: 12 at mid-code
+* trim (every code bit low, then D8, D9, D10, D6, D7 and each ladder leg
+* alone), one for each code that a loop tries, one with every bit low at each
+* loop's final code, and the carry codes 127, 255, 511 and 767 at the final
+* trims. Code 128 of a loop takes no point. Because VG is held, each element's
+* swing depends only on its own bit and trim word, and the DAC is measured by
+* superposition of the swings.
+
 * Loop start code, read by the control section
-.param trim_start=128
+* A negative value computes each word's start code from the step table of its
+* bank; 0 to 255 starts every word there.
+.param trim_start=-1
 .csparam trim_start={trim_start}
 .csparam vhigh={vdd}
 
@@ -83,8 +94,14 @@ save vvg#branch vvrefp#branch vprobe#branch
 setplot new
 set results = $curplot
 
+* Step tables of the three banks, table_0 (MSB-2) to table_2 (MSB)
+* The sizer writes them with the sizing, at tt, 27 C, 1.8 V.
+.include $ROOT/build/adc10/trim_table.inc
+
 * Comparison operators are the keywords lt, le, eq and so on, because < and >
 * redirect input and output on a control line.
+* Currents into VG are the branch current of Vvg. Currents drawn from VREFP are
+* the negated branch current of Vvrefp.
 
 * Trim codes, word 0 (MSB-2) to word 2 (MSB)
 * Words not yet calibrated stay at mid-code.
@@ -98,33 +115,17 @@ foreach word 0 1 2
   end
 end
 
-* Untrimmed base, every code bit low
-op
-set op_plot = $curplot
-setplot $results
-let mid_out = vector(4) * 0
-let mid_out[0] = {$op_plot}.vvg#branch
-let probe_current = -{$op_plot}.vprobe#branch
-destroy $op_plot
-
-* Solver start when cold
-* Below 0 C, Newton iteration from the zero start overflows on the extracted
-* netlist, and every operating point falls back to gmin stepping after 100
-* iterations (about 240 iterations a point). The probe gives the temperature,
-* and a cold run goes straight to source stepping in two fixed steps, about 42
-* iterations a point. At ff, -40 C, 1.98 V a point took 0.58 s with the default
-* start and 0.1 s so.
-let probe_temp = 27 + 100 * (1 / (1000 * probe_current) - 1)
-if probe_temp lt 0
-  optran 0 0 1 1n 1n 0
-  option srcsteps=2
-end
-
-* Untrimmed D8, D9 and D10 alone
-* Codes are 11-bit, D0 as bit 0 and D10 as bit 10.
-let slot = 1
-foreach code 256 512 1024
-  let rest = $code
+* Points at mid-code trim
+* Codes are 11-bit, D0 as bit 0 and D10 as bit 10. The first point has every
+* bit low.
+let op_points = 0
+let cold = 0
+compose mid_code values 0 256 512 1024 64 128 1 2 4 8 16 32
+let mid_out = vector(12) * 0
+let mid_ref = vector(12) * 0
+let slot = 0
+while slot lt 12
+  let rest = mid_code[slot]
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     let level = vhigh * (rest % 2)
     alter vd$bit dc = $&level
@@ -134,30 +135,171 @@ foreach code 256 512 1024
   set op_plot = $curplot
   setplot $results
   let mid_out[slot] = {$op_plot}.vvg#branch
+  let mid_ref[slot] = -{$op_plot}.vvrefp#branch
+  let probe_current = -{$op_plot}.vprobe#branch
   destroy $op_plot
+  let op_points = op_points + 1
+
+  * Solver start when cold
+  * Below 0 C, Newton iteration from the zero start overflows on the extracted
+  * netlist, and every operating point falls back to gmin stepping after 100
+  * iterations (about 240 iterations a point). The probe gives the temperature,
+  * and a cold run goes straight to source stepping in two fixed steps, about 42
+  * iterations a point. At ff, -40 C, 1.98 V a point took 0.58 s with the
+  * default start and 0.1 s so.
+  if slot eq 0
+    let probe_temp = 27 + 100 * (1 / (1000 * probe_current) - 1)
+    if probe_temp lt 0
+      optran 0 0 1 1n 1n 0
+      option srcsteps=2
+      let cold = 1
+    end
+  end
   let slot = slot + 1
 end
+
+* Swings at mid-code trim
+* Slots 1 to 3 are D8, D9 and D10, slots 4 and 5 the redundant element D6 and
+* MSB-3 D7, slots 6 to 11 the ladder legs D0 to D5.
+let mid_swing = mid_out - mid_out[0]
+let mid_drawn = mid_ref - mid_ref[0]
+
+* Swing of a trimmed element at a trial code, estimated
+* Only the element's own current moves with its trim word. In a point with its
+* bit alone high, the current drawn from VREFP is the element's current in the
+* high state plus leakage of the off switches, which does not move with the
+* code. The loop estimates the swing at a trial code as the swing at an anchor
+* code plus twice the change of that current, which holds when both states of
+* the element move by the same share, because the references lie vdd/2 either
+* side of VG. On the extracted DAC they do so to within 0.1% from code 0 to 255
+* at tt, slow and fast, but not at a carry of the bank when hot: at ff, 125 C
+* the low state moved by 0.2 to 2.8 times the high state over the single steps
+* next to 128, where the off trim gates leak. The leakage of an element's own
+* switch is not small there either (about 6 uA of the 12 uA that MSB-2 draws
+* from VREFP at ff, 125 C, 1.98 V), so the ratio of the mid-code swing to the
+* drawn current is no estimate of the factor 2.
 
 * Sign-based loop, MSB-2 first
 * The start code is rounded, because .csparam hands 255 over as
 * 254.99999999999997 and % truncates to integers.
 * Code A is the element alone (D8, D9 or D10), code B the binary elements below
-* it and the redundant element, so that B = A - 64. Both are taken at the trial
-* trim code. The loop keeps the first code where the sign flips, and flags
-* saturation at code 0 or 255 or after 256 steps. A saturated word ends the
-* calibration: each element above it is calibrated against a target that holds
-* it, so their codes would carry its error. The words not reached stay at
-* mid-code, and the run fails (pass = 0).
+* it and the redundant element, so that B = A - 64. The swing of B is the sum
+* of the swings of D6, D7 and of the trimmed elements below at their final
+* codes, so each step needs one point, with the element alone at the trial
+* code. The loop keeps the first code where the estimated sign flips. A point
+* with every bit low at that code then gives the exact swing there, and the
+* loop walks on from it, anchored there, if the exact sign has not flipped.
+* It flags saturation at code 0 or 255 or after 256 steps. A saturated word
+* ends the calibration: each element above it is calibrated against a target
+* that holds it, so their codes would carry its error. The words not reached
+* stay at mid-code, and the run fails (pass = 0).
+* Code 128 of every word needs no point of its own: the element's swing there
+* is its mid-code swing, and the base is the one that the word started from,
+* with the words below at their final codes and the words above at mid-code.
 let sat = vector(3) * 0
+let starts = vector(3) * 0 - 1
+let guesses = vector(3) * 0 - 1
+let scales = vector(3) * 0
+let exact_swing = vector(3) * 0
+let exact_drawn = vector(3) * 0
+let checks = vector(3) * 0
 let steps_total = 0
 let stopped = 0
+let base_out = mid_out[0]
+let base_ref = mid_ref[0]
+let table_scale = 1
 foreach word 0 1 2
   if stopped eq 1
     continue
   end
   let code_a = 256 * 2^$word
-  let code_b = code_a - 64
+  let target = mid_swing[4] + mid_swing[5]
+  let below = 0
+  while below lt $word
+    let target = target + exact_swing[below]
+    let below = below + 1
+  end
+
+  * Start code
+  * A guess first: the code whose tabled weight, scaled by the measured
+  * mid-code swing, comes nearest the target, with the table's steps scaled as
+  * the word below found them (MSB-2 takes the table as it is). The table holds
+  * the typical case, while hot a bank steps up to half as much again. One
+  * point at the guess then sets the scale of this word's table, within 0.5 to 2
+  * times, and gives a second guess. The words above take that scale only from
+  * a guess 4 or more codes from mid-code, because a single step is no measure
+  * of it. The loop starts on the first guess, whose point it uses again, where
+  * the second lies within one code of it, and on the second otherwise. Of two
+  * equally near codes the lower is taken.
+  let word_base_out = base_out
+  let word_base_ref = base_ref
+  let anchor_swing = mid_swing[$word + 1]
+  let anchor_drawn = mid_drawn[$word + 1]
   let trial = floor(trim_start + 0.5)
+  let have_point = 0
+  let point_code = -1
+  let first_guess = trial
+  let scale = table_scale
+  if trim_start lt 0
+    let table = table_{$word}
+    let relative = table / table[128] - 1
+    let wanted = target / mid_swing[$word + 1] - 1
+    let scale = table_scale
+    let guess = 0
+    while guess lt 2
+      let trial = 0
+      let best = abs(scale * relative[0] - wanted)
+      let code = 1
+      while code lt 256
+        if abs(scale * relative[code] - wanted) lt best
+          let best = abs(scale * relative[code] - wanted)
+          let trial = code
+        end
+        let code = code + 1
+      end
+      if guess eq 0
+        let first_guess = trial
+      end
+      if (guess eq 0) and (trial ne 128)
+        let rest = trial
+        foreach bit 0 1 2 3 4 5 6 7
+          let level = vhigh * (rest % 2)
+          alter vtm{$word}_$bit dc = $&level
+          let rest = floor(rest / 2)
+        end
+        let rest = code_a
+        foreach bit 0 1 2 3 4 5 6 7 8 9 10
+          let level = vhigh * (rest % 2)
+          alter vd$bit dc = $&level
+          let rest = floor(rest / 2)
+        end
+        op
+        set op_plot = $curplot
+        setplot $results
+        let a_out = {$op_plot}.vvg#branch
+        let a_ref = -{$op_plot}.vvrefp#branch
+        destroy $op_plot
+        let op_points = op_points + 1
+        let have_point = 1
+        let point_code = trial
+        let measured = 2 * (a_ref - base_ref - anchor_drawn) / mid_swing[$word + 1]
+        let scale = min(2, max(0.5, measured / relative[trial]))
+        if abs(trial - 128) ge 4
+          let table_scale = scale
+        end
+        let guess = 1
+      else
+        let guess = 2
+      end
+    end
+  end
+  if have_point and (abs(trial - point_code) le 1)
+    let trial = point_code
+  end
+  let starts[$word] = trial
+  let guesses[$word] = first_guess
+  let scales[$word] = scale
+
   let steps = 0
   let started = 0
   let done = 0
@@ -172,11 +314,15 @@ foreach word 0 1 2
       let rest = floor(rest / 2)
     end
 
-    * Take codes A and B
-    let pair_out = vector(2) * 0
-    let slot = 0
-    foreach pair a b
-      let rest = code_$pair
+    * Element alone at the trial code
+    * The point that set the start is used again where the loop starts on it.
+    if trial eq 128
+      let a_out = word_base_out + mid_swing[$word + 1]
+      let a_ref = word_base_ref + mid_drawn[$word + 1]
+    end
+    let again = have_point and (steps eq 0) and (trial eq point_code)
+    if (trial ne 128) and (again eq 0)
+      let rest = code_a
       foreach bit 0 1 2 3 4 5 6 7 8 9 10
         let level = vhigh * (rest % 2)
         alter vd$bit dc = $&level
@@ -185,85 +331,98 @@ foreach word 0 1 2
       op
       set op_plot = $curplot
       setplot $results
-      let pair_out[slot] = {$op_plot}.vvg#branch
+      let a_out = {$op_plot}.vvg#branch
+      let a_ref = -{$op_plot}.vvrefp#branch
       destroy $op_plot
-      let slot = slot + 1
+      let op_points = op_points + 1
     end
-    let weak = pair_out[0] lt pair_out[1]
+    let trial_swing = anchor_swing + 2 * (a_ref - base_ref - anchor_drawn)
+    let weak = trial_swing lt target
 
     * Decide the direction on the first code, then look for the flip
+    let flipped = 0
     if started eq 0
       let up = weak
       let started = 1
     else
       if weak ne up
-        let done = 1
+        let flipped = 1
       end
+    end
+    let at_end = ((up eq 1) and (trial eq 255)) or ((up eq 0) and (trial eq 0))
+    if flipped or at_end or (steps ge 256)
+
+      * Exact swing at this code, from a point with every bit low
+      if trial eq 128
+        let base_out = word_base_out
+        let base_ref = word_base_ref
+        let exact = mid_swing[$word + 1]
+        let exact_ref = mid_drawn[$word + 1]
+      else
+        foreach bit 0 1 2 3 4 5 6 7 8 9 10
+          alter vd$bit dc = 0
+        end
+        op
+        set op_plot = $curplot
+        setplot $results
+        let base_out = {$op_plot}.vvg#branch
+        let base_ref = -{$op_plot}.vvrefp#branch
+        destroy $op_plot
+        let op_points = op_points + 1
+        let checks[$word] = checks[$word] + 1
+        let exact = a_out - base_out
+        let exact_ref = a_ref - base_ref
+      end
+      let exact_weak = exact lt target
+      if steps eq 0
+
+        * On the start code the exact sign sets the direction
+        let up = exact_weak
+        let at_end = ((up eq 1) and (trial eq 255)) or ((up eq 0) and (trial eq 0))
+        if at_end
+          let sat[$word] = 1
+          let done = 1
+        end
+      else
+        if exact_weak ne up
+          let done = 1
+        else
+          if at_end or (steps ge 256)
+            let sat[$word] = 1
+            let done = 1
+          end
+        end
+      end
+      let anchor_swing = exact
+      let anchor_drawn = exact_ref
     end
     if done eq 0
-      let at_end = ((up eq 1) and (trial eq 255)) or ((up eq 0) and (trial eq 0))
-      if at_end or (steps ge 256)
-        let sat[$word] = 1
-        let done = 1
-      else
-        let trial = trial + 2 * up - 1
-        let steps = steps + 1
-      end
+      let trial = trial + 2 * up - 1
+      let steps = steps + 1
     end
   end
+  let exact_swing[$word] = anchor_swing
+  let exact_drawn[$word] = anchor_drawn
+
   let steps_total = steps_total + steps
   let stopped = sat[$word]
 end
 
-* Ladder codes 0 to 63 with the binary bits low
-* Every word holds its final code from the loop. Code 0 is the base at those trims.
-let ladder_out = vector(64) * 0
-let ladder_iref = vector(64) * 0
-let ladder_code = 0
-while ladder_code lt 64
-  let rest = ladder_code
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    let level = vhigh * (rest % 2)
-    alter vd$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  set op_plot = $curplot
-  setplot $results
-  let ladder_out[ladder_code] = {$op_plot}.vvg#branch
-  let ladder_iref[ladder_code] = -{$op_plot}.vvrefp#branch
-  destroy $op_plot
-  let ladder_code = ladder_code + 1
-end
-
-* Binary elements D6 to D10 alone
-let element_out = vector(5) * 0
-let element_iref = vector(5) * 0
+* Carry codes at the final trims, simulated directly
+* Every word holds its final code from the loop. A 10-bit code k with D6 clear
+* is the 11-bit code 128 floor(k / 64) + k mod 64, so the lower sides of the
+* carries 127, 255, 511 and 767 are 191, 447, 959 and 1471, each the ladder at
+* code 63 with binary elements. The upper sides are binary elements alone
+* (128, 256 and 512 are D8, D9 and D10, 768 is D10 and D9), which draw on the
+* held VG each through its own path, so they superpose exactly and are not
+* taken again.
+compose check_code values 127 255 511 767
+compose check_point values 191 447 959 1471
+let check_out = vector(4) * 0
+let check_ref = vector(4) * 0
 let slot = 0
-foreach code 64 128 256 512 1024
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    let level = vhigh * (rest % 2)
-    alter vd$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  set op_plot = $curplot
-  setplot $results
-  let element_out[slot] = {$op_plot}.vvg#branch
-  let element_iref[slot] = -{$op_plot}.vvrefp#branch
-  destroy $op_plot
-  let slot = slot + 1
-end
-
-* Carry codes, simulated directly
-* A 10-bit code k with D6 clear is the 11-bit code 128 floor(k / 64) + k mod 64.
-let check_code = vector(8) * 0
-let check_out = vector(8) * 0
-let slot = 0
-foreach code 127 128 255 256 511 512 767 768
-  let check_code[slot] = $code
-  let rest = 128 * floor($code / 64) + $code % 64
+while slot lt 4
+  let rest = check_point[slot]
   foreach bit 0 1 2 3 4 5 6 7 8 9 10
     let level = vhigh * (rest % 2)
     alter vd$bit dc = $&level
@@ -273,30 +432,63 @@ foreach code 127 128 255 256 511 512 767 768
   set op_plot = $curplot
   setplot $results
   let check_out[slot] = {$op_plot}.vvg#branch
+  let check_ref[slot] = -{$op_plot}.vvrefp#branch
   destroy $op_plot
+  let op_points = op_points + 1
   let slot = slot + 1
 end
 
-* Swings of D6 to D10 into VG
-let base = ladder_out[0]
-let swing = element_out - base
+* Swings of D7 to D10, D7 as position 0 to D10 as position 3
+* D7 is not trimmed, so its mid-code swing holds at every trim. A word that the
+* loop did not reach holds its mid-code swing.
+let base = base_out
+let swing = vector(4) * 0
+let swing[0] = mid_swing[5]
+let mid_binary_swing = vector(4) * 0
+let mid_binary_swing[0] = mid_swing[5]
+let drawn_final = vector(3) * 0
+let word = 0
+while word lt 3
+  let swing[word + 1] = mid_swing[word + 1]
+  let drawn_final[word] = mid_drawn[word + 1]
+  if starts[word] ge 0
+    let swing[word + 1] = exact_swing[word]
+    let drawn_final[word] = exact_drawn[word]
+  end
+  let mid_binary_swing[word + 1] = mid_swing[word + 1]
+  let word = word + 1
+end
+
+* Ladder by superposition of its legs
+let leg_swing = vector(6) * 0
+let bit = 0
+while bit lt 6
+  let leg_swing[bit] = mid_swing[bit + 6]
+  let bit = bit + 1
+end
+let ladder_rise = vector(64) * 0
+let ladder_code = 1
+while ladder_code lt 64
+  let rest = ladder_code
+  let bit = 0
+  while bit lt 6
+    let ladder_rise[ladder_code] = ladder_rise[ladder_code] + (rest % 2) * leg_swing[bit]
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  let ladder_code = ladder_code + 1
+end
 
 * Binary part of each segment b, D7 as bit 0 to D10 as bit 3
-* D7 is not trimmed, so its swing serves the untrimmed set as well.
 let binary = vector(16) * 0
 let binary_mid = vector(16) * 0
-let mid_swing = vector(4) * 0
-let mid_swing[0] = swing[1]
-let mid_swing[1] = mid_out[1] - mid_out[0]
-let mid_swing[2] = mid_out[2] - mid_out[0]
-let mid_swing[3] = mid_out[3] - mid_out[0]
 let segment = 0
 while segment lt 16
   let rest = segment
   let position = 0
   while position lt 4
-    let binary[segment] = binary[segment] + (rest % 2) * swing[position + 1]
-    let binary_mid[segment] = binary_mid[segment] + (rest % 2) * mid_swing[position]
+    let binary[segment] = binary[segment] + (rest % 2) * swing[position]
+    let binary_mid[segment] = binary_mid[segment] + (rest % 2) * mid_binary_swing[position]
     let rest = floor(rest / 2)
     let position = position + 1
   end
@@ -304,12 +496,11 @@ while segment lt 16
 end
 
 * Endpoint LSB
-let ladder_rise = ladder_out - ladder_out[0]
 let lsb = (binary[15] + ladder_rise[63]) / 1023
 let lsb_mid = (binary_mid[15] + ladder_rise[63]) / 1023
 
 * DNL over the 63 ladder steps and the 15 carries
-let ladder_step = ladder_out[1,63] - ladder_out[0,62]
+let ladder_step = ladder_rise[1,63] - ladder_rise[0,62]
 let carry = binary[1,15] - binary[0,14] - ladder_rise[63]
 let carry_mid = binary_mid[1,15] - binary_mid[0,14] - ladder_rise[63]
 let dnl_max_lsb = max(vecmax(abs(ladder_step / lsb - 1)), vecmax(abs(carry / lsb - 1)))
@@ -325,48 +516,135 @@ let ladder_high = vecmax(ladder_inl)
 let ladder_low = vecmin(ladder_inl)
 let inl_max_lsb = vecmax(max(abs(segment_inl + ladder_high), abs(segment_inl + ladder_low)))
 
-* Reference current at the worst code, D6 included
-let iref_max = vecmax(ladder_iref)
-let element = 0
-while element lt 5
-  let iref_max = iref_max + element_iref[element] - ladder_iref[0]
-  let element = element + 1
-end
-let iref_max_ua = iref_max * 1e6
-
 * Superposition check at the carry codes
-let superposed = vector(8) * 0
+let superposition_err = 0
 let slot = 0
-while slot lt 8
-  let superposed[slot] = binary[floor(check_code[slot] / 64)] + ladder_out[check_code[slot] % 64]
+while slot lt 4
+  let code = check_code[slot]
+  let superposed = base + binary[floor(code / 64)] + ladder_rise[code % 64]
+  let superposition_err = max(superposition_err, abs(check_out[slot] - superposed))
   let slot = slot + 1
 end
-let superposition_err_lsb = vecmax(abs(check_out - superposed)) / lsb
+let superposition_err_lsb = superposition_err / lsb
+
+* Reference current at the worst code, D6 included
+* The binary elements draw from VREFP only through their own bits, because VG
+* is held, so the worst code has D6 to D10 high and the ladder code that draws
+* most. A ladder leg draws less when legs near it are high too, since they lift
+* its node: the ladder's current is the sum of its legs' currents alone, less
+* a term for each pair of high legs i < j below the top leg. In an ideal ladder
+* that term goes as 2^(i - j) (1 - 4^(j - 5)); its scale is set so that the sum
+* meets the current of ladder code 63, from the carry point 127 (D7 and ladder
+* code 63) less the current of D7. The run that
+* compares it with all 64 codes simulated directly is iref_hand_check in
+* tests/linearity_bench.rs.
+let ladder_alone = vector(6) * 0
+let bit = 0
+while bit lt 6
+  let ladder_alone[bit] = mid_drawn[bit + 6]
+  let bit = bit + 1
+end
+let pairs = vector(64) * 0
+let ladder_code = 1
+while ladder_code lt 64
+  let i = 0
+  while i lt 5
+    let j = i + 1
+    while j lt 5
+      let both = (floor(ladder_code / 2^i) % 2) * (floor(ladder_code / 2^j) % 2)
+      let pairs[ladder_code] = pairs[ladder_code] + both * 2^(i - j) * (1 - 4^(j - 5))
+      let j = j + 1
+    end
+    let i = i + 1
+  end
+  let ladder_code = ladder_code + 1
+end
+let ladder_sum = vector(64) * 0
+let ladder_code = 1
+while ladder_code lt 64
+  let rest = ladder_code
+  let bit = 0
+  while bit lt 6
+    let ladder_sum[ladder_code] = ladder_sum[ladder_code] + (rest % 2) * ladder_alone[bit]
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  let ladder_code = ladder_code + 1
+end
+let ladder_63 = check_ref[0] - base_ref - mid_drawn[5]
+let pair_scale = (ladder_sum[63] - ladder_63) / pairs[63]
+let ladder_drawn = ladder_sum - pair_scale * pairs
+let binary_drawn = mid_drawn[4] + mid_drawn[5] + drawn_final[0] + drawn_final[1] + drawn_final[2]
+let iref_max_ua = (base_ref + vecmax(ladder_drawn) + binary_drawn) * 1e6
 
 * Pass: rows dnl (0.5 LSB) and inl (1.0 LSB), and no saturated loop
 let sat_any = vecmax(sat)
 let pass = (dnl_max_lsb le 0.5) and (inl_max_lsb le 1.0) and (sat_any eq 0)
 
+let checks_total = checks[0] + checks[1] + checks[2]
 let trim_msb2 = trims[0]
 let trim_msb1 = trims[1]
 let trim_msb = trims[2]
+let start_msb2 = starts[0]
+let start_msb1 = starts[1]
+let start_msb = starts[2]
+let guess_msb2 = guesses[0]
+let guess_msb1 = guesses[1]
+let guess_msb = guesses[2]
+let scale_msb2 = scales[0]
+let scale_msb1 = scales[1]
+let scale_msb = scales[2]
 let sat_msb2 = sat[0]
 let sat_msb1 = sat[1]
 let sat_msb = sat[2]
 let lsb_na = lsb * 1e9
+let mid_w6_lsb = mid_swing[4] / lsb
+let mid_w7_lsb = mid_swing[5] / lsb
+let mid_w8_lsb = mid_swing[1] / lsb
+let mid_w9_lsb = mid_swing[2] / lsb
+let mid_w10_lsb = mid_swing[3] / lsb
+let leg_lsb = leg_swing / lsb
+let leg0_lsb = leg_lsb[0]
+let leg1_lsb = leg_lsb[1]
+let leg2_lsb = leg_lsb[2]
+let leg3_lsb = leg_lsb[3]
+let leg4_lsb = leg_lsb[4]
+let leg5_lsb = leg_lsb[5]
 echo "trim_msb2 = $&trim_msb2"
 echo "trim_msb1 = $&trim_msb1"
 echo "trim_msb = $&trim_msb"
+echo "start_msb2 = $&start_msb2"
+echo "start_msb1 = $&start_msb1"
+echo "start_msb = $&start_msb"
+echo "guess_msb2 = $&guess_msb2"
+echo "guess_msb1 = $&guess_msb1"
+echo "guess_msb = $&guess_msb"
+echo "scale_msb2 = $&scale_msb2"
+echo "scale_msb1 = $&scale_msb1"
+echo "scale_msb = $&scale_msb"
 echo "sat_msb2 = $&sat_msb2"
 echo "sat_msb1 = $&sat_msb1"
 echo "sat_msb = $&sat_msb"
 echo "steps_total = $&steps_total"
+echo "exact_checks = $&checks_total"
+echo "op_points = $&op_points"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "iref_max_ua = $&iref_max_ua"
 echo "dnl_untrimmed_lsb = $&dnl_untrimmed_lsb"
 echo "superposition_err_lsb = $&superposition_err_lsb"
 echo "lsb_na = $&lsb_na"
+echo "mid_w6_lsb = $&mid_w6_lsb"
+echo "mid_w7_lsb = $&mid_w7_lsb"
+echo "mid_w8_lsb = $&mid_w8_lsb"
+echo "mid_w9_lsb = $&mid_w9_lsb"
+echo "mid_w10_lsb = $&mid_w10_lsb"
+echo "leg0_lsb = $&leg0_lsb"
+echo "leg1_lsb = $&leg1_lsb"
+echo "leg2_lsb = $&leg2_lsb"
+echo "leg3_lsb = $&leg3_lsb"
+echo "leg4_lsb = $&leg4_lsb"
+echo "leg5_lsb = $&leg5_lsb"
 echo "pass = $&pass"
 .endc
 .end

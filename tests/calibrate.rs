@@ -494,6 +494,27 @@ fn bench_figures_parse() {
     }
 }
 
+// Bench text as the proof runs it: root resolved, loop from mid-code
+#[test]
+fn proof_bench_text() {
+    let root = Path::new("/project");
+    let bench = "* bench\n.param trim_start=-1\n.control\n.include $ROOT/build/adc10/trim_table.inc\n.endc\n";
+    let linearity = proof::bench_text(root, "linearity", bench).expect("one start line");
+    progress("proof_bench_text", &linearity.replace('\n', " | "));
+    assert!(linearity.contains(".param trim_start=128\n"));
+    assert!(!linearity.contains("trim_start=-1"));
+    assert!(linearity.contains(".include /project/build/adc10/trim_table.inc"));
+    let trim = proof::bench_text(root, "trim", bench).expect("the trim bench has no start line to set");
+    assert!(trim.contains("trim_start=-1"), "only the linearity bench's start is set");
+
+    // Refuse a bench without the start line, or with two
+    for garbled in [bench.replace(".param trim_start=-1\n", ""), format!("{bench}.param trim_start=-1\n")] {
+        let result = proof::bench_text(root, "linearity", &garbled);
+        progress("proof_bench_text", &format!("{:?}", result.as_ref().err()));
+        assert!(result.is_err());
+    }
+}
+
 // Every case of the specification, model alone: the largest of all 255 trim
 // steps lies on one of the trim bench's 17 pairs, so the bench's step figure is
 // the largest step of each bank at every case, and no bank falls anywhere

@@ -205,11 +205,31 @@ pub fn compose(bench: &str, header: &str, netlist: &str) -> Result<String, Calib
     Ok(format!("{title}\n{header}{netlist}\n{body}"))
 }
 
+/// Start line of the linearity bench's loop, which the proof sets to mid-code
+const START_LINE: &str = ".param trim_start=-1";
+
+/// Bench text as the proof runs it: $ROOT resolved, and the linearity loop from mid-code
+///
+/// The calibration model starts each loop at mid-code, so the bench does too
+/// here, where it otherwise computes its start codes.
+pub fn bench_text(root: &Path, bench: &str, text: &str) -> Result<String, CalibrateError> {
+    let mut text = text.replace("$ROOT", &root.display().to_string());
+    if bench == "linearity" {
+        if text.matches(START_LINE).count() != 1 {
+            return Err(CalibrateError(format!("the linearity bench must hold {START_LINE:?} once")));
+        }
+        text = text.replace(START_LINE, ".param trim_start=128");
+    }
+    Ok(text)
+}
+
 /// Run one bench on a netlist at a case and return what it printed
 pub fn run_bench(root: &Path, bench: &str, case: &Case, sample: Option<u64>, netlist: &str, folder: &Path) -> Result<String, CalibrateError> {
     let pdk_root = ngspice::pdk_root().map_err(|e| CalibrateError(e.to_string()))?;
     let path = root.join("benches").join(format!("{bench}.sp"));
     let text = std::fs::read_to_string(&path).map_err(|e| CalibrateError(format!("cannot read {}: {e}", path.display())))?;
+    let absolute = root.canonicalize().map_err(|e| CalibrateError(format!("cannot resolve {}: {e}", root.display())))?;
+    let text = bench_text(&absolute, bench, &text)?;
     let header = ngspice::case_header(&pdk_root, case, sample).map_err(|e| CalibrateError(e.to_string()))?;
     let run = Run::new(folder, sample.unwrap_or(1)).map_err(|e| CalibrateError(e.to_string()))?;
     run.simulate(&pdk_root, &compose(&text, &header, netlist)?).map_err(|e| CalibrateError(e.to_string()))
@@ -573,8 +593,8 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
     let _ = writeln!(
         doc,
         "Each case runs in build/{dac}/calibration/CASE: switches (the switch sweep), sample (a sample's operating \
-         points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp) and trim \
-         (benches/trim.sp), each on the extracted netlist of `signoff extract signoff/dac_{dac}.toml dac_{dac}`, with the \
+         points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp, with every loop \
+         started at mid-code as the model starts it) and trim (benches/trim.sp), each on the extracted netlist of `signoff extract signoff/dac_{dac}.toml dac_{dac}`, with the \
          case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. \
          Every run was made with {simulator} and the kit's combined models."
     );
