@@ -1,11 +1,29 @@
 * dac_adc10 trim bench
 
 * One copy of the DAC, with VG held at mid-rail by an ideal source and every
-* code and trim input on its own ideal source at 0 or vdd. The output is the
-* current into Vg. Because VG is held, each element's current depends only on
-* its own code bit and trim word, so the three trim words are set to the same
-* code c together and the swing of each element is taken against the baseline
-* of that code: out(element high, trim c) - out(every bit low, trim c).
+* code and trim input on its own ideal source at 0 or vdd. Because VG is held,
+* each element's current depends only on its own code bit and trim word, so
+* the three trim words are set to the same code c together.
+
+* Three points a code
+* At each code the bench takes D10, D9 and D8 each alone, and from each point
+* the current into VG and the current drawn from VREFP. With element w high
+* and the others low, VG takes the rest of the DAC (R, which no trim moves),
+* the high-state current H_w of w and the low-state currents of the other two,
+* while VREFP gives H_w plus the leakage p_w of the off switches. Summing the
+* three points gives the sum of the low-state currents, so that the swing of
+* each element is
+*   swing_w = VG_w - (sum over v of VG_v - VREFP_v) / 2 + (R - sum of p_v) / 2
+* The last term is one constant for the run. A point with every bit low at
+* code 0 gives the swings exactly there, and so the constant, which is the
+* same for all three elements. A second such point at code 255 gives it again
+* at the other end of the range, and separation_err_lsb is how far it moved,
+* in LSB. Hot, the off switches' leakage moves a little with the code (0.05
+* LSB of the MSB from code 0 to 255 at ff, 125 C), so codes 0 and 255 keep
+* their exact swings.
+* A run takes 87 points: the base at code 0 (the first point), the ladder at
+* code 63 for the LSB, three points at each of the 28 codes and the base at
+* code 255.
 
 * Codes measured
 * One operating point takes about 0.03 s on the extracted netlist at 27 C and
@@ -99,6 +117,10 @@ let count = length(codes)
 let w_msb = vector(count) * 0
 let w_msb1 = vector(count) * 0
 let w_msb2 = vector(count) * 0
+let out_d = vector(3) * 0
+let ref_d = vector(3) * 0
+let swing = vector(3) * 0
+let exact = vector(3) * 0
 let level = 0
 let lsb = 0
 let base = 0
@@ -112,15 +134,22 @@ let retries = 0
 let failed = 0
 let failed_code = -1
 let probe_temp = 27
+let op_points = 0
+let separation_err = 0
+let constant = 0
+let sum = 0
 
 * Largest relative departure of a weight from its target that is accepted
 * The trim moves each weight by less than 7% of its target.
 let window = 0.2
 
-* Take the supply and the temperature from the first point
+* Base at code 0, which also gives the supply and the temperature
+* Every trim and code input starts low.
 op
+let const.op_points = const.op_points + 1
 let const.level = v(refp)
 let const.probe_temp = 27 + 100 * (1 / (-1000 * vprobe#branch) - 1)
+let const.base = vg#branch
 
 * Solver start when cold
 * Below 0 C, Newton iteration from the zero start overflows on the extracted
@@ -130,6 +159,20 @@ if const.probe_temp < 0
   optran 0 0 1 1n 1n 0
   option srcsteps=2
 end
+
+* LSB from the ladder at code 0
+* The trimmed elements sit low at the same code in both points, so their
+* currents cancel in the difference.
+foreach bit 0 1 2 3 4 5
+  alter vd$bit dc = $&const.level
+end
+op
+let const.op_points = const.op_points + 1
+let const.lsb = (vg#branch - const.base) / 63
+foreach bit 0 1 2 3 4 5
+  alter vd$bit dc = 0
+end
+destroy all
 
 * Sweep the trim codes
 while const.pos < const.count
@@ -147,37 +190,42 @@ while const.pos < const.count
   let const.settled = 0
   while const.settled = 0
 
-    * Baseline, every code bit low
-    op
-    let const.base = vg#branch
-
-    * LSB from the ladder, once
-    * The trimmed elements sit low at the same code in both points, so their
-    * currents cancel in the difference.
-    if const.pos = 0
-      foreach bit 0 1 2 3 4 5
-        alter vd$bit dc = $&const.level
-      end
+    * Base again at code 0 after a solver fallback there
+    if (const.pos = 0) & (const.retries > 0)
       op
-      let const.lsb = (vg#branch - const.base) / 63
-      foreach bit 0 1 2 3 4 5
-        alter vd$bit dc = 0
-      end
+      let const.op_points = const.op_points + 1
+      let const.base = vg#branch
     end
 
-    * Each trimmed element high alone
-    alter vd10 dc = $&const.level
-    op
-    let const.w_msb[const.pos] = (vg#branch - const.base) / const.lsb
-    alter vd10 dc = 0
-    alter vd9 dc = $&const.level
-    op
-    let const.w_msb1[const.pos] = (vg#branch - const.base) / const.lsb
-    alter vd9 dc = 0
-    alter vd8 dc = $&const.level
-    op
-    let const.w_msb2[const.pos] = (vg#branch - const.base) / const.lsb
-    alter vd8 dc = 0
+    * Each trimmed element high alone, D10 (MSB) as entry 0
+    let const.rest = 0
+    foreach d 10 9 8
+      alter vd$d dc = $&const.level
+      op
+      let const.op_points = const.op_points + 1
+      let const.out_d[const.rest] = vg#branch
+      let const.ref_d[const.rest] = -vrefp#branch
+      alter vd$d dc = 0
+      let const.rest = const.rest + 1
+    end
+
+    * Swings, to within the run's constant
+    let const.sum = (const.out_d[0] - const.ref_d[0]) + (const.out_d[1] - const.ref_d[1]) + (const.out_d[2] - const.ref_d[2])
+    let const.swing = const.out_d - const.sum / 2
+
+    * The constant, from the exact swings at code 0
+    if const.pos = 0
+      let const.exact = const.out_d - const.base
+      let const.constant = const.exact[0] - const.swing[0]
+    end
+    let const.w_msb[const.pos] = (const.swing[0] + const.constant) / const.lsb
+    let const.w_msb1[const.pos] = (const.swing[1] + const.constant) / const.lsb
+    let const.w_msb2[const.pos] = (const.swing[2] + const.constant) / const.lsb
+    if const.pos = 0
+      let const.w_msb[0] = const.exact[0] / const.lsb
+      let const.w_msb1[0] = const.exact[1] / const.lsb
+      let const.w_msb2[0] = const.exact[2] / const.lsb
+    end
 
     * Drop this code's plots, which slow every later point as they pile up
     destroy all
@@ -226,8 +274,23 @@ while const.pos < const.count
   end
 end
 
+* Check the constant at code 255
+* The sweep ends on code 255, so the trim words are there already. Codes 0 and
+* 255 keep their exact swings, so the ranges hold no error of the separation.
+if const.failed = 0
+  op
+  let const.op_points = const.op_points + 1
+  let const.exact = const.out_d - vg#branch
+  let const.separation_err = abs(const.exact[0] - const.swing[0] - const.constant)
+  let const.w_msb[const.count - 1] = const.exact[0] / const.lsb
+  let const.w_msb1[const.count - 1] = const.exact[1] / const.lsb
+  let const.w_msb2[const.count - 1] = const.exact[2] / const.lsb
+  destroy all
+end
+
 * Figures of each element
 setplot const
+let separation_err_lsb = separation_err / lsb
 let last = count - 1
 let range_down_lsb = 512 - w_msb[0]
 let range_up_lsb = w_msb[last] - 512
@@ -302,6 +365,8 @@ else
   echo "msb1_step_max_code = $&msb1_step_max_code"
   echo "msb2_step_max_code = $&msb2_step_max_code"
   echo "solver_retries = $&retries"
+  echo "separation_err_lsb = $&separation_err_lsb"
+  echo "op_points = $&op_points"
 end
 .endc
 .end

@@ -5,10 +5,13 @@ mod common;
 use std::fs;
 use std::io::Write;
 use std::path::{Path, PathBuf};
-use std::sync::OnceLock;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Mutex, OnceLock};
 use std::thread;
 
-use cumin_ladder::corners::Corners;
+use cumin_ladder::calibrate::proof;
+use cumin_ladder::corners::{Case, Corners};
+use cumin_ladder::kit::ResCorner;
 use cumin_ladder::ngspice::{self, Run};
 use cumin_ladder::sizer::linearity::trim_figures;
 use cumin_ladder::sizer::model::{Currents, Nominal};
@@ -28,7 +31,11 @@ const MSB_RC1_STRIPS: usize = 4;
 const MSB_BRANCH7: &str = "Xmsb_b7_";
 const MSB_BRANCH7_STRIPS: usize = 9;
 
-const FIGURE_NAMES: [&str; 20] = [
+// Figures of the bench, the old form's first
+// The old form of the bench (tests/cases/benches/trim_full.sp) prints the first
+// OLD_FIGURES of these.
+const OLD_FIGURES: usize = 20;
+const FIGURE_NAMES: [&str; 22] = [
     "range_down_lsb",
     "range_up_lsb",
     "step_max_lsb",
@@ -49,6 +56,8 @@ const FIGURE_NAMES: [&str; 20] = [
     "msb1_step_max_code",
     "msb2_step_max_code",
     "solver_retries",
+    "separation_err_lsb",
+    "op_points",
 ];
 
 #[derive(Clone, Debug, PartialEq)]
@@ -73,6 +82,8 @@ struct Figures {
     msb1_step_max_code: f64,
     msb2_step_max_code: f64,
     solver_retries: f64,
+    separation_err_lsb: f64,
+    op_points: f64,
 }
 
 // Figure parser
@@ -99,6 +110,8 @@ fn parse_figures(output: &str) -> Result<Figures, String> {
         msb1_step_max_code: v[17],
         msb2_step_max_code: v[18],
         solver_retries: v[19],
+        separation_err_lsb: v[20],
+        op_points: v[21],
     })
 }
 
@@ -107,7 +120,7 @@ fn describe(f: &Figures) -> String {
         "msb down {:.4} up {:.4} step {:.5} at {}, msb1 down {:.4} up {:.4} step {:.5} at {}, \
          msb2 down {:.4} up {:.4} step {:.5} at {}, monotonic {}, lsb_na {:.3}, \
          w_msb_127 {:.3}, w_msb_128 {:.3}, step_msb_127 {:+.5}, w_msb1_128 {:.3}, w_msb2_128 {:.3}, \
-         solver retries {}",
+         solver retries {}, separation error {:.5} LSB, {} operating points",
         f.range_down_lsb,
         f.range_up_lsb,
         f.step_max_lsb,
@@ -127,7 +140,9 @@ fn describe(f: &Figures) -> String {
         f.step_msb_127,
         f.w_msb1_128,
         f.w_msb2_128,
-        f.solver_retries
+        f.solver_retries,
+        f.separation_err_lsb,
+        f.op_points
     )
 }
 
@@ -535,6 +550,24 @@ fn codes_cover_carries_and_predicted_step() {
 }
 
 // Test 5: garbled or missing figures
+// Each sample must be refused for the reason its name gives, not for a figure
+// added to the parser after the sample was written.
+const GARBLED: [(&str, &str); 13] = [
+    ("garbled_empty.txt", "no range_down_lsb line"),
+    ("garbled_letter.txt", "no number in \"msb2_step_max_lsb"),
+    ("garbled_missing_lsb.txt", "no lsb_na line"),
+    ("garbled_missing_mid_weight.txt", "no w_msb2_128 line"),
+    ("garbled_missing_op_points.txt", "no op_points line"),
+    ("garbled_missing_range_down.txt", "no range_down_lsb line"),
+    ("garbled_missing_separation.txt", "no separation_err_lsb line"),
+    ("garbled_nan.txt", "not a finite number in \"step_max_lsb"),
+    ("garbled_no_figures.txt", "no range_down_lsb line"),
+    ("garbled_no_number.txt", "no number in \"range_up_lsb"),
+    ("garbled_op_points_no_number.txt", "no number in \"op_points"),
+    ("garbled_separation_letter.txt", "no number in \"separation_err_lsb"),
+    ("garbled_twice.txt", "monotonic printed twice"),
+];
+
 #[test]
 fn garbled_figures_refused() {
     let case = "garbled";
@@ -545,19 +578,28 @@ fn garbled_figures_refused() {
     let figures = parsed.expect("good.txt must parse");
     assert_eq!(figures.range_down_lsb, 27.9764);
     assert_eq!(figures.msb2_step_max_code, 0.0);
+    assert_eq!(figures.separation_err_lsb, 5.24e-5);
+    assert_eq!(figures.op_points, 87.0);
 
-    let mut garbled: Vec<PathBuf> = fs::read_dir(&folder)
+    // Take every sample in the folder
+    let mut garbled: Vec<String> = fs::read_dir(&folder)
         .expect("no tests/cases/trim")
-        .map(|entry| entry.expect("unreadable entry").path())
-        .filter(|path| path.file_name().and_then(|name| name.to_str()).is_some_and(|name| name.starts_with("garbled_")))
+        .map(|entry| entry.expect("unreadable entry").file_name().to_string_lossy().into_owned())
+        .filter(|name| name.starts_with("garbled_"))
         .collect();
     garbled.sort();
-    assert!(garbled.len() >= 8, "only {} garbled samples", garbled.len());
-    for path in garbled {
-        let text = fs::read_to_string(&path).expect("unreadable sample");
+    let listed: Vec<&str> = GARBLED.iter().map(|(name, _)| *name).collect();
+    assert_eq!(garbled, listed, "the samples in tests/cases/trim are not the listed ones");
+
+    // Check each refusal and its reason
+    for (name, reason) in GARBLED {
+        let text = fs::read_to_string(folder.join(name)).expect("unreadable sample");
         let parsed = parse_figures(&text);
-        progress(case, &format!("{}: {parsed:?}", path.file_name().unwrap().to_string_lossy()));
-        assert!(parsed.is_err(), "{} parsed as {parsed:?}", path.display());
+        progress(case, &format!("{name}: {parsed:?}"));
+        match parsed {
+            Ok(figures) => panic!("{name} parsed as {figures:?}"),
+            Err(error) => assert!(error.starts_with(reason), "{name} refused with {error:?}, expected {reason:?}"),
+        }
     }
 }
 
@@ -713,5 +755,339 @@ fn wire_allowance_against_the_rc_extraction() {
         }
     }
     progress(case, &format!("MSB range with wiring: down {:.3}, up {:.3} LSB", rc.range_down_lsb, rc.range_up_lsb));
+    assert!(failures.is_empty(), "{failures:?}");
+}
+
+// Corners of the specification, each at its own temperature and supply
+// The expected cases are written out so that a changed limits file shows here.
+fn spec_corners() -> Vec<Case> {
+    let corners = Corners::for_dac("adc10").expect("no corners in signoff/dac_adc10.limits.toml");
+    let expected = [
+        ("tt", "tt", ResCorner::Nominal, 27.0, 1.8),
+        ("slow", "ss", ResCorner::High, 125.0, 1.62),
+        ("fast", "ff", ResCorner::Low, -40.0, 1.98),
+    ];
+    expected
+        .iter()
+        .map(|&(name, process, res, temp_c, vdd)| {
+            let case = corners.corner(name).unwrap_or_else(|| panic!("no corner {name}")).clone();
+            assert_eq!((case.process.as_str(), case.res, case.temp_c, case.vdd), (process, res, temp_c, vdd), "corner {name}");
+            case
+        })
+        .collect()
+}
+
+fn extracted_netlist() -> String {
+    let path = root().join("build/extracted/dac_adc10.spice");
+    fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error} (make extracted)", path.display()))
+}
+
+// Bench deck at a corner, composed as the calibration proof composes it
+fn corner_deck(bench_path: &str, case: &Case, netlist: &str) -> String {
+    let text = fs::read_to_string(root().join(bench_path)).unwrap_or_else(|error| panic!("cannot read {bench_path}: {error}"));
+    let text = proof::bench_text(root(), "trim", &text).unwrap_or_else(|error| panic!("{bench_path}: {error}"));
+    let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
+    let header = ngspice::case_header(&pdk_root, case, None).unwrap_or_else(|error| panic!("{}: {error}", case.label()));
+    proof::compose(&text, &header, netlist).unwrap_or_else(|error| panic!("{bench_path}: {error}"))
+}
+
+// Trimmed elements as the bench orders them
+const ELEMENTS: [(&str, usize); 3] = [("msb", 10), ("msb1", 9), ("msb2", 8)];
+
+// Trim code of the separation hand check
+const SEPARATION_CODE: u32 = 100;
+
+// Hand deck of the separation points
+// The inputs start low at trim code 0 and are moved with alter, as in the
+// bench, but on the default solver. Each point prints the current into VG and
+// the current drawn from VREFP under its own name.
+fn separation_deck(header: &str, netlist: &str, vdd: f64) -> (String, Vec<String>) {
+    let mut sources = String::new();
+    for bit in 0..11 {
+        sources += &format!("Vd{bit} in_d{bit} 0 0\n");
+    }
+    for word in 0..3 {
+        for bit in 0..8 {
+            sources += &format!("Vtm{word}_{bit} in_tm{word}_{bit} 0 0\n");
+        }
+    }
+    let codes: Vec<String> = (0..11).map(|bit| format!("in_d{bit}")).collect();
+    let trims: Vec<String> = (0..3).flat_map(|word| (0..8).map(move |bit| format!("in_tm{word}_{bit}"))).collect();
+
+    let mut names = Vec::new();
+    let mut point = |label: String, high: &[usize]| {
+        let mut text = String::new();
+        for bit in high {
+            text += &format!("alter vd{bit} dc = {vdd}\n");
+        }
+        text += &format!("op\nlet {label}_out = vg#branch\nlet {label}_ref = -vrefp#branch\nprint {label}_out {label}_ref\n");
+        for bit in high {
+            text += &format!("alter vd{bit} dc = 0\n");
+        }
+        names.push(format!("{label}_out"));
+        names.push(format!("{label}_ref"));
+        text
+    };
+    let mut control = String::new();
+    for code in [0, SEPARATION_CODE] {
+        if code != 0 {
+            for bit in (0..8).filter(|bit| code >> bit & 1 == 1) {
+                for word in 0..3 {
+                    control += &format!("alter vtm{word}_{bit} dc = {vdd}\n");
+                }
+            }
+        }
+        control += &point(format!("low_{code}"), &[]);
+        for (element, bit) in ELEMENTS {
+            control += &point(format!("{element}_{code}"), &[bit]);
+        }
+        if code == 0 {
+            let ladder: Vec<usize> = (0..6).collect();
+            control += &point("ladder_0".to_string(), &ladder);
+        }
+    }
+    let deck = format!(
+        "* trim separation hand check\n{header}{netlist}\n{sources}\
+         Vrefp refp 0 {{vdd}}\nVrefn refn 0 0\nVg vg 0 {{vdd/2}}\nVsupply supply 0 {{vdd}}\n\
+         Xdac {} {} refp refn vg supply 0 dac_adc10\n\
+         .control\nset num_threads=1\nset numdgt=12\n{control}.endc\n.end\n",
+        codes.join(" "),
+        trims.join(" ")
+    );
+    (deck, names)
+}
+
+// The bench's swings to within its constant
+// With element w alone high, swing_w = VG_w - (sum over v of VG_v - VREFP_v) / 2.
+fn bench_swings(out: [f64; 3], reference: [f64; 3]) -> [f64; 3] {
+    let sum: f64 = (0..3).map(|w| out[w] - reference[w]).sum();
+    out.map(|value| value - sum / 2.0)
+}
+
+// Test 11: hand check of the separation formula at a trim code inside the range
+// One deck at tt on the extracted DAC takes, at trim code 0, every bit low,
+// each trimmed element alone and the ladder at 63, then at code 100 on all
+// three words every bit low and each element alone. The bench's swing at code
+// 100, with the constant from code 0, must match out(element) - out(all low).
+#[test]
+fn separation_formula_by_hand() {
+    let case = "separation_hand";
+    let tt = spec_corners().remove(0);
+    let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
+    let header = ngspice::case_header(&pdk_root, &tt, None).expect("no tt header");
+    let (deck, names) = separation_deck(&header, &extracted_netlist(), tt.vdd);
+    progress(case, &format!("{} points at trim codes 0 and {SEPARATION_CODE}, {}", names.len() / 2, tt.label()));
+    let output = simulate(case, &deck).unwrap_or_else(|error| panic!("{case}: {error}"));
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    let values = common::parse_figures(&output, &refs).unwrap_or_else(|error| panic!("{case}: {error}"));
+    let value = |name: &str| values[names.iter().position(|known| known == name).unwrap()];
+    let elements_at = |code: u32| {
+        let out = ELEMENTS.map(|(element, _)| value(&format!("{element}_{code}_out")));
+        let reference = ELEMENTS.map(|(element, _)| value(&format!("{element}_{code}_ref")));
+        (out, reference, value(&format!("low_{code}_out")))
+    };
+    let lsb = (value("ladder_0_out") - value("low_0_out")) / 63.0;
+    assert!(lsb > 0.0, "ladder current {lsb} A");
+
+    // Work out the constant at code 0, as the bench does
+    let (out_0, reference_0, low_0) = elements_at(0);
+    let swings_0 = bench_swings(out_0, reference_0);
+    let offsets: Vec<f64> = (0..3).map(|w| out_0[w] - low_0 - swings_0[w]).collect();
+    let constant = offsets.iter().sum::<f64>() / 3.0;
+    let spread_0 = offsets.iter().map(|offset| (offset - constant).abs()).fold(0.0, f64::max) / lsb;
+
+    // Compare the formula with the exact swings at the trim code
+    let (out, reference, low) = elements_at(SEPARATION_CODE);
+    let swings = bench_swings(out, reference);
+    let mut worst: f64 = 0.0;
+    for (w, (element, _)) in ELEMENTS.iter().enumerate() {
+        let exact = (out[w] - low) / lsb;
+        let formula = (swings[w] + constant) / lsb;
+        let at_0 = (out_0[w] - low_0) / lsb;
+        progress(
+            case,
+            &format!(
+                "{element}: weight {at_0:.4} LSB at code 0, {exact:.4} LSB at code {SEPARATION_CODE} exact, \
+                 {formula:.4} LSB by the bench formula, {:+.6} LSB apart",
+                formula - exact
+            ),
+        );
+        worst = worst.max((formula - exact).abs());
+    }
+    progress(
+        case,
+        &format!(
+            "lsb {:.4} nA, constant {:.3} LSB, spread at code 0 {spread_0:.6} LSB, largest difference at code {SEPARATION_CODE} \
+             {worst:.6} LSB (bound {SEPARATION_HAND_LSB} LSB)",
+            lsb * 1e9,
+            constant / lsb
+        ),
+    );
+
+    // Check that the bound would catch half or twice the constant, or its sign
+    assert!((constant / lsb).abs() / 2.0 > 100.0 * SEPARATION_HAND_LSB, "constant {} LSB", constant / lsb);
+    assert!(worst < SEPARATION_HAND_LSB, "the bench formula is {worst} LSB off the exact swing at code {SEPARATION_CODE}");
+}
+
+// Largest accepted difference of the formula from the exact swings
+// Each element's exact swing less the formula's is sum / 2 - out(all low) at
+// the code, less the constant, the same for the three elements. So the three
+// offsets at code 0 agree to rounding, and the check measures how far the
+// constant drifts from code 0 to code 100. It was 2e-5 LSB at tt, while half
+// the constant is about 24 LSB.
+const SEPARATION_HAND_LSB: f64 = 1e-3;
+
+// Bench forms compared at the corners
+const FULL_BENCH: &str = "tests/cases/benches/trim_full.sp";
+const NEW_BENCH: &str = "benches/trim.sp";
+
+// Common figures of both forms and how each is bounded
+// The bench prints six digits, so the weights at 127 and 128 resolve 0.001 LSB.
+#[derive(Clone, Copy, Debug)]
+enum Bound {
+    // Absolute, in LSB
+    Lsb(f64),
+    // Relative to the old form's figure
+    Relative(f64),
+    // Printed only
+    Shown,
+}
+
+const COMMON_FIGURES: [(&str, Bound); 15] = [
+    ("range_down_lsb", Bound::Lsb(0.01)),
+    ("range_up_lsb", Bound::Lsb(0.01)),
+    ("msb1_range_down_lsb", Bound::Lsb(0.01)),
+    ("msb1_range_up_lsb", Bound::Lsb(0.01)),
+    ("msb2_range_down_lsb", Bound::Lsb(0.01)),
+    ("msb2_range_up_lsb", Bound::Lsb(0.01)),
+    ("w_msb_127", Bound::Lsb(0.01)),
+    ("w_msb_128", Bound::Lsb(0.01)),
+    ("w_msb1_128", Bound::Lsb(0.01)),
+    ("w_msb2_128", Bound::Lsb(0.01)),
+    ("step_max_lsb", Bound::Relative(0.02)),
+    ("msb1_step_max_lsb", Bound::Relative(0.02)),
+    ("msb2_step_max_lsb", Bound::Relative(0.02)),
+    ("step_msb_127", Bound::Relative(0.02)),
+    ("lsb_na", Bound::Shown),
+];
+
+// Figures read off each form without a bound of their own
+const SHOWN_FIGURES: [&str; 5] = ["monotonic", "step_max_code", "msb1_step_max_code", "msb2_step_max_code", "solver_retries"];
+
+// Largest accepted separation error of the new form
+// The error is the drift of the constant from code 0 to code 255, which is the
+// error of every weight at code 255: each corner's range-up differences from
+// the full form came out at its separation error (0.00005, 0.00067 and
+// 0.00008 LSB at tt, slow and fast). The bound is half the weights' bound
+// against the full form, about 7 times the largest found, at slow.
+const SEPARATION_LIMIT_LSB: f64 = 0.005;
+const OP_POINTS_LIMIT: f64 = 90.0;
+
+// Runs of both forms at the three corners, on the extracted DAC
+// Three runs at a time, the slowest first.
+fn corner_runs(corners: &[Case]) -> Vec<(String, String)> {
+    let netlist = extracted_netlist();
+    let mut jobs: Vec<(usize, &str)> = Vec::new();
+    for index in (0..corners.len()).rev() {
+        jobs.push((index, FULL_BENCH));
+        jobs.push((index, NEW_BENCH));
+    }
+    let outputs: Vec<Mutex<Option<String>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    let next = AtomicUsize::new(0);
+    thread::scope(|scope| {
+        for _ in 0..3 {
+            scope.spawn(|| loop {
+                let job = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(index, bench)) = jobs.get(job) else { break };
+                let case = &corners[index];
+                let form = if bench == NEW_BENCH { "new" } else { "full" };
+                let label = format!("corners_{}_{form}", case.corner);
+                progress(&label, &format!("running {bench} at {} on the extracted DAC", case.label()));
+                let started = std::time::Instant::now();
+                let output = simulate(&label, &corner_deck(bench, case, &netlist)).unwrap_or_else(|error| panic!("{label}: {error}"));
+                progress(&label, &format!("done in {:.1} s", started.elapsed().as_secs_f64()));
+                *outputs[job].lock().unwrap() = Some(output);
+            });
+        }
+    });
+    let outputs: Vec<String> =
+        outputs.into_iter().map(|slot| slot.into_inner().unwrap().expect("a corner run left no output")).collect();
+    let output = |index: usize, bench: &str| outputs[jobs.iter().position(|&job| job == (index, bench)).unwrap()].clone();
+    (0..corners.len()).map(|index| (output(index, NEW_BENCH), output(index, FULL_BENCH))).collect()
+}
+
+// Test 12: each figure of the bench against its full form at the three corners
+#[test]
+fn figures_match_the_full_bench_at_the_corners() {
+    let case = "corners";
+    let corners = spec_corners();
+    let runs = corner_runs(&corners);
+
+    let mut failures = Vec::new();
+    let mut largest: Vec<(f64, String)> = vec![(0.0, String::new()); COMMON_FIGURES.len()];
+    for (corner, (new_output, full_output)) in corners.iter().zip(&runs) {
+        let name = &corner.corner;
+        let figures = parse_figures(new_output).unwrap_or_else(|error| panic!("{name}, {NEW_BENCH}: {error}"));
+        let new = common::parse_figures(new_output, &FIGURE_NAMES).unwrap();
+        let full = common::parse_figures(full_output, &FIGURE_NAMES[..OLD_FIGURES])
+            .unwrap_or_else(|error| panic!("{name}, {FULL_BENCH}: {error}"));
+        let value = |values: &[f64], figure: &str| values[FIGURE_NAMES.iter().position(|known| *known == figure).unwrap()];
+        progress(case, &format!("{name} new: {}", describe(&figures)));
+
+        // Compare every common figure
+        let mut line = Vec::new();
+        for (slot, (figure, bound)) in COMMON_FIGURES.iter().enumerate() {
+            let (a, b) = (value(&new, figure), value(&full, figure));
+            let (apart, shown) = match bound {
+                Bound::Lsb(_) => ((a - b).abs(), format!("{:+.5} LSB", a - b)),
+                Bound::Relative(_) | Bound::Shown => ((a / b - 1.0).abs(), format!("{:+.3} %", (a / b - 1.0) * 100.0)),
+            };
+            line.push(format!("{figure} {b:.5} -> {a:.5} ({shown})"));
+            if apart > largest[slot].0 || largest[slot].1.is_empty() {
+                largest[slot] = (apart, format!("{shown} at {name}"));
+            }
+            let limit = match bound {
+                Bound::Lsb(limit) | Bound::Relative(limit) => *limit,
+                Bound::Shown => f64::INFINITY,
+            };
+            if !(apart <= limit) {
+                failures.push(format!("{name}: {figure} {a} against {b} in the full bench"));
+            }
+        }
+        progress(case, &format!("{name} full -> new: {}", line.join(", ")));
+        let shown: Vec<String> = SHOWN_FIGURES
+            .iter()
+            .map(|figure| format!("{figure} {} -> {}", value(&full, figure), value(&new, figure)))
+            .collect();
+        progress(case, &format!("{name} full -> new: {}", shown.join(", ")));
+
+        // Check the new figures of their own
+        let range_up = ["range_up_lsb", "msb1_range_up_lsb", "msb2_range_up_lsb"]
+            .map(|figure| (value(&new, figure) - value(&full, figure)).abs())
+            .into_iter()
+            .fold(0.0, f64::max);
+        progress(
+            case,
+            &format!(
+                "{name}: separation error {:.5} LSB (bound {SEPARATION_LIMIT_LSB}), largest range-up difference {range_up:.5} LSB, \
+                 {} operating points (bound {OP_POINTS_LIMIT})",
+                figures.separation_err_lsb, figures.op_points
+            ),
+        );
+        if figures.monotonic != value(&full, "monotonic") {
+            failures.push(format!("{name}: monotonic {} against {} in the full bench", figures.monotonic, value(&full, "monotonic")));
+        }
+        if figures.op_points > OP_POINTS_LIMIT {
+            failures.push(format!("{name}: {} operating points", figures.op_points));
+        }
+        if !(figures.separation_err_lsb < SEPARATION_LIMIT_LSB) {
+            failures.push(format!("{name}: separation error {} LSB", figures.separation_err_lsb));
+        }
+    }
+
+    // Print the largest difference of each figure
+    for ((figure, bound), (_, at)) in COMMON_FIGURES.iter().zip(&largest) {
+        progress(case, &format!("largest difference of {figure}: {at} (bound {bound:?})"));
+    }
     assert!(failures.is_empty(), "{failures:?}");
 }

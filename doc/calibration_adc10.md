@@ -29,18 +29,18 @@ Codes are MSB-2, MSB-1 and MSB. Figures are in LSB, and the step is the MSB's la
 
 | Case | Codes, model | Codes, bench | DNL, model | DNL, bench | INL, model | INL, bench | Step, model | Step, bench | Untrimmed DNL, model | Untrimmed DNL, bench | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127, 127, 126 | 127, 127, 126 | 0.181 | 0.181 | 0.090 | 0.090 | 0.268 | 0.268 | 0.047 | 0.048 | yes |
-| slow | 125, 125, 122 | 125, 125, 122 | 0.118 | 0.119 | 0.072 | 0.073 | 0.271 | 0.271 | 0.618 | 0.617 | yes |
-| fast | 127, 127, 126 | 127, 127, 126 | 0.180 | 0.180 | 0.090 | 0.090 | 0.268 | 0.268 | 0.049 | 0.049 | yes |
-| fast_hot | 123, 124, 121 | 123, 124, 121 | 0.159 | 0.168 | 0.079 | 0.084 | 0.438 | 0.427 | 0.491 | 0.485 | yes |
-| leg_long | 127, 127, 126 | 127, 127, 126 | 0.158 | 0.158 | 0.125 | 0.125 | 0.268 | 0.268 | 0.080 | 0.080 | yes |
-| msb_long | 127, 127, 189 | 127, 127, 189 | 0.085 | 0.085 | 0.059 | 0.059 | 0.263 | 0.263 | 10.036 | 10.036 | yes |
-| out_of_range | 127, 127, 255 (saturated) | 127, 127, 255 (saturated) | 10.623 | 10.622 | 5.311 | 5.311 | 0.253 | 0.253 | 29.618 | 29.618 | yes |
-| redundant_short | 138, 135, 136 | 138, 135, 136 | 0.448 | 0.448 | 0.294 | 0.294 | 0.268 | 0.268 | 0.047 | 0.048 | yes |
-| sample_38_tt | 130, 154, 106 | 130, 154, 106 | 0.131 | 0.131 | 0.140 | 0.140 | 0.281 | 0.281 | 6.460 | 6.460 | yes |
-| sample_3_fast | 123, 168, 132 | 123, 168, 132 | 0.364 | 0.364 | 0.230 | 0.230 | 0.304 | 0.304 | 3.455 | 3.455 | yes |
-| sample_8_slow | 136, 146, 137 | 136, 146, 137 | 0.538 | 0.538 | 0.418 | 0.417 | 0.350 | 0.350 | 0.959 | 0.959 | yes |
-| tt_hot | 125, 125, 122 | 125, 125, 122 | 0.097 | 0.101 | 0.071 | 0.074 | 0.308 | 0.306 | 0.565 | 0.562 | yes |
+| tt | 127, 127, 126 | 127, 127, 126 | 0.181 | 0.182 | 0.090 | 0.091 | 0.268 | 0.268 | 0.047 | 0.046 | yes |
+| slow | 125, 125, 122 | 125, 125, 122 | 0.118 | 0.123 | 0.072 | 0.076 | 0.271 | 0.271 | 0.618 | 0.613 | yes |
+| fast | 127, 127, 126 | 127, 127, 126 | 0.180 | 0.179 | 0.090 | 0.090 | 0.268 | 0.268 | 0.049 | 0.049 | yes |
+| fast_hot | 123, 124, 121 | 123, 124, 121 | 0.159 | 0.172 | 0.079 | 0.086 | 0.438 | 0.427 | 0.491 | 0.480 | yes |
+| leg_long | 127, 127, 126 | 127, 127, 126 | 0.158 | 0.159 | 0.125 | 0.125 | 0.268 | 0.268 | 0.080 | 0.080 | yes |
+| msb_long | 127, 127, 189 | 127, 127, 189 | 0.085 | 0.086 | 0.059 | 0.060 | 0.263 | 0.263 | 10.036 | 10.037 | yes |
+| out_of_range | 127, 127, 255 (saturated) | 127, 127, 255 (saturated) | 10.623 | 10.624 | 5.311 | 5.312 | 0.253 | 0.253 | 29.618 | 29.619 | yes |
+| redundant_short | 138, 135, 136 | 138, 135, 136 | 0.448 | 0.447 | 0.294 | 0.293 | 0.268 | 0.268 | 0.047 | 0.046 | yes |
+| sample_38_tt | 130, 154, 106 | 130, 154, 106 | 0.131 | 0.132 | 0.140 | 0.139 | 0.281 | 0.281 | 6.460 | 6.458 | yes |
+| sample_3_fast | 123, 168, 132 | 123, 168, 132 | 0.364 | 0.365 | 0.230 | 0.230 | 0.304 | 0.304 | 3.455 | 3.455 | yes |
+| sample_8_slow | 136, 146, 137 | 136, 146, 137 | 0.538 | 0.534 | 0.418 | 0.414 | 0.350 | 0.350 | 0.959 | 0.955 | yes |
+| tt_hot | 125, 125, 122 | 125, 125, 122 | 0.097 | 0.105 | 0.071 | 0.077 | 0.308 | 0.306 | 0.565 | 0.558 | yes |
 
 ## Trim figures
 
@@ -49,17 +49,17 @@ Ranges are the MSB's, steps each element's largest over the trim bench's 28 code
 | Case | MSB range down | MSB range up | MSB-1 step | MSB-2 step | MSB step over all 255 | Largest fall over all 255 |
 |---|---|---|---|---|---|---|
 | tt | 28.162 / 28.162 | 19.154 / 19.154 | 0.1902 / 0.1902 | 0.0707 / 0.0708 | 0.2680 at code 0 | none |
-| slow | 27.195 / 27.200 | 19.848 / 19.848 | 0.1913 / 0.1903 | 0.0734 / 0.0729 | 0.2711 at code 7 | none |
+| slow | 27.195 / 27.200 | 19.848 / 19.848 | 0.1913 / 0.1902 | 0.0734 / 0.0727 | 0.2711 at code 7 | none |
 | fast | 28.150 / 28.150 | 19.198 / 19.198 | 0.1903 / 0.1903 | 0.0708 / 0.0708 | 0.2681 at code 0 | none |
-| fast_hot | 26.707 / 26.736 | 19.729 / 19.729 | 0.3064 / 0.2962 | 0.1444 / 0.1415 | 0.4384 at code 31 | none |
+| fast_hot | 26.707 / 26.736 | 19.729 / 19.729 | 0.3064 / 0.2957 | 0.1444 / 0.1410 | 0.4384 at code 31 | none |
 | leg_long | 27.985 / 27.986 | 19.348 / 19.348 | 0.1903 / 0.1903 | 0.0708 / 0.0708 | 0.2681 at code 0 | none |
 | msb_long | 37.604 / 37.605 | 8.784 / 8.784 | 0.1902 / 0.1902 | 0.0707 / 0.0708 | 0.2627 at code 0 | none |
 | out_of_range | 55.426 / 55.426 | -10.788 / -10.788 | 0.1902 / 0.1902 | 0.0707 / 0.0708 | 0.2527 at code 0 | none |
 | redundant_short | 28.162 / 28.162 | 19.154 / 19.154 | 0.1902 / 0.1902 | 0.0707 / 0.0708 | 0.2680 at code 0 | none |
 | sample_38_tt | 24.858 / 24.858 | 23.206 / 23.206 | 0.2086 / 0.2085 | 0.0884 / 0.0884 | 0.2808 at code 15 | MSB-2 0.0119 at code 127, MSB-1 0.0506 at code 127 |
-| sample_3_fast | 26.927 / 26.928 | 19.259 / 19.259 | 0.1980 / 0.1979 | 0.1046 / 0.1045 | 0.3039 at code 31 | none |
-| sample_8_slow | 25.723 / 25.727 | 20.584 / 20.584 | 0.2511 / 0.2499 | 0.1933 / 0.1923 | 0.3496 at code 31 | MSB-2 0.0853 at code 63 |
-| tt_hot | 27.088 / 27.100 | 19.813 / 19.814 | 0.2177 / 0.2124 | 0.0917 / 0.0902 | 0.3078 at code 15 | none |
+| sample_3_fast | 26.927 / 26.928 | 19.259 / 19.259 | 0.1980 / 0.1979 | 0.1046 / 0.1044 | 0.3039 at code 31 | none |
+| sample_8_slow | 25.723 / 25.727 | 20.584 / 20.584 | 0.2511 / 0.2497 | 0.1933 / 0.1917 | 0.3496 at code 31 | MSB-2 0.0853 at code 63 |
+| tt_hot | 27.088 / 27.100 | 19.813 / 19.814 | 0.2177 / 0.2121 | 0.0917 / 0.0899 | 0.3078 at code 15 | none |
 
 ## The sizer's predictions on the drawn block
 
@@ -67,11 +67,11 @@ The sizer predicts every case from its own element values before layout (build/a
 
 | Case | Codes, sizer | Codes, bench | DNL, sizer | DNL, bench | INL, sizer | INL, bench | Step, sizer | Step, bench | MSB range up, sizer | MSB range up, bench | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127, 127, 126 | 127, 127, 126 | 0.191 | 0.181 | 0.100 | 0.090 | 0.268 | 0.268 | 19.11 | 19.15 | yes |
-| slow | 125, 126, 122 | 125, 125, 122 | 0.166 | 0.119 | 0.083 | 0.073 | 0.267 | 0.271 | 19.81 | 19.85 | yes |
-| fast | 127, 127, 126 | 127, 127, 126 | 0.193 | 0.180 | 0.097 | 0.090 | 0.268 | 0.268 | 19.15 | 19.20 | yes |
-| fast_hot | 126, 126, 123 | 123, 124, 121 | 0.146 | 0.168 | 0.085 | 0.084 | 0.267 | 0.427 | 19.68 | 19.73 | no: MSB-2 code 126 against 123; MSB-2 trim step 0.0707 LSB against 0.1415 LSB; MSB-1 code 126 against 124; MSB-1 trim step 0.1898 LSB against 0.2962 LSB; MSB code 123 against 121; MSB trim step 0.2671 LSB against 0.4273 LSB |
-| tt_hot | 126, 126, 123 | 125, 125, 122 | 0.084 | 0.101 | 0.060 | 0.074 | 0.267 | 0.306 | 19.77 | 19.81 | no: MSB-2 trim step 0.0706 LSB against 0.0902 LSB; MSB-1 trim step 0.1897 LSB against 0.2124 LSB; MSB trim step 0.2669 LSB against 0.3058 LSB |
+| tt | 127, 127, 126 | 127, 127, 126 | 0.191 | 0.182 | 0.100 | 0.091 | 0.268 | 0.268 | 19.11 | 19.15 | yes |
+| slow | 125, 126, 122 | 125, 125, 122 | 0.166 | 0.123 | 0.083 | 0.076 | 0.267 | 0.271 | 19.81 | 19.85 | yes |
+| fast | 127, 127, 126 | 127, 127, 126 | 0.193 | 0.179 | 0.097 | 0.090 | 0.268 | 0.268 | 19.15 | 19.20 | yes |
+| fast_hot | 126, 126, 123 | 123, 124, 121 | 0.146 | 0.172 | 0.085 | 0.086 | 0.267 | 0.427 | 19.68 | 19.73 | no: MSB-2 code 126 against 123; MSB-2 trim step 0.0707 LSB against 0.1410 LSB; MSB-1 code 126 against 124; MSB-1 trim step 0.1898 LSB against 0.2957 LSB; MSB code 123 against 121; MSB trim step 0.2671 LSB against 0.4268 LSB |
+| tt_hot | 126, 126, 123 | 125, 125, 122 | 0.084 | 0.105 | 0.060 | 0.077 | 0.267 | 0.306 | 19.77 | 19.81 | no: MSB-2 trim step 0.0706 LSB against 0.0899 LSB; MSB-1 trim step 0.1897 LSB against 0.2121 LSB; MSB trim step 0.2669 LSB against 0.3055 LSB |
 
 ## Major carries at the converged trims
 
@@ -97,13 +97,13 @@ DNL at each carry of the 10-bit code, predicted by the model and simulated in ng
 | Figure | Largest difference | Case |
 |---|---|---|
 | Converged code | 0.0000 codes | tt |
-| DNL | 0.0086 LSB | fast_hot |
-| INL | 0.0043 LSB | fast_hot |
-| Trim step | 3.4327 % | fast_hot |
-| Untrimmed DNL | 0.0065 LSB | fast_hot |
+| DNL | 0.0129 LSB | fast_hot |
+| INL | 0.0065 LSB | fast_hot |
+| Trim step | 3.6156 % | fast_hot |
+| Untrimmed DNL | 0.0107 LSB | fast_hot |
 | Carry DNL against ngspice | 0.0088 LSB | fast_hot |
 | Reference current | 0.0389 uA | fast_hot |
 
 ## Runs
 
-Each case runs in build/adc10/calibration/CASE: switches (the switch sweep), sample (a sample's operating points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp) and trim (benches/trim.sp), each on the extracted netlist of `signoff extract signoff/dac_adc10.toml dac_adc10`, with the case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. Every run was made with ngspice-45 and the kit's combined models.
+Each case runs in build/adc10/calibration/CASE: switches (the switch sweep), sample (a sample's operating points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp, with every loop started at mid-code as the model starts it) and trim (benches/trim.sp), each on the extracted netlist of `signoff extract signoff/dac_adc10.toml dac_adc10`, with the case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. Every run was made with ngspice-45 and the kit's combined models.
