@@ -70,7 +70,11 @@ The DAC holds the resistor array, the trim block and 36 instances of the switch 
 
 D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
 
-Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. `benches/linearity.sp` runs the sign-based trim loop of the reference paper in its control section, for MSB-2, MSB-1 and the MSB in turn: from mid-code it compares the element alone against the elements below it and the redundant one, at the same trim code, steps by one towards the target, keeps the code where the comparison flips, and flags saturation at code 0 or 255; a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist. It then measures the DAC by superposition (the 64 ladder codes and each binary element alone) and prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `iref_max_ua` over all 2048 codes, `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes and `superposition_err_lsb` against eight major-carry codes simulated directly. `benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry, and prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names. Over all 256 codes, the calibration model puts every bank's largest step on one of the bench's 17 adjacent pairs and finds every bank rising, at each of the 27 cases (test `trim_steps_and_falls_at_every_case` in tests/calibrate.rs).
+Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. Because VG is held, each element's current depends only on its own code bit and trim word, so both benches measure by superposition, and each operating point is an `op` of the one copy with its code and trim sources changed by `alter`. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist.
+
+`benches/linearity.sp` takes 12 operating points at mid-code trim (every bit low, D8, D9, D10, D6, D7 and each ladder leg alone), then runs the sign-based trim loop of the reference paper for MSB-2, MSB-1 and the MSB in turn, each compared with the elements below it and the redundant one. Each loop starts on a code computed from the element's mid-code current and its bank's step table (`build/adc10/trim_table.inc`, which `cumin size` writes with the sizing), with one operating point at the first guess to scale the table. It then takes one operating point a step, the element alone at the trial code, whose swing it estimates from the change of the current drawn from VREFP, steps by one towards the target and stops where the comparison flips. There one operating point with every bit low gives the exact swing, and the loop walks on if the exact comparison has not flipped. It flags saturation at code 0 or 255, and a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Last come the carry codes 127, 255, 511 and 767 at the final trims. The bench prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes, `superposition_err_lsb` (the largest difference of the four carry codes from their superposed values) and `op_points`. `iref_max_ua` is the largest current from VREFP over all 2048 codes: the binary elements' currents add to the ladder's, and the ladder's is the sum of its legs' currents alone, less a term for each pair of high legs whose shape is that of an ideal ladder and whose scale meets the ladder at code 63. Test `iref_hand_check` in tests/linearity_bench.rs sets it beside the 64 ladder codes simulated directly.
+
+`benches/trim.sp` sweeps each trimmed element's own weight against its trim code in LSB of the ladder of the same run, at 28 codes that hold both ends and every carry. At each code it takes D10, D9 and D8 each alone with all three words at that code, and separates the three swings with the current drawn from VREFP, which carries each element's high-state current, to within one constant of the run that two operating points with every bit low (at codes 0 and 255) fix and check. It prints `range_down_lsb`, `range_up_lsb` and `step_max_lsb` for the MSB and the same figures under `msb1_` and `msb2_` names, `separation_err_lsb` and `op_points`. Over all 256 codes, the calibration model puts every bank's largest step on one of the bench's 17 adjacent pairs and finds every bank rising, at each of the 27 cases (test `trim_steps_and_falls_at_every_case` in tests/calibrate.rs).
 
 The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS when D = 1 and to VREFN through an NMOS when D = 0, from one inverter. Its fingers (W = 2 µm, L = 0.15 µm each) follow the sizing, so that each switch has the same share of its element. The termination uses the leg's switch with D on VSS, which keeps its NMOS on. The trim gate `dac_adc10_tg_NxP` is a transmission gate of N NMOS and P PMOS fingers that conducts between A and B when T = 1.
 
@@ -90,7 +94,7 @@ The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS whe
 
 The network is solved nodally, and the sign-based loop of the linearity bench runs on it: MSB-2, MSB-1 and the MSB in turn, each compared at the same trial trim code against the elements below it and the redundant one, from mid-code, stopping at the flip, at code 0 or 255 with a saturation flag, or after 256 steps. The model then gives the converged codes, DNL and INL as the linearity bench takes them, the untrimmed DNL, the reference current, and each element's trim range and step both at the trim bench's 28 codes and over all 256. Last, ngspice simulates the seven major carries (127 to 128 up to 895 to 896) at the converged trims, and each step is printed beside its prediction.
 
-`cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. `tests/calibrate_proof.rs` runs every case again in CI and checks its rows of the committed report.
+`cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches (the linearity bench with every loop started at mid-code, as the model's loop starts) at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. `tests/calibrate_proof.rs` runs every case again in CI and checks its rows of the committed report.
 
 ### dac_adc10_array
 
