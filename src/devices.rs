@@ -306,16 +306,9 @@ impl DeviceTable {
     }
 }
 
-/// Check that the kit's library has a section for a process
+/// Model lines of the kit's section for a process
 fn library_line(pdk_root: &Path, process: &str) -> Result<String, DeviceError> {
-    let library = ngspice::kit_library(pdk_root)?;
-    let text = fs::read_to_string(&library)
-        .map_err(|e| DeviceError(format!("cannot read {}: {e}", library.display())))?;
-    let header = format!(".lib {process}");
-    if !text.lines().any(|line| line.trim() == header) {
-        return Err(DeviceError(format!("no section '{process}' in {}", library.display())));
-    }
-    Ok(ngspice::lib_line(pdk_root, process)?)
+    Ok(ngspice::kit_section(pdk_root, process)?)
 }
 
 /// Refuse a finger width that is not a finite positive number of um

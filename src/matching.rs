@@ -99,11 +99,11 @@ pub fn sample_name(geometry: usize, sample: usize) -> String {
 ///
 /// ngspice ignores `set rndseed` for the AGAUSS draws of the netlist, so the
 /// seed is also given as `.option seed`, which does seed them.
-pub fn deck(lib_line: &str, seed: u64, samples_per_geometry: usize, geometries: &[Geometry]) -> String {
+pub fn deck(models: &str, seed: u64, samples_per_geometry: usize, geometries: &[Geometry]) -> String {
     let mut text = String::new();
     text.push_str("* res_xhigh_po mismatch Monte Carlo\n");
     text.push_str(&format!(".option seed={seed}\n"));
-    text.push_str(&format!("{lib_line}\n"));
+    text.push_str(&format!("{models}\n"));
     text.push_str(&format!(".temp {TEMP_C}\n"));
 
     // Instances, each read back as a node voltage equal to its resistance
@@ -154,7 +154,7 @@ pub fn run_monte_carlo(
     geometries: &[Geometry],
 ) -> Result<String, MatchError> {
     check_run(samples_per_geometry, geometries)?;
-    let lib = ngspice::lib_line(pdk_root, SECTION)?;
+    let lib = ngspice::kit_section(pdk_root, SECTION)?;
     let run = Run::new(folder, seed)?;
     let text = deck(&lib, run.seed, samples_per_geometry, geometries);
     Ok(run.simulate(pdk_root, &text)?)

@@ -38,9 +38,57 @@ pub fn kit_library(pdk_root: &Path) -> Result<PathBuf, SimError> {
     }
 }
 
-/// The .lib line of a deck for a kit section (tt, ss, ff, tt_mm and so on)
-pub fn lib_line(pdk_root: &Path, section: &str) -> Result<String, SimError> {
-    Ok(format!(".lib \"{}\" {section}", kit_library(pdk_root)?.display()))
+/// Model lines of a kit section (tt, ss, ff, tt_mm and so on) for a deck
+pub fn kit_section(pdk_root: &Path, section: &str) -> Result<String, SimError> {
+    section_lines(&kit_library(pdk_root)?, section)
+}
+
+/// Lines of one section of a model library, with each include made absolute
+///
+/// A `.lib FILE SECTION` line makes ngspice read every section of the file,
+/// about 4 s for the kit's library, so decks take the section's own lines.
+pub fn section_lines(library: &Path, section: &str) -> Result<String, SimError> {
+    let text = fs::read_to_string(library).map_err(|e| SimError(format!("cannot read {}: {e}", library.display())))?;
+    let dir = library.parent().unwrap_or(Path::new("."));
+    let mut lines = String::new();
+    let mut inside = false;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words.first().map(|w| w.to_ascii_lowercase()).unwrap_or_default();
+        if !inside {
+            if keyword == ".lib" && words.len() == 2 && words[1] == section {
+                inside = true;
+                lines += &format!("* section {section} of {}\n", library.display());
+            }
+            continue;
+        }
+
+        // Take the section's lines up to its .endl
+        let at = || format!("{} line {}", library.display(), index + 1);
+        match keyword.as_str() {
+            ".endl" => return Ok(lines),
+            ".include" | ".inc" => {
+                let [_, file] = words[..] else {
+                    return Err(SimError(format!("{}: an include takes one file", at())));
+                };
+                let path = dir.join(file.trim_matches(|c| c == '"' || c == '\''));
+                if !path.is_file() {
+                    return Err(SimError(format!("{}: no model file {}", at(), path.display())));
+                }
+                lines += &format!(".include {}\n", path.display());
+            }
+            ".lib" => return Err(SimError(format!("{}: a section within section {section}", at()))),
+            _ => {
+                lines += line;
+                lines += "\n";
+            }
+        }
+    }
+    if inside {
+        Err(SimError(format!("{}: section {section} has no .endl", library.display())))
+    } else {
+        Err(SimError(format!("{} has no section {section}", library.display())))
+    }
 }
 
 /// Version of the ngspice on the path, such as "ngspice-45"

@@ -88,7 +88,7 @@ fn bench_text() -> String {
 // Deck header after the title: models, seed, supply and temperature
 fn deck_header(section: &str, seed: Option<u64>) -> String {
     let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
-    let lib = ngspice::lib_line(&pdk_root, section).expect("no model library in the kit");
+    let lib = ngspice::kit_section(&pdk_root, section).expect("no model library in the kit");
     let seed = seed.map(|seed| format!(".option seed={seed}\n")).unwrap_or_default();
     format!("{lib}\n{seed}.param vdd={VDD}\n.temp 27\n")
 }

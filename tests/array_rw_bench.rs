@@ -136,7 +136,7 @@ fn compose(deck_path: &str, cells: &str) -> String {
     let deck = read(deck_path);
     let (title, body) = deck.split_once('\n').unwrap_or_else(|| panic!("{deck_path} has no body"));
     let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
-    let lib = ngspice::lib_line(&pdk_root, "tt").expect("no model library in the kit");
+    let lib = ngspice::kit_section(&pdk_root, "tt").expect("no model library in the kit");
     format!("{title}\n{lib}\n.param vdd={VDD}\n.temp 27\n{cells}\n{body}")
 }
 

@@ -182,7 +182,7 @@ fn table_matches_the_study() {
 /// table does, because their junction gmin leakage is larger than the channel current.
 fn single_point(name: &str, process: &str, temp_c: f64, vdd: f64, w: f64) -> [f64; 6] {
     let root = pdk_root();
-    let lib = ngspice::lib_line(&root, process).unwrap();
+    let lib = ngspice::kit_section(&root, process).unwrap();
     let (mid_a, mid_b) = (vdd / 2.0 + 0.005, vdd / 2.0 - 0.005);
     let high_b = vdd - 0.01;
     let deck = format!(

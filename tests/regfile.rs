@@ -233,7 +233,7 @@ echo \"read_zero = $&m_read_zero\"
 .end
 ",
         cell = plan.cell,
-        lib = ngspice::lib_line(&pdk_root, &tt.process).unwrap(),
+        lib = ngspice::kit_section(&pdk_root, &tt.process).unwrap(),
         temp = tt.temp_c,
         netlist = cell::netlist(plan),
         tq_meas = if plan.tapped {

@@ -162,7 +162,7 @@ fn element_resistance_matches_an_operating_point() {
     let pdk = pdk_root();
     let mut deck = format!(
         "* Sized MSB R_C1, bank segment and MSB-3 element at tt, 27 C\n{}\n.temp 27\n",
-        ngspice::lib_line(&pdk, "tt").unwrap()
+        ngspice::kit_section(&pdk, "tt").unwrap()
     );
     strip_network(&mut deck, "rc1", &msb.rc1, msb.rc1_series(), msb.rc1_grid);
     strip_network(&mut deck, "seg", &segment, 1, 1);
@@ -433,7 +433,7 @@ echo \"p_ohm = $&p_ohm\"
 .end
 ",
         label = slow.label(),
-        lib = ngspice::lib_line(&pdk, &slow.process).unwrap(),
+        lib = ngspice::kit_section(&pdk, &slow.process).unwrap(),
         temp = slow.temp_c,
         vdd = slow.vdd,
         wn = f64::from(switch.nmos) * devices::SWITCH_FINGER_W_UM,

@@ -423,7 +423,7 @@ fn simulate(plan: &CellPlan, deck: &str) -> String {
     let pdk = ngspice::pdk_root().expect("PDK_ROOT");
     let run = Run::new(&run_folder(&plan.cell), 1).unwrap();
     std::fs::write(run.folder.join("cell.spice"), switch::netlist(plan)).unwrap();
-    let deck = deck.replace("LIB", &ngspice::lib_line(&pdk, "tt").unwrap());
+    let deck = deck.replace("LIB", &ngspice::kit_section(&pdk, "tt").unwrap());
     run.simulate(&pdk, &deck).unwrap_or_else(|e| panic!("{}: {e}", plan.cell))
 }
 

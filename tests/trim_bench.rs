@@ -196,7 +196,7 @@ fn deck_header() -> String {
 
 fn header_at(section: &str, vdd: f64) -> String {
     let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
-    let lib = ngspice::lib_line(&pdk_root, section).expect("no model library in the kit");
+    let lib = ngspice::kit_section(&pdk_root, section).expect("no model library in the kit");
     format!("{lib}\n.param vdd={vdd}\n.temp 27\n")
 }
 

@@ -228,7 +228,7 @@ pub fn parse_read(output: &str, widths: &[u32]) -> Result<Vec<ReadPoint>, String
 /// Simulate the read stack at every width up to MAX_FINGERS in one run folder
 pub fn simulate_read(pdk_root: &Path, folder: &Path, case: &Case) -> Result<Vec<ReadPoint>, String> {
     let widths: Vec<u32> = (1..=MAX_FINGERS).collect();
-    let deck = read_deck(&ngspice::lib_line(pdk_root, &case.process).map_err(|e| e.to_string())?, case, &widths)?;
+    let deck = read_deck(&ngspice::kit_section(pdk_root, &case.process).map_err(|e| e.to_string())?, case, &widths)?;
     let run = Run::new(folder, SEED).map_err(|e| e.to_string())?;
     let output = run.simulate(pdk_root, &deck).map_err(|e| e.to_string())?;
     let in_folder = |e: String| format!("{e} (in {})", run.folder.display());

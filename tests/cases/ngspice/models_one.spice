@@ -1,0 +1,2 @@
+* first model file of the section reader tests
+.param one=1

@@ -1,0 +1,2 @@
+* second model file of the section reader tests
+.param two=2
