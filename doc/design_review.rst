@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the plan's design review (DR1 to DR12), of the second review of the plan (SR1 to SR4) and of the measurements on the first drawn array (M1 and M2) and of the calibration model on the drawn DAC (C1 and C2) to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
+This table follows each finding of the plan's design review (DR1 to DR12), of the second review of the plan (SR1 to SR4) and of the measurements on the first drawn array (M1 and M2), of the calibration model on the drawn DAC (C1 and C2), of the register file's review (RF1 and RF2) and of the third review, after the second drawn DAC (TR1 to TR5), to the test or run that covers it. Where the part is not built yet, the row says so, and the same item stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -44,7 +44,7 @@ Findings of the first review
      - high
      - Full-code linearity runs at every corner do not fit CI's hour.
      - Superposition bench with the major carries simulated directly, and a budget from one timed extracted run.
-     - benches/linearity.sp measures by superposition and prints its error against eight carry codes simulated directly (at most 5e-5 LSB over 40 mismatch samples). A full 1024-code sweep at tt gives the same DNL and INL (test ``superposition_against_full_sweep``). One run takes about 13 s at tt and up to 49 s cold, against the 6 s budget (``adc10:bench:time-budget``).
+     - benches/linearity.sp measures by superposition, with the binary elements alone and the ladder as the sum of its six legs alone. It prints its error against the four major-carry codes simulated directly, at most 0.0044 LSB over the 27 cases and the 120 mismatch samples of ``signoff run signoff/dac_adc10.toml``. A full 1024-code sweep at tt gives the bench's DNL within 0.0012 LSB (test ``superposition_against_full_sweep``), and the 64 ladder codes simulated directly lie within 0.0012 LSB of the superposed legs (test ``ladder_superposition_against_direct_sweep``). The run's budget is set in operating points and in the cost of one (TR1).
    * - DR7
      - high
      - No legal 125 kΩ unit gives 200 µm² of body, and dummy rows double the sites.
@@ -180,3 +180,43 @@ The register file's limits and budgets had one more review, which gave RF1 and R
      - The write pulse starts at the edge, but the write word line may only rise after the read ends. The read tracks the NMOS stack, slowest hot, so at ss, 125 °C, 1.62 V the read ended at 1,436 ps and a 34-inverter chain at 1,406 ps, and no write happened.
      - The write pulse starts when the read word line falls and is ended by a write replica; the minimum clock period goes into the Liberty.
      - Not built yet (``regfile:case:rf2-write-pulse``); the pattern bench at five corners and the Liberty minimum period.
+
+Findings of the third review
+----------------------------
+
+The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in an extraction with wire resistance, and its clean-clone CI took 103 minutes held to two cores. The plan then changed its floorplan, its wiring rules and its time budget, and a review of those changes gave TR1 to TR5. TR1 is built. TR2 concerns the floorplan and TR3 to TR5 the wiring, neither of which is built yet, so their cases stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR1
+     - high
+     - A budget in seconds cannot hold with wire resistance. At 0.46 s an operating point, a compensated linearity run at tt takes about 28 s and the slowest case about 77 s, and a Monte Carlo sample walks about 36 loop steps by its own mismatch, which a start code predicted before the run does not shorten. The rows alone would need about 56 minutes on two cores.
+     - Budgets in operating points (30 a linearity run, 90 a trim run) and in the cost of one (0.3 s). The linearity bench computes each bank's start code from the element currents that it measures at mid-code and takes the ladder by superposition of its legs. Planted faults fail project rows at tt alone. The CI's time is itemised on two cores, and the sign-off moves to wire resistance only when a two-core CI holds it.
+     - Rows ``linearity_points`` (20 to 27 points over the 27 cases), ``linearity_points_mc`` (23 to 29 over 120 samples) and ``trim_points`` (87) of ``signoff run signoff/dac_adc10.toml``, whose eight planted faults, five of them on the rows at tt, took 213 s on two cores in the run of commit e7450ac. Single runs of the sign-off's decks, one core each, at tt, at fast, −40 °C, 1.98 V (the slowest case) and at Monte Carlo sample 1 at tt (codes 163, 177 and 135, farthest from mid-code), on both netlists (README, CI time). An operating point with wire resistance costs 0.42 to 0.62 s, over its 0.3 s (``adc10:bench:time-budget``). The clean-clone CI under ``taskset -c 0,1`` (README, CI time).
+   * - TR2
+     - high
+     - The floorplan's first budget (18,900 µm²) does not fit the present sizing. The trim strips need 35 columns (43 µm) of the field's height, and cells placed only under their own strips need bands of 22 and 28 µm, a box of about 21,000 µm².
+     - Cells spread over the full width in two bands of about 10 µm, trim columns budgeted by packing, and a sizer that rejects a candidate over 20,000 µm² by its drawn box.
+     - Not built yet (``dac_adc10:spec:area``).
+   * - TR3
+     - medium
+     - Wiring compensated at the typical case drifts. At fast, 125 °C, 1.62 V the body is 0.68 of nominal, so 146 Ω becomes 0.91% of the MSB instead of 0.61%, and the metals' coefficients add 8 to 47 Ω that neither the sizer nor ngspice shows. The range up would fall to 15.6 to 16.8 LSB.
+     - The sizer applies each layer's coefficients to the computed wiring at every case and sizes the range with them.
+     - Not built yet (``adc10:case:wire-resistance``).
+   * - TR4
+     - medium
+     - The extraction adds head contacts that the card may also hold. If the sizer leaves them out, its wiring is 26% to 50% low.
+     - The sizer counts the contacts as the extraction does, and the datasheet and this table state the silicon offset (about 0.8 LSB at the MSB, inside its range).
+     - Not built yet (``adc10:case:wire-resistance``).
+   * - TR5
+     - medium
+     - A 20% wiring tolerance is 29 Ω at the MSB, 0.63 LSB or 3.5 trim steps, while the calibrate check allows one step and the Verilog-A check 0.1 LSB. A model built from the sizing without the wiring is about 17 steps off.
+     - The calibrate module folds the extracted wire pieces into its network exactly, and the Verilog-A model takes the wiring from the extracted netlist.
+     - Not built yet (``adc10:case:wire-resistance``, ``adc10:view:verilog-a``).
