@@ -29,6 +29,38 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 
 `make test` is the test command that CI runs through `.ci/run`.
 
+## CI time
+
+CI may run on two cores, so each part of `make test` has a budget on two. The figures below come from one run of `.ci/run` on a clean clone of commit 5a8581b with an empty HOME, held to two cores (`taskset -c 0,1`). It ended green in 23 min 31 s of wall time, with 43.4 minutes of CPU time (2,432 s user and 172 s system).
+
+| Part | Budget | Time |
+|---|---|---|
+| Build, kit fits and sizing (compiling, `cumin matching`, `cumin devices`, the sizer, the views, the extraction, compiling the tests) | 5 min | 114 s |
+| Tests (`make test-unit`, 397 s), the extraction with wire resistance (9 s) and the listed misses (106 s) | 10 min | 512 s |
+| `signoff run signoff/dac_adc10.toml`: lock, rebuilt views and LEF | | 1 s |
+| the same run: DRC, LVS and extraction, 12 cells | | 8 s each, run together |
+| the same run: spec (27 cases of both benches and the array, 120 Monte Carlo samples) | | 492 s |
+| the same run: faults (8 planted faults, 5 of them on the rows at tt) | | 158 s |
+| `signoff run signoff/dac_adc10.toml` in all | 30 min | 651 s |
+| `signoff run signoff/regfile_8x8.toml` | 10 min | 133 s |
+| Whole CI | 60 min | 1,411 s |
+
+The cost of a sign-off run is the load of the models and the netlist plus its operating points. The table gives single runs of the sign-off's own decks, each on one core beside that CI run, on the capacitance-only netlist that the sign-off simulates (c) and on the netlist with wire resistance from `make extracted-rc` (rc, 8,920 wire resistors). The load is timed as a run of one operating point.
+
+| Run | Points (c, rc) | c | rc | Load (c, rc) | Per point (c, rc) |
+|---|---|---|---|---|---|
+| linearity, tt, 27 °C, 1.8 V | 23, 25 | 4.1 s | 12.6 s | 1.2 s, 2.3 s | 0.13 s, 0.43 s |
+| linearity, fast, −40 °C, 1.98 V (the slowest case) | 23, 25 | 4.9 s | 19.0 s | 1.9 s, 4.0 s | 0.14 s, 0.62 s |
+| linearity, Monte Carlo sample 1 at tt (codes farthest from mid-code) | 25, 26 | 3.9 s | 16.2 s | 1.2 s, 2.3 s | 0.11 s, 0.56 s |
+| linearity, Monte Carlo sample 22 at slow (the most points) | 29, 24 | 4.2 s | 13.0 s | 1.2 s, 2.3 s (taken at tt) | 0.11 s, 0.47 s |
+| trim, tt, 27 °C, 1.8 V | 87, 87 | 8.1 s | 38.7 s | 1.2 s, 2.3 s | 0.08 s, 0.42 s |
+| trim, fast, −40 °C, 1.98 V | 87, 87 | 15.2 s | 57.1 s | 1.9 s, 4.0 s | 0.15 s, 0.62 s |
+| trim, Monte Carlo sample 1 at tt | 87, 87 | 8.7 s | 38.9 s | 1.2 s, 2.3 s | 0.09 s, 0.42 s |
+
+On the rc netlist a point costs more than the plan's 0.3 s (open item `adc10:bench:time-budget`). Its matrix has 5,958 equations against 2,968, and below 0 °C every point starts by source stepping, with about three times the Newton iterations of a point at 27 °C.
+
+A test binary runs its tests on both cores, and the longest are array_rw_bench (88 s), calibrate_proof (106 s), linearity_bench (80 s) and trim_bench (77 s).
+
 ## What you need
 
 | Tool | Use |
