@@ -64,12 +64,12 @@ Findings of the first review
      - medium
      - The calibration loop has no exit at the code ends.
      - Stop at 0 and 255 with a saturation flag and pass = 0, and a 256-step bound.
-     - The bench's loop stops at 0 and 255 with a saturation flag and pass = 0 (test ``out_of_range_target_saturates`` and the behavioural cases in tests/linearity_bench.rs); the sizer's loop has the same exits (tests/sizer_cases.rs). The calibrate module's loop has the same exits and the bench's loop order: its tests run a hand-solved three-element network from mid-code, from both ends and with the target out of range in each direction (tests/calibrate.rs), and the case ``out_of_range`` saturates the MSB in the model and in the bench alike (tests/calibrate_proof.rs). The sign-inversion fault has both halves: ``calibration_sign`` in the bench fails ``spec:inl`` and ``calibration_sign_model`` in the calibrate module fails the hand-solved test.
+     - The bench's loop stops at 0 and 255 with a saturation flag and pass = 0 (test ``out_of_range_target_saturates`` and the behavioural cases in tests/linearity_bench.rs); the sizer's loop has the same exits (tests/sizer_cases.rs). The calibrate module's loop has the same exits and the bench's loop order: its tests run a hand-solved three-element network from mid-code, from both ends and with the target out of range in each direction (tests/calibrate.rs), and the case ``out_of_range`` saturates the MSB in the model and in the bench alike (tests/calibrate_proof.rs). The sign-inversion fault has both halves: ``calibration_sign`` in the bench fails ``spec:inl_tt`` (2.97 LSB at tt against 1 LSB in the faults run of ``signoff run signoff/dac_adc10.toml`` at commit e7450ac) and ``calibration_sign_model`` in the calibrate module fails the hand-solved test.
    * - DR11
      - medium
      - The trim-switch fault cannot fail trim_down, because code 0 opens every branch.
      - The fault fails spec:trim_up only.
-     - The patch ``tests/faults/trim_switch_min.patch`` draws each side of every trim gate as one transistor of the kit's minimum width (0.42 µm, rule difftap.2), and the patched DAC is still clean in DRC and LVS. The entry ``trim_switch_min_up`` fails spec:trim_up: in a spec run on the patched copy (``signoff run signoff/dac_adc10.toml --only spec``) the MSB range up fell to 13.6 to 15.0 LSB over the 27 cases, below the 16 LSB row. The entry ``trim_switch_min_step`` fails spec:trim_step with the same patch (2.6 to 3.5 LSB). An earlier patch drew one 2 µm finger a side, the smallest gate of the cell generator; the gates sit next to a rail (DR2), so the range up stayed at 17.8 LSB or more and that fault was not caught.
+     - The patch ``tests/faults/trim_switch_min.patch`` draws each side of every trim gate as one transistor of the kit's minimum width (0.42 µm, rule difftap.2), and the patched DAC is still clean in DRC and LVS. In a spec run on the patched copy (``signoff run signoff/dac_adc10.toml --only spec``) the MSB range up fell to 13.6 to 15.0 LSB over the 27 cases, below the 16 LSB row, and the largest step rose to 2.6 to 3.5 LSB. The entries ``trim_switch_min_up`` and ``trim_switch_min_step`` fail the same figures at tt alone, rows ``trim_up_tt`` (14.24 LSB) and ``trim_step_tt`` (2.93 LSB), in the faults run at commit e7450ac. An earlier patch drew one 2 µm finger a side, the smallest gate of the cell generator; the gates sit next to a rail (DR2), so the range up stayed at 17.8 LSB or more and that fault was not caught.
    * - DR12
      - medium
      - ngspice 45 drops the body temperature coefficient of res_xhigh_po, and a clean ``make`` would need sign-off output for the datasheet.
