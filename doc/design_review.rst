@@ -92,7 +92,7 @@ Each case was read against the plan. SR1 was simulated, and SR2 to SR4 concern t
    * - SR1
      - The always-on gates in the series units join nodes near VG = vdd/2, where a gate has little overdrive. A series gate of twice the leg switch's width measured 8.4 to 9.0 kΩ in the ladder at tt, 27 °C, 1.8 V, and 66 to 162 kΩ at ss, −40 °C, 1.62 V. The 31 to 32 step was then 0.61 LSB off at tt and 7.4 LSB off at ss. Moving the gates to the far end of each series unit gave 2.65 LSB at the 21 to 22 step at ss.
      - No switch in the series units. The termination keeps a copy of the leg switch. With leg switches of 0.5% of their leg at tt and no series gates, the 31 to 32 step was −0.098 LSB at tt and −0.114 LSB at ss, and those leg switches reached 0.64% at ss. Every element and leg switch is therefore held to at most 0.2% of its element at the worst corner, which the study did not simulate.
-     - The study decks ``benches/study/midrail_switch.sp`` and ``benches/study/ladder_series_switch.sp`` (run by ``make -C benches/study``; figures in ``benches/study/README.md``). The array is drawn without series switches. The 0.2% sizing is for the switch sizing, which is not built yet (``adc10:case:series-switch``).
+     - The study decks ``benches/study/midrail_switch.sp`` and ``benches/study/ladder_series_switch.sp`` (run by ``make -C benches/study``; figures in ``benches/study/README.md``). The array is drawn without series switches, and the sizer holds every element and leg switch within 0.2% of its element at all 27 cases. The linearity bench measures each ladder leg alone on the extracted DAC: over the 27 cases of ``signoff run signoff/dac_adc10.toml`` (the clean-clone CI run of commit 5a8581b) the ladder's worst carry step, from the legs' weights, is 0.033 LSB off at fast, 125 °C, 1.62 V, and each leg lies within 0.028 LSB of its binary weight. Under mismatch the worst carry step of the ladder is 0.26 LSB off (slow, sample 2).
    * - SR2
      - No bench compares the static outputs TQ0 to TQ2 with the stored words. An inverted, swapped or bit-reversed tap passes LVS and every locked row, and would drive the calibration loop to saturation.
      - TQn[i] equals stored bit i of word n. The pattern bench compares all 24 TQ bits with the expected words after every write and adds each mismatch to its error count.
