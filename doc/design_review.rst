@@ -214,7 +214,7 @@ The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in
      - medium
      - The extraction adds head contacts that the card may also hold. If the sizer leaves them out, its wiring is 26% to 50% low.
      - The sizer counts the contacts as the extraction does, and the datasheet and this table state the silicon offset (about 0.8 LSB at the MSB, inside its range).
-     - Not built yet (``adc10:case:wire-resistance``).
+     - Measured on the extraction with wire resistance (``make extracted-rc``), read from Magic's raw network in build/extracted_rc/logs. The kit's sky130A.tech makes the whole head of a res_xhigh_po strip an xpc terminal region, and the device runs between the two regions, so the extraction puts no licon resistance at a head. The 152 Ω a cut that the tech file gives pc and xpc appears only at transistor gate contacts. From the terminal the extraction has the head's li1, its mcon grid and its met1 pad, for example 14.6 Ω of li1 from the terminal of a 0.35 µm bank strip to its first mcon row. The card's head resistance (188.2 / (weff + 1.41) Ω, about 67 Ω at 1.41 µm) therefore holds the licon contacts once, and the silicon offset from the heads is zero. An earlier reading of 37.7 Ω as the four licons of a 1.41 µm head was the joint of two MSB R_C2 strips, most of it two 32 µm met1 risers. The computed wiring of each element, which must count the heads in the same way, is not built yet (``adc10:case:wire-resistance``).
    * - TR5
      - medium
      - A 20% wiring tolerance is 29 Ω at the MSB, 0.63 LSB or 3.5 trim steps, while the calibrate check allows one step and the Verilog-A check 0.1 LSB. A model built from the sizing without the wiring is about 17 steps off.
