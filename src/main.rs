@@ -24,7 +24,7 @@ const USAGE: &str = "usage:
   cumin regfile CONFIG [--out DIR] size and draw the register file's cells and array: GDS, LEF and SPICE
   cumin unit CONFIG [--out DIR]    print the sized unit resistor against the kit's model card
   cumin values CONFIG [--out DIR]  print the element values of the equations for the sized unit
-  cumin calibrate CONFIG [--corner NAME] [--sample N] [--netlist FILE] [--body-tc] [--out DIR]
+  cumin calibrate CONFIG [--corner NAME] [--temp C] [--vdd V] [--sample N] [--netlist FILE] [--body-tc] [--out DIR]
                                    calibration loop on the extracted DAC: DIR/CONFIG/calibration_NAME.toml
   cumin calibrate CONFIG --report CASES [--netlist FILE] [--out DIR]
                                    the model against the benches at every corner and case: DIR/CONFIG/calibration_CONFIG.md
@@ -268,6 +268,8 @@ fn build_regfile(config: &Config, out: &Path) -> Result<(), String> {
 struct CalibrateOptions {
     corner: Option<String>,
     sample: Option<u64>,
+    temp_c: Option<f64>,
+    vdd: Option<f64>,
     netlist: Option<PathBuf>,
     report: Option<PathBuf>,
     body_tc: bool,
@@ -285,6 +287,18 @@ fn calibrate_options(rest: &[String]) -> Result<CalibrateOptions, String> {
                 let text = value()?;
                 options.sample = Some(text.parse().map_err(|_| format!("--sample {text} is not a sample number"))?);
             }
+            "--temp" | "--vdd" => {
+                let text = value()?;
+                let number: f64 = text.parse().map_err(|_| format!("{} {text} is not a number", rest[k]))?;
+                if !number.is_finite() {
+                    return Err(format!("{} {text} is not a finite number", rest[k]));
+                }
+                if rest[k] == "--temp" {
+                    options.temp_c = Some(number);
+                } else {
+                    options.vdd = Some(number);
+                }
+            }
             "--netlist" => options.netlist = Some(PathBuf::from(value()?)),
             "--report" => options.report = Some(PathBuf::from(value()?)),
             "--out" => options.out = Some(PathBuf::from(value()?)),
@@ -297,8 +311,12 @@ fn calibrate_options(rest: &[String]) -> Result<CalibrateOptions, String> {
         }
         k += 2;
     }
-    if options.report.is_some() && (options.corner.is_some() || options.sample.is_some() || options.body_tc) {
-        return Err("--report runs every corner and case, so it takes no --corner, --sample or --body-tc".into());
+    let single = options.corner.is_some() || options.sample.is_some() || options.body_tc || options.temp_c.is_some() || options.vdd.is_some();
+    if options.report.is_some() && single {
+        return Err("--report runs every corner and case, so it takes no --corner, --sample, --temp, --vdd or --body-tc".into());
+    }
+    if options.vdd.is_some_and(|v| v <= 0.0) {
+        return Err("--vdd must be a supply above 0 V".into());
     }
     Ok(options)
 }
@@ -349,7 +367,9 @@ fn calibrate(config: &Config, rest: &[String]) -> Result<(), String> {
 
     // One corner, perhaps one sample
     let corner = options.corner.clone().unwrap_or_else(|| "tt".to_string());
-    let case = calibrate::corner_case(name, &corner).map_err(|e| e.to_string())?;
+    let mut case = calibrate::corner_case(name, &corner).map_err(|e| e.to_string())?;
+    case.temp_c = options.temp_c.unwrap_or(case.temp_c);
+    case.vdd = options.vdd.unwrap_or(case.vdd);
     let (text, netlist) = calibrate::read_netlist(&netlist_path, &cell, &dir).map_err(|e| e.to_string())?;
     let setup = calibrate::Setup {
         case,
@@ -359,7 +379,12 @@ fn calibrate(config: &Config, rest: &[String]) -> Result<(), String> {
         netlist,
         body_tc: options.body_tc,
     };
-    let stem = calibrate::prediction_name(&corner, options.sample);
+    let label = if options.temp_c.is_some() || options.vdd.is_some() {
+        format!("{corner}_{}C_{}V", setup.case.temp_c, setup.case.vdd)
+    } else {
+        corner.clone()
+    };
+    let stem = calibrate::prediction_name(&label, options.sample);
     let folder = dir.join("calibration").join(stem.trim_end_matches(".toml"));
     let prediction = calibrate::run(&setup, &pdk_root, &folder).map_err(|e| e.to_string())?;
     let c = &prediction.calibration;

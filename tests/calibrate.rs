@@ -576,3 +576,58 @@ fn trim_steps_and_falls_at_every_case() {
     }
     progress("every_case", &format!("27 cases; the MSB's largest step is {:.4} LSB at {}", worst.0, worst.1));
 }
+
+// The command's case options: a case given by temperature and supply equals the
+// corner's own case, and a garbled or misplaced value is refused
+#[test]
+fn case_options_of_the_command() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("calibrate/case_options");
+    let _ = fs::remove_dir_all(&out);
+    fs::create_dir_all(out.join("adc10")).unwrap();
+    for file in fs::read_dir(root.join("build/adc10")).expect("run make views first") {
+        let path = file.unwrap().path();
+        if path.extension().is_some_and(|e| e == "spice") {
+            fs::copy(&path, out.join("adc10").join(path.file_name().unwrap())).unwrap();
+        }
+    }
+    let run = |args: &[&str]| {
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_cumin"))
+            .arg("calibrate")
+            .arg("adc10")
+            .arg("--out")
+            .arg(&out)
+            .args(args)
+            .current_dir(root)
+            .output()
+            .expect("cumin runs");
+        (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    };
+
+    // Refuse garbled and misplaced values
+    for (args, says) in [
+        (vec!["--temp", "hot"], "--temp hot is not a number"),
+        (vec!["--vdd", "inf"], "--vdd inf is not a finite number"),
+        (vec!["--vdd", "-1.8"], "--vdd must be a supply above 0 V"),
+        (vec!["--temp"], "--temp needs a value"),
+        (vec!["--report", "tests/cases/calibration", "--temp", "125"], "takes no --corner, --sample, --temp, --vdd or --body-tc"),
+    ] {
+        let (ok, error) = run(&args);
+        eprintln!("calibrate {args:?}: {}", error.trim());
+        assert!(!ok && error.contains(says), "{args:?}: {error}");
+    }
+
+    // Run the slow corner by name, then by its own temperature and supply
+    let (ok, error) = run(&["--corner", "slow"]);
+    assert!(ok, "{error}");
+    let (ok, error) = run(&["--corner", "slow", "--temp", "125", "--vdd", "1.62"]);
+    assert!(ok, "{error}");
+    let figures = |name: &str| {
+        let text = fs::read_to_string(out.join("adc10").join(name)).unwrap_or_else(|e| panic!("{name}: {e}"));
+        text[text.find("[loop]").expect("a loop section")..].to_string()
+    };
+    let by_name = figures("calibration_slow.toml");
+    let by_case = figures("calibration_slow_125C_1.62V.toml");
+    eprintln!("slow by name and by case: {} lines each", by_name.lines().count());
+    assert_eq!(by_name, by_case);
+}
