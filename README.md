@@ -21,7 +21,7 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `cumin trim adc10` | build/adc10/dac_adc10_trim.* | the trim block |
 | `cumin dac adc10` | build/adc10/dac_adc10.* | the whole DAC |
 
-`cumin calibrate adc10 [--corner NAME] [--sample N]` runs the calibration model on the extracted DAC at one corner of the specification (tt by default), or on one Monte Carlo sample there, and writes `build/adc10/calibration_NAME.toml` (see Calibration model below). `make calibration` runs it at tt, slow and fast, and `make calibration-report` sets the model and the sizer beside the benches at every corner and case and copies the generated report into `doc/`.
+`cumin calibrate adc10 [--corner NAME] [--temp C] [--vdd V] [--sample N] [--body-tc]` runs the calibration model on the extracted DAC at one corner of the specification (tt by default), at another temperature or supply of that corner if you give them, or on one Monte Carlo sample there, and writes `build/adc10/calibration_NAME.toml` (see Calibration model below). `make calibration` runs it at tt, slow and fast, and `make calibration-report` sets the model and the sizer beside the benches at every corner and case and copies the generated report into `doc/`.
 
 `make extracted-rc` extracts the DAC with wire resistance into `build/extracted_rc/`, which the sign-off's capacitance-only extraction leaves out; the effect of that wiring and why the sign-off does not hold it stand in the open items (row `adc10:case:wire-resistance`).
 
