@@ -82,8 +82,8 @@ calibration-report: extracted
 	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --out $(BUILD)
 	cp $(BUILD)/$(CONFIG)/calibration_$(CONFIG).md doc/
 
-# The other tests read the kit data, the sizing, the views and the extracted netlist under build/
-test-unit: test-equations views extracted
+# The other tests read the kit data, the sizing, the views and both extracted netlists under build/
+test-unit: test-equations views extracted extracted-rc
 	$(CARGO) test --release --locked
 
 # Sign-off of each configuration; OPEN and PASS exit 0, FAIL and ERROR do not

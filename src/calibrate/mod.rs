@@ -4,6 +4,7 @@ pub mod netlist;
 pub mod network;
 pub mod proof;
 pub mod sim;
+pub mod wiring;
 
 use std::cell::RefCell;
 use std::fmt;

@@ -544,7 +544,7 @@ fn stamp(matrix: &mut [f64], rhs: &mut [f64], n: usize, ends: [Node; 2], g: f64)
 }
 
 /// Dense solve with partial pivoting
-fn lu_solve(mut a: Vec<f64>, mut b: Vec<f64>, n: usize) -> Result<Vec<f64>, CalibrateError> {
+pub(super) fn lu_solve(mut a: Vec<f64>, mut b: Vec<f64>, n: usize) -> Result<Vec<f64>, CalibrateError> {
     for col in 0..n {
         let pivot = (col..n).max_by(|&i, &j| a[i * n + col].abs().total_cmp(&a[j * n + col].abs())).unwrap();
         if !(a[pivot * n + col].abs() > 0.0) {
