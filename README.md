@@ -31,19 +31,19 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 
 ## CI time
 
-CI may run on two cores, so each part of `make test` has a budget on two. The figures below come from one run of `.ci/run` on a clean clone of commit 5a8581b with an empty HOME, held to two cores (`taskset -c 0,1`). It ended green in 23 min 31 s of wall time, with 43.4 minutes of CPU time (2,432 s user and 172 s system).
+CI may run on two cores, so each part of `make test` has a budget on two. The figures below come from one run of `.ci/run` on a clean clone of commit 06ca90f with an empty HOME, held to two cores (`taskset -c 0,1`). It ended green in 21 min 37 s of wall time, with 39.6 minutes of CPU time (2,201 s user and 173 s system).
 
 | Part | Budget | Time |
 |---|---|---|
-| Build, kit fits and sizing (compiling, `cumin matching`, `cumin devices`, the sizer, the views, the extraction, compiling the tests) | 5 min | 114 s |
-| Tests (`make test-unit`, 397 s), the extraction with wire resistance (9 s) and the listed misses (106 s) | 10 min | 512 s |
+| Build, kit fits and sizing (compiling, `cumin matching`, `cumin devices`, the sizer, the views, both extractions, compiling the tests) | 5 min | 116 s |
+| Tests (`make test-unit`, 365 s), the listed misses and the ring check (97 s) | 10 min | 462 s |
 | `signoff run signoff/dac_adc10.toml`: lock, rebuilt views and LEF | | 1 s |
-| the same run: DRC, LVS and extraction, 12 cells | | 8 s each, run together |
-| the same run: spec (27 cases of both benches and the array, 120 Monte Carlo samples) | | 492 s |
-| the same run: faults (8 planted faults, 5 of them on the rows at tt) | | 158 s |
-| `signoff run signoff/dac_adc10.toml` in all | 30 min | 651 s |
-| `signoff run signoff/regfile_8x8.toml` | 10 min | 133 s |
-| Whole CI | 60 min | 1,411 s |
+| the same run: DRC, LVS and extraction, 12 cells | | 7 to 9 s each, run together |
+| the same run: spec (27 cases of both benches and the array, 120 Monte Carlo samples) | | 452 s |
+| the same run: faults (8 planted faults, 5 of them on the rows at tt) | | 156 s |
+| `signoff run signoff/dac_adc10.toml` in all | 30 min | 608 s |
+| `signoff run signoff/regfile_8x8.toml` | 10 min | 111 s |
+| Whole CI | 60 min | 1,297 s |
 
 The cost of a sign-off run is the load of the models and the netlist plus its operating points. The table gives single runs of the sign-off's own decks, each on one core beside that CI run, on the capacitance-only netlist that the sign-off simulates (c) and on the netlist with wire resistance from `make extracted-rc` (rc, 8,920 wire resistors). The load is timed as a run of one operating point.
 
@@ -59,7 +59,7 @@ The cost of a sign-off run is the load of the models and the netlist plus its op
 
 On the rc netlist a point costs more than the plan's 0.3 s (open item `adc10:bench:time-budget`). Its matrix has 5,958 equations against 2,968, and below 0 °C every point starts by source stepping, with about three times the Newton iterations of a point at 27 °C.
 
-A test binary runs its tests on both cores, and the longest are array_rw_bench (88 s), calibrate_proof (106 s), linearity_bench (80 s) and trim_bench (77 s).
+A test binary runs its tests on both cores, and the longest are array_rw_bench (81 s), calibrate_proof (99 s), linearity_bench (76 s) and trim_bench (61 s).
 
 ## What you need
 
