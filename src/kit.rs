@@ -297,6 +297,154 @@ impl XhighCard {
     }
 }
 
+/// Interconnect layer or cut in series with a drawn wire
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum WireLayer {
+    Li1,
+    Met1,
+    Met2,
+    Met3,
+    Met4,
+    /// li1 to met1
+    Mcon,
+    /// met1 to met2
+    Via1,
+    /// met2 to met3
+    Via2,
+    /// met3 to met4
+    Via3,
+}
+
+impl WireLayer {
+    pub const ALL: [WireLayer; 9] = [
+        WireLayer::Li1,
+        WireLayer::Met1,
+        WireLayer::Met2,
+        WireLayer::Met3,
+        WireLayer::Met4,
+        WireLayer::Mcon,
+        WireLayer::Via1,
+        WireLayer::Via2,
+        WireLayer::Via3,
+    ];
+
+    /// Model, coefficient parameters and value parameter of the kit's card
+    fn card_names(self) -> (&'static str, &'static str, &'static str, &'static str) {
+        match self {
+            WireLayer::Li1 => ("sky130_fd_pr__res_generic_l1", "tc1rl1", "tc2rl1", "sw_rl1"),
+            WireLayer::Met1 => (
+                "sky130_fd_pr__res_generic_m1",
+                "tc1sky130_fd_pr__res_generic_m1",
+                "tc2sky130_fd_pr__res_generic_m1",
+                "sw_sky130_fd_pr__res_generic_m1_rs",
+            ),
+            WireLayer::Met2 => (
+                "sky130_fd_pr__res_generic_m2",
+                "tc1sky130_fd_pr__res_generic_m2",
+                "tc2sky130_fd_pr__res_generic_m2",
+                "sw_sky130_fd_pr__res_generic_m2_rs",
+            ),
+            WireLayer::Met3 => (
+                "sky130_fd_pr__res_generic_m3",
+                "tc1sky130_fd_pr__res_generic_m3",
+                "tc2sky130_fd_pr__res_generic_m3",
+                "sw_sky130_fd_pr__res_generic_m3_rs",
+            ),
+            WireLayer::Met4 => (
+                "sky130_fd_pr__res_generic_m4",
+                "tc1sky130_fd_pr__res_generic_m4",
+                "tc2sky130_fd_pr__res_generic_m4",
+                "sw_sky130_fd_pr__res_generic_m4_rs",
+            ),
+            WireLayer::Mcon => ("mrcl1", "tc1rcl1", "tc2rcl1", "sw_rcl1"),
+            WireLayer::Via1 => ("mrcvia", "tc1rvia", "tc2rvia", "sw_rcvia"),
+            WireLayer::Via2 => ("mrcvia2", "tc1rvia2", "tc2rvia2", "sw_rcvia2"),
+            WireLayer::Via3 => ("mrcvia3", "tc1rvia3", "tc2rvia3", "sw_rcvia3"),
+        }
+    }
+
+    /// Whether the value is per cut rather than per square
+    pub fn is_cut(self) -> bool {
+        matches!(self, WireLayer::Mcon | WireLayer::Via1 | WireLayer::Via2 | WireLayer::Via3)
+    }
+}
+
+/// One layer's value from the kit's interconnect card
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct WireValue {
+    /// Ohms per square, or per cut, at tref_c and this card's corner
+    pub ohm: f64,
+    pub tc1: f64,
+    pub tc2: f64,
+    pub tref_c: f64,
+}
+
+impl WireValue {
+    /// Ohms per square or per cut at a temperature
+    pub fn ohm_at(&self, temp_c: f64) -> f64 {
+        let dt = temp_c - self.tref_c;
+        self.ohm * (1.0 + self.tc1 * dt + self.tc2 * dt * dt)
+    }
+}
+
+/// The kit's interconnect card at one resistor corner: li1, met1 to met4 and their cuts
+#[derive(Clone, Debug, PartialEq)]
+pub struct WireCard {
+    pub values: Vec<(WireLayer, WireValue)>,
+}
+
+impl WireCard {
+    pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<WireCard, KitError> {
+        let dir = XhighCard::model_dir(pdk_root);
+        let models = read_text(&dir.join("models_resistors.spice"))?;
+        let params = read_text(&dir.join(corner.file()))?;
+        WireCard::parse(&models, &params)
+    }
+
+    /// Parse the card from the text of the model and parameter files
+    pub fn parse(models: &str, params: &str) -> Result<WireCard, KitError> {
+        let mut values = Vec::new();
+        for layer in WireLayer::ALL {
+            let (model, tc1, tc2, value) = layer.card_names();
+
+            // Check that the model reads these parameters, and take its reference temperature
+            let form = if layer.is_cut() {
+                format!(".model{model}rtc1={{{tc1}}}tc2={{{tc2}}}res={{{}}}", value.trim_start_matches("sw_"))
+            } else {
+                format!(".model{model}rtc1={{{tc1}}}tc2={{{tc2}}}rsh={{{value}}}")
+            };
+            let tref = read_tref(models, &form, model)?;
+            let tc1 = find_pattern(models, &format!(".param{tc1}=#"), &format!("{model} tc1"))?[0];
+            let tc2 = find_pattern(models, &format!(".param{tc2}=#"), &format!("{model} tc2"))?[0];
+            let ohm = find_pattern(params, &format!(".param{value}={{#+corner_factor*#}}"), &format!("{model} value"))?;
+            let value = WireValue { ohm: ohm[0] + ohm[1], tc1, tc2, tref_c: tref };
+            if !(value.ohm > 0.0) {
+                return Err(KitError(format!("{model}: {} ohm is not a resistance", value.ohm)));
+            }
+            values.push((layer, value));
+        }
+        Ok(WireCard { values })
+    }
+
+    pub fn value(&self, layer: WireLayer) -> WireValue {
+        self.values.iter().find(|(l, _)| *l == layer).map(|(_, v)| *v).expect("every layer is read")
+    }
+}
+
+/// Reference temperature at the end of a model line of the given form
+fn read_tref(models: &str, form: &str, model: &str) -> Result<f64, KitError> {
+    let lines: Vec<String> = models
+        .lines()
+        .map(|line| line.chars().filter(|c| !c.is_whitespace()).collect::<String>())
+        .filter(|line| line.starts_with(form))
+        .collect();
+    let [line] = &lines[..] else {
+        return Err(KitError(format!("{model} model: {} lines of the form '{form}'", lines.len())));
+    };
+    let tref = line.rsplit_once("tref=").map(|(_, t)| t).ok_or_else(|| KitError(format!("{model} model: no tref")))?;
+    tref.parse().map_err(|_| KitError(format!("{model} model: tref {tref:?} is not a number")))
+}
+
 fn read_text(path: &Path) -> Result<String, KitError> {
     std::fs::read_to_string(path).map_err(|e| KitError(format!("cannot read {}: {e}", path.display())))
 }

@@ -1,8 +1,8 @@
-// Model card of res_xhigh_po
+// Model cards of res_xhigh_po and of the interconnect
 
 use std::path::Path;
 
-use cumin_ladder::kit::{self, ResCorner, XhighCard};
+use cumin_ladder::kit::{self, ResCorner, WireCard, WireLayer, XhighCard};
 use cumin_ladder::spec::XhighWidth;
 
 const MODELS: &str = "\
@@ -157,4 +157,104 @@ fn pattern_reads_signed_and_exponent_numbers() {
     let values = kit::find_pattern("x = {-1.5e-3+y*-300.0} + z", "x={#+y*#}", "test").unwrap();
     assert_eq!(values, vec![-1.5e-3, -300.0]);
     assert!(kit::find_pattern("x = {+y*3}", "x={#+y*#}", "test").is_err());
+}
+
+// Interconnect card, as the kit writes it
+const WIRE_MODELS: &str = "\
+.param   tc1rl1=   6.045e-4
+.param   tc2rl1=  -3.693e-7
+.param   tc1sky130_fd_pr__res_generic_m1=   3.179e-3
+.param   tc2sky130_fd_pr__res_generic_m1=   3.094e-7
+.param   tc1sky130_fd_pr__res_generic_m2=   3.161e-3
+.param   tc2sky130_fd_pr__res_generic_m2=  -7.272e-7
+.param   tc1sky130_fd_pr__res_generic_m3=   3.424e-3
+.param   tc2sky130_fd_pr__res_generic_m3=  -7.739e-7
+.param   tc1sky130_fd_pr__res_generic_m4=   3.424e-3
+.param   tc2sky130_fd_pr__res_generic_m4=  -7.739e-7
+.param   tc1rcl1=  1.067e-3
+.param   tc2rcl1= -5.324e-6
+.param   tc1rvia=  1.081e-3
+.param   tc2rvia= -1.903e-7
+.param   tc1rvia2= 2.366e-3
+.param   tc2rvia2=-1.025e-5
+.param   tc1rvia3= 2.366e-3
+.param   tc2rvia3=-1.025e-5
+.model sky130_fd_pr__res_generic_l1 r tc1 = {tc1rl1} tc2 = {tc2rl1} rsh = {sw_rl1} dw = {\"-sw_rl1_dw/2-li_dw/2\"} tref = 30
+.model sky130_fd_pr__res_generic_m1 r tc1 = {tc1sky130_fd_pr__res_generic_m1} tc2 = {tc2sky130_fd_pr__res_generic_m1} rsh = {sw_sky130_fd_pr__res_generic_m1_rs} dw = {\"-sw_m1_dw/2-m1_dw/2\"} tref = 30
+.model sky130_fd_pr__res_generic_m2 r tc1 = {tc1sky130_fd_pr__res_generic_m2} tc2 = {tc2sky130_fd_pr__res_generic_m2} rsh = {sw_sky130_fd_pr__res_generic_m2_rs} dw = {\"-sw_m2_dw/2-m2_dw/2\"} tref = 30
+.model sky130_fd_pr__res_generic_m3 r tc1 = {tc1sky130_fd_pr__res_generic_m3} tc2 = {tc2sky130_fd_pr__res_generic_m3} rsh = {sw_sky130_fd_pr__res_generic_m3_rs} dw = {\"-sw_m3_dw/2-m3_dw/2\"} tref = 30
+.model sky130_fd_pr__res_generic_m4 r tc1 = {tc1sky130_fd_pr__res_generic_m4} tc2 = {tc2sky130_fd_pr__res_generic_m4} rsh = {sw_sky130_fd_pr__res_generic_m4_rs} dw = {\"-sw_m4_dw/2-m4_dw/2\"} tref = 30
+.model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30
+.model mrcvia r tc1 = {tc1rvia} tc2 = {tc2rvia} res = {rcvia} tref = 30
+.model mrcvia2 r tc1 = {tc1rvia2} tc2 = {tc2rvia2} res = {rcvia2} tref = 30
+.model mrcvia3 r tc1 = {tc1rvia3} tc2 = {tc2rvia3} res = {rcvia3} tref = 30
+";
+const WIRE_PARAMS: &str = "\
+.param sw_sky130_fd_pr__res_generic_m1_rs = {0.124+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+.param sw_sky130_fd_pr__res_generic_m2_rs = {0.124+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+.param sw_sky130_fd_pr__res_generic_m3_rs = {0.046+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+.param sw_sky130_fd_pr__res_generic_m4_rs = {0.046+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+.param sw_rcvia = {4.5+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.26,1))
+.param sw_rcvia2 = {3.41+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.21,1))
+.param sw_rcvia3 = {3.41+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.21,1))
+.param sw_rcl1 = {9.3+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.39,1))
+.param sw_rl1 = {12.3+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+";
+
+#[test]
+fn wire_card_from_the_kit() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let nominal = WireCard::read(Path::new(&root), ResCorner::Nominal).unwrap();
+    let high = WireCard::read(Path::new(&root), ResCorner::High).unwrap();
+    let low = WireCard::read(Path::new(&root), ResCorner::Low).unwrap();
+    for layer in WireLayer::ALL {
+        let (n, h, l) = (nominal.value(layer), high.value(layer), low.value(layer));
+        println!("wire card {layer:?}: {} (low {}, high {}) ohm {}, tc1 {:e}, tc2 {:e}, tref {} C",
+            n.ohm, l.ohm, h.ohm, if layer.is_cut() { "a cut" } else { "a square" }, n.tc1, n.tc2, n.tref_c);
+        assert!(l.ohm < n.ohm && n.ohm < h.ohm, "{layer:?}");
+        assert_eq!((n.tc1, n.tc2, n.tref_c), (h.tc1, h.tc2, h.tref_c));
+    }
+
+    // Values written in the kit's files
+    let text = WireCard::parse(WIRE_MODELS, WIRE_PARAMS).unwrap();
+    assert_eq!(nominal, text);
+    assert_eq!(nominal.value(WireLayer::Met1).ohm, 0.124);
+    assert_eq!(nominal.value(WireLayer::Via2).ohm, 3.41);
+    assert_eq!(nominal.value(WireLayer::Mcon).tc1, 1.067e-3);
+    assert!((high.value(WireLayer::Via1).ohm - (4.5 + 7.35)).abs() < 1e-12);
+}
+
+// Hand figures: met1 at 125 C is 0.124 (1 + 3.179e-3 x 95 + 3.094e-7 x 95^2) =
+// 0.124 (1 + 0.302005 + 0.00279234) = 0.124 x 1.30479734 = 0.16179487 ohm a square,
+// and at -40 C 0.124 (1 - 0.22253 + 0.00151606) = 0.124 x 0.77898606 = 0.09659427;
+// a via2 cut at 125 C is 3.41 (1 + 0.22477 - 0.09250625) = 3.41 x 1.13226375
+// = 3.86101939 ohm
+#[test]
+fn wire_temperature_against_a_hand_calculation() {
+    let card = WireCard::parse(WIRE_MODELS, WIRE_PARAMS).unwrap();
+    for (layer, temp, hand) in [(WireLayer::Met1, 125.0, 0.16179487), (WireLayer::Met1, -40.0, 0.09659427), (WireLayer::Via2, 125.0, 3.86101939)] {
+        let got = card.value(layer).ohm_at(temp);
+        println!("wire {layer:?} at {temp} C: {got:.8} ohm against {hand}");
+        assert!((got / hand - 1.0).abs() < 1e-7, "{layer:?} at {temp}: {got}");
+    }
+    assert_eq!(card.value(WireLayer::Met3).ohm_at(30.0), 0.046);
+}
+
+#[test]
+fn garbled_wire_card_is_refused() {
+    let cases = [
+        ("value missing", WIRE_MODELS.to_string(), WIRE_PARAMS.replace(".param sw_rcvia = ", ".param sw_rcvx = "), "mrcvia value"),
+        ("value not a number", WIRE_MODELS.to_string(), WIRE_PARAMS.replace("{0.046+corner", "{abc+corner"), "res_generic_m3 value"),
+        ("value below zero", WIRE_MODELS.to_string(), WIRE_PARAMS.replace("{12.3+corner", "{-12.3+corner"), "not a resistance"),
+        ("other coefficient", WIRE_MODELS.replace("tc1 = {tc1sky130_fd_pr__res_generic_m2}", "tc1 = {tc1sky130_fd_pr__res_generic_m1}"), WIRE_PARAMS.to_string(), "res_generic_m2 model"),
+        ("coefficient missing", WIRE_MODELS.replace(".param   tc2rvia2=-1.025e-5\n", ""), WIRE_PARAMS.to_string(), "mrcvia2 tc2"),
+        ("tref garbled", WIRE_MODELS.replace("res = {rcl1} tref = 30", "res = {rcl1} tref = warm"), WIRE_PARAMS.to_string(), "tref \"warm\""),
+        ("model twice", format!("{WIRE_MODELS}.model mrcvia3 r tc1 = {{tc1rvia3}} tc2 = {{tc2rvia3}} res = {{rcvia3}} tref = 25\n"), WIRE_PARAMS.to_string(), "2 lines"),
+    ];
+    for (case, models, params, says) in cases {
+        let error = WireCard::parse(&models, &params).unwrap_err().to_string();
+        println!("wire card {case}: {error}");
+        assert!(error.contains(says), "{case}: {error}");
+    }
+    assert!(WireCard::read(Path::new("/nonexistent/nokit"), ResCorner::Nominal).unwrap_err().to_string().contains("cannot read"));
 }
