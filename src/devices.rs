@@ -306,11 +306,6 @@ impl DeviceTable {
     }
 }
 
-/// Model lines of the kit's section for a process
-fn library_line(pdk_root: &Path, process: &str) -> Result<String, DeviceError> {
-    Ok(ngspice::kit_section(pdk_root, process)?)
-}
-
 /// Refuse a finger width that is not a finite positive number of um
 fn check_finger_width(finger_w_um: f64) -> Result<(), DeviceError> {
     if finger_w_um.is_finite() && finger_w_um > 0.0 {
@@ -518,7 +513,7 @@ pub fn characterise_with(
     // Check the kit before the first run
     let mut lines = Vec::new();
     for group in &groups {
-        lines.push(library_line(pdk_root, &group[0].process)?);
+        lines.push(ngspice::kit_section(pdk_root, &group[0].process)?);
     }
 
     let mut rows = Vec::new();
@@ -563,7 +558,7 @@ pub fn gate_on_resistance_op(
     }
     check_finger_width(finger_w_um)?;
     check_case(case)?;
-    let line = library_line(pdk_root, &case.process)?;
+    let line = ngspice::kit_section(pdk_root, &case.process)?;
     let (upper, lower) = position.terminals(case.vdd);
     let w_n = f64::from(n_fingers) * finger_w_um;
     let w_p = f64::from(p_fingers) * finger_w_um;

@@ -101,9 +101,7 @@ impl XhighCard {
 
     /// Read the card from a kit folder
     pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<XhighCard, KitError> {
-        let dir = XhighCard::model_dir(pdk_root);
-        let models = read_text(&dir.join("models_resistors.spice"))?;
-        let params = read_text(&dir.join(corner.file()))?;
+        let (models, params) = resistor_files(pdk_root, corner)?;
         XhighCard::parse(&models, &params)
     }
 
@@ -395,9 +393,7 @@ pub struct WireCard {
 
 impl WireCard {
     pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<WireCard, KitError> {
-        let dir = XhighCard::model_dir(pdk_root);
-        let models = read_text(&dir.join("models_resistors.spice"))?;
-        let params = read_text(&dir.join(corner.file()))?;
+        let (models, params) = resistor_files(pdk_root, corner)?;
         WireCard::parse(&models, &params)
     }
 
@@ -443,6 +439,12 @@ fn read_tref(models: &str, form: &str, model: &str) -> Result<f64, KitError> {
     };
     let tref = line.rsplit_once("tref=").map(|(_, t)| t).ok_or_else(|| KitError(format!("{model} model: no tref")))?;
     tref.parse().map_err(|_| KitError(format!("{model} model: tref {tref:?} is not a number")))
+}
+
+/// Text of the kit's resistor models and of its parameters at a resistor corner
+fn resistor_files(pdk_root: &Path, corner: ResCorner) -> Result<(String, String), KitError> {
+    let dir = XhighCard::model_dir(pdk_root);
+    Ok((read_text(&dir.join("models_resistors.spice"))?, read_text(&dir.join(corner.file()))?))
 }
 
 fn read_text(path: &Path) -> Result<String, KitError> {
