@@ -28,16 +28,6 @@ pub fn config() -> Config {
                 yield_chance: 0.99,
                 samples: 4000,
                 seed: 1,
-                // No wire allowance yet. The drawn DAC extracted with wire resistance shows
-                // about 146, 210 and 290 ohm in series with MSB, MSB-1 and MSB-2 at tt, 27 C,
-                // 1.8 V (listed miss wire_allowance_against_the_rc_extraction in
-                // tests/trim_bench.rs). Drawing R_C1 short by them was tried: the wider
-                // range that fixed wiring needs at the corners took the DAC to 33,110 um2,
-                // and the sign-off, whose extraction holds capacitance only, then sees every
-                // trimmed element that much stronger (MSB range up 25.7 LSB at tt), so that
-                // by estimate (not run) the trim-switch fault would no longer fail its row.
-                // See adc10:case:wire-resistance.
-                wire_ohm: &[0.0, 0.0, 0.0],
             },
         },
         regfile: RegfileSpec {

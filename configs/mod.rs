@@ -20,7 +20,6 @@ pub const NAMES: &[&str] = &["adc10"];
 pub fn msb_only(spec: &DacSpec) -> DacSpec {
     let mut study = spec.clone();
     study.trimmed_elements = 1;
-    study.sizing.wire_ohm = &spec.sizing.wire_ohm[..spec.sizing.wire_ohm.len().min(1)];
     study.sizing.unit_last_ohm = 1.5e6;
     study.sizing.unit_step_ohm = 50e3;
     study

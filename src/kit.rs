@@ -296,7 +296,8 @@ impl XhighCard {
 }
 
 /// Interconnect layer or cut in series with a drawn wire
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
+#[serde(rename_all = "lowercase")]
 pub enum WireLayer {
     Li1,
     Met1,
@@ -361,6 +362,11 @@ impl WireLayer {
         }
     }
 
+    /// Position in `ALL`
+    pub fn index(self) -> usize {
+        WireLayer::ALL.iter().position(|&l| l == self).expect("every layer is in ALL")
+    }
+
     /// Whether the value is per cut rather than per square
     pub fn is_cut(self) -> bool {
         matches!(self, WireLayer::Mcon | WireLayer::Via1 | WireLayer::Via2 | WireLayer::Via3)
@@ -392,6 +398,13 @@ pub struct WireCard {
 }
 
 impl WireCard {
+    pub fn from_env(corner: ResCorner) -> Result<WireCard, KitError> {
+        let root = std::env::var_os("PDK_ROOT")
+            .filter(|v| !v.is_empty())
+            .ok_or_else(|| KitError("PDK_ROOT is not set".into()))?;
+        WireCard::read(Path::new(&root), corner)
+    }
+
     pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<WireCard, KitError> {
         let (models, params) = resistor_files(pdk_root, corner)?;
         WireCard::parse(&models, &params)

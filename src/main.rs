@@ -109,19 +109,19 @@ fn size(config: &Config, out: &Path) -> Result<(), String> {
 
     // Configuration as specified
     println!("== {} with {} trimmed elements", config.dac.name, config.dac.trimmed_elements);
-    let sizer = Sizer { spec: &config.dac, limits: &limits, corners: &corners, kit: &kit };
+    let sizer = Sizer { spec: &config.dac, limits: &limits, corners: &corners, kit: &kit, wiring: None };
     let sizing = sizer.size(&mut progress)?;
 
     // Study: the same converter with the MSB trimmed alone
     let study_spec = configs::msb_only(&config.dac);
     println!("== {} with the MSB trimmed alone", config.dac.name);
-    let study = Sizer { spec: &study_spec, limits: &limits, corners: &corners, kit: &kit };
+    let study = Sizer { spec: &study_spec, limits: &limits, corners: &corners, kit: &kit, wiring: None };
     let msb_only = study.size(&mut progress)?;
 
     // Study: the plan's step target at the same unit
     let mut step_spec = config.dac.clone();
     step_spec.sizing.step_lsb = 0.2;
-    let step_sizer = Sizer { spec: &step_spec, limits: &limits, corners: &corners, kit: &kit };
+    let step_sizer = Sizer { spec: &step_spec, limits: &limits, corners: &corners, kit: &kit, wiring: None };
     let step_design = step_sizer.design(sizing.design.unit_ohm, sizing.design.trim_rows)?;
     let step_study = report::StepStudy {
         step_lsb: step_spec.sizing.step_lsb,

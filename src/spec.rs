@@ -82,12 +82,6 @@ pub struct SizingTargets {
     pub yield_chance: f64,
     pub samples: usize,
     pub seed: u64,
-    /// Wire resistance in series with each trimmed element, MSB first, in ohms
-    ///
-    /// The sizer takes it at every case and draws R_C1 short by it, so that
-    /// mid-code gives the element's weight at the typical case on the drawn
-    /// DAC with its wiring.
-    pub wire_ohm: &'static [f64],
 }
 
 /// Trim-code register file
@@ -243,17 +237,6 @@ impl DacSpec {
             if !(value > 0.0 && value.is_finite()) {
                 return refuse(format!("{}: sizing target {name} = {value} is not positive", self.name));
             }
-        }
-        if t.wire_ohm.len() != usize::from(self.trimmed_elements) {
-            return refuse(format!(
-                "{}: {} wire resistances for {} trimmed elements",
-                self.name,
-                t.wire_ohm.len(),
-                self.trimmed_elements
-            ));
-        }
-        if let Some(bad) = t.wire_ohm.iter().find(|w| !(w.is_finite() && **w >= 0.0)) {
-            return refuse(format!("{}: wire resistance {bad} ohm is not a finite resistance of 0 or more", self.name));
         }
         if t.samples < 100 {
             return refuse(format!("{}: {} Monte Carlo samples are too few for a yield near 99%", self.name, t.samples));

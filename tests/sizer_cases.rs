@@ -14,9 +14,10 @@ use cumin_ladder::sizer::design::{carry_sigmas, code_weights, element_ohms, stri
 use cumin_ladder::sizer::linearity::{STEP_BOUND, TrimFigures, linearity, sign_loop, trim_figures};
 use cumin_ladder::sizer::model::{
     Branch, CaseModel, Currents, Fingers, Network, Nominal, Position, Replay, Resolved, Strip, TrimmedElement,
-    TrimmedOhms, width_from_um,
+    TrimmedOhms, WirePart, width_from_um,
 };
 use cumin_ladder::sizer::montecarlo::{Gaussian, at_least};
+use cumin_ladder::kit::{ResCorner, WireLayer};
 use cumin_ladder::sizer::{Kit, Sizer, Sizing, worst_reference};
 use cumin_ladder::spec::Config;
 
@@ -88,7 +89,7 @@ impl Setup {
     }
 
     fn sizer(&self) -> Sizer<'_> {
-        Sizer { spec: &self.config.dac, limits: &self.limits, corners: &self.corners, kit: &self.kit }
+        Sizer { spec: &self.config.dac, limits: &self.limits, corners: &self.corners, kit: &self.kit, wiring: None }
     }
 
     fn case(&self, corner: &str, temp_c: f64, vdd: f64) -> Case {
@@ -702,7 +703,7 @@ fn budget_refused_and_just_inside() {
     let setup = Setup::read();
     let design = &setup.sizing.design;
     let sized_at = |spec: &cumin_ladder::spec::DacSpec| {
-        Sizer { spec, limits: &setup.limits, corners: &setup.corners, kit: &setup.kit }
+        Sizer { spec, limits: &setup.limits, corners: &setup.corners, kit: &setup.kit, wiring: None }
             .size(&mut |line| eprintln!("  {line}"))
     };
 
@@ -1041,25 +1042,99 @@ fn model_gates_match_the_device_table() {
     }
 }
 
-// The wire allowance sits in series with the whole element
+// The drawn wiring sits in series with the whole element, each layer at its own scale
 #[test]
-fn wire_allowance_is_in_series_at_every_code() {
+fn wiring_is_in_series_at_every_code() {
     let setup = Setup::read();
-    let tt = setup.case("tt", 27.0, 1.8);
-    let model = setup.model(&tt, false);
     let sized = setup.sizing.design.network.trimmed[0].clone();
     let mut wired = sized.clone();
-    wired.wire_ohm = sized.wire_ohm + 150.0;
-    let (a, b) = (element_ohms(&sized, &model), element_ohms(&wired, &model));
-    for code in [0u32, 1, 127, 128, 255] {
-        for high in [true, false] {
-            let added = b.total(code, high) - a.total(code, high);
-            assert!((added - 150.0).abs() < 1e-6, "code {code}, high {high}: the allowance adds {added} ohm");
+    wired.wiring.push(WirePart { layer: WireLayer::Met1, ohm: 150.0 });
+    wired.wiring.push(WirePart { layer: WireLayer::Via1, ohm: 10.0 });
+
+    // Check each case: as extracted (no coefficients) and with the card's corner values and coefficients
+    let cases = [(setup.case("tt", 27.0, 1.8), false), (setup.case("fast", 125.0, 1.62), true), (setup.case("slow", -40.0, 1.98), true)];
+    for (case, with_coefficients) in cases {
+        let model = setup.model(&case, with_coefficients);
+        let expected = if with_coefficients {
+            let scale = |layer: WireLayer| {
+                let at = setup.kit.wire_card(case.res).value(layer);
+                let dt = case.temp_c - at.tref_c;
+                at.ohm * (1.0 + at.tc1 * dt + at.tc2 * dt * dt) / setup.kit.wire_card(ResCorner::Nominal).value(layer).ohm
+            };
+            150.0 * scale(WireLayer::Met1) + 10.0 * scale(WireLayer::Via1)
+        } else {
+            160.0
+        };
+        let (a, b) = (element_ohms(&sized, &model), element_ohms(&wired, &model));
+        for code in 0..256u32 {
+            for high in [true, false] {
+                let added = b.total(code, high) - a.total(code, high);
+                assert!((added - expected).abs() < 1e-6, "{}: code {code}, high {high}: the wiring adds {added} ohm, not {expected}", case.label());
+            }
         }
+        eprintln!("{}: 150 ohm of met1 and 10 ohm of via1 add {expected:.2} ohm at all 256 codes", case.label());
     }
+
     // A weaker element at mid-code: less swing than the same element without wiring
+    let model = setup.model(&setup.case("tt", 27.0, 1.8), false);
+    let (a, b) = (element_ohms(&sized, &model), element_ohms(&wired, &model));
     let swing = |o: &TrimmedOhms| 1.0 / o.total(128, true) + 1.0 / o.total(128, false);
     let ratio = swing(&b) / swing(&a);
-    eprintln!("MSB with 150 ohm more wiring: mid-code swing {ratio:.5} of the sized one");
+    eprintln!("MSB with 160 ohm more wiring: mid-code swing {ratio:.5} of the sized one");
     assert!(ratio < 1.0 && ratio > 0.99, "swing ratio {ratio}");
+}
+
+// The sizer draws R_C1 shorter by the drawn wiring and sizes again until it settles
+#[test]
+fn drawn_wiring_settles_and_shortens_rc1() {
+    let setup = Setup::read();
+    let design = &setup.sizing.design;
+    let (unit, rows) = (design.unit_ohm, design.trim_rows);
+    let plain = setup.sizer().design(unit, rows).expect("design without wiring");
+
+    // A drawing whose wiring grows with R_C1's length, as a longer strip needs a longer riser
+    let passes = std::sync::atomic::AtomicUsize::new(0);
+    let drawn = |d: &cumin_ladder::sizer::Design| -> Result<Vec<Vec<WirePart>>, String> {
+        passes.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        Ok(d.network
+            .trimmed
+            .iter()
+            .map(|t| vec![WirePart { layer: WireLayer::Met1, ohm: 100.0 + 0.5 * t.rc1.length_um }, WirePart { layer: WireLayer::Via1, ohm: 5.0 }])
+            .collect())
+    };
+    let sizer = Sizer { wiring: Some(&drawn), ..setup.sizer() };
+    let wired = sizer.design(unit, rows).expect("design with the drawn wiring");
+    let count = passes.load(std::sync::atomic::Ordering::Relaxed);
+    let model = setup.model(&setup.case("tt", 27.0, 1.8), false);
+    for (a, b) in plain.network.trimmed.iter().zip(&wired.network.trimmed) {
+        let wiring: f64 = b.wiring.iter().map(|p| p.ohm).sum();
+        let expected = 105.0 + 0.5 * b.rc1.length_um;
+        let (oa, ob) = (element_ohms(a, &model), element_ohms(b, &model));
+        eprintln!(
+            "{}: wiring {wiring:.2} ohm, R_C1 {:.1} against {:.1} ohm, mid-code element {:.1} against {:.1} ohm, {count} drawings",
+            b.name, ob.rc1, oa.rc1, ob.total(128, true), oa.total(128, true)
+        );
+        assert!((wiring - expected).abs() < cumin_ladder::sizer::WIRING_SETTLED_OHM, "{}: wiring {wiring} against {expected}", b.name);
+        // The element without its wiring is shorter by the wiring at mid-code; strip lengths on the drawing grid leave up to 0.02%
+        let shorter = oa.total(128, true) - (ob.total(128, true) - ob.wire);
+        let snapped = 2e-4 * oa.total(128, true);
+        assert!((shorter - wiring).abs() < snapped, "{}: element shorter by {shorter:.1} ohm for {wiring:.1} ohm of wiring", b.name);
+    }
+    assert!((2..=cumin_ladder::sizer::WIRING_PASSES).contains(&count), "{count} drawings");
+
+    // A drawing whose wiring never settles, and one that leaves an element out, are refused
+    let growing = std::sync::atomic::AtomicUsize::new(0);
+    let unsettled = |d: &cumin_ladder::sizer::Design| -> Result<Vec<Vec<WirePart>>, String> {
+        let k = growing.fetch_add(1, std::sync::atomic::Ordering::Relaxed) as f64;
+        Ok(d.network.trimmed.iter().map(|_| vec![WirePart { layer: WireLayer::Met2, ohm: 10.0 * (k + 1.0) }]).collect())
+    };
+    let error = Sizer { wiring: Some(&unsettled), ..setup.sizer() }.design(unit, rows).expect_err("unsettled wiring");
+    eprintln!("refused: {error}");
+    assert!(error.contains("does not settle"), "{error}");
+    let short = |d: &cumin_ladder::sizer::Design| -> Result<Vec<Vec<WirePart>>, String> {
+        Ok(d.network.trimmed.iter().skip(1).map(|_| Vec::new()).collect())
+    };
+    let error = Sizer { wiring: Some(&short), ..setup.sizer() }.design(unit, rows).expect_err("two elements of three");
+    eprintln!("refused: {error}");
+    assert!(error.contains("not 3"), "{error}");
 }

@@ -220,11 +220,12 @@ fn element_resistance_matches_an_operating_point() {
     let switch_mean = (o.switch(msb.switch, true) + o.switch(msb.switch, false)) / 2.0;
     let mid = 1u32 << (spec.trim_bits - 1);
     let bank_mid = trimmed_high_by_hand(&m, msb, mid) - o.switch(msb.switch, true) - sizer_rc1;
-    let rc1_target = element_ohm * (1.0 + fraction) - switch_mean - bank_mid - msb.wire_ohm;
+    let wiring: f64 = msb.wiring.iter().map(|p| p.ohm).sum();
+    let rc1_target = element_ohm * (1.0 + fraction) - switch_mean - bank_mid - wiring;
     let d = off(sizer_rc1, rc1_target);
     eprintln!(
         "R_C1 {sizer_rc1:.1} ohm against {rc1_target:.1} ohm (element {element_ohm:.1}, switch share {fraction:.5}, bank at mid-code {bank_mid:.1}, wiring {:.1}), off by {:.4}%",
-        msb.wire_ohm,
+        wiring,
         d * 100.0
     );
     assert!(d < 1e-3);
@@ -299,8 +300,9 @@ fn worst_reference_current_by_hand() {
     let o = &m.ohms;
     let mut binary = 0.0;
     for (t, &code) in net.trimmed.iter().zip(trims) {
-        let r = trimmed_high_by_hand(&m, t, code) + t.wire_ohm;
-        eprintln!("  {:>9}: {r:.1} ohm at code {code} with {:.0} ohm of wiring, {:.3} uA", t.name, t.wire_ohm, half / r * 1e6);
+        let wiring: f64 = t.wiring.iter().map(|p| p.ohm * m.wire_scale[p.layer.index()]).sum();
+        let r = trimmed_high_by_hand(&m, t, code) + wiring;
+        eprintln!("  {:>9}: {r:.1} ohm at code {code} with {wiring:.0} ohm of wiring, {:.3} uA", t.name, half / r * 1e6);
         binary += half / r;
     }
     for e in net.untrimmed.iter().chain(std::iter::once(&net.redundant)) {

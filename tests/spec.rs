@@ -50,48 +50,15 @@ fn trim_wider_than_a_word() {
 
 #[test]
 fn more_trimmed_elements_than_static_words() {
-    // Each with a wire resistance for every trimmed element, so that only the count is wrong
     let mut config = adc10();
     config.dac.trimmed_elements = 4;
-    config.dac.sizing.wire_ohm = &[146.0, 210.0, 290.0, 300.0];
     refused("four trimmed elements", config, "static trim words");
 
     let mut config = adc10();
     config.dac.trimmed_elements = 5;
-    config.dac.sizing.wire_ohm = &[146.0, 210.0, 290.0, 300.0, 300.0];
     refused("five trimmed elements", config, "binary elements");
 }
 
-#[test]
-fn wire_resistances_one_for_each_trimmed_element() {
-    let mut config = adc10();
-    config.dac.sizing.wire_ohm = &[146.0, 210.0];
-    refused("two wire resistances", config, "2 wire resistances for 3 trimmed elements");
-
-    let mut config = adc10();
-    config.dac.sizing.wire_ohm = &[146.0, 210.0, 290.0, 300.0];
-    refused("four wire resistances", config, "4 wire resistances for 3 trimmed elements");
-
-    let mut config = adc10();
-    config.dac.sizing.wire_ohm = &[146.0, -1e-9, 290.0];
-    refused("negative wire resistance", config, "is not a finite resistance");
-
-    let mut config = adc10();
-    config.dac.sizing.wire_ohm = &[146.0, 210.0, f64::NAN];
-    refused("wire resistance NaN", config, "is not a finite resistance");
-
-    // No wiring at all is a valid allowance
-    let mut config = adc10();
-    config.dac.sizing.wire_ohm = &[0.0, 0.0, 0.0];
-    config.validate().unwrap();
-
-    // The study of the MSB trimmed alone keeps the MSB's allowance, not another element's
-    let mut dac = adc10().dac;
-    dac.sizing.wire_ohm = &[146.0, 210.0, 290.0];
-    let study = configs::msb_only(&dac);
-    assert_eq!(study.sizing.wire_ohm, &[146.0]);
-    study.validate().unwrap();
-}
 
 #[test]
 fn resolution_must_split_exactly() {

@@ -734,7 +734,7 @@ fn wire_allowance_against_the_rc_extraction() {
     for (i, (element, (w_c, w_rc))) in sizing.design.network.trimmed.iter().zip(mids).enumerate() {
         let r_el = spec.binary_ohm(unit, i as u8);
         let measured = r_el * (w_c / w_rc - 1.0);
-        let allowed = element.wire_ohm;
+        let allowed: f64 = element.wiring.iter().map(|p| p.ohm).sum();
         let tolerance = (0.25 * allowed).max(30.0);
         let weight_tolerance = element.weight_lsb * 50.0 / r_el;
         progress(

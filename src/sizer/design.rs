@@ -2,7 +2,7 @@
 
 use super::model::{
     width_from_um, Branch, CaseModel, Fingers, FingerOhms, Nominal, Position, Strip, TrimmedElement, TrimmedOhms,
-    UnitElement,
+    UnitElement, WirePart, wiring_at,
 };
 use crate::kit::XhighCard;
 use crate::rules;
@@ -159,7 +159,7 @@ pub fn trimmed_element(
     range_lsb: f64,
     grid: u32,
     at_rail: bool,
-    wire_ohm: f64,
+    wiring: &[WirePart],
 ) -> Result<(TrimmedElement, TrimPlan), String> {
     let spec = inputs.spec;
     let card = inputs.card;
@@ -210,7 +210,7 @@ pub fn trimmed_element(
         branches,
         switch,
         gates_at_rail: at_rail,
-        wire_ohm,
+        wiring: wiring.to_vec(),
     };
     let mid = 1u32 << (spec.trim_bits - 1);
     let bank_mid = {
@@ -218,7 +218,8 @@ pub fn trimmed_element(
         trial.total(mid, true) - trial.switch_high - trial.rc1 - trial.wire
     };
     let switch_tt = (tt.ohms.switch(switch, true) + tt.ohms.switch(switch, false)) / 2.0;
-    let rc1 = element_ohm + element_ohm * inputs_switch_fraction_tt(inputs) - switch_tt - bank_mid - wire_ohm;
+    let wire_tt = wiring_at(wiring, tt);
+    let rc1 = element_ohm + element_ohm * inputs_switch_fraction_tt(inputs) - switch_tt - bank_mid - wire_tt;
     if !(rc1 > 0.0) {
         return Err(format!("{name}: no room for R_C1 ({rc1:.0} ohm)"));
     }

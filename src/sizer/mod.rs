@@ -11,11 +11,11 @@ use serde::{Deserialize, Serialize};
 
 use crate::corners::{Case, Corners, Limits};
 use crate::devices::DeviceTable;
-use crate::kit::{ResCorner, XhighCard};
+use crate::kit::{ResCorner, WireCard, XhighCard};
 use crate::spec::DacSpec;
 use design::{leg_switch, strip_for, trimmed_element, unit_element, Inputs};
 use linearity::{calibrate, linearity, top_code, transfer, trim_figures};
-use model::{CaseModel, Currents, FingerOhms, Fingers, Ladder, Network, Nominal, Strip, TrimmedElement};
+use model::{CaseModel, Currents, FingerOhms, Fingers, Ladder, Network, Nominal, Strip, TrimmedElement, WirePart};
 use montecarlo::{yield_at, YieldFigures, YieldRun};
 
 /// Everything the sizer reads from the kit
@@ -27,12 +27,15 @@ pub struct Kit {
     pub devices: DeviceTable,
     /// Fitted relative-sigma coefficient of res_xhigh_po, in um
     pub coefficient: f64,
+    /// Interconnect cards at the nominal, low and high resistor corners
+    pub wires: [WireCard; 3],
 }
 
 impl Kit {
     /// Read the cards from PDK_ROOT and the fit and device table from a kit folder (build/kit)
     pub fn read(kit_dir: &std::path::Path) -> Result<Kit, String> {
         let card = |corner| XhighCard::from_env(corner).map_err(|e| e.to_string());
+        let wires = |corner| WireCard::from_env(corner).map_err(|e| e.to_string());
         let fit = crate::matching::MatchingFit::read(&kit_dir.join("matching.toml"))
             .map_err(|e| format!("{e} (run cumin matching first)"))?;
         let devices =
@@ -44,7 +47,16 @@ impl Kit {
             high: card(ResCorner::High)?,
             devices,
             coefficient: fit.coefficient,
+            wires: [wires(ResCorner::Nominal)?, wires(ResCorner::Low)?, wires(ResCorner::High)?],
         })
+    }
+
+    pub fn wire_card(&self, corner: ResCorner) -> &WireCard {
+        match corner {
+            ResCorner::Nominal => &self.wires[0],
+            ResCorner::Low => &self.wires[1],
+            ResCorner::High => &self.wires[2],
+        }
     }
 
     pub fn card(&self, corner: ResCorner) -> &XhighCard {
@@ -76,6 +88,7 @@ impl Kit {
                         p_high: row.p_high,
                     },
                     body_tc,
+                    wire_scale: model::wire_scale(case, self.wire_card(ResCorner::Nominal), self.wire_card(case.res), body_tc),
                 })
             })
             .collect()
@@ -99,6 +112,9 @@ pub struct CaseFigures {
     pub iref_code: u32,
     pub switch_fraction_max: f64,
     pub gate_fraction_max: f64,
+    /// Wiring in series with each trimmed element, MSB first, in ohms
+    #[serde(default)]
+    pub wire_ohm: Vec<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -174,12 +190,23 @@ impl Sizing {
 /// Modelled yield at one case, as the sizing file holds it
 pub type YieldRow = YieldFigures;
 
+/// Drawn wiring of each trimmed element of a design, MSB first, by layer
+pub type DrawnWiring<'a> = dyn Fn(&Design) -> Result<Vec<Vec<WirePart>>, String> + Sync + 'a;
+
+/// Passes of drawing and sizing in which the wiring must settle
+pub const WIRING_PASSES: usize = 6;
+
+/// Largest change of an element's wiring between two passes that counts as settled, in ohms
+pub const WIRING_SETTLED_OHM: f64 = 0.5;
+
 /// Sizer context: the specification, its limits and cases, and the kit
 pub struct Sizer<'a> {
     pub spec: &'a DacSpec,
     pub limits: &'a Limits,
     pub corners: &'a Corners,
     pub kit: &'a Kit,
+    /// Wiring of the drawn DAC; without it the trimmed elements carry no wiring
+    pub wiring: Option<&'a DrawnWiring<'a>>,
 }
 
 impl Sizer<'_> {
@@ -195,8 +222,40 @@ impl Sizer<'_> {
             .ok_or_else(|| "no typical case (tt, 27 C, 1.8 V) among the cases".to_string())
     }
 
-    /// Size every element for one unit resistance
+    /// Size every element for one unit resistance, with the wiring of its own drawing
+    ///
+    /// The design is drawn, its wiring taken and the elements sized again with it
+    /// until the wiring of every trimmed element changes by less than
+    /// WIRING_SETTLED_OHM between two passes.
     pub fn design(&self, unit_ohm: f64, trim_rows: usize) -> Result<Design, String> {
+        let count = usize::from(self.spec.trimmed_elements);
+        let mut last: Vec<Vec<WirePart>> = vec![Vec::new(); count];
+        let mut design = self.design_with(unit_ohm, trim_rows, &last)?;
+        let Some(wiring_of) = self.wiring else {
+            return Ok(design);
+        };
+        let total = |parts: &[WirePart]| parts.iter().map(|p| p.ohm).sum::<f64>();
+        let mut change = f64::INFINITY;
+        for _ in 0..WIRING_PASSES {
+            let wiring = wiring_of(&design)?;
+            if wiring.len() != count {
+                return Err(format!("the drawing gives the wiring of {} trimmed elements, not {count}", wiring.len()));
+            }
+            change = wiring.iter().zip(&last).map(|(a, b)| (total(a) - total(b)).abs()).fold(0.0, f64::max);
+            if change < WIRING_SETTLED_OHM {
+                return Ok(design);
+            }
+            design = self.design_with(unit_ohm, trim_rows, &wiring)?;
+            last = wiring;
+        }
+        Err(format!(
+            "the drawn wiring does not settle in {WIRING_PASSES} passes (last change {change:.2} ohm) at {:.0} kohm with {trim_rows} rows",
+            unit_ohm / 1e3
+        ))
+    }
+
+    /// Size every element for one unit resistance with the given wiring of each trimmed element, MSB first
+    pub fn design_with(&self, unit_ohm: f64, trim_rows: usize, wiring: &[Vec<WirePart>]) -> Result<Design, String> {
         let spec = self.spec;
         let cases = self.cases();
         let models = self.kit.models(&cases, true)?;
@@ -243,7 +302,7 @@ impl Sizer<'_> {
             let floor = if i == 0 { self.limits.trim_down_lsb.max(self.limits.trim_up_lsb) } else { 0.0 };
             let name = element_name(spec, i);
             let target_sigma = self.target_sigma(&untrimmed, &redundant, i);
-            let wire = spec.sizing.wire_ohm.get(usize::from(i)).copied().ok_or_else(|| format!("{name}: no wire resistance"))?;
+            let wire = wiring.get(usize::from(i)).ok_or_else(|| format!("{name}: no wiring"))?;
 
             // Each grid of R_C1 and R_C2 with the range it then needs; the smallest sites win
             let mut best: Option<(f64, TrimmedElement, f64, f64)> = None;
@@ -291,7 +350,7 @@ impl Sizer<'_> {
         weight: f64,
         ohm: f64,
         switch: Fingers,
-        wire: f64,
+        wire: &[WirePart],
         floor: f64,
         grid: u32,
         target_sigma: f64,
@@ -422,6 +481,7 @@ impl Sizer<'_> {
                 iref_code,
                 switch_fraction_max: switch_fraction(network, m),
                 gate_fraction_max: gate_fraction(network, m),
+                wire_ohm: network.trimmed.iter().map(|t| model::wiring_at(&t.wiring, m)).collect(),
             });
         }
         let _ = top_code;

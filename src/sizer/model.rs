@@ -3,7 +3,7 @@
 use serde::{Deserialize, Serialize};
 
 use crate::corners::Case;
-use crate::kit::XhighCard;
+use crate::kit::{WireCard, WireLayer, XhighCard};
 use crate::spec::XhighWidth;
 
 /// Drawn widths by their value in um, for the sizing file
@@ -88,6 +88,37 @@ pub struct CaseModel {
     pub ohms: FingerOhms,
     /// Apply the card's body temperature coefficient, which ngspice 45 does not
     pub body_tc: bool,
+    /// Each wiring layer's value at this case over its value at the nominal corner and the card's reference temperature
+    pub wire_scale: [f64; WireLayer::ALL.len()],
+}
+
+/// Scale of each wiring layer at a case
+///
+/// With the card's coefficients the layer takes its corner's value and its own
+/// temperature coefficients. Without them every scale is 1, as in an extraction
+/// with wire resistance, whose resistors carry one value and no coefficient.
+pub fn wire_scale(case: &Case, nominal: &WireCard, corner: &WireCard, with_coefficients: bool) -> [f64; WireLayer::ALL.len()] {
+    WireLayer::ALL.map(|layer| {
+        if with_coefficients {
+            corner.value(layer).ohm_at(case.temp_c) / nominal.value(layer).ohm
+        } else {
+            1.0
+        }
+    })
+}
+
+/// Part of a trimmed element's wiring on one layer or cut
+///
+/// The value is at the nominal corner and the card's reference temperature.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct WirePart {
+    pub layer: WireLayer,
+    pub ohm: f64,
+}
+
+/// Wiring in series with a trimmed element at a case: each part at its layer's scale
+pub fn wiring_at(parts: &[WirePart], model: &CaseModel) -> f64 {
+    parts.iter().map(|part| part.ohm * model.wire_scale[part.layer.index()]).sum()
 }
 
 impl CaseModel {
@@ -164,8 +195,9 @@ pub struct TrimmedElement {
     pub switch: Fingers,
     /// Channel position of the bank's gates; the design puts them near a rail
     pub gates_at_rail: bool,
-    /// Wire resistance in series at every case, in ohms, which R_C1 is drawn short by
-    pub wire_ohm: f64,
+    /// Drawn wiring in series with the element, by layer, which R_C1 is drawn short by
+    #[serde(default)]
+    pub wiring: Vec<WirePart>,
 }
 
 /// 6-bit R-2R ladder, legs bottom first
@@ -274,7 +306,7 @@ impl TrimmedElement {
             branches,
             switch_high: ohms.switch(self.switch, true),
             switch_low: ohms.switch(self.switch, false),
-            wire: self.wire_ohm,
+            wire: wiring_at(&self.wiring, model),
         }
     }
 }

@@ -106,7 +106,9 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         w,
         "R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or \
          VREFN. R_C1 is set so that mid-code ({}) gives the element's weight at tt, 27 °C, 1.8 V, with the \
-         configuration's wire allowance in series (column Wire, the same at every case). Each bank was \
+         drawn wiring in series (column Wiring: the resistance that the generator computes from its own drawing \
+         between the element's switch and VG, at the nominal corner and the interconnect card's reference \
+         temperature; R_C1 is drawn shorter by it). Each bank was \
          drawn for a trim range about the weight at the typical case (column Range). The range grows until, at \
          every case, it holds {} sigma of the element's untrimmed error beyond the offset of its mid-code weight, \
          and for the MSB also the {} LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, \
@@ -115,7 +117,7 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         spec.sizing.range_sigmas,
         limits.trim_down_lsb
     );
-    let _ = writeln!(w, "| Element | R_C1 | R_C2 | Wire (Ω) | Range (LSB) | Untrimmed sigma (LSB) |");
+    let _ = writeln!(w, "| Element | R_C1 | R_C2 | Wiring (Ω) | Range (LSB) | Untrimmed sigma (LSB) |");
     let _ = writeln!(w, "|---|---|---|---|---|---|");
     for (i, t) in net.trimmed.iter().enumerate() {
         let _ = writeln!(
@@ -128,7 +130,7 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
             t.rc2_grid,
             t.rc2_grid,
             strip(&t.rc2),
-            t.wire_ohm,
+            t.wiring.iter().map(|p| p.ohm).sum::<f64>(),
             d.design_range_lsb[i],
             d.untrimmed_sigma_lsb[i]
         );
