@@ -33,6 +33,15 @@ impl ResCorner {
             ResCorner::High => "parameters_res_high.spice",
         }
     }
+
+    /// The kit's older corner file of fixed values whose contacts agree with this corner
+    fn rescap_file(self) -> &'static str {
+        match self {
+            ResCorner::Low => "res_low__cap_high.spice",
+            ResCorner::Nominal => "res_typical__cap_typical.spice",
+            ResCorner::High => "res_high__cap_high.spice",
+        }
+    }
 }
 
 /// The res_xhigh_po model card, as the kit writes it
@@ -311,10 +320,15 @@ pub enum WireLayer {
     Via2,
     /// met3 to met4
     Via3,
+    Ndiff,
+    Pdiff,
+    /// licon on N and on P diffusion
+    Ndc,
+    Pdc,
 }
 
 impl WireLayer {
-    pub const ALL: [WireLayer; 9] = [
+    pub const ALL: [WireLayer; 13] = [
         WireLayer::Li1,
         WireLayer::Met1,
         WireLayer::Met2,
@@ -324,6 +338,10 @@ impl WireLayer {
         WireLayer::Via1,
         WireLayer::Via2,
         WireLayer::Via3,
+        WireLayer::Ndiff,
+        WireLayer::Pdiff,
+        WireLayer::Ndc,
+        WireLayer::Pdc,
     ];
 
     /// Model, coefficient parameters and value parameter of the kit's card
@@ -358,12 +376,16 @@ impl WireLayer {
             WireLayer::Via1 => ("mrcvia", "tc1rvia", "tc2rvia", "sw_rcvia"),
             WireLayer::Via2 => ("mrcvia2", "tc1rvia2", "tc2rvia2", "sw_rcvia2"),
             WireLayer::Via3 => ("mrcvia3", "tc1rvia3", "tc2rvia3", "sw_rcvia3"),
+            WireLayer::Ndiff => ("rndiff", "tc1rsn", "tc2rsn", "sw_rdn"),
+            WireLayer::Pdiff => ("rpdiff", "tc1rsp", "tc2rsp", "sw_rdp"),
+            WireLayer::Ndc => ("mrcn", "tc1rcn", "tc2rcn", "sw_rcn"),
+            WireLayer::Pdc => ("mrcp", "tc1rcp", "tc2rcp", "sw_rcp"),
         }
     }
 
     /// Whether the value is per cut rather than per square
     pub fn is_cut(self) -> bool {
-        matches!(self, WireLayer::Mcon | WireLayer::Via1 | WireLayer::Via2 | WireLayer::Via3)
+        matches!(self, WireLayer::Mcon | WireLayer::Via1 | WireLayer::Via2 | WireLayer::Via3 | WireLayer::Ndc | WireLayer::Pdc)
     }
 }
 
@@ -385,7 +407,8 @@ impl WireValue {
     }
 }
 
-/// The kit's interconnect card at one resistor corner: li1, met1 to met4 and their cuts
+/// The kit's interconnect card at one resistor corner: li1, met1 to met4, the
+/// diffusions and their cuts
 #[derive(Clone, Debug, PartialEq)]
 pub struct WireCard {
     pub values: Vec<(WireLayer, WireValue)>,
@@ -394,11 +417,17 @@ pub struct WireCard {
 impl WireCard {
     pub fn read(pdk_root: &Path, corner: ResCorner) -> Result<WireCard, KitError> {
         let (models, params) = resistor_files(pdk_root, corner)?;
-        WireCard::parse(&models, &params)
+        let rescap = read_text(&pdk_root.join("sky130A/libs.tech/combined/rescap").join(corner.rescap_file()))?;
+        WireCard::parse(&models, &params, &rescap)
     }
 
     /// Parse the card from the text of the model and parameter files
-    pub fn parse(models: &str, params: &str) -> Result<WireCard, KitError> {
+    ///
+    /// The continuous parameter files leave out the P-diffusion contact (rcp),
+    /// which the model mrcp reads, so its value comes from the older corner file
+    /// `rescap`. That file must give the N-diffusion contact the continuous
+    /// card's value, which shows that it is of the same corner.
+    pub fn parse(models: &str, params: &str, rescap: &str) -> Result<WireCard, KitError> {
         let mut values = Vec::new();
         for layer in WireLayer::ALL {
             let (model, tc1, tc2, value) = layer.card_names();
@@ -412,18 +441,37 @@ impl WireCard {
             let tref = read_tref(models, &form, model)?;
             let tc1 = find_pattern(models, &format!(".param{tc1}=#"), &format!("{model} tc1"))?[0];
             let tc2 = find_pattern(models, &format!(".param{tc2}=#"), &format!("{model} tc2"))?[0];
-            let ohm = find_pattern(params, &format!(".param{value}={{#+corner_factor*#}}"), &format!("{model} value"))?;
-            let value = WireValue { ohm: ohm[0] + ohm[1], tc1, tc2, tref_c: tref };
+            let ohm = if layer == WireLayer::Pdc {
+                find_pattern(rescap, "rcp=#", &format!("{model} value in the rescap file"))?[0]
+            } else {
+                let ohm = find_pattern(params, &format!(".param{value}={{#+corner_factor*#}}"), &format!("{model} value"))?;
+                ohm[0] + ohm[1]
+            };
+            let value = WireValue { ohm, tc1, tc2, tref_c: tref };
             if !(value.ohm > 0.0) {
                 return Err(KitError(format!("{model}: {} ohm is not a resistance", value.ohm)));
             }
             values.push((layer, value));
         }
+
+        // Check that the rescap file is of this corner
+        let rcn = find_pattern(rescap, "rcn=#", "mrcn value in the rescap file")?[0];
+        let card_rcn = values.iter().find(|(l, _)| *l == WireLayer::Ndc).map(|(_, v)| v.ohm).expect("Ndc is read");
+        if (rcn - card_rcn).abs() > 0.5 {
+            return Err(KitError(format!(
+                "the rescap file's N-diffusion contact is {rcn} ohm against the card's {card_rcn} ohm, so it is of another corner"
+            )));
+        }
         Ok(WireCard { values })
     }
 
+    /// Value of a layer, or None for a card that lacks it
+    pub fn get(&self, layer: WireLayer) -> Option<WireValue> {
+        self.values.iter().find(|(l, _)| *l == layer).map(|(_, v)| *v)
+    }
+
     pub fn value(&self, layer: WireLayer) -> WireValue {
-        self.values.iter().find(|(l, _)| *l == layer).map(|(_, v)| *v).expect("every layer is read")
+        self.get(layer).expect("every layer is read")
     }
 }
 

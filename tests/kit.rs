@@ -179,6 +179,21 @@ const WIRE_MODELS: &str = "\
 .param   tc2rvia2=-1.025e-5
 .param   tc1rvia3= 2.366e-3
 .param   tc2rvia3=-1.025e-5
+.param   tc1rsn=  1.422E-03
+.param   tc2rsn=  6.569e-7
+.param   tc1rsp=   1.259e-3
+.param   tc2rsp=   2.204e-6 
+.param   tc1rsn_h=  1.405E-03
+.param   tc2rsn_h=  4.233e-7
+.param   tc1rcn=   2.254e-4
+.param   tc2rcn=  -1.038e-6
+.param   tc1rcp=   5.250e-4
+.param   tc2rcp=   3.544e-6
+.model rndiff r tc1 = {tc1rsn} tc2 = {tc2rsn} rsh = {sw_rdn} dw = {\"-sw_activecd-nfom_dw/2\"} tref = 30
+.model rpdiff r tc1 = {tc1rsp} tc2 = {tc2rsp} rsh = {sw_rdp} dw = {\"-sw_activecd-pfom_dw/2\"} tref = 30
+.model rndiff_v5 r tc1 = {tc1rsn_h} tc2 = {tc2rsn_h} rsh = {sw_rdn*0.95} dw = {\"-sw_activecd-nfom_dw/2\"} tref = 30
+.model mrcn r tc1 = {tc1rcn} tc2 = {tc2rcn} res = {rcn} tref = 30
+.model mrcp r tc1 = {tc1rcp} tc2 = {tc2rcp} res = {rcp} tref = 30
 .model sky130_fd_pr__res_generic_l1 r tc1 = {tc1rl1} tc2 = {tc2rl1} rsh = {sw_rl1} dw = {\"-sw_rl1_dw/2-li_dw/2\"} tref = 30
 .model sky130_fd_pr__res_generic_m1 r tc1 = {tc1sky130_fd_pr__res_generic_m1} tc2 = {tc2sky130_fd_pr__res_generic_m1} rsh = {sw_sky130_fd_pr__res_generic_m1_rs} dw = {\"-sw_m1_dw/2-m1_dw/2\"} tref = 30
 .model sky130_fd_pr__res_generic_m2 r tc1 = {tc1sky130_fd_pr__res_generic_m2} tc2 = {tc2sky130_fd_pr__res_generic_m2} rsh = {sw_sky130_fd_pr__res_generic_m2_rs} dw = {\"-sw_m2_dw/2-m2_dw/2\"} tref = 30
@@ -199,6 +214,19 @@ const WIRE_PARAMS: &str = "\
 .param sw_rcvia3 = {3.41+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.21,1))
 .param sw_rcl1 = {9.3+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.39,1))
 .param sw_rl1 = {12.3+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)
+.param sw_rcn = {182.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.9,1))
+.param sw_rcp1 = {145.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*EXP(AGAUSS(0,0.86,1))
+.param sw_rdn = {120.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_rdp = {197.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.0375,1)
+";
+// The older corner file, which holds the P-diffusion contact
+const WIRE_RESCAP: &str = "\
+.param
++ rcn=182
++ rcp=600
++ rdn=120
++ rdp=197
++ rcp1=145.28
 ";
 
 #[test]
@@ -216,12 +244,19 @@ fn wire_card_from_the_kit() {
     }
 
     // Values written in the kit's files
-    let text = WireCard::parse(WIRE_MODELS, WIRE_PARAMS).unwrap();
+    let text = WireCard::parse(WIRE_MODELS, WIRE_PARAMS, WIRE_RESCAP).unwrap();
     assert_eq!(nominal, text);
     assert_eq!(nominal.value(WireLayer::Met1).ohm, 0.124);
     assert_eq!(nominal.value(WireLayer::Via2).ohm, 3.41);
     assert_eq!(nominal.value(WireLayer::Mcon).tc1, 1.067e-3);
     assert!((high.value(WireLayer::Via1).ohm - (4.5 + 7.35)).abs() < 1e-12);
+
+    // Diffusions and their contacts, the P contact from the older corner files
+    assert_eq!(nominal.value(WireLayer::Pdiff).ohm, 197.0);
+    assert_eq!(nominal.value(WireLayer::Ndiff).tc1, 1.422e-3);
+    assert_eq!(nominal.value(WireLayer::Ndc).ohm, 182.0);
+    assert_eq!((low.value(WireLayer::Pdc).ohm, nominal.value(WireLayer::Pdc).ohm, high.value(WireLayer::Pdc).ohm), (330.0, 600.0, 789.0));
+    assert_eq!((nominal.value(WireLayer::Pdc).tc1, nominal.value(WireLayer::Pdc).tref_c), (5.25e-4, 30.0));
 }
 
 // Hand figures: met1 at 125 C is 0.124 (1 + 3.179e-3 x 95 + 3.094e-7 x 95^2) =
@@ -231,7 +266,7 @@ fn wire_card_from_the_kit() {
 // = 3.86101939 ohm
 #[test]
 fn wire_temperature_against_a_hand_calculation() {
-    let card = WireCard::parse(WIRE_MODELS, WIRE_PARAMS).unwrap();
+    let card = WireCard::parse(WIRE_MODELS, WIRE_PARAMS, WIRE_RESCAP).unwrap();
     for (layer, temp, hand) in [(WireLayer::Met1, 125.0, 0.16179487), (WireLayer::Met1, -40.0, 0.09659427), (WireLayer::Via2, 125.0, 3.86101939)] {
         let got = card.value(layer).ohm_at(temp);
         println!("wire {layer:?} at {temp} C: {got:.8} ohm against {hand}");
@@ -252,9 +287,22 @@ fn garbled_wire_card_is_refused() {
         ("model twice", format!("{WIRE_MODELS}.model mrcvia3 r tc1 = {{tc1rvia3}} tc2 = {{tc2rvia3}} res = {{rcvia3}} tref = 25\n"), WIRE_PARAMS.to_string(), "2 lines"),
     ];
     for (case, models, params, says) in cases {
-        let error = WireCard::parse(&models, &params).unwrap_err().to_string();
+        let error = WireCard::parse(&models, &params, WIRE_RESCAP).unwrap_err().to_string();
         println!("wire card {case}: {error}");
         assert!(error.contains(says), "{case}: {error}");
     }
+
+    // P-diffusion contact missing, or from a file of another corner (rcn one step past the 0.5 ohm limit)
+    let rescaps = [
+        ("P contact missing", WIRE_RESCAP.replace("+ rcp=600\n", ""), "mrcp value in the rescap file"),
+        ("other corner", WIRE_RESCAP.replace("rcn=182", "rcn=182.6"), "of another corner"),
+    ];
+    for (case, rescap, says) in rescaps {
+        let error = WireCard::parse(WIRE_MODELS, WIRE_PARAMS, &rescap).unwrap_err().to_string();
+        println!("wire card {case}: {error}");
+        assert!(error.contains(says), "{case}: {error}");
+    }
+    let within = WireCard::parse(WIRE_MODELS, WIRE_PARAMS, &WIRE_RESCAP.replace("rcn=182", "rcn=182.4")).unwrap();
+    assert_eq!(within.value(WireLayer::Pdc).ohm, 600.0);
     assert!(WireCard::read(Path::new("/nonexistent/nokit"), ResCorner::Nominal).unwrap_err().to_string().contains("cannot read"));
 }
