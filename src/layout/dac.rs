@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use super::array::{self, ArrayPlan};
 use super::switch::{self, CellPlan};
 use super::trim::{self, TrimPlan};
-use super::{Cell, Pin, Rect};
+use super::{Cell, Label, Pin, Rect};
 use crate::rules::{self, nm, Layer};
 use crate::sizer::Design;
 use crate::spec::DacSpec;
@@ -271,6 +271,19 @@ fn pack_lanes(spans: &BTreeMap<String, (i32, i32)>) -> BTreeMap<String, usize> {
 }
 
 /// Draw the whole DAC from its plan
+pub fn layout(plan: &DacPlan) -> Result<Cell, String> {
+    Ok(draw(plan)?.cell)
+}
+
+/// The drawn DAC and the net of every placed instance's pin
+#[derive(Clone, Debug)]
+pub struct Drawn {
+    pub cell: Cell,
+    /// One label for each pin of each instance, at the pin's centre on its drawing layer
+    pub labels: Vec<Label>,
+}
+
+/// Draw the whole DAC from its plan, keeping the instances' pins as net labels
 ///
 /// Blocks stand left to right: the left column of switches (mirrored, pins to
 /// the right), channel 1, the array, the trim block, channel 2, and the right
@@ -278,7 +291,7 @@ fn pack_lanes(spans: &BTreeMap<String, (i32, i32)>) -> BTreeMap<String, usize> {
 /// their lanes on met2 and those on the other side on met4, so that stubs of
 /// both sides never meet. Lanes are met3, and met4 trunks below the blocks join
 /// the supplies and VG across the channels.
-pub fn layout(plan: &DacPlan) -> Result<Cell, String> {
+pub fn draw(plan: &DacPlan) -> Result<Drawn, String> {
     let mut cell = Cell::new(&plan.cell);
     let inputs: Vec<String> =
         plan.ports.iter().filter(|p| !SUPPLIES.contains(&p.as_str()) && p.as_str() != "VG").cloned().collect();
@@ -499,5 +512,15 @@ pub fn layout(plan: &DacPlan) -> Result<Cell, String> {
     let bbox = cell.bbox();
     cell.translate(-bbox.x0, -bbox.y0);
     cell.check_grid()?;
-    Ok(cell)
+
+    // Label each instance pin with its top-level net
+    let mut labels = Vec::new();
+    for inst in &instances {
+        for pin in &inst.cell.pins {
+            let net = inst.nets.get(&pin.name).ok_or_else(|| format!("pin {} is not a port of {}", pin.name, inst.subckt))?;
+            let (x, y) = pin.rect.translate(-bbox.x0, -bbox.y0).centre();
+            labels.push(Label { text: net.clone(), layer: pin.drawing, x, y });
+        }
+    }
+    Ok(Drawn { cell, labels })
 }
