@@ -305,7 +305,7 @@ impl XhighCard {
 }
 
 /// Interconnect layer or cut in series with a drawn wire
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum WireLayer {
     Li1,
     Met1,

@@ -7,6 +7,7 @@ pub mod mos;
 pub mod switch;
 pub mod trim;
 pub mod dac;
+pub mod wiring;
 
 use crate::rules::Layer;
 
