@@ -128,6 +128,22 @@ The network is solved nodally, and the sign-based loop of the linearity bench ru
 
 `cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches (the linearity bench with every loop started at mid-code, as the model's loop starts) at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. `tests/calibrate_proof.rs` runs every case again in CI and checks its rows of the committed report.
 
+### Wiring of the trimmed elements
+
+The generator computes the wire resistance in series with each trimmed element from the shapes that `cumin dac` draws, as the extraction with wire resistance counts it and as `calibrate::wiring::series` measures it there: the element from the VREFP side of its switch fingers to port VG with its wires, less the same with every net tied. `layout::wiring::Wiring::of_design(spec, design)` draws the DAC and builds the network of each element, and `series(element, code, parts, wires, temp_c)` or `at_case(model, wires, code)` solves it at one case. The first takes about 0.04 s and each solve about 1 ms, so the sizer can call it on every candidate.
+
+| Part | Counted as |
+|---|---|
+| li1 and metal | each net's shapes on a layer merged and cut into maximal horizontal strips, as Magic keeps them; between two points of a strip, the sheet resistance times dx / height + dy / width |
+| mcon and vias | the cuts of one layer and net within two cut widths of each other are one cluster, one cut's value over their count at the cluster's middle |
+| diffusion and its licon | the diffusion from the middle of the gate's edge to the contact column, and the column's licon cuts in parallel |
+| strip heads | no licon, because the head is the device's terminal and the card's head term holds its resistance; the li1, mcon and met1 pad count |
+| VG | at the centre of its pin, where the extraction puts the port |
+
+Each layer takes its value from the kit's interconnect card (`kit::WireCard`) at the resistor corner, times its own factor 1 + tc1 dT + tc2 dT² about the card's 30 °C. The P-diffusion contact is not in the kit's continuous card, so its value comes from the kit's older corner file whose N-diffusion contact agrees with the card. Each result also gives every layer's part of the wiring, by the power that layer takes.
+
+At tt, 27 °C, the computed wiring is 1.8 to 2.7 Ω below the extraction's (tests/layout_wiring.rs, within 8 Ω). With the extraction's own sheet and cut values at every layer the two agree within 0.7 Ω. The rest comes from the kit's values, which are up to 4% lower than those in Magic's technology file, and from the temperature, since the extraction holds each layer at its card value.
+
 ### dac_adc10_array
 
 The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (190 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
