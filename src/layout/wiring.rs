@@ -853,18 +853,18 @@ impl ElementNetwork {
         }
 
         // Fingers at the middle of their gates' edges
-        let side = |builder: &mut Builder, f: usize, side: usize| -> Result<usize, String> {
-            let (k, point) = extraction.fingers[f].sides[side];
+        let finger_end = |builder: &mut Builder, f: usize, end: usize| -> Result<usize, String> {
+            let (k, point) = extraction.fingers[f].sides[end];
             builder.node_on(Plane::Diff, extraction.piece[k], point, &extraction.conductors[k].rect)
         };
         let rail = builder.node(usize::MAX);
         for &(f, near) in &switch_ends {
-            let node = side(&mut builder, f, near)?;
+            let node = finger_end(&mut builder, f, near)?;
             builder.branches.push(Branch { a: rail, b: node, part: Part::Switch });
         }
         for &(f, near, bit) in &gate_ends {
-            let a = side(&mut builder, f, near)?;
-            let b = side(&mut builder, f, 1 - near)?;
+            let a = finger_end(&mut builder, f, near)?;
+            let b = finger_end(&mut builder, f, 1 - near)?;
             builder.branches.push(Branch { a, b, part: Part::Gate { pmos: extraction.fingers[f].pmos, bit } });
         }
 
