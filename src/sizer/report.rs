@@ -152,21 +152,23 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
     let _ = writeln!(
         w,
         "These figures include the card's body temperature coefficient ({:.3e} per kelvin at the nominal sheet), \
-         which ngspice 45 does not apply to res_xhigh_po. The trim loop starts at mid-code and stops where the sign \
+         which ngspice 45 does not apply to res_xhigh_po, and the drawn wiring of each trimmed element at the \
+         interconnect card's corner values and coefficients, which an extracted netlist does not carry (column \
+         Wiring, MSB, MSB-1 and MSB-2 in ohms). The trim loop starts at mid-code and stops where the sign \
          flips, as in the linearity bench. DNL and INL are after trim, over the 1024 codes with the redundant bit \
          clear, with an endpoint fit and no mismatch.\n",
         sizing.body_tc1
     );
     let _ = writeln!(
         w,
-        "| Case | Trim codes | DNL | INL | Untrimmed DNL | MSB down | MSB up | MSB step | Iref (µA) | Switch share | Gate share |"
+        "| Case | Trim codes | DNL | INL | Untrimmed DNL | MSB down | MSB up | MSB step | Iref (µA) | Switch share | Gate share | Wiring (Ω) |"
     );
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     for c in cases {
         let codes: Vec<String> = c.trim_codes.iter().map(u32::to_string).collect();
         let _ = writeln!(
             w,
-            "| {} | {} | {:.3} | {:.3} | {:.3} | {:.2} | {:.2} | {:.3} | {:.1} | {:.3}% | {:.2}% |",
+            "| {} | {} | {:.3} | {:.3} | {:.3} | {:.2} | {:.2} | {:.3} | {:.1} | {:.3}% | {:.2}% | {} |",
             c.case,
             codes.join(", "),
             c.dnl_lsb,
@@ -177,7 +179,8 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
             c.trim[0].step_max_lsb,
             c.iref_max_ua,
             c.switch_fraction_max * 100.0,
-            c.gate_fraction_max * 100.0
+            c.gate_fraction_max * 100.0,
+            c.wire_ohm.iter().map(|r| format!("{r:.1}")).collect::<Vec<_>>().join(", ")
         );
     }
     let _ = writeln!(w);
