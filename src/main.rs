@@ -9,7 +9,7 @@ use cumin_ladder::corners::{Corners, Limits};
 use cumin_ladder::devices;
 use cumin_ladder::equations;
 use cumin_ladder::kit::{ResCorner, XhighCard};
-use cumin_ladder::layout::{array, dac, gds, lef, switch, trim, Cell};
+use cumin_ladder::layout::{array, dac, gds, lef, switch, trim, wiring, Cell};
 use cumin_ladder::matching;
 use cumin_ladder::regfile;
 use cumin_ladder::sizer::{self, report, Kit, Sizer, Sizing};
@@ -109,7 +109,9 @@ fn size(config: &Config, out: &Path) -> Result<(), String> {
 
     // Configuration as specified
     println!("== {} with {} trimmed elements", config.dac.name, config.dac.trimmed_elements);
-    let sizer = Sizer { spec: &config.dac, limits: &limits, corners: &corners, kit: &kit, wiring: None };
+    let typical = sizer::typical_model(&kit, &corners)?;
+    let drawn = |design: &sizer::Design| wiring::parts_of_design(&config.dac, design, &typical, kit.wire_card(ResCorner::Nominal));
+    let sizer = Sizer { spec: &config.dac, limits: &limits, corners: &corners, kit: &kit, wiring: Some(&drawn) };
     let sizing = sizer.size(&mut progress)?;
 
     // Study: the same converter with the MSB trimmed alone

@@ -1114,19 +1114,21 @@ fn drawn_wiring_settles_and_shortens_rc1() {
             "{}: wiring {wiring:.2} ohm, R_C1 {:.1} against {:.1} ohm, mid-code element {:.1} against {:.1} ohm, {count} drawings",
             b.name, ob.rc1, oa.rc1, ob.total(128, true), oa.total(128, true)
         );
-        assert!((wiring - expected).abs() < cumin_ladder::sizer::WIRING_SETTLED_OHM, "{}: wiring {wiring} against {expected}", b.name);
-        // The element without its wiring is shorter by the wiring at mid-code; strip lengths on the drawing grid leave up to 0.02%
+        // The design keeps the wiring of its own drawing
+        assert!((wiring - expected).abs() < 1e-9, "{}: wiring {wiring} against {expected}", b.name);
+        // The element without its wiring is shorter by the wiring at mid-code, within one trim step of the element
         let shorter = oa.total(128, true) - (ob.total(128, true) - ob.wire);
-        let snapped = 2e-4 * oa.total(128, true);
-        assert!((shorter - wiring).abs() < snapped, "{}: element shorter by {shorter:.1} ohm for {wiring:.1} ohm of wiring", b.name);
+        let step = oa.total(128, true) * setup.config.dac.sizing.step_lsb / b.weight_lsb;
+        assert!((shorter - wiring).abs() < step, "{}: element shorter by {shorter:.1} ohm for {wiring:.1} ohm of wiring (step {step:.1} ohm)", b.name);
     }
     assert!((2..=cumin_ladder::sizer::WIRING_PASSES).contains(&count), "{count} drawings");
 
-    // A drawing whose wiring never settles, and one that leaves an element out, are refused
-    let growing = std::sync::atomic::AtomicUsize::new(0);
+    // A drawing whose wiring swings by more than a trim step of every element, and one that leaves an element out, are refused
+    let swings = std::sync::atomic::AtomicUsize::new(0);
     let unsettled = |d: &cumin_ladder::sizer::Design| -> Result<Vec<Vec<WirePart>>, String> {
-        let k = growing.fetch_add(1, std::sync::atomic::Ordering::Relaxed) as f64;
-        Ok(d.network.trimmed.iter().map(|_| vec![WirePart { layer: WireLayer::Met2, ohm: 10.0 * (k + 1.0) }]).collect())
+        let k = swings.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let ohm = if k % 2 == 0 { 300.0 } else { 0.0 };
+        Ok(d.network.trimmed.iter().map(|_| vec![WirePart { layer: WireLayer::Met2, ohm }]).collect())
     };
     let error = Sizer { wiring: Some(&unsettled), ..setup.sizer() }.design(unit, rows).expect_err("unsettled wiring");
     eprintln!("refused: {error}");

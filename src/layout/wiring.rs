@@ -10,7 +10,7 @@ use crate::calibrate::wiring::Parts;
 use crate::kit::{WireCard, WireLayer};
 use crate::rules::{self, Layer};
 use crate::sizer::Design;
-use crate::sizer::model::CaseModel;
+use crate::sizer::model::{CaseModel, WirePart};
 use crate::spec::{DacSpec, XhighWidth};
 
 /// Side of a bucket of the shape index, in nm
@@ -1095,4 +1095,25 @@ pub fn pin_to_pin(cell: &Cell, from: &str, to: &str, wires: &WireCard, wire_temp
     let wire_ohm = volts[map[source]];
     let layers = layer_power(&wired, &volts).into_iter().collect();
     Ok(WireSeries { wired_ohm: wire_ohm, tied_ohm: 0.0, wire_ohm, layers })
+}
+
+/// Drawn wiring of every trimmed element of a design at mid-code, MSB first, as the sizer takes it
+///
+/// Each layer's part is taken at the typical case `model` on the nominal card
+/// and brought back to the card's reference temperature of that layer, so that
+/// the sizer can scale it to any corner and temperature.
+pub fn parts_of_design(spec: &DacSpec, design: &Design, model: &CaseModel, nominal: &WireCard) -> Result<Vec<Vec<WirePart>>, String> {
+    let wiring = Wiring::of_design(spec, design)?;
+    let mid = 1u32 << (spec.trim_bits - 1);
+    let temp_c = model.case.temp_c;
+    let mut out = Vec::new();
+    for series in wiring.at_case(model, nominal, mid)? {
+        let mut parts = Vec::new();
+        for &(layer, ohm) in &series.layers {
+            let value = nominal.value(layer);
+            parts.push(WirePart { layer, ohm: ohm * value.ohm / value.ohm_at(temp_c) });
+        }
+        out.push(parts);
+    }
+    Ok(out)
 }

@@ -95,6 +95,13 @@ impl Kit {
     }
 }
 
+/// Model of the typical case (tt, 27 C, 1.8 V) as an extraction shows it, without the cards' coefficients
+pub fn typical_model(kit: &Kit, corners: &Corners) -> Result<CaseModel, String> {
+    let cases = corners.cases();
+    let typical = Sizer::typical_index(&cases)?;
+    Ok(kit.models(&cases[typical..=typical], false)?.remove(0))
+}
+
 /// Figures of the nominal design at one case
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct CaseFigures {
@@ -196,9 +203,6 @@ pub type DrawnWiring<'a> = dyn Fn(&Design) -> Result<Vec<Vec<WirePart>>, String>
 /// Passes of drawing and sizing in which the wiring must settle
 pub const WIRING_PASSES: usize = 6;
 
-/// Largest change of an element's wiring between two passes that counts as settled, in ohms
-pub const WIRING_SETTLED_OHM: f64 = 0.5;
-
 /// Sizer context: the specification, its limits and cases, and the kit
 pub struct Sizer<'a> {
     pub spec: &'a DacSpec,
@@ -215,7 +219,7 @@ impl Sizer<'_> {
         self.corners.cases()
     }
 
-    fn typical_index(cases: &[Case]) -> Result<usize, String> {
+    pub fn typical_index(cases: &[Case]) -> Result<usize, String> {
         cases
             .iter()
             .position(|c| c.corner == "tt" && c.temp_c == 27.0 && c.vdd == 1.8)
@@ -225,32 +229,53 @@ impl Sizer<'_> {
     /// Size every element for one unit resistance, with the wiring of its own drawing
     ///
     /// The design is drawn, its wiring taken and the elements sized again with it
-    /// until the wiring of every trimmed element changes by less than
-    /// WIRING_SETTLED_OHM between two passes.
+    /// until the drawn wiring of every trimmed element lies within one trim step
+    /// of the wiring it was sized with. The strips of the trim block are packed
+    /// into rows by length, so a small change of R_C1 can move a route and the
+    /// wiring need not settle closer. The design keeps the wiring of its own
+    /// drawing, so its figures hold what is left over.
     pub fn design(&self, unit_ohm: f64, trim_rows: usize) -> Result<Design, String> {
         let count = usize::from(self.spec.trimmed_elements);
-        let mut last: Vec<Vec<WirePart>> = vec![Vec::new(); count];
-        let mut design = self.design_with(unit_ohm, trim_rows, &last)?;
+        let mut assumed: Vec<Vec<WirePart>> = vec![Vec::new(); count];
+        let mut design = self.design_with(unit_ohm, trim_rows, &assumed)?;
         let Some(wiring_of) = self.wiring else {
             return Ok(design);
         };
+        let cases = self.cases();
+        let typical = Sizer::typical_index(&cases)?;
+        let model = self.kit.models(&cases[typical..=typical], false)?.remove(0);
+        let mid = 1u32 << (self.spec.trim_bits - 1);
         let total = |parts: &[WirePart]| parts.iter().map(|p| p.ohm).sum::<f64>();
-        let mut change = f64::INFINITY;
+        let mut worst = (f64::INFINITY, String::new());
         for _ in 0..WIRING_PASSES {
-            let wiring = wiring_of(&design)?;
-            if wiring.len() != count {
-                return Err(format!("the drawing gives the wiring of {} trimmed elements, not {count}", wiring.len()));
+            let drawn = wiring_of(&design)?;
+            if drawn.len() != count {
+                return Err(format!("the drawing gives the wiring of {} trimmed elements, not {count}", drawn.len()));
             }
-            change = wiring.iter().zip(&last).map(|(a, b)| (total(a) - total(b)).abs()).fold(0.0, f64::max);
-            if change < WIRING_SETTLED_OHM {
+
+            // Compare each element's drawn wiring with what it was sized for, in its own trim steps
+            worst = (0.0, String::new());
+            for ((element, now), before) in design.network.trimmed.iter().zip(&drawn).zip(&assumed) {
+                let step = design::element_ohms(element, &model).total(mid, true) * self.spec.sizing.step_lsb / element.weight_lsb;
+                let off = (total(now) - total(before)).abs() / step;
+                if off > worst.0 {
+                    worst = (off, format!("{} by {:.1} ohm", element.name, (total(now) - total(before)).abs()));
+                }
+            }
+            if worst.0 <= 1.0 {
+                for (element, parts) in design.network.trimmed.iter_mut().zip(drawn) {
+                    element.wiring = parts;
+                }
                 return Ok(design);
             }
-            design = self.design_with(unit_ohm, trim_rows, &wiring)?;
-            last = wiring;
+            design = self.design_with(unit_ohm, trim_rows, &drawn)?;
+            assumed = drawn;
         }
         Err(format!(
-            "the drawn wiring does not settle in {WIRING_PASSES} passes (last change {change:.2} ohm) at {:.0} kohm with {trim_rows} rows",
-            unit_ohm / 1e3
+            "the drawn wiring does not settle within one trim step in {WIRING_PASSES} passes at {:.0} kohm with {trim_rows} rows (last off {}, {:.2} steps)",
+            unit_ohm / 1e3,
+            worst.1,
+            worst.0
         ))
     }
 

@@ -4,7 +4,7 @@ This report is written by `cumin size adc10` (`make sizing`) and copied into doc
 
 ## Design
 
-The unit resistor is 190 kΩ, a res_xhigh_po strip of 1.41 x 128.595 um with both heads. The sizer sized the whole DAC for every unit value from 100 kΩ in steps of 10 kΩ up to 400 kΩ and kept the design of least area among those that met every figure below. Every switch is built from fingers of W = 2 µm, L = 0.15 µm, and each element's switch has the leg switch's fingers times the element's conductance over a leg's, so that on-resistance is the same share of every element.
+The unit resistor is 220 kΩ, a res_xhigh_po strip of 1.41 x 148.905 um with both heads. The sizer sized the whole DAC for every unit value from 100 kΩ in steps of 10 kΩ up to 400 kΩ and kept the design of least area among those that met every figure below. Every switch is built from fingers of W = 2 µm, L = 0.15 µm, and each element's switch has the leg switch's fingers times the element's conductance over a leg's, so that on-resistance is the same share of every element.
 
 | Element | Weight (LSB) | Built from | Switch fingers (NMOS / PMOS) |
 |---|---|---|---|
@@ -19,98 +19,98 @@ The unit resistor is 190 kΩ, a res_xhigh_po strip of 1.41 x 128.595 um with bot
 
 ## Trimmed elements
 
-R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or VREFN. R_C1 is set so that mid-code (128) gives the element's weight at tt, 27 °C, 1.8 V, with the configuration's wire allowance in series (column Wire, the same at every case). Each bank was drawn for a trim range about the weight at the typical case (column Range). The range grows until, at every case, it holds 5 sigma of the element's untrimmed error beyond the offset of its mid-code weight, and for the MSB also the 16 LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, and the grid with the smallest strip area was kept.
+R_C2 and the bank sit at the switched end, so the bank's transmission gates see a node next to VREFP or VREFN. R_C1 is set so that mid-code (128) gives the element's weight at tt, 27 °C, 1.8 V, with the drawn wiring in series (column Wiring: the resistance that the generator computes from its own drawing between the element's switch and VG, at the nominal corner and the interconnect card's reference temperature; R_C1 is drawn shorter by it). Each bank was drawn for a trim range about the weight at the typical case (column Range). The range grows until, at every case, it holds 5 sigma of the element's untrimmed error beyond the offset of its mid-code weight, and for the MSB also the 16 LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, and the grid with the smallest strip area was kept.
 
-| Element | R_C1 | R_C2 | Wire (Ω) | Range (LSB) | Untrimmed sigma (LSB) |
+| Element | R_C1 | R_C2 | Wiring (Ω) | Range (LSB) | Untrimmed sigma (LSB) |
 |---|---|---|---|---|---|
-| msb | 2 x 2 of 1.41 x 12.885 um | 2 x 2 of 1.41 x 4.060 um | 0 | ±24.08 | 2.472 |
-| msb1 | 1 x 1 of 1.41 x 27.430 um | 1 x 1 of 1.41 x 7.020 um | 0 | ±14.00 | 1.722 |
-| msb2 | 1 x 1 of 1.41 x 28.765 um | 1 x 1 of 1.41 x 10.055 um | 0 | ±5.01 | 0.633 |
+| msb | 2 x 2 of 1.41 x 11.720 um | 2 x 2 of 1.41 x 7.930 um | 145 | ±28.32 | 2.251 |
+| msb1 | 1 x 1 of 1.41 x 31.570 um | 1 x 1 of 1.41 x 8.265 um | 138 | ±14.22 | 1.596 |
+| msb2 | 1 x 1 of 1.41 x 33.285 um | 1 x 1 of 1.41 x 11.575 um | 154 | ±4.98 | 0.588 |
 
 Bank of msb:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 11 of 0.35 x 32.295 um | 1 / 4 |
-| 1 | 1 | 6 of 0.35 x 29.605 um | 1 / 4 |
-| 2 | 1 | 3 of 0.35 x 29.595 um | 1 / 4 |
-| 3 | 1 | 2 of 0.35 x 22.190 um | 1 / 4 |
-| 4 | 1 | 2 of 0.69 x 25.875 um | 1 / 4 |
-| 5 | 3 | 1 of 0.35 x 33.145 um | 1 / 4 |
-| 6 | 1 | 2 of 2.85 x 28.375 um | 2 / 9 |
-| 7 | 3 | 3 of 2.85 x 28.375 um | 4 / 18 |
+| 0 | 1 | 28 of 0.35 x 41.455 um | 1 / 4 |
+| 1 | 1 | 14 of 0.35 x 41.455 um | 1 / 4 |
+| 2 | 1 | 7 of 0.35 x 41.450 um | 1 / 4 |
+| 3 | 1 | 4 of 0.35 x 36.265 um | 1 / 4 |
+| 4 | 1 | 2 of 0.35 x 36.250 um | 1 / 4 |
+| 5 | 3 | 3 of 0.35 x 36.225 um | 1 / 4 |
+| 6 | 1 | 5 of 2.85 x 37.170 um | 1 / 4 |
+| 7 | 1 | 5 of 5.73 x 37.725 um | 2 / 9 |
 
 Bank of msb1:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 11 of 0.35 x 32.775 um | 1 / 4 |
-| 1 | 1 | 6 of 0.35 x 30.040 um | 1 / 4 |
-| 2 | 1 | 3 of 0.35 x 30.030 um | 1 / 4 |
-| 3 | 1 | 2 of 0.35 x 22.515 um | 1 / 4 |
-| 4 | 1 | 1 of 0.35 x 22.490 um | 1 / 4 |
-| 5 | 1 | 1 of 0.69 x 26.195 um | 1 / 4 |
-| 6 | 1 | 1 of 1.41 x 27.945 um | 2 / 9 |
-| 7 | 1 | 1 of 2.85 x 28.800 um | 4 / 18 |
+| 0 | 1 | 11 of 0.35 x 38.555 um | 1 / 4 |
+| 1 | 1 | 6 of 0.35 x 35.340 um | 1 / 4 |
+| 2 | 1 | 3 of 0.35 x 35.330 um | 1 / 4 |
+| 3 | 1 | 2 of 0.35 x 26.490 um | 1 / 4 |
+| 4 | 1 | 1 of 0.35 x 26.460 um | 1 / 4 |
+| 5 | 1 | 1 of 0.69 x 30.840 um | 1 / 4 |
+| 6 | 1 | 1 of 1.41 x 32.905 um | 2 / 9 |
+| 7 | 1 | 1 of 2.85 x 33.915 um | 4 / 18 |
 
 Bank of msb2:
 
 | Branch | Strings | Segments in series | Gate fingers (NMOS / PMOS) |
 |---|---|---|---|
-| 0 | 1 | 15 of 0.35 x 34.365 um | 1 / 4 |
-| 1 | 1 | 8 of 0.35 x 32.215 um | 1 / 4 |
-| 2 | 1 | 4 of 0.35 x 32.210 um | 1 / 4 |
-| 3 | 1 | 2 of 0.35 x 32.195 um | 1 / 4 |
-| 4 | 1 | 1 of 0.35 x 32.170 um | 1 / 4 |
-| 5 | 1 | 1 of 0.35 x 16.070 um | 1 / 4 |
-| 6 | 1 | 1 of 0.35 x 8.050 um | 2 / 9 |
-| 7 | 1 | 1 of 0.69 x 9.370 um | 3 / 13 |
+| 0 | 1 | 15 of 0.35 x 39.550 um | 1 / 4 |
+| 1 | 1 | 8 of 0.35 x 37.075 um | 1 / 4 |
+| 2 | 1 | 4 of 0.35 x 37.070 um | 1 / 4 |
+| 3 | 1 | 2 of 0.35 x 37.055 um | 1 / 4 |
+| 4 | 1 | 1 of 0.35 x 37.030 um | 1 / 4 |
+| 5 | 1 | 1 of 0.35 x 18.500 um | 1 / 4 |
+| 6 | 1 | 1 of 0.35 x 9.265 um | 2 / 9 |
+| 7 | 1 | 1 of 0.69 x 10.790 um | 3 / 13 |
 
 ## Figures at every case
 
-These figures include the card's body temperature coefficient (-2.470e-3 per kelvin at the nominal sheet), which ngspice 45 does not apply to res_xhigh_po. The trim loop starts at mid-code and stops where the sign flips, as in the linearity bench. DNL and INL are after trim, over the 1024 codes with the redundant bit clear, with an endpoint fit and no mismatch.
+These figures include the card's body temperature coefficient (-2.470e-3 per kelvin at the nominal sheet), which ngspice 45 does not apply to res_xhigh_po, and the drawn wiring of each trimmed element at the interconnect card's corner values and coefficients, which an extracted netlist does not carry (column Wiring, MSB, MSB-1 and MSB-2 in ohms). The trim loop starts at mid-code and stops where the sign flips, as in the linearity bench. DNL and INL are after trim, over the 1024 codes with the redundant bit clear, with an endpoint fit and no mismatch.
 
-| Case | Trim codes | DNL | INL | Untrimmed DNL | MSB down | MSB up | MSB step | Iref (µA) | Switch share | Gate share |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40C 1.62V | 123, 126, 126 | 0.069 | 0.051 | 0.567 | 27.35 | 19.86 | 0.267 | 65.2 | 0.111% | 0.52% |
-| tt -40C 1.8V | 123, 126, 126 | 0.063 | 0.047 | 0.573 | 27.33 | 19.90 | 0.267 | 72.4 | 0.096% | 0.45% |
-| tt -40C 1.98V | 123, 126, 126 | 0.059 | 0.044 | 0.576 | 27.33 | 19.92 | 0.267 | 79.7 | 0.087% | 0.41% |
-| tt 27C 1.62V | 129, 129, 129 | 0.061 | 0.045 | 0.052 | 28.24 | 19.05 | 0.268 | 76.8 | 0.131% | 0.61% |
-| tt 27C 1.8V | 127, 127, 127 | 0.108 | 0.061 | 0.044 | 28.22 | 19.09 | 0.268 | 85.3 | 0.115% | 0.54% |
-| tt 27C 1.98V | 127, 127, 127 | 0.103 | 0.057 | 0.039 | 28.21 | 19.12 | 0.268 | 93.8 | 0.105% | 0.49% |
-| tt 125C 1.62V | 131, 130, 129 | 0.120 | 0.084 | 0.186 | 28.58 | 18.64 | 0.268 | 97.9 | 0.192% | 0.89% |
-| tt 125C 1.8V | 131, 130, 129 | 0.128 | 0.084 | 0.178 | 28.56 | 18.69 | 0.268 | 108.8 | 0.173% | 0.81% |
-| tt 125C 1.98V | 131, 130, 129 | 0.133 | 0.084 | 0.172 | 28.55 | 18.73 | 0.268 | 119.7 | 0.161% | 0.75% |
-| slow -40C 1.62V | 122, 126, 125 | 0.134 | 0.068 | 0.645 | 27.22 | 19.97 | 0.267 | 56.2 | 0.108% | 0.50% |
-| slow -40C 1.8V | 122, 125, 125 | 0.110 | 0.062 | 0.651 | 27.21 | 20.01 | 0.267 | 62.5 | 0.092% | 0.43% |
-| slow -40C 1.98V | 122, 125, 125 | 0.106 | 0.060 | 0.655 | 27.20 | 20.04 | 0.267 | 68.7 | 0.082% | 0.38% |
-| slow 27C 1.62V | 126, 127, 127 | 0.145 | 0.087 | 0.083 | 28.13 | 19.15 | 0.268 | 66.8 | 0.128% | 0.60% |
-| slow 27C 1.8V | 126, 127, 127 | 0.139 | 0.082 | 0.089 | 28.11 | 19.19 | 0.268 | 74.2 | 0.111% | 0.52% |
-| slow 27C 1.98V | 126, 127, 127 | 0.134 | 0.078 | 0.094 | 28.10 | 19.22 | 0.268 | 81.6 | 0.101% | 0.47% |
-| slow 125C 1.62V | 131, 130, 129 | 0.128 | 0.088 | 0.178 | 28.57 | 18.65 | 0.268 | 86.8 | 0.191% | 0.89% |
-| slow 125C 1.8V | 131, 130, 129 | 0.137 | 0.087 | 0.169 | 28.54 | 18.71 | 0.268 | 96.5 | 0.172% | 0.80% |
-| slow 125C 1.98V | 131, 130, 129 | 0.143 | 0.087 | 0.163 | 28.53 | 18.75 | 0.268 | 106.2 | 0.160% | 0.75% |
-| fast -40C 1.62V | 123, 126, 126 | 0.168 | 0.086 | 0.467 | 27.51 | 19.71 | 0.267 | 77.3 | 0.117% | 0.55% |
-| fast -40C 1.8V | 123, 126, 126 | 0.162 | 0.082 | 0.472 | 27.50 | 19.75 | 0.267 | 85.9 | 0.102% | 0.48% |
-| fast -40C 1.98V | 123, 126, 126 | 0.159 | 0.080 | 0.475 | 27.49 | 19.77 | 0.267 | 94.5 | 0.094% | 0.44% |
-| fast 27C 1.62V | 130, 129, 129 | 0.146 | 0.088 | 0.079 | 28.39 | 18.91 | 0.268 | 90.3 | 0.136% | 0.64% |
-| fast 27C 1.8V | 130, 129, 129 | 0.153 | 0.088 | 0.072 | 28.37 | 18.95 | 0.268 | 100.3 | 0.121% | 0.57% |
-| fast 27C 1.98V | 130, 129, 129 | 0.157 | 0.088 | 0.068 | 28.36 | 18.98 | 0.268 | 110.4 | 0.112% | 0.52% |
-| fast 125C 1.62V | 131, 130, 130 | 0.050 | 0.051 | 0.221 | 28.64 | 18.58 | 0.268 | 113.0 | 0.196% | 0.91% |
-| fast 125C 1.8V | 131, 130, 130 | 0.058 | 0.051 | 0.213 | 28.62 | 18.63 | 0.268 | 125.6 | 0.178% | 0.83% |
-| fast 125C 1.98V | 131, 130, 129 | 0.098 | 0.071 | 0.208 | 28.60 | 18.67 | 0.268 | 138.2 | 0.165% | 0.77% |
+| Case | Trim codes | DNL | INL | Untrimmed DNL | MSB down | MSB up | MSB step | Iref (µA) | Switch share | Gate share | Wiring (Ω) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40C 1.62V | 121, 123, 124 | 0.060 | 0.043 | 0.863 | 29.56 | 26.60 | 0.266 | 56.3 | 0.096% | 0.43% | 116.4, 112.2, 127.6 |
+| tt -40C 1.8V | 121, 123, 124 | 0.055 | 0.039 | 0.867 | 29.55 | 26.63 | 0.266 | 62.6 | 0.083% | 0.37% | 116.4, 112.2, 127.6 |
+| tt -40C 1.98V | 121, 123, 124 | 0.051 | 0.037 | 0.869 | 29.54 | 26.65 | 0.266 | 68.8 | 0.075% | 0.34% | 116.4, 112.2, 127.6 |
+| tt 27C 1.62V | 129, 127, 129 | 0.070 | 0.050 | 0.256 | 31.06 | 24.88 | 0.265 | 66.3 | 0.113% | 0.51% | 143.5, 137.2, 152.7 |
+| tt 27C 1.8V | 129, 127, 129 | 0.065 | 0.050 | 0.252 | 31.04 | 24.92 | 0.265 | 73.7 | 0.099% | 0.45% | 143.5, 137.2, 152.7 |
+| tt 27C 1.98V | 129, 127, 129 | 0.061 | 0.050 | 0.250 | 31.03 | 24.94 | 0.265 | 81.1 | 0.091% | 0.41% | 143.5, 137.2, 152.7 |
+| tt 125C 1.62V | 138, 132, 132 | 0.066 | 0.056 | 1.549 | 32.73 | 22.78 | 0.264 | 84.6 | 0.165% | 0.75% | 178.3, 167.9, 184.2 |
+| tt 125C 1.8V | 138, 132, 132 | 0.071 | 0.055 | 1.545 | 32.71 | 22.83 | 0.264 | 94.0 | 0.150% | 0.68% | 178.3, 167.9, 184.2 |
+| tt 125C 1.98V | 138, 132, 132 | 0.074 | 0.054 | 1.541 | 32.70 | 22.86 | 0.264 | 103.4 | 0.139% | 0.63% | 178.3, 167.9, 184.2 |
+| slow -40C 1.62V | 123, 125, 126 | 0.187 | 0.093 | 0.540 | 30.01 | 26.02 | 0.265 | 48.6 | 0.094% | 0.42% | 180.4, 179.2, 211.4 |
+| slow -40C 1.8V | 123, 125, 126 | 0.184 | 0.092 | 0.543 | 29.99 | 26.06 | 0.265 | 54.0 | 0.079% | 0.36% | 180.4, 179.2, 211.4 |
+| slow -40C 1.98V | 123, 125, 126 | 0.183 | 0.091 | 0.545 | 29.99 | 26.08 | 0.265 | 59.4 | 0.071% | 0.32% | 180.4, 179.2, 211.4 |
+| slow 27C 1.62V | 133, 130, 131 | 0.037 | 0.030 | 0.742 | 31.73 | 24.03 | 0.264 | 57.7 | 0.110% | 0.50% | 218.1, 215.8, 249.3 |
+| slow 27C 1.8V | 133, 130, 130 | 0.075 | 0.053 | 0.738 | 31.71 | 24.07 | 0.264 | 64.1 | 0.096% | 0.43% | 218.1, 215.8, 249.3 |
+| slow 27C 1.98V | 133, 130, 130 | 0.077 | 0.054 | 0.735 | 31.70 | 24.09 | 0.264 | 70.5 | 0.087% | 0.39% | 218.1, 215.8, 249.3 |
+| slow 125C 1.62V | 145, 136, 136 | 0.171 | 0.102 | 2.394 | 33.89 | 21.34 | 0.262 | 75.0 | 0.165% | 0.75% | 264.3, 258.1, 294.0 |
+| slow 125C 1.8V | 144, 136, 135 | 0.047 | 0.044 | 2.389 | 33.87 | 21.39 | 0.262 | 83.3 | 0.149% | 0.67% | 264.3, 258.1, 294.0 |
+| slow 125C 1.98V | 144, 136, 135 | 0.052 | 0.045 | 2.386 | 33.86 | 21.42 | 0.262 | 91.7 | 0.138% | 0.62% | 264.3, 258.1, 294.0 |
+| fast -40C 1.62V | 120, 122, 124 | 0.109 | 0.064 | 0.974 | 29.39 | 26.83 | 0.266 | 66.8 | 0.101% | 0.46% | 79.9, 72.7, 79.5 |
+| fast -40C 1.8V | 120, 122, 124 | 0.104 | 0.061 | 0.977 | 29.38 | 26.86 | 0.266 | 74.2 | 0.088% | 0.40% | 79.9, 72.7, 79.5 |
+| fast -40C 1.98V | 120, 122, 124 | 0.100 | 0.059 | 0.979 | 29.38 | 26.88 | 0.266 | 81.6 | 0.081% | 0.37% | 79.9, 72.7, 79.5 |
+| fast 27C 1.62V | 126, 125, 127 | 0.149 | 0.096 | 0.148 | 30.75 | 25.28 | 0.266 | 78.0 | 0.118% | 0.53% | 99.8, 90.0, 96.6 |
+| fast 27C 1.8V | 126, 125, 126 | 0.111 | 0.066 | 0.154 | 30.74 | 25.32 | 0.266 | 86.6 | 0.105% | 0.47% | 99.8, 90.0, 96.6 |
+| fast 27C 1.98V | 126, 125, 126 | 0.110 | 0.064 | 0.158 | 30.73 | 25.34 | 0.266 | 95.3 | 0.097% | 0.44% | 99.8, 90.0, 96.6 |
+| fast 125C 1.62V | 135, 130, 130 | 0.127 | 0.085 | 1.115 | 32.11 | 23.56 | 0.264 | 97.6 | 0.169% | 0.77% | 126.6, 112.8, 119.5 |
+| fast 125C 1.8V | 135, 130, 130 | 0.132 | 0.084 | 1.110 | 32.09 | 23.61 | 0.264 | 108.5 | 0.154% | 0.69% | 126.6, 112.8, 119.5 |
+| fast 125C 1.98V | 135, 130, 130 | 0.136 | 0.083 | 1.107 | 32.08 | 23.64 | 0.264 | 119.4 | 0.143% | 0.65% | 126.6, 112.8, 119.5 |
 
 The worst of the 27 cases, with the card's coefficient and as ngspice 45 will show it:
 
 | Figure | Limit | With coefficient | Case | As ngspice shows | Case |
 |---|---|---|---|---|---|
-| DNL after trim (LSB) | at most 0.5 | 0.168 | fast -40C 1.62V | 0.198 | tt 27C 1.62V |
-| INL after trim (LSB) | at most 1 | 0.088 | fast 27C 1.62V | 0.106 | tt 27C 1.62V |
-| MSB trim range down (LSB) | at least 16 | 27.199 | slow -40C 1.98V | 27.270 | slow 125C 1.98V |
-| MSB trim range up (LSB) | at least 16 | 18.576 | fast 125C 1.62V | 18.931 | fast 27C 1.62V |
-| MSB largest step (LSB) | at most 0.5 | 0.268 | fast 125C 1.98V | 0.268 | fast 27C 1.98V |
-| Reference current (µA) | at most 250 | 138.173 | fast 125C 1.98V | 109.871 | fast 27C 1.98V |
-| Switch on-resistance share | at most 0.2% (design) | 0.196 | fast 125C 1.62V | 0.156 | fast 125C 1.62V |
+| DNL after trim (LSB) | at most 0.5 | 0.187 | slow -40C 1.62V | 0.238 | slow 125C 1.62V |
+| INL after trim (LSB) | at most 1 | 0.102 | slow 125C 1.62V | 0.119 | slow 125C 1.62V |
+| MSB trim range down (LSB) | at least 16 | 29.375 | fast -40C 1.98V | 29.929 | slow 125C 1.98V |
+| MSB trim range up (LSB) | at least 16 | 21.337 | slow 125C 1.62V | 24.237 | fast 27C 1.62V |
+| MSB largest step (LSB) | at most 0.5 | 0.266 | fast -40C 1.98V | 0.266 | slow -40C 1.98V |
+| Reference current (µA) | at most 250 | 119.358 | fast 125C 1.98V | 94.920 | fast -40C 1.98V |
+| Switch on-resistance share | at most 0.2% (design) | 0.169 | fast 125C 1.62V | 0.135 | fast 125C 1.62V |
 
 The trim figures of MSB-1 and MSB-2 are in build/adc10/sizing.toml under their own names; no row of the specification judges them.
 
@@ -120,33 +120,33 @@ The weight Monte Carlo draws every strip's body error from the fitted coefficien
 
 | Case | Passed | Saturated | Worst DNL | Worst INL | Yield | Chance of 38 of 40 |
 |---|---|---|---|---|---|---|
-| tt -40C 1.62V | 3962 of 4000 | 0 | 0.692 | 0.525 | 99.05% | 0.9935 |
-| tt -40C 1.8V | 3966 of 4000 | 0 | 0.697 | 0.521 | 99.15% | 0.9952 |
-| tt -40C 1.98V | 3965 of 4000 | 0 | 0.700 | 0.519 | 99.12% | 0.9948 |
-| tt 27C 1.62V | 3970 of 4000 | 0 | 0.728 | 0.527 | 99.25% | 0.9966 |
-| tt 27C 1.8V | 3973 of 4000 | 0 | 0.722 | 0.523 | 99.33% | 0.9975 |
-| tt 27C 1.98V | 3971 of 4000 | 0 | 0.663 | 0.532 | 99.28% | 0.9969 |
-| tt 125C 1.62V | 3961 of 4000 | 0 | 0.668 | 0.533 | 99.02% | 0.9930 |
-| tt 125C 1.8V | 3964 of 4000 | 0 | 0.658 | 0.527 | 99.10% | 0.9944 |
-| tt 125C 1.98V | 3962 of 4000 | 0 | 0.652 | 0.524 | 99.05% | 0.9935 |
-| slow -40C 1.62V | 3965 of 4000 | 0 | 0.671 | 0.507 | 99.12% | 0.9948 |
-| slow -40C 1.8V | 3972 of 4000 | 0 | 0.666 | 0.530 | 99.30% | 0.9972 |
-| slow -40C 1.98V | 3972 of 4000 | 0 | 0.752 | 0.527 | 99.30% | 0.9972 |
-| slow 27C 1.62V | 3959 of 4000 | 0 | 0.758 | 0.548 | 98.98% | 0.9920 |
-| slow 27C 1.8V | 3959 of 4000 | 0 | 0.752 | 0.543 | 98.98% | 0.9920 |
-| slow 27C 1.98V | 3957 of 4000 | 0 | 0.748 | 0.540 | 98.92% | 0.9909 |
-| slow 125C 1.62V | 3957 of 4000 | 0 | 0.666 | 0.531 | 98.92% | 0.9909 |
-| slow 125C 1.8V | 3966 of 4000 | 0 | 0.711 | 0.525 | 99.15% | 0.9952 |
-| slow 125C 1.98V | 3962 of 4000 | 0 | 0.708 | 0.521 | 99.05% | 0.9935 |
-| fast -40C 1.62V | 3962 of 4000 | 0 | 0.705 | 0.521 | 99.05% | 0.9935 |
-| fast -40C 1.8V | 3964 of 4000 | 0 | 0.711 | 0.517 | 99.10% | 0.9944 |
-| fast -40C 1.98V | 3966 of 4000 | 0 | 0.716 | 0.515 | 99.15% | 0.9952 |
-| fast 27C 1.62V | 3969 of 4000 | 0 | 0.690 | 0.526 | 99.22% | 0.9963 |
-| fast 27C 1.8V | 3970 of 4000 | 0 | 0.697 | 0.522 | 99.25% | 0.9966 |
-| fast 27C 1.98V | 3966 of 4000 | 0 | 0.701 | 0.519 | 99.15% | 0.9952 |
-| fast 125C 1.62V | 3970 of 4000 | 0 | 0.728 | 0.530 | 99.25% | 0.9966 |
-| fast 125C 1.8V | 3966 of 4000 | 0 | 0.666 | 0.536 | 99.15% | 0.9952 |
-| fast 125C 1.98V | 3964 of 4000 | 0 | 0.729 | 0.533 | 99.10% | 0.9944 |
+| tt -40C 1.62V | 3979 of 4000 | 0 | 0.596 | 0.419 | 99.48% | 0.9988 |
+| tt -40C 1.8V | 3981 of 4000 | 0 | 0.594 | 0.417 | 99.52% | 0.9991 |
+| tt -40C 1.98V | 3982 of 4000 | 0 | 0.593 | 0.415 | 99.55% | 0.9992 |
+| tt 27C 1.62V | 3975 of 4000 | 0 | 0.594 | 0.409 | 99.38% | 0.9980 |
+| tt 27C 1.8V | 3976 of 4000 | 0 | 0.619 | 0.405 | 99.40% | 0.9982 |
+| tt 27C 1.98V | 3976 of 4000 | 0 | 0.618 | 0.406 | 99.40% | 0.9982 |
+| tt 125C 1.62V | 3983 of 4000 | 0 | 0.637 | 0.437 | 99.58% | 0.9993 |
+| tt 125C 1.8V | 3983 of 4000 | 0 | 0.643 | 0.432 | 99.58% | 0.9993 |
+| tt 125C 1.98V | 3982 of 4000 | 0 | 0.647 | 0.429 | 99.55% | 0.9992 |
+| slow -40C 1.62V | 3975 of 4000 | 0 | 0.610 | 0.431 | 99.38% | 0.9980 |
+| slow -40C 1.8V | 3973 of 4000 | 0 | 0.626 | 0.428 | 99.33% | 0.9975 |
+| slow -40C 1.98V | 3973 of 4000 | 0 | 0.624 | 0.427 | 99.33% | 0.9975 |
+| slow 27C 1.62V | 3984 of 4000 | 0 | 0.590 | 0.415 | 99.60% | 0.9994 |
+| slow 27C 1.8V | 3981 of 4000 | 0 | 0.554 | 0.412 | 99.52% | 0.9991 |
+| slow 27C 1.98V | 3984 of 4000 | 0 | 0.553 | 0.409 | 99.60% | 0.9994 |
+| slow 125C 1.62V | 3992 of 4000 | 0 | 0.569 | 0.423 | 99.80% | 0.9999 |
+| slow 125C 1.8V | 3990 of 4000 | 0 | 0.567 | 0.418 | 99.75% | 0.9999 |
+| slow 125C 1.98V | 3991 of 4000 | 0 | 0.605 | 0.414 | 99.78% | 0.9999 |
+| fast -40C 1.62V | 3969 of 4000 | 0 | 0.622 | 0.421 | 99.22% | 0.9963 |
+| fast -40C 1.8V | 3968 of 4000 | 0 | 0.620 | 0.418 | 99.20% | 0.9959 |
+| fast -40C 1.98V | 3970 of 4000 | 0 | 0.619 | 0.417 | 99.25% | 0.9966 |
+| fast 27C 1.62V | 3975 of 4000 | 0 | 0.561 | 0.428 | 99.38% | 0.9980 |
+| fast 27C 1.8V | 3978 of 4000 | 0 | 0.574 | 0.425 | 99.45% | 0.9986 |
+| fast 27C 1.98V | 3977 of 4000 | 0 | 0.573 | 0.422 | 99.42% | 0.9984 |
+| fast 125C 1.62V | 3977 of 4000 | 0 | 0.650 | 0.440 | 99.42% | 0.9984 |
+| fast 125C 1.8V | 3978 of 4000 | 0 | 0.647 | 0.435 | 99.45% | 0.9986 |
+| fast 125C 1.98V | 3981 of 4000 | 0 | 0.645 | 0.432 | 99.52% | 0.9991 |
 
 ## Area
 
@@ -154,139 +154,139 @@ These are the bounding boxes that the generator draws from this sizing (`cumin d
 
 | Part | Area (µm²) |
 |---|---|
-| Resistor array, 61.34 x 150.38 µm | 9225 |
-| Trim block, 110 strips in 3 rows, 58.11 x 154.41 µm | 8972 |
-| Switch and gate cells, 74 NMOS and 304 PMOS fingers of switching | 2077 |
-| Channels, trunks and the space the columns leave | 11034 |
-| DAC bounding box, 193.61 x 161.71 µm | 31308 (limit 20000) |
+| Resistor array, 61.34 x 170.69 µm | 10470 |
+| Trim block, 146 strips in 3 rows, 70.96 x 176.28 µm | 12508 |
+| Switch and gate cells, 71 NMOS and 290 PMOS fingers of switching | 2050 |
+| Channels, trunks and the space the columns leave | 13239 |
+| DAC bounding box, 208.46 x 183.57 µm | 38268 (limit 20000) |
 
 The other unit values of the search:
 
 | Unit (kΩ) | Trim rows | Reason |
 |---|---|---|
-| 100 | 1 | reference current 262.6 uA over the budget |
-| 100 | 2 | reference current 262.5 uA over the budget |
-| 100 | 3 | reference current 262.5 uA over the budget |
-| 100 | 4 | reference current 262.6 uA over the budget |
-| 110 | 1 | modelled chance of 38 of 40 is 0.6517 at fast -40C 1.98V |
-| 110 | 2 | modelled chance of 38 of 40 is 0.6712 at fast -40C 1.98V |
-| 110 | 3 | modelled chance of 38 of 40 is 0.7155 at tt 27C 1.8V |
-| 110 | 4 | modelled chance of 38 of 40 is 0.6878 at tt 27C 1.8V |
-| 120 | 1 | modelled chance of 38 of 40 is 0.7697 at slow 125C 1.62V |
-| 120 | 2 | modelled chance of 38 of 40 is 0.8361 at slow 125C 1.62V |
-| 120 | 3 | modelled chance of 38 of 40 is 0.8164 at tt 27C 1.8V |
-| 120 | 4 | modelled chance of 38 of 40 is 0.8138 at tt 27C 1.8V |
-| 130 | 1 | modelled chance of 38 of 40 is 0.8800 at fast -40C 1.98V |
-| 130 | 2 | modelled chance of 38 of 40 is 0.8969 at fast -40C 1.98V |
-| 130 | 3 | modelled chance of 38 of 40 is 0.8969 at slow 125C 1.62V |
-| 130 | 4 | modelled chance of 38 of 40 is 0.9146 at fast -40C 1.98V |
-| 140 | 1 | modelled chance of 38 of 40 is 0.9165 at fast -40C 1.98V |
-| 140 | 2 | modelled chance of 38 of 40 is 0.9274 at slow 125C 1.62V |
-| 140 | 3 | modelled chance of 38 of 40 is 0.9624 at fast -40C 1.98V |
-| 140 | 4 | modelled chance of 38 of 40 is 0.9376 at tt 27C 1.8V |
-| 150 | 1 | modelled chance of 38 of 40 is 0.9584 at fast -40C 1.98V |
-| 150 | 2 | modelled chance of 38 of 40 is 0.9673 at slow 125C 1.62V |
-| 150 | 3 | modelled chance of 38 of 40 is 0.9750 at fast -40C 1.98V |
-| 150 | 4 | modelled chance of 38 of 40 is 0.9673 at tt 27C 1.8V |
-| 160 | 1 | modelled chance of 38 of 40 is 0.9739 at fast -40C 1.98V |
-| 160 | 2 | modelled chance of 38 of 40 is 0.9770 at fast -40C 1.98V |
-| 160 | 3 | modelled chance of 38 of 40 is 0.9832 at tt 27C 1.8V |
-| 160 | 4 | modelled chance of 38 of 40 is 0.9684 at fast -40C 1.98V |
-| 170 | 1 | modelled chance of 38 of 40 is 0.9832 at fast -40C 1.98V |
-| 170 | 2 | modelled chance of 38 of 40 is 0.9884 at fast -40C 1.98V |
-| 170 | 3 | modelled chance of 38 of 40 is 0.9848 at tt 27C 1.8V |
-| 170 | 4 | modelled chance of 38 of 40 is 0.9877 at fast -40C 1.98V |
-| 180 | 1 | modelled chance of 38 of 40 is 0.9897 at slow 125C 1.62V |
-| 180 | 2 | modelled chance of 38 of 40 is 0.9897 at tt -40C 1.62V |
-| 180 | 3 | modelled chance of 38 of 40 is 0.9870 at fast 125C 1.98V |
-| 180 | 4 | 33805 um2, larger than at 190 kohm with 3 rows |
-| 190 | 1 | 37300 um2, not smaller than the 33805 um2 at 180 kohm |
-| 190 | 2 | modelled chance of 38 of 40 is 0.9891 at fast 27C 1.62V |
-| 190 | 4 | 33134 um2, not smaller than the 31308 um2 at 190 kohm |
-| 200 | 1 | 38075 um2, not smaller than the 31308 um2 at 190 kohm |
-| 200 | 2 | 34121 um2, not smaller than the 31308 um2 at 190 kohm |
-| 200 | 3 | 32821 um2, not smaller than the 31308 um2 at 190 kohm |
-| 200 | 4 | 33839 um2, not smaller than the 31308 um2 at 190 kohm |
-| 210 | 1 | 38855 um2, not smaller than the 31308 um2 at 190 kohm |
-| 210 | 2 | 35043 um2, not smaller than the 31308 um2 at 190 kohm |
-| 210 | 3 | 34853 um2, not smaller than the 31308 um2 at 190 kohm |
-| 210 | 4 | 35449 um2, not smaller than the 31308 um2 at 190 kohm |
-| 220 | 1 | 40143 um2, not smaller than the 31308 um2 at 190 kohm |
-| 220 | 2 | 36586 um2, not smaller than the 31308 um2 at 190 kohm |
-| 220 | 3 | 35558 um2, not smaller than the 31308 um2 at 190 kohm |
-| 220 | 4 | 36701 um2, not smaller than the 31308 um2 at 190 kohm |
-| 230 | 1 | 41670 um2, not smaller than the 31308 um2 at 190 kohm |
-| 230 | 2 | 37113 um2, not smaller than the 31308 um2 at 190 kohm |
-| 230 | 3 | 37010 um2, not smaller than the 31308 um2 at 190 kohm |
-| 230 | 4 | 37749 um2, not smaller than the 31308 um2 at 190 kohm |
-| 240 | 1 | 43093 um2, not smaller than the 31308 um2 at 190 kohm |
-| 240 | 2 | 38190 um2, not smaller than the 31308 um2 at 190 kohm |
-| 240 | 3 | 37539 um2, not smaller than the 31308 um2 at 190 kohm |
-| 240 | 4 | 38034 um2, not smaller than the 31308 um2 at 190 kohm |
-| 250 | 1 | 44617 um2, not smaller than the 31308 um2 at 190 kohm |
-| 250 | 2 | 39452 um2, not smaller than the 31308 um2 at 190 kohm |
-| 250 | 3 | 38864 um2, not smaller than the 31308 um2 at 190 kohm |
-| 250 | 4 | 39367 um2, not smaller than the 31308 um2 at 190 kohm |
-| 260 | 1 | 46140 um2, not smaller than the 31308 um2 at 190 kohm |
-| 260 | 2 | 40699 um2, not smaller than the 31308 um2 at 190 kohm |
-| 260 | 3 | 40297 um2, not smaller than the 31308 um2 at 190 kohm |
-| 260 | 4 | 40740 um2, not smaller than the 31308 um2 at 190 kohm |
-| 270 | 1 | 46977 um2, not smaller than the 31308 um2 at 190 kohm |
-| 270 | 2 | 40627 um2, not smaller than the 31308 um2 at 190 kohm |
-| 270 | 3 | 39990 um2, not smaller than the 31308 um2 at 190 kohm |
-| 270 | 4 | 42236 um2, not smaller than the 31308 um2 at 190 kohm |
-| 280 | 1 | 48478 um2, not smaller than the 31308 um2 at 190 kohm |
-| 280 | 2 | 41142 um2, not smaller than the 31308 um2 at 190 kohm |
-| 280 | 3 | 41921 um2, not smaller than the 31308 um2 at 190 kohm |
-| 280 | 4 | 40528 um2, not smaller than the 31308 um2 at 190 kohm |
-| 290 | 1 | 49817 um2, not smaller than the 31308 um2 at 190 kohm |
-| 290 | 2 | 43316 um2, not smaller than the 31308 um2 at 190 kohm |
-| 290 | 3 | 41266 um2, not smaller than the 31308 um2 at 190 kohm |
-| 290 | 4 | 43058 um2, not smaller than the 31308 um2 at 190 kohm |
-| 300 | 1 | 51313 um2, not smaller than the 31308 um2 at 190 kohm |
-| 300 | 2 | 43920 um2, not smaller than the 31308 um2 at 190 kohm |
-| 300 | 3 | 44483 um2, not smaller than the 31308 um2 at 190 kohm |
-| 300 | 4 | 42364 um2, not smaller than the 31308 um2 at 190 kohm |
-| 310 | 1 | 52810 um2, not smaller than the 31308 um2 at 190 kohm |
-| 310 | 2 | 45039 um2, not smaller than the 31308 um2 at 190 kohm |
-| 310 | 3 | 46451 um2, not smaller than the 31308 um2 at 190 kohm |
-| 310 | 4 | 43786 um2, not smaller than the 31308 um2 at 190 kohm |
-| 320 | 1 | 54306 um2, not smaller than the 31308 um2 at 190 kohm |
-| 320 | 2 | 46257 um2, not smaller than the 31308 um2 at 190 kohm |
-| 320 | 3 | 47501 um2, not smaller than the 31308 um2 at 190 kohm |
-| 320 | 4 | 44323 um2, not smaller than the 31308 um2 at 190 kohm |
-| 330 | 1 | 54838 um2, not smaller than the 31308 um2 at 190 kohm |
-| 330 | 2 | 47477 um2, not smaller than the 31308 um2 at 190 kohm |
-| 330 | 3 | 49182 um2, not smaller than the 31308 um2 at 190 kohm |
-| 330 | 4 | 45129 um2, not smaller than the 31308 um2 at 190 kohm |
-| 340 | 1 | 55015 um2, not smaller than the 31308 um2 at 190 kohm |
-| 340 | 2 | 48700 um2, not smaller than the 31308 um2 at 190 kohm |
-| 340 | 3 | 49661 um2, not smaller than the 31308 um2 at 190 kohm |
-| 340 | 4 | 46439 um2, not smaller than the 31308 um2 at 190 kohm |
-| 350 | 1 | 57176 um2, not smaller than the 31308 um2 at 190 kohm |
-| 350 | 2 | 49921 um2, not smaller than the 31308 um2 at 190 kohm |
-| 350 | 3 | 50457 um2, not smaller than the 31308 um2 at 190 kohm |
-| 350 | 4 | 47294 um2, not smaller than the 31308 um2 at 190 kohm |
-| 360 | 1 | 57470 um2, not smaller than the 31308 um2 at 190 kohm |
-| 360 | 2 | 50499 um2, not smaller than the 31308 um2 at 190 kohm |
-| 360 | 3 | 49527 um2, not smaller than the 31308 um2 at 190 kohm |
-| 360 | 4 | 48889 um2, not smaller than the 31308 um2 at 190 kohm |
-| 370 | 1 | 59650 um2, not smaller than the 31308 um2 at 190 kohm |
-| 370 | 2 | 51752 um2, not smaller than the 31308 um2 at 190 kohm |
-| 370 | 3 | 50483 um2, not smaller than the 31308 um2 at 190 kohm |
-| 370 | 4 | 49066 um2, not smaller than the 31308 um2 at 190 kohm |
-| 380 | 1 | 59670 um2, not smaller than the 31308 um2 at 190 kohm |
-| 380 | 2 | 53509 um2, not smaller than the 31308 um2 at 190 kohm |
-| 380 | 3 | 53946 um2, not smaller than the 31308 um2 at 190 kohm |
-| 380 | 4 | 50254 um2, not smaller than the 31308 um2 at 190 kohm |
-| 390 | 1 | 59974 um2, not smaller than the 31308 um2 at 190 kohm |
-| 390 | 2 | 54375 um2, not smaller than the 31308 um2 at 190 kohm |
-| 390 | 3 | 52993 um2, not smaller than the 31308 um2 at 190 kohm |
-| 390 | 4 | 51782 um2, not smaller than the 31308 um2 at 190 kohm |
-| 400 | 1 | 61359 um2, not smaller than the 31308 um2 at 190 kohm |
-| 400 | 2 | 55377 um2, not smaller than the 31308 um2 at 190 kohm |
-| 400 | 3 | 53968 um2, not smaller than the 31308 um2 at 190 kohm |
-| 400 | 4 | 52978 um2, not smaller than the 31308 um2 at 190 kohm |
+| 100 | 1 | msb: no room for R_C1 (-14435 ohm) |
+| 100 | 2 | msb: no room for R_C1 (-13009 ohm) |
+| 100 | 3 | msb: no room for R_C1 (-2308 ohm) |
+| 100 | 4 | msb: no room for R_C1 (-2803 ohm) |
+| 110 | 1 | msb: no room for R_C1 (-3656 ohm) |
+| 110 | 2 | a trim range of +-38.2 LSB in 255 steps cannot keep every step within 0.3 LSB |
+| 110 | 3 | msb: no room for R_C1 (-19992 ohm) |
+| 110 | 4 | a trim range of +-39.0 LSB in 255 steps cannot keep every step within 0.3 LSB |
+| 120 | 1 | dac_adc10: resistor Rect { x0: 106930, y0: 29595, x1: 108340, y1: 29680 } is 85 nm wide, not a kit width |
+| 120 | 2 | dac_adc10: resistor Rect { x0: 99370, y0: 22395, x1: 100780, y1: 22715 } is 320 nm wide, not a kit width |
+| 120 | 3 | msb: no room for R_C1 (-4687 ohm) |
+| 120 | 4 | msb: no room for R_C1 (-15445 ohm) |
+| 130 | 1 | msb: no room for R_C1 (-18261 ohm) |
+| 130 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 2 |
+| 130 | 3 | dac_adc10: resistor Rect { x0: 103150, y0: 57150, x1: 104560, y1: 57610 } is 460 nm wide, not a kit width |
+| 130 | 4 | msb: no room for R_C1 (-19 ohm) |
+| 140 | 1 | msb: no room for R_C1 (-5942 ohm) |
+| 140 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 140 | 3 | modelled chance of 38 of 40 is 0.8410 at fast -40C 1.98V |
+| 140 | 4 | modelled chance of 38 of 40 is 0.8734 at fast -40C 1.98V |
+| 150 | 1 | dac_adc10: resistor Rect { x0: 106930, y0: 29595, x1: 108340, y1: 30010 } is 415 nm wide, not a kit width |
+| 150 | 2 | modelled chance of 38 of 40 is 0.8822 at fast -40C 1.98V |
+| 150 | 3 | modelled chance of 38 of 40 is 0.8843 at tt 27C 1.8V |
+| 150 | 4 | dac_adc10: the strips of msb1 do not reach its bank branch 0 |
+| 160 | 1 | msb: no room for R_C1 (-828 ohm) |
+| 160 | 2 | modelled chance of 38 of 40 is 0.9440 at tt 27C 1.8V |
+| 160 | 3 | the drawn wiring does not settle within one trim step in 6 passes at 160 kohm with 3 rows (last off msb by 42.1 ohm, 3.59 steps) |
+| 160 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 7 |
+| 170 | 1 | dac_adc10: resistor Rect { x0: 106930, y0: 29595, x1: 108340, y1: 30955 } is 1360 nm wide, not a kit width |
+| 170 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 170 | 3 | modelled chance of 38 of 40 is 0.9661 at fast -40C 1.98V |
+| 170 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 180 | 1 | modelled chance of 38 of 40 is 0.9636 at tt 27C 1.8V |
+| 180 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 180 | 3 | modelled chance of 38 of 40 is 0.9891 at tt 27C 1.98V |
+| 180 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 190 | 1 | modelled chance of 38 of 40 is 0.9718 at fast -40C 1.98V |
+| 190 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 190 | 3 | modelled chance of 38 of 40 is 0.9707 at fast -40C 1.98V |
+| 190 | 4 | modelled chance of 38 of 40 is 0.9611 at fast -40C 1.98V |
+| 200 | 1 | modelled chance of 38 of 40 is 0.9779 at fast -40C 1.98V |
+| 200 | 2 | modelled chance of 38 of 40 is 0.9832 at tt 27C 1.8V |
+| 200 | 3 | modelled chance of 38 of 40 is 0.9877 at tt 27C 1.8V |
+| 200 | 4 | modelled chance of 38 of 40 is 0.9779 at fast -40C 1.98V |
+| 210 | 1 | modelled chance of 38 of 40 is 0.9807 at tt 27C 1.8V |
+| 210 | 2 | 39267 um2, larger than at 220 kohm with 3 rows |
+| 210 | 3 | modelled chance of 38 of 40 is 0.9884 at tt -40C 1.98V |
+| 210 | 4 | dac_adc10: the strips of msb1 do not reach its bank branch 7 |
+| 220 | 1 | 47582 um2, not smaller than the 39267 um2 at 210 kohm |
+| 220 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 220 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 230 | 1 | 47876 um2, not smaller than the 38268 um2 at 220 kohm |
+| 230 | 2 | 40165 um2, not smaller than the 38268 um2 at 220 kohm |
+| 230 | 3 | 39256 um2, not smaller than the 38268 um2 at 220 kohm |
+| 230 | 4 | 41230 um2, not smaller than the 38268 um2 at 220 kohm |
+| 240 | 1 | 48459 um2, not smaller than the 38268 um2 at 220 kohm |
+| 240 | 2 | 40910 um2, not smaller than the 38268 um2 at 220 kohm |
+| 240 | 3 | 39319 um2, not smaller than the 38268 um2 at 220 kohm |
+| 240 | 4 | dac_adc10: the strips of msb1 do not reach its bank branch 3 |
+| 250 | 1 | 48357 um2, not smaller than the 38268 um2 at 220 kohm |
+| 250 | 2 | 42505 um2, not smaller than the 38268 um2 at 220 kohm |
+| 250 | 3 | 41905 um2, not smaller than the 38268 um2 at 220 kohm |
+| 250 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 4 |
+| 260 | 1 | 51033 um2, not smaller than the 38268 um2 at 220 kohm |
+| 260 | 2 | 42769 um2, not smaller than the 38268 um2 at 220 kohm |
+| 260 | 3 | 42378 um2, not smaller than the 38268 um2 at 220 kohm |
+| 260 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 7 |
+| 270 | 1 | 51474 um2, not smaller than the 38268 um2 at 220 kohm |
+| 270 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 7 |
+| 270 | 3 | 42683 um2, not smaller than the 38268 um2 at 220 kohm |
+| 270 | 4 | 42826 um2, not smaller than the 38268 um2 at 220 kohm |
+| 280 | 1 | 52398 um2, not smaller than the 38268 um2 at 220 kohm |
+| 280 | 2 | 45354 um2, not smaller than the 38268 um2 at 220 kohm |
+| 280 | 3 | 44731 um2, not smaller than the 38268 um2 at 220 kohm |
+| 280 | 4 | dac_adc10: the strips of msb1 do not reach its bank branch 2 |
+| 290 | 1 | 54075 um2, not smaller than the 38268 um2 at 220 kohm |
+| 290 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 290 | 3 | 44154 um2, not smaller than the 38268 um2 at 220 kohm |
+| 290 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 300 | 1 | 56640 um2, not smaller than the 38268 um2 at 220 kohm |
+| 300 | 2 | 46341 um2, not smaller than the 38268 um2 at 220 kohm |
+| 300 | 3 | 47769 um2, not smaller than the 38268 um2 at 220 kohm |
+| 300 | 4 | dac_adc10: the strips of msb1 do not reach its bank branch 3 |
+| 310 | 1 | 56716 um2, not smaller than the 38268 um2 at 220 kohm |
+| 310 | 2 | 47032 um2, not smaller than the 38268 um2 at 220 kohm |
+| 310 | 3 | 48164 um2, not smaller than the 38268 um2 at 220 kohm |
+| 310 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 3 |
+| 320 | 1 | 58698 um2, not smaller than the 38268 um2 at 220 kohm |
+| 320 | 2 | 48848 um2, not smaller than the 38268 um2 at 220 kohm |
+| 320 | 3 | 48817 um2, not smaller than the 38268 um2 at 220 kohm |
+| 320 | 4 | 48901 um2, not smaller than the 38268 um2 at 220 kohm |
+| 330 | 1 | 59016 um2, not smaller than the 38268 um2 at 220 kohm |
+| 330 | 2 | 49922 um2, not smaller than the 38268 um2 at 220 kohm |
+| 330 | 3 | 49235 um2, not smaller than the 38268 um2 at 220 kohm |
+| 330 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 340 | 1 | 59612 um2, not smaller than the 38268 um2 at 220 kohm |
+| 340 | 2 | 50825 um2, not smaller than the 38268 um2 at 220 kohm |
+| 340 | 3 | 49325 um2, not smaller than the 38268 um2 at 220 kohm |
+| 340 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 3 |
+| 350 | 1 | 61770 um2, not smaller than the 38268 um2 at 220 kohm |
+| 350 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 350 | 3 | 50783 um2, not smaller than the 38268 um2 at 220 kohm |
+| 350 | 4 | 51076 um2, not smaller than the 38268 um2 at 220 kohm |
+| 360 | 1 | 61808 um2, not smaller than the 38268 um2 at 220 kohm |
+| 360 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 6 |
+| 360 | 3 | 54174 um2, not smaller than the 38268 um2 at 220 kohm |
+| 360 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 5 |
+| 370 | 1 | 63342 um2, not smaller than the 38268 um2 at 220 kohm |
+| 370 | 2 | 55210 um2, not smaller than the 38268 um2 at 220 kohm |
+| 370 | 3 | 54028 um2, not smaller than the 38268 um2 at 220 kohm |
+| 370 | 4 | 53723 um2, not smaller than the 38268 um2 at 220 kohm |
+| 380 | 1 | 64779 um2, not smaller than the 38268 um2 at 220 kohm |
+| 380 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 4 |
+| 380 | 3 | 54746 um2, not smaller than the 38268 um2 at 220 kohm |
+| 380 | 4 | 54133 um2, not smaller than the 38268 um2 at 220 kohm |
+| 390 | 1 | 68544 um2, not smaller than the 38268 um2 at 220 kohm |
+| 390 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 4 |
+| 390 | 3 | 56007 um2, not smaller than the 38268 um2 at 220 kohm |
+| 390 | 4 | 54824 um2, not smaller than the 38268 um2 at 220 kohm |
+| 400 | 1 | 70503 um2, not smaller than the 38268 um2 at 220 kohm |
+| 400 | 2 | dac_adc10: the strips of msb2 do not reach its bank branch 4 |
+| 400 | 3 | 56414 um2, not smaller than the 38268 um2 at 220 kohm |
+| 400 | 4 | dac_adc10: the strips of msb2 do not reach its bank branch 4 |
 
 ## Study: the MSB trimmed alone
 
@@ -294,9 +294,9 @@ The same sizer, run with only the MSB trimmed (the reference paper's scheme), mu
 
 | Scheme | Unit (kΩ) | Units in the array | Unit body (µm²) | Worst chance | Bounding box (µm²) |
 |---|---|---|---|---|---|
-| MSB, MSB-1 and MSB-2 trimmed | 190 | 27 | 181.3 | 0.9909 | 31308 |
+| MSB, MSB-1 and MSB-2 trimmed | 220 | 27 | 210.0 | 0.9959 | 38268 |
 | MSB trimmed alone | 500 | 51 | 477.2 | 0.9948 | 73503 |
 
 ## Study: the largest-step target
 
-The banks are drawn for a largest step of 0.3 LSB at the typical case. The step falls from code 0 to the top code, and the loop converges a few codes from mid-code, where the step is smaller than the largest. A lower target needs a smaller trim conductance against R_C2 and so longer branch strings, but it also leaves the range less lopsided about mid-code, so the range grows less. Redrawn for 0.2 LSB at the same unit, the MSB's trimmed element and bank take 3400 µm² of strip sites against 3003 µm², and the DAC's bounding box is 33020 µm² against 31308 µm².
+The banks are drawn for a largest step of 0.3 LSB at the typical case. The step falls from code 0 to the top code, and the loop converges a few codes from mid-code, where the step is smaller than the largest. A lower target needs a smaller trim conductance against R_C2 and so longer branch strings, but it also leaves the range less lopsided about mid-code, so the range grows less. Redrawn for 0.2 LSB at the same unit, the MSB's trimmed element and bank take 3896 µm² of strip sites against 5437 µm², and the DAC's bounding box is 35836 µm² against 38268 µm².
