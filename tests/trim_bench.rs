@@ -29,7 +29,7 @@ const BODY_OHM_PER_UM: f64 = 2000.0 / (1.41 - 0.056);
 const MSB_RC1: &str = "Xmsb_rc1_";
 const MSB_RC1_STRIPS: usize = 4;
 const MSB_BRANCH7: &str = "Xmsb_b7_";
-const MSB_BRANCH7_STRIPS: usize = 9;
+const MSB_BRANCH7_STRIPS: usize = 5;
 
 // Figures of the bench, the old form's first
 // The old form of the bench (tests/cases/benches/trim_full.sp) prints the first
