@@ -288,20 +288,6 @@ fn comparison_bounds() {
     check(&|c| c.prediction.figures.trim[1].monotonic_list = false, true, "monotonic in the bench alone");
 }
 
-// A body reached through wire resistance, as in an extraction with "rc"
-#[test]
-fn wire_resistance_extraction_refused() {
-    let text = read("tests/cases/calibration_network/three_element.spice");
-    let line = "Xs6n s6 d6b VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15";
-    assert_eq!(text.matches(line).count(), 1);
-    let wired = text.replace(line, "Xs6n s6 d6b VREFN VSS__p1 sky130_fd_pr__nfet_01v8 w=2 l=0.15\nRw0 VSS VSS__p1 1.5");
-    let netlist = Netlist::parse(&wired, "three_element").unwrap();
-    let result = Network::build(&netlist, &hand_values());
-    let message = result.err().expect("a body behind a wire must be refused").0;
-    progress("wires", &message);
-    assert!(message.contains("capacitance only"), "{message}");
-}
-
 // Netlist reading: missing, truncated, garbled, and a device count unlike the schematic's
 fn extracted() -> String {
     read("build/extracted/dac_adc10.spice")

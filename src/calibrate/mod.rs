@@ -1,9 +1,11 @@
 // Behavioural calibration of the extracted DAC
 
+pub mod fold;
 pub mod netlist;
 pub mod network;
 pub mod proof;
 pub mod sim;
+pub mod sparse;
 pub mod wiring;
 
 use std::cell::RefCell;

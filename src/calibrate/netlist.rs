@@ -202,13 +202,17 @@ impl Netlist {
 
     /// Strips reached from a net through strips and wires alone
     ///
-    /// The walk does not pass a port or a net of `stop`.
+    /// The walk does not pass a port or a net of `stop`, nor any wire piece of
+    /// one (a net named PORT__piece).
     pub fn strips_from(&self, start: &str, stop: &[&str]) -> Result<Vec<usize>, CalibrateError> {
         let first = self.find(start).ok_or_else(|| CalibrateError(format!("no net {start}")))?;
-        let mut blocked: Vec<usize> = self.ports.clone();
+        let mut names: Vec<String> = self.ports.iter().map(|&p| self.nets[p].clone()).collect();
         for name in stop {
-            blocked.push(self.find(name).ok_or_else(|| CalibrateError(format!("no net {name}")))?);
+            self.find(name).ok_or_else(|| CalibrateError(format!("no net {name}")))?;
+            names.push(name.to_ascii_lowercase());
         }
+        let blocked: Vec<bool> =
+            self.nets.iter().map(|net| names.iter().any(|name| super::wiring::schematic_net(net) == name)).collect();
         let mut seen = vec![false; self.nets.len()];
         let mut taken = vec![false; self.devices.len()];
         let mut queue = vec![first];
@@ -224,7 +228,7 @@ impl Netlist {
                 }
                 taken[k] = true;
                 for &other in ends {
-                    if !seen[other] && !blocked.contains(&other) {
+                    if !seen[other] && !blocked[other] {
                         seen[other] = true;
                         queue.push(other);
                     }

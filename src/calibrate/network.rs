@@ -1,9 +1,12 @@
 // Nodal model of the extracted DAC
 
 use std::cell::RefCell;
-use std::collections::HashMap;
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 
-use super::netlist::{Kind, Netlist};
+use super::fold::{Fold, Mesh};
+use super::netlist::{Device, Kind, Netlist};
+use super::sparse::Pattern;
+use super::wiring::schematic_net;
 use super::CalibrateError;
 use crate::kit::XhighCard;
 
@@ -208,12 +211,33 @@ enum Port {
     Other,
 }
 
+/// Node of the whole network before components are numbered
+///
+/// A free node is a net of the netlist, or the first net of a group whose
+/// wires carry no current. A held node is a group that holds a port.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+enum Key {
+    Free(usize),
+    Held(usize),
+}
+
 #[derive(Clone, Debug)]
 struct Component {
     nodes: usize,
     branches: Vec<Branch>,
     /// Switch branches, in order, whose state keys the cache
     switches: Vec<usize>,
+    pattern: Pattern,
+    /// Slot of each branch between two free nodes
+    slots: Vec<Option<usize>>,
+    /// Branches whose conductance varies with the state or the bias
+    varying: Vec<usize>,
+    /// Stamps of the fixed branches and of GMIN: diagonal, off-diagonal and right-hand side
+    fixed: (Vec<f64>, Vec<f64>, Vec<f64>),
+    /// Branches with an end on VG or VREFP
+    outputs: Vec<usize>,
+    /// Net of each node, for messages
+    names: Vec<String>,
 }
 
 /// Currents out of one solve
@@ -225,12 +249,31 @@ pub struct Currents {
     pub vrefp: f64,
 }
 
+/// Size of the network after folding
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Shape {
+    /// Wire pieces read, and those that join two nets carrying current
+    pub wires: usize,
+    pub wires_kept: usize,
+    /// Wire-only nodes folded into their neighbours, and those left to the sparse solve
+    pub folded: usize,
+    pub unfolded: usize,
+    /// Components that reach VG or VREFP, their free nodes and the largest
+    pub components: usize,
+    pub nodes: usize,
+    pub largest: usize,
+    /// Links of the folded wiring and off-diagonal entries of every factor, fill included
+    pub links: usize,
+    pub factor_slots: usize,
+}
+
 /// The extracted DAC as a network of conductances
 #[derive(Debug)]
 pub struct Network {
     components: Vec<Component>,
     curves: Vec<SwitchCurve>,
     card: XhighCard,
+    shape: Shape,
     cache: RefCell<HashMap<(usize, Vec<bool>), Currents>>,
 }
 
@@ -238,13 +281,129 @@ pub struct Network {
 const PASS_LIMIT: usize = 60;
 /// Node voltage change at which the passes stop, in V
 const SETTLED_V: f64 = 1e-13;
+/// Change of the VG and VREFP currents at which the passes stop, in A (about
+/// 1e-6 LSB), once no node moves by more than SETTLED_LOOSE_V
+///
+/// With wire pieces of a few ohms, roundoff keeps some nodes moving by about
+/// 1e-12 V from pass to pass and the currents by about 1e-14 A.
+const SETTLED_A: f64 = 1e-13;
+const SETTLED_LOOSE_V: f64 = 1e-9;
 /// Conductance from every node to ground, so that a net behind off switches stays defined
 const GMIN: f64 = 1e-15;
-/// Largest component the dense solve takes
-const NODE_LIMIT: usize = 2000;
+
+/// Nets that wire pieces join into one net of the schematic
+#[derive(Clone, Debug)]
+pub struct Joined {
+    /// Group of each net of the netlist
+    pub group: Vec<usize>,
+    /// The netlist with each group as one net, named by its port or its schematic net;
+    /// the devices keep their order, and each wire joins its group to itself
+    pub tied: Netlist,
+}
+
+impl Joined {
+    /// Group the nets of a netlist by its wires, and refuse a wire that is garbled or missing
+    ///
+    /// Every piece of a schematic net (the part of its name before "__") must be
+    /// reached from every other through wires, so that a missing wire, which
+    /// would leave an element's end open, is refused. Wires may not join two ports.
+    pub fn of(netlist: &Netlist) -> Result<Joined, CalibrateError> {
+        let count = netlist.nets.len();
+        let mut parent: Vec<usize> = (0..count).collect();
+        let mut wired = false;
+        for device in &netlist.devices {
+            if let Kind::Wire { ohm } = device.kind {
+                if device.nets.len() != 2 || !(ohm.is_finite() && ohm > 0.0) {
+                    return Err(CalibrateError(format!("wire {} is not two nets and a positive resistance", device.name)));
+                }
+                let (a, b) = (root(&mut parent, device.nets[0]), root(&mut parent, device.nets[1]));
+                parent[a] = b;
+                wired = true;
+            }
+        }
+
+        // Number the groups in the order of their first net
+        let mut number: HashMap<usize, usize> = HashMap::new();
+        let mut group = Vec::with_capacity(count);
+        let mut first: Vec<usize> = Vec::new();
+        for net in 0..count {
+            let r = root(&mut parent, net);
+            let next = number.len();
+            let g = *number.entry(r).or_insert(next);
+            if g == first.len() {
+                first.push(net);
+            }
+            group.push(g);
+        }
+
+        // Name each group by its port, or by the schematic net of its first net
+        let mut names: Vec<String> = first
+            .iter()
+            .map(|&net| if wired { schematic_net(&netlist.nets[net]).to_string() } else { netlist.nets[net].clone() })
+            .collect();
+        let mut port_of: Vec<Option<usize>> = vec![None; first.len()];
+        for &port in &netlist.ports {
+            let g = group[port];
+            match port_of[g] {
+                Some(other) if other != port => {
+                    return Err(CalibrateError(format!(
+                        "wire pieces join ports {} and {}",
+                        netlist.nets[other], netlist.nets[port]
+                    )));
+                }
+                _ => {
+                    port_of[g] = Some(port);
+                    names[g] = netlist.nets[port].clone();
+                }
+            }
+        }
+
+        // Every schematic net in one piece
+        if wired {
+            let mut seen: HashMap<&str, usize> = HashMap::new();
+            for net in 0..count {
+                let name = schematic_net(&netlist.nets[net]);
+                let g = *seen.entry(name).or_insert(group[net]);
+                if g != group[net] {
+                    let parts: BTreeSet<usize> =
+                        (0..count).filter(|&n| schematic_net(&netlist.nets[n]) == name).map(|n| group[n]).collect();
+                    return Err(CalibrateError(format!(
+                        "net {name} is in {} parts that no wire joins (a wire piece is missing), one of them at {}",
+                        parts.len(),
+                        netlist.nets[net]
+                    )));
+                }
+            }
+        }
+
+        let devices = netlist
+            .devices
+            .iter()
+            .map(|d| Device { name: d.name.clone(), kind: d.kind.clone(), nets: d.nets.iter().map(|&n| group[n]).collect() })
+            .collect();
+        let ports = netlist.ports.iter().map(|&p| group[p]).collect();
+        let tied = Netlist { cell: netlist.cell.clone(), ports, nets: names, devices };
+        Ok(Joined { group, tied })
+    }
+}
+
+fn root(parent: &mut [usize], mut x: usize) -> usize {
+    while parent[x] != x {
+        parent[x] = parent[parent[x]];
+        x = parent[x];
+    }
+    x
+}
 
 impl Network {
     /// Build the network of a DAC netlist with its ports VREFP, VREFN, VG, VDD and VSS
+    ///
+    /// Wire pieces are folded in exactly. A group of nets joined by wires that
+    /// no strip or switch joins to another net carries no current (gates,
+    /// bodies, substrates and the logic) and becomes one net. The other wires
+    /// are kept, the port's own net is held and its other pieces are free, and
+    /// the nodes that only wires reach are eliminated by star-mesh folding
+    /// where that adds no links; the sparse solve eliminates the rest.
     pub fn build(netlist: &Netlist, values: &Values) -> Result<Network, CalibrateError> {
         let vdd = values.vdd;
         let held_of = |name: &str| -> Option<(f64, Port)> {
@@ -262,136 +421,213 @@ impl Network {
                 return Err(CalibrateError(format!("net {name} is not a port of {}", netlist.cell)));
             }
         }
-        let held: Vec<Option<(f64, Port)>> = (0..netlist.nets.len())
-            .map(|net| if netlist.ports.contains(&net) { held_of(&netlist.nets[net]) } else { None })
-            .collect();
-
-        // A rail or gate reached only through wire resistance means an extraction with "rc"
-        let hint = if netlist.devices.iter().any(|d| matches!(d.kind, Kind::Wire { .. })) {
-            " (the netlist holds wire resistors: the model reads an extraction with capacitance only)"
-        } else {
-            ""
-        };
+        let joined = Joined::of(netlist)?;
+        let tied = &joined.tied;
+        let groups = tied.nets.len();
+        let held: Vec<Option<(f64, Port)>> =
+            (0..groups).map(|g| if tied.ports.contains(&g) { held_of(&tied.nets[g]) } else { None }).collect();
 
         // Gate levels, and the inverters that make them
-        let logic = Logic::resolve(netlist)?;
+        let logic = Logic::resolve(tied)?;
 
-        // Branches of the analog part: strips, wires and the switches that are not inverters
-        let mut branches: Vec<(Vec<usize>, BranchSpec)> = Vec::new();
-        for (k, device) in netlist.devices.iter().enumerate() {
+        // Branches of the analog part: strips and the switches that are not inverters, on their own nets
+        let mut pending: Vec<(usize, [usize; 2], BranchSpec)> = Vec::new();
+        let mut substrates: Vec<(usize, usize)> = Vec::new();
+        for (k, device) in tied.devices.iter().enumerate() {
+            let nets = &netlist.devices[k].nets;
             match &device.kind {
                 Kind::Strip { width, l_um } => {
-                    if device.nets[0] == device.nets[1] {
-                        continue;
-                    }
-                    let sub = held[device.nets[2]].ok_or_else(|| {
-                        CalibrateError(format!("strip {} has its substrate on a net that is not held{hint}", device.name))
-                    })?;
-                    let ohms = *values
-                        .strips
-                        .get(&k)
-                        .ok_or_else(|| CalibrateError(format!("no value for strip {}", device.name)))?;
-                    branches.push((
-                        device.nets[..2].to_vec(),
-                        BranchSpec::Strip { sub_v: sub.0, ohms, width: *width, l_um: *l_um },
-                    ));
+                    let ohms = StripOhms { head_ohm: [0.0; 2], body_ohm: 0.0 };
+                    substrates.push((pending.len(), nets[2]));
+                    pending.push((k, [nets[0], nets[1]], BranchSpec::Strip { sub_v: 0.0, ohms, width: *width, l_um: *l_um }));
                 }
-                Kind::Wire { ohm } => {
-                    if device.nets[0] != device.nets[1] {
-                        branches.push((device.nets.clone(), BranchSpec::Wire { siemens: 1.0 / ohm }));
-                    }
-                }
+                Kind::Wire { .. } => {}
                 Kind::Nfet { w_um, l_um } | Kind::Pfet { w_um, l_um } => {
                     if logic.drivers.contains(&k) {
                         continue;
                     }
                     let nmos = matches!(device.kind, Kind::Nfet { .. });
-                    let (d, g, s, b) = (device.nets[0], device.nets[1], device.nets[2], device.nets[3]);
+                    let (g, b) = (device.nets[1], device.nets[3]);
                     let body = if nmos { "vss" } else { "vdd" };
-                    if netlist.nets[b] != body {
-                        return Err(CalibrateError(format!(
-                            "transistor {} has its body on {}, not {body}{hint}",
-                            device.name, netlist.nets[b]
-                        )));
+                    if tied.nets[b] != body {
+                        return Err(CalibrateError(format!("transistor {} has its body on {}, not {body}", device.name, tied.nets[b])));
                     }
-                    if d == s {
-                        continue;
-                    }
-                    let gate = logic.level(netlist, g).map_err(|e| CalibrateError(format!("{}{hint}", e.0)))?;
+                    let gate = logic.level(tied, g)?;
                     let curve = values
                         .curve(nmos, *w_um, *l_um)
                         .ok_or_else(|| CalibrateError(format!("no switch curve for transistor {} ({w_um} x {l_um} um)", device.name)))?;
                     let factor = values.switch_factor.get(&k).copied().unwrap_or(1.0);
-                    branches.push((vec![d, s], BranchSpec::Switch { gate, nmos, curve, factor }));
+                    pending.push((k, [nets[0], nets[2]], BranchSpec::Switch { gate, nmos, curve, factor }));
                 }
             }
         }
 
-        // Components: free nets joined by branches
-        let mut parent: Vec<usize> = (0..netlist.nets.len()).collect();
-        fn root(parent: &mut [usize], mut x: usize) -> usize {
-            while parent[x] != x {
-                parent[x] = parent[parent[x]];
-                x = parent[x];
+        // Refuse an element end that nothing else reaches
+        let mut ends: Vec<Vec<usize>> = vec![Vec::new(); groups];
+        for (k, nets, _) in &pending {
+            for &net in nets {
+                ends[joined.group[net]].push(*k);
             }
-            x
         }
-        for (nets, _) in &branches {
-            if held[nets[0]].is_none() && held[nets[1]].is_none() {
-                let (a, b) = (root(&mut parent, nets[0]), root(&mut parent, nets[1]));
+        for (g, list) in ends.iter().enumerate() {
+            if list.len() == 1 && held[g].is_none() {
+                return Err(CalibrateError(format!(
+                    "net {} holds one end of {} and no other strip or switch: the element is open",
+                    tied.nets[g], netlist.devices[list[0]].name
+                )));
+            }
+        }
+
+        // Groups whose wires carry current: joined to another net by a strip or switch
+        let mut live = vec![false; groups];
+        for (_, nets, _) in &pending {
+            let (a, b) = (joined.group[nets[0]], joined.group[nets[1]]);
+            if a != b {
+                live[a] = true;
+                live[b] = true;
+            }
+        }
+        let port_net: HashMap<usize, usize> = netlist.ports.iter().map(|&p| (joined.group[p], p)).collect();
+        let mut first = vec![usize::MAX; groups];
+        for (net, &g) in joined.group.iter().enumerate() {
+            first[g] = first[g].min(net);
+        }
+        let key = |net: usize| -> Key {
+            let g = joined.group[net];
+            match (held[g].is_some(), live[g]) {
+                (true, false) => Key::Held(g),
+                (true, true) if port_net.get(&g) == Some(&net) => Key::Held(g),
+                (_, true) => Key::Free(net),
+                (false, false) => Key::Free(first[g]),
+            }
+        };
+        let node_of = |k: Key, local: &HashMap<Key, usize>| match k {
+            Key::Held(g) => {
+                let (v, port) = held[g].unwrap();
+                Node::Held(v, port)
+            }
+            Key::Free(_) => Node::Free(local[&k]),
+        };
+
+        // Substrates at the voltage of their held net
+        for (index, net) in substrates {
+            let name = &netlist.devices[pending[index].0].name;
+            let Key::Held(g) = key(net) else {
+                return Err(CalibrateError(format!(
+                    "strip {name} has its substrate on net {}, which is not held or whose wires carry current",
+                    netlist.nets[net]
+                )));
+            };
+            if let BranchSpec::Strip { sub_v, .. } = &mut pending[index].2 {
+                *sub_v = held[g].unwrap().0;
+            }
+        }
+
+        // Wires between nets that carry current, folded where no fill results
+        let mut mesh: Mesh<Key> = Mesh::new();
+        let mut shape = Shape::default();
+        for device in &netlist.devices {
+            if let Kind::Wire { ohm } = device.kind {
+                shape.wires += 1;
+                let (a, b) = (key(device.nets[0]), key(device.nets[1]));
+                if a != b {
+                    mesh.add(a, b, 1.0 / ohm);
+                    shape.wires_kept += 1;
+                }
+            }
+        }
+        let mut devices: Vec<([Key; 2], BranchSpec)> = Vec::new();
+        for (k, nets, mut spec) in pending {
+            let ends = [key(nets[0]), key(nets[1])];
+            if ends[0] == ends[1] {
+                continue;
+            }
+            if let BranchSpec::Strip { ohms, .. } = &mut spec {
+                *ohms = *values
+                    .strips
+                    .get(&k)
+                    .ok_or_else(|| CalibrateError(format!("no value for strip {}", netlist.devices[k].name)))?;
+            }
+            devices.push((ends, spec));
+        }
+        let terminals: BTreeSet<Key> = devices.iter().flat_map(|(ends, _)| ends.iter().copied()).collect();
+        let wire_only: BTreeSet<Key> =
+            mesh.nodes().filter(|k| matches!(k, Key::Free(_)) && !terminals.contains(k)).collect();
+        shape.folded = mesh.fold(&wire_only, Fold::Sparse).len();
+        shape.unfolded = wire_only.len() - shape.folded;
+        let mut branches: Vec<([Key; 2], BranchSpec)> = mesh.links().map(|(a, b, g)| ([a, b], BranchSpec::Wire { siemens: g })).collect();
+        shape.links = branches.len();
+        branches.extend(devices);
+
+        // Components: free nodes joined by branches
+        let mut index: BTreeMap<Key, usize> = BTreeMap::new();
+        for (ends, _) in &branches {
+            for k in ends {
+                if let Key::Free(_) = k {
+                    let next = index.len();
+                    index.entry(*k).or_insert(next);
+                }
+            }
+        }
+        let mut parent: Vec<usize> = (0..index.len()).collect();
+        for (ends, _) in &branches {
+            if let [Key::Free(_), Key::Free(_)] = ends {
+                let (a, b) = (root(&mut parent, index[&ends[0]]), root(&mut parent, index[&ends[1]]));
                 parent[a] = b;
             }
         }
-        let mut groups: HashMap<usize, Vec<usize>> = HashMap::new();
-        for (k, (nets, _)) in branches.iter().enumerate() {
-            let free = nets.iter().find(|n| held[**n].is_none());
-            let key = match free {
-                Some(&net) => root(&mut parent, net),
+        let mut members: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for (k, (ends, _)) in branches.iter().enumerate() {
+            let component = match ends.iter().find(|e| matches!(e, Key::Free(_))) {
+                Some(free) => root(&mut parent, index[free]),
                 // A branch between two held nets is a component of its own
-                None => netlist.nets.len() + k,
+                None => index.len() + k,
             };
-            groups.entry(key).or_default().push(k);
+            members.entry(component).or_default().push(k);
         }
-        let mut keys: Vec<usize> = groups.keys().copied().collect();
-        keys.sort();
         let mut components = Vec::new();
-        for key in keys {
-            let members = &groups[&key];
-            let mut local: HashMap<usize, usize> = HashMap::new();
-            let mut component = Component { nodes: 0, branches: Vec::new(), switches: Vec::new() };
-            let mut touches_output = false;
-            for &k in members {
-                let (nets, spec) = &branches[k];
-                let mut ends = [Node::Free(0); 2];
-                for (i, &net) in nets.iter().enumerate() {
-                    ends[i] = match held[net] {
-                        Some((v, port)) => {
-                            touches_output |= port != Port::Other;
-                            Node::Held(v, port)
-                        }
-                        None => {
-                            let next = local.len();
-                            Node::Free(*local.entry(net).or_insert(next))
-                        }
-                    };
+        for list in members.values() {
+            let mut local: HashMap<Key, usize> = HashMap::new();
+            for &k in list {
+                for end in branches[k].0 {
+                    if let Key::Free(_) = end {
+                        let next = local.len();
+                        local.entry(end).or_insert(next);
+                    }
                 }
-                if let BranchSpec::Switch { .. } = spec {
-                    component.switches.push(component.branches.len());
-                }
-                component.branches.push(spec.branch(ends));
             }
-            component.nodes = local.len();
-            if component.nodes > NODE_LIMIT {
-                return Err(CalibrateError(format!(
-                    "a part of the network has {} nodes, more than the {NODE_LIMIT} the dense solve takes",
-                    component.nodes
-                )));
+            let mut component_branches = Vec::with_capacity(list.len());
+            let mut switches = Vec::new();
+            let mut touches_output = false;
+            for &k in list {
+                let (ends, spec) = &branches[k];
+                let ends = [node_of(ends[0], &local), node_of(ends[1], &local)];
+                touches_output |= ends.iter().any(|e| matches!(e, Node::Held(_, Port::Vg | Port::Vrefp)));
+                if let BranchSpec::Switch { .. } = spec {
+                    switches.push(component_branches.len());
+                }
+                component_branches.push(spec.branch(ends));
             }
             if touches_output {
-                components.push(component);
+                let mut names = vec![String::new(); local.len()];
+                for (k, &i) in &local {
+                    if let Key::Free(net) = k {
+                        names[i] = netlist.nets[*net].clone();
+                    }
+                }
+                components.push(Component::new(component_branches, switches, names));
             }
         }
-        Ok(Network { components, curves: values.curves.clone(), card: values.card.clone(), cache: RefCell::new(HashMap::new()) })
+        shape.components = components.len();
+        shape.nodes = components.iter().map(|c| c.nodes).sum();
+        shape.largest = components.iter().map(|c| c.nodes).max().unwrap_or(0);
+        shape.factor_slots = components.iter().map(|c| c.pattern.slots()).sum();
+        Ok(Network { components, curves: values.curves.clone(), card: values.card.clone(), shape, cache: RefCell::new(HashMap::new()) })
+    }
+
+    /// Size of the network after folding
+    pub fn shape(&self) -> Shape {
+        self.shape
     }
 
     /// Currents at one code and trim setting
@@ -439,33 +675,47 @@ impl Network {
             Node::Held(x, _) => x,
         };
         let mut settled = false;
+        let mut moved_most = 0;
+        let mut last = self.port_currents(component, &state, &v);
         for _ in 0..PASS_LIMIT {
-            let mut matrix = vec![0.0; n * n];
-            let mut rhs = vec![0.0; n];
-            for i in 0..n {
-                matrix[i * n + i] = GMIN;
-            }
-            for (b, branch) in component.branches.iter().enumerate() {
+            let (mut diagonal, mut off, mut rhs) = component.fixed.clone();
+            for &b in &component.varying {
+                let branch = &component.branches[b];
                 let g = self.conductance(branch, state[b], voltage(&v, branch.ends()[0]), voltage(&v, branch.ends()[1]));
-                stamp(&mut matrix, &mut rhs, n, branch.ends(), g);
+                stamp(&mut diagonal, &mut off, &mut rhs, branch.ends(), component.slots[b], g);
             }
-            let next = lu_solve(matrix, rhs, n)?;
-            let change = next.iter().zip(&v).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+            let next = component.pattern.solve(&diagonal, &off, &rhs)?;
+            let (worst, change) = next.iter().zip(&v).map(|(a, b)| (a - b).abs()).enumerate().fold((0, 0.0), |m, (i, d)| if d > m.1 { (i, d) } else { m });
+            moved_most = worst;
+            let currents = self.port_currents(component, &state, &next);
+            let moved = (currents.vg - last.vg).abs().max((currents.vrefp - last.vrefp).abs());
             v = next;
-            if change < SETTLED_V {
+            last = currents;
+            if change < SETTLED_V || (change < SETTLED_LOOSE_V && moved < SETTLED_A) {
                 settled = true;
                 break;
             }
         }
         if !settled {
-            return Err(CalibrateError(format!("the bias of a part of the network did not settle in {PASS_LIMIT} passes")));
+            return Err(CalibrateError(format!(
+                "the bias of a part of the network did not settle in {PASS_LIMIT} passes (net {} moved most)",
+                component.names.get(moved_most).map_or("none", String::as_str)
+            )));
         }
+        Ok(last)
+    }
 
-        // Currents into VG and out of VREFP
+    /// Currents into VG and out of VREFP at a bias
+    fn port_currents(&self, component: &Component, state: &[bool], v: &[f64]) -> Currents {
+        let voltage = |node: Node| match node {
+            Node::Free(i) => v[i],
+            Node::Held(x, _) => x,
+        };
         let mut out = Currents::default();
-        for (b, branch) in component.branches.iter().enumerate() {
+        for &b in &component.outputs {
+            let branch = &component.branches[b];
             let [a, z] = branch.ends();
-            let (va, vz) = (voltage(&v, a), voltage(&v, z));
+            let (va, vz) = (voltage(a), voltage(z));
             let g = self.conductance(branch, state[b], va, vz);
             for (end, here, there) in [(a, va, vz), (z, vz, va)] {
                 match end {
@@ -475,7 +725,7 @@ impl Network {
                 }
             }
         }
-        Ok(out)
+        out
     }
 
     fn conductance(&self, branch: &Branch, on: bool, va: f64, vz: f64) -> f64 {
@@ -499,6 +749,37 @@ impl Network {
                 1.0 / (body + heads)
             }
         }
+    }
+}
+
+impl Component {
+    /// Order and fill of the component's matrix, and the stamps of its fixed branches
+    fn new(branches: Vec<Branch>, switches: Vec<usize>, names: Vec<String>) -> Component {
+        let nodes = names.len();
+        let links = branches.iter().filter_map(|b| match b.ends() {
+            [Node::Free(a), Node::Free(z)] => Some((a, z)),
+            _ => None,
+        });
+        let pattern = Pattern::new(nodes, links);
+        let slots: Vec<Option<usize>> = branches
+            .iter()
+            .map(|b| match b.ends() {
+                [Node::Free(a), Node::Free(z)] => pattern.slot(a, z),
+                _ => None,
+            })
+            .collect();
+        let mut fixed = (vec![GMIN; nodes], vec![0.0; pattern.slots()], vec![0.0; nodes]);
+        let mut varying = Vec::new();
+        for (b, branch) in branches.iter().enumerate() {
+            match branch {
+                Branch::Wire { siemens, ends } => stamp(&mut fixed.0, &mut fixed.1, &mut fixed.2, *ends, slots[b], *siemens),
+                _ => varying.push(b),
+            }
+        }
+        let outputs = (0..branches.len())
+            .filter(|&b| branches[b].ends().iter().any(|e| matches!(e, Node::Held(_, Port::Vg | Port::Vrefp))))
+            .collect();
+        Component { nodes, branches, switches, pattern, slots, varying, fixed, outputs, names }
     }
 }
 
@@ -527,16 +808,15 @@ impl Branch {
     }
 }
 
-fn stamp(matrix: &mut [f64], rhs: &mut [f64], n: usize, ends: [Node; 2], g: f64) {
+fn stamp(diagonal: &mut [f64], off: &mut [f64], rhs: &mut [f64], ends: [Node; 2], slot: Option<usize>, g: f64) {
     match ends {
         [Node::Free(a), Node::Free(b)] => {
-            matrix[a * n + a] += g;
-            matrix[b * n + b] += g;
-            matrix[a * n + b] -= g;
-            matrix[b * n + a] -= g;
+            diagonal[a] += g;
+            diagonal[b] += g;
+            off[slot.expect("a link between free nodes has a slot")] -= g;
         }
         [Node::Free(a), Node::Held(v, _)] | [Node::Held(v, _), Node::Free(a)] => {
-            matrix[a * n + a] += g;
+            diagonal[a] += g;
             rhs[a] += g * v;
         }
         [Node::Held(..), Node::Held(..)] => {}
@@ -680,6 +960,7 @@ pub fn is_input(name: &str) -> bool {
 ///
 /// The transistors of the inverters are left out.
 pub fn conducting(netlist: &Netlist, inputs: &Inputs) -> Result<HashMap<usize, bool>, CalibrateError> {
+    let netlist = &Joined::of(netlist)?.tied;
     let logic = Logic::resolve(netlist)?;
     let mut states = HashMap::new();
     for (k, device) in netlist.devices.iter().enumerate() {

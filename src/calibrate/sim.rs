@@ -241,7 +241,7 @@ pub fn sample_values(
         let inst = device.name.to_ascii_lowercase();
         match device.kind {
             Kind::Strip { .. } => {
-                for &net in &device.nets[..2] {
+                for &net in &device.nets {
                     if let Some(node) = deck_node(netlist, net) {
                         vectors.push(format!("v({node})"));
                     }
@@ -290,6 +290,7 @@ pub fn sample_values(
         deck_node(netlist, net).map_or(0.0, |node| values[&format!("v({node})")])
     };
 
+    let joined = network::Joined::of(netlist)?;
     let on_low = network::conducting(netlist, &network::Inputs { code: 0, trims: all_on })?;
     let on_high = network::conducting(netlist, &network::Inputs { code: 2047, trims: all_on })?;
     let mut strips = HashMap::new();
@@ -302,7 +303,9 @@ pub fn sample_values(
                 let current = |values: &HashMap<String, f64>| values[&format!("@b.xdac.{inst}.x0.brbody[i]")];
                 let values = if current(&low).abs() >= current(&high).abs() { &low } else { &high };
                 let i = current(values);
-                if device.nets[0] == device.nets[1] {
+
+                // Skip a strip whose ends are pieces of one net, such as a dummy's
+                if joined.group[device.nets[0]] == joined.group[device.nets[1]] {
                     continue;
                 }
                 if !(i.abs() > 1e-12) {
