@@ -73,13 +73,15 @@ extracted: views
 extracted-rc: views
 	signoff extract -D wires=rc --out $(BUILD)/extracted_rc/logs --to $(BUILD)/extracted_rc signoff/dac_$(CONFIG).toml dac_$(CONFIG)
 
-# Calibration model of the extracted DAC at each corner: build/CONFIG/calibration_CORNER.toml
-calibration: extracted
-	for corner in tt slow fast; do $(CUMIN) calibrate $(CONFIG) --corner $$corner --out $(BUILD) || exit 1; done
+# Calibration model of the DAC extracted with wire resistance at each corner: build/CONFIG/calibration_CORNER.toml
+CALIBRATION_NETLIST := $(BUILD)/extracted_rc/dac_$(CONFIG).spice
+
+calibration: extracted-rc
+	for corner in tt slow fast; do $(CUMIN) calibrate $(CONFIG) --corner $$corner --netlist $(CALIBRATION_NETLIST) --out $(BUILD) || exit 1; done
 
 # The model and the sizer against the benches at every corner and case, and the committed report
-calibration-report: extracted
-	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --out $(BUILD)
+calibration-report: extracted-rc
+	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --netlist $(CALIBRATION_NETLIST) --out $(BUILD)
 	cp $(BUILD)/$(CONFIG)/calibration_$(CONFIG).md doc/
 
 # The other tests read the kit data, the sizing, the views and both extracted netlists under build/

@@ -360,7 +360,10 @@ fn calibrate(config: &Config, rest: &[String]) -> Result<(), String> {
         let sizing = read_sizing(config, &out)?;
         let doc = dir.join(format!("calibration_{name}.md"));
         let simulator = cumin_ladder::ngspice::version().map_err(|e| e.to_string())?;
-        std::fs::write(&doc, proof::report(name, &comparisons, &sizing, &simulator)).map_err(|e| format!("cannot write {}: {e}", doc.display()))?;
+        let netlist = calibrate::netlist::Netlist::read(&netlist_path, &cell).map_err(|e| e.to_string())?;
+        let wires = netlist.devices.iter().filter(|d| matches!(d.kind, calibrate::netlist::Kind::Wire { .. })).count();
+        let text = proof::report(name, &comparisons, &sizing, &simulator, &netlist_path, wires);
+        std::fs::write(&doc, text).map_err(|e| format!("cannot write {}: {e}", doc.display()))?;
         println!("wrote {}", doc.display());
         return Ok(());
     }

@@ -456,7 +456,10 @@ pub fn sizer_row(c: &Comparison, f: &CaseFigures) -> String {
 }
 
 /// Generated report of every comparison
-pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator: &str) -> String {
+///
+/// `netlist` is the extracted netlist every case was run on, and `wires` the
+/// number of wire resistors it holds.
+pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator: &str, netlist: &Path, wires: usize) -> String {
     let mut doc = String::new();
     let _ = writeln!(doc, "# {dac} calibration model against the benches\n");
     let _ = writeln!(
@@ -466,7 +469,9 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
     );
     let _ = writeln!(
         doc,
-        "The calibration model reads the extracted netlist of dac_{dac}. Each strip takes its value from its drawn \
+        "The calibration model reads the extracted netlist of dac_{dac}. Wire pieces, where the extraction holds \
+         them, are folded into the network exactly: nets that only wires join to gates, bodies and substrates become \
+         one net, and the wires that carry current stay as conductances to the held ports. Each strip takes its value from its drawn \
          length and the kit's res_xhigh_po card at the case's resistor corner, with the body's voltage terms at its own \
          bias. The heads follow their temperature coefficient and the body does not, as in ngspice 45. Each switch and \
          trim gate that is on takes its conductance from an ngspice sweep of one device of its geometry at the case, and \
@@ -594,9 +599,11 @@ pub fn report(dac: &str, comparisons: &[Comparison], sizing: &Sizing, simulator:
         doc,
         "Each case runs in build/{dac}/calibration/CASE: switches (the switch sweep), sample (a sample's operating \
          points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp, with every loop \
-         started at mid-code as the model starts it) and trim (benches/trim.sp), each on the extracted netlist of `signoff extract signoff/dac_{dac}.toml dac_{dac}`, with the \
+         started at mid-code as the model starts it) and trim (benches/trim.sp), each on {} ({}), with the \
          case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. \
-         Every run was made with {simulator} and the kit's combined models."
+         Every run was made with {simulator} and the kit's combined models.",
+        netlist.display(),
+        if wires == 0 { "capacitance only".to_string() } else { format!("with wire resistance, {wires} wire resistors") }
     );
     doc
 }
