@@ -596,6 +596,8 @@ fn case_options_of_the_command() {
         (vec!["--vdd", "inf"], "--vdd inf is not a finite number"),
         (vec!["--vdd", "-1.8"], "--vdd must be a supply above 0 V"),
         (vec!["--temp"], "--temp needs a value"),
+        (vec!["--netlist", "/nonexistent/dac_adc10.spice"], "cannot read /nonexistent/dac_adc10.spice"),
+        (vec!["--netlist"], "--netlist needs a value"),
         (vec!["--report", "tests/cases/calibration", "--temp", "125"], "takes no --corner, --sample, --temp, --vdd or --body-tc"),
     ] {
         let (ok, error) = run(&args);
