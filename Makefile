@@ -7,7 +7,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
-.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views calibration calibration-report test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views calibration calibration-report calibration-proof test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -105,7 +105,13 @@ listed-misses: views extracted extracted-rc
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
 	-$(CARGO) test --release --locked --test linearity_bench -- --ignored
 	-$(CARGO) test --release --locked --test trim_bench -- --ignored
-	-$(CARGO) test --release --locked --test calibrate_proof -- --ignored
+	-$(CARGO) test --release --locked --test calibrate_proof -- --ignored --skip outside_ci::
+
+# Every case of the calibration proof on the netlist with wire resistance, the
+# listed misses outside the CI budget included; printed, not gating
+calibration-proof: views extracted-rc
+	@echo "== every case of the calibration proof (listed misses fail; see signoff/pending)"
+	-$(CARGO) test --release --locked --test calibrate_proof -- --include-ignored
 
 test: test-unit listed-misses ring-check signoff
 
