@@ -134,7 +134,7 @@ Both were measured on the extracted ``dac_adc10_array``.
 Findings of the calibration model
 ---------------------------------
 
-Both came from setting the calibration model and the sizer beside the linearity and trim benches on the extracted ``dac_adc10`` (the calibration report, ``cumin calibrate adc10 --report tests/cases/calibration``).
+Both came from setting the calibration model and the sizer beside the linearity and trim benches on ``dac_adc10`` extracted with capacitance only (the calibration report, ``cumin calibrate adc10 --report tests/cases/calibration``). The report now runs on the extraction with wire resistance (TR5).
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ Both came from setting the calibration model and the sizer beside the linearity 
      - medium
      - The off trim gates leak. At 125 °C the bench's largest trim steps exceed the sizer's by 11% to 22% at tt, 1.8 V and by 36% to 50% at fast, 1.98 V (MSB 0.427 LSB against 0.267 LSB), and at fast the sizer's codes sit two and three codes from the bench's. The calibration model without the off transistors' current missed the bench by the same amount at tt, 125 °C (MSB step 0.267 against 0.306 LSB).
      - The calibration model takes each off transistor's subthreshold current from an ngspice sweep over the channel's voltage and drop, and agrees with the bench within 4% at both hot cases. The sizer's model does not hold it yet.
-     - Cases ``tt_hot`` and ``fast_hot`` in tests/calibrate_proof.rs for the model; the listed misses ``sizer_typical_hot`` and ``sizer_fast_hot`` and the pending row ``adc10:miss:sizer-leakage`` for the sizer. The sign-off's ``trim_step`` row is met at all 27 cases (0.443 LSB at most).
+     - Cases ``typical_hot`` and ``fast_hot`` in tests/calibrate_proof.rs, which on the netlist with wire resistance are listed misses of the trim bench's separation (``adc10:miss:trim-separation-rc``); the pending row ``adc10:miss:sizer-leakage`` for the sizer. The sign-off's ``trim_step`` row is met at all 27 cases (0.443 LSB at most).
    * - C2
      - low
      - Under mismatch a bank can fall at its own carries. Over all 256 codes the model finds MSB-2 falling by 0.012 LSB and MSB-1 by 0.051 LSB at 127 to 128 in sample 38 at tt, and MSB-2 by 0.085 LSB at 63 to 64 in sample 8 at slow. The trim bench prints monotonic = 0 for sample 38 as well. The loop still converges in both, and DNL after trim is 0.131 and 0.538 LSB, the latter the sample that fails the yield row.
@@ -184,7 +184,7 @@ The register file's limits and budgets had one more review, which gave RF1 and R
 Findings of the third review
 ----------------------------
 
-The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in an extraction with wire resistance, and its clean-clone CI took 103 minutes held to two cores. The plan then changed its floorplan, its wiring rules and its time budget, and a review of those changes gave TR1 to TR5. TR1 is built. TR2 concerns the floorplan and TR3 to TR5 the wiring, neither of which is built yet, so their cases stand in ``signoff/pending``.
+The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in an extraction with wire resistance, and its clean-clone CI took 103 minutes held to two cores. The plan then changed its floorplan, its wiring rules and its time budget, and a review of those changes gave TR1 to TR5. TR1 is built. TR2 concerns the floorplan and TR3 to TR5 the wiring. The floorplan, the sizer's wiring and the Verilog-A model are not built yet, so their cases stand in ``signoff/pending``, while the calibrate module's part of TR5 is built.
 
 .. list-table::
    :header-rows: 1
@@ -219,4 +219,4 @@ The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in
      - medium
      - A 20% wiring tolerance is 29 Ω at the MSB, 0.63 LSB or 3.5 trim steps, while the calibrate check allows one step and the Verilog-A check 0.1 LSB. A model built from the sizing without the wiring is about 17 steps off.
      - The calibrate module folds the extracted wire pieces into its network exactly, and the Verilog-A model takes the wiring from the extracted netlist.
-     - Not built yet (``adc10:case:wire-resistance``, ``adc10:view:verilog-a``).
+     - The calibrate module's fold, in tests/calibrate_wires.rs: the folded network within 0.0002 LSB of ngspice on the netlist with wire resistance at tt, a star of three wires against its mesh by hand, and missing and garbled wire pieces refused. The calibration proof on that netlist (tests/calibrate_proof.rs), with the listed misses ``adc10:miss:trim-separation-rc`` and ``adc10:miss:sizer-wiring``. The Verilog-A model is not built yet (``adc10:view:verilog-a``).

@@ -21,7 +21,7 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | `cumin trim adc10` | build/adc10/dac_adc10_trim.* | the trim block |
 | `cumin dac adc10` | build/adc10/dac_adc10.* | the whole DAC |
 
-`cumin calibrate adc10 [--corner NAME] [--temp C] [--vdd V] [--sample N] [--body-tc]` runs the calibration model on the extracted DAC at one corner of the specification (tt by default), at another temperature or supply of that corner if you give them, or on one Monte Carlo sample there, and writes `build/adc10/calibration_NAME.toml` (see Calibration model below). `make calibration` runs it at tt, slow and fast, and `make calibration-report` sets the model and the sizer beside the benches at every corner and case and copies the generated report into `doc/`.
+`cumin calibrate adc10 [--corner NAME] [--temp C] [--vdd V] [--sample N] [--netlist FILE] [--body-tc]` runs the calibration model on the extracted DAC at one corner of the specification (tt by default), at another temperature or supply of that corner if you give them, or on one Monte Carlo sample there, and writes `build/adc10/calibration_NAME.toml` (see Calibration model below). It reads the sign-off's capacitance-only netlist unless you name another with `--netlist`, such as `build/extracted_rc/dac_adc10.spice` with wire resistance. `make calibration` runs it at tt, slow and fast, and `make calibration-report` sets the model and the sizer beside the benches at every corner and case and copies the generated report into `doc/`, both on the netlist with wire resistance. `make calibration-proof` runs every case of the calibration proof on that netlist, the cases outside the CI budget included.
 
 `make extracted-rc` extracts the DAC with wire resistance into `build/extracted_rc/`, which the sign-off's capacitance-only extraction leaves out; the effect of that wiring and why the sign-off does not hold it stand in the open items (row `adc10:case:wire-resistance`).
 
@@ -59,7 +59,7 @@ The cost of a sign-off run is the load of the models and the netlist plus its op
 
 On the rc netlist a point costs more than the plan's 0.3 s (open item `adc10:bench:time-budget`). Its matrix has 5,958 equations against 2,968, and below 0 °C every point starts by source stepping, with about three times the Newton iterations of a point at 27 °C.
 
-A test binary runs its tests on both cores, and the longest are array_rw_bench (81 s), calibrate_proof (99 s), linearity_bench (76 s) and trim_bench (61 s).
+A test binary runs its tests on both cores, and the longest are array_rw_bench (81 s), calibrate_proof (99 s), linearity_bench (76 s) and trim_bench (61 s). The calibrate_proof figure is that of the proof on the capacitance-only netlist. On the netlist with wire resistance, run alone under `taskset -c 0,1` on commit 759735c, its two gating cases took 112 s and its two listed misses in CI 84 s, and all twelve cases (`make calibration-proof`) took 612 s.
 
 ## What you need
 
@@ -114,7 +114,7 @@ The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS whe
 
 ### Calibration model
 
-`cumin calibrate` is the generator's own model of the trimmed DAC, built from the extracted netlist that `signoff extract signoff/dac_adc10.toml dac_adc10` writes (`build/extracted/dac_adc10.spice`). It refuses a netlist that is missing, truncated or garbled, or whose count of each device kind differs from the schematic's.
+`cumin calibrate` is the generator's own model of the trimmed DAC, built from an extracted netlist: the one that `signoff extract signoff/dac_adc10.toml dac_adc10` writes with capacitance only (`build/extracted/dac_adc10.spice`), or the one with wire resistance from `make extracted-rc` (`build/extracted_rc/dac_adc10.spice`), which the calibration report and its proof use. It refuses a netlist that is missing, truncated or garbled, or whose count of each device kind differs from the schematic's. It also refuses a wire piece without a positive value, a net whose pieces no wire joins into one (a missing piece), an element end that no other strip or switch reaches, and wire pieces that join two ports.
 
 | Part | Taken from |
 |---|---|
@@ -124,9 +124,31 @@ The element switch `dac_adc10_sw_*` connects its OUT to VREFP through a PMOS whe
 | a Monte Carlo sample (`--sample N`) | two operating points of one copy of the DAC with that seed, for every strip and every on transistor |
 | gate levels | the code and trim inputs through the inverters of the netlist |
 
-The network is solved nodally, and the sign-based loop of the linearity bench runs on it: MSB-2, MSB-1 and the MSB in turn, each compared at the same trial trim code against the elements below it and the redundant one, from mid-code, stopping at the flip, at code 0 or 255 with a saturation flag, or after 256 steps. The model then gives the converged codes, DNL and INL as the linearity bench takes them, the untrimmed DNL, the reference current, and each element's trim range and step both at the trim bench's 28 codes and over all 256. Last, ngspice simulates the seven major carries (127 to 128 up to 895 to 896) at the converged trims, and each step is printed beside its prediction.
+Wire pieces are linear, so the model folds them into the network exactly. A net whose pieces the wires join only to gates, bodies, substrates or the logic carries no current in the model and becomes one net. The other wires stay, with each port's own net held and its other pieces free, so a wire that reaches VREFP, VG, VDD, VSS or VREFN keeps its resistance to the port. Nodes that only wires reach are eliminated by star-mesh folding where that adds no more links than it removes. Folding the rest would join every terminal of a supply or S trunk to every other, so the sparse solve eliminates them instead, in the same fill-reducing order.
 
-`cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches (the linearity bench with every loop started at mid-code, as the model's loop starts) at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. `tests/calibrate_proof.rs` runs every case again in CI and checks its rows of the committed report.
+| Netlist with wire resistance, tt | Figure |
+|---|---|
+| wire pieces, and those that carry current | 8,920, 2,357 |
+| wire-only nodes folded, and left to the sparse solve | 286, 206 |
+| parts that reach VG or VREFP, their nodes, the largest | 2, 1,236, 1,042 |
+| building the network | about 0.02 s |
+| one operating point | 0.1 to 0.3 ms |
+| the loop and every figure (about 1,200 operating points) | about 0.4 s |
+| largest difference from ngspice on the same netlist, output and element weights | 0.0002 LSB |
+
+The network is solved nodally, each part by a sparse L D L^T factor whose order is found once, and the sign-based loop of the linearity bench runs on it: MSB-2, MSB-1 and the MSB in turn, each compared at the same trial trim code against the elements below it and the redundant one, from mid-code, stopping at the flip, at code 0 or 255 with a saturation flag, or after 256 steps. The model then gives the converged codes, DNL and INL as the linearity bench takes them, the untrimmed DNL, the reference current, and each element's trim range and step both at the trim bench's 28 codes and over all 256. Last, ngspice simulates the seven major carries (127 to 128 up to 895 to 896) at the converged trims, and each step is printed beside its prediction.
+
+`cumin calibrate adc10 --report tests/cases/calibration` runs the model, the carry run and both benches (the linearity bench with every loop started at mid-code, as the model's loop starts) at the three corners and at each case file of that folder (a corner at another temperature or supply, a sample, or strips drawn longer or shorter), and writes `build/adc10/calibration_adc10.md`, committed as `doc/calibration_adc10.md`. A case agrees when each converged code is within one code of the bench's, DNL and INL within 0.1 LSB, every trim step within 10%, and every carry within 0.1 LSB of ngspice. The report also sets the sizer's own predictions beside the benches at the drawn corners. It runs on the netlist with wire resistance, where the model's carries lie within 0.0062 LSB of ngspice at every case.
+
+`tests/calibrate_proof.rs` runs the cases again on the same netlist and checks their rows of the committed report. Two cases fit the CI budget as gating tests, and two more run there as listed misses. The other eight are listed misses outside the budget, which only `make calibration-proof` runs.
+
+| Cases | In CI | State |
+|---|---|---|
+| sample_38_tt, sample_8_slow | gating | agree |
+| tt, fast_hot | `make listed-misses` | listed misses `adc10:miss:trim-separation-rc`, `adc10:miss:sizer-wiring` (both) and `adc10:miss:sizer-leakage` (fast_hot) |
+| slow, fast, tt_hot, msb_long, redundant_short, leg_long, out_of_range, sample_3_fast | no | listed miss `adc10:miss:trim-separation-rc`, with `adc10:miss:sizer-wiring` at slow, fast and tt_hot and `adc10:miss:sizer-leakage` at tt_hot |
+
+The trim bench separates the three swings with the current drawn from VREFP, which the wiring that the elements share upsets by about 0.085 LSB, so it prints monotonic = 0 where the model's weights rise, and at the fast corner its steps move too. The sizer holds no wiring yet.
 
 ### dac_adc10_array
 
@@ -173,7 +195,7 @@ The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tappe
 
 ## Sizing
 
-The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agrees with the bench (calibration report, The sizer's predictions on the drawn block).
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agreed with the bench on the capacitance-only netlist (design review C1).
 
 ## Files
 
