@@ -87,6 +87,17 @@ fn star_folds_to_its_mesh() {
     assert!((1.0 / chain.siemens(0, 3) - 23.0).abs() < 1e-12);
     assert_eq!(chain.links().count(), 1);
 
+    // A star of four legs would add six links for four, so only a full fold takes it
+    let mut four: Mesh<u32> = Mesh::new();
+    for leg in 1..5 {
+        four.add(0, leg, f64::from(leg));
+    }
+    let mut full = four.clone();
+    assert!(four.fold(&BTreeSet::from([0]), Fold::Sparse).is_empty(), "the sparse fold keeps the centre");
+    assert_eq!(full.fold(&BTreeSet::from([0]), Fold::All), vec![0]);
+    assert_eq!((four.links().count(), full.links().count()), (4, 6));
+    assert!((full.siemens(3, 4) - 12.0 / 10.0).abs() < 1e-15, "g3 g4 / (1 + 2 + 3 + 4)");
+
     // The same star in a network: R6 and R7 reach VG through it, or through the hand mesh
     let text = read("tests/cases/calibration_network/three_element.spice");
     let legs = "R6 s6 VG 100000\nR7 s7 VG 100000\n";

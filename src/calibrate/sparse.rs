@@ -95,10 +95,6 @@ impl Pattern {
         Pattern { size, place, start, later, update_start, updates, slot, ends }
     }
 
-    pub fn size(&self) -> usize {
-        self.size
-    }
-
     /// Number of off-diagonal entries of the factor, fill included
     pub fn slots(&self) -> usize {
         self.later.len()
