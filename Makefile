@@ -7,7 +7,7 @@ BUILD := build
 CUMIN := target/release/cumin
 SIGNOFF_CONFIGS := signoff/dac_adc10.toml signoff/regfile_8x8.toml
 
-.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views calibration calibration-report test test-equations test-unit listed-misses signoff pending clean
+.PHONY: all sizing views layouts extracted extracted-rc ring-check commit-views calibration calibration-report calibration-proof test test-equations test-unit listed-misses signoff pending clean
 
 all: views
 
@@ -73,13 +73,15 @@ extracted: views
 extracted-rc: views
 	signoff extract -D wires=rc --out $(BUILD)/extracted_rc/logs --to $(BUILD)/extracted_rc signoff/dac_$(CONFIG).toml dac_$(CONFIG)
 
-# Calibration model of the extracted DAC at each corner: build/CONFIG/calibration_CORNER.toml
-calibration: extracted
-	for corner in tt slow fast; do $(CUMIN) calibrate $(CONFIG) --corner $$corner --out $(BUILD) || exit 1; done
+# Calibration model of the DAC extracted with wire resistance at each corner: build/CONFIG/calibration_CORNER.toml
+CALIBRATION_NETLIST := $(BUILD)/extracted_rc/dac_$(CONFIG).spice
+
+calibration: extracted-rc
+	for corner in tt slow fast; do $(CUMIN) calibrate $(CONFIG) --corner $$corner --netlist $(CALIBRATION_NETLIST) --out $(BUILD) || exit 1; done
 
 # The model and the sizer against the benches at every corner and case, and the committed report
-calibration-report: extracted
-	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --out $(BUILD)
+calibration-report: extracted-rc
+	$(CUMIN) calibrate $(CONFIG) --report tests/cases/calibration --netlist $(CALIBRATION_NETLIST) --out $(BUILD)
 	cp $(BUILD)/$(CONFIG)/calibration_$(CONFIG).md doc/
 
 # The other tests read the kit data, the sizing, the views and both extracted netlists under build/
@@ -103,7 +105,13 @@ listed-misses: views extracted extracted-rc
 	-$(CARGO) test --release --locked --test sizer_cases -- --ignored
 	-$(CARGO) test --release --locked --test linearity_bench -- --ignored
 	-$(CARGO) test --release --locked --test trim_bench -- --ignored
-	-$(CARGO) test --release --locked --test calibrate_proof -- --ignored
+	-$(CARGO) test --release --locked --test calibrate_proof -- --ignored --skip outside_ci::
+
+# Every case of the calibration proof on the netlist with wire resistance, the
+# listed misses outside the CI budget included; printed, not gating
+calibration-proof: views extracted-rc
+	@echo "== every case of the calibration proof (listed misses fail; see signoff/pending)"
+	-$(CARGO) test --release --locked --test calibrate_proof -- --include-ignored
 
 test: test-unit listed-misses ring-check signoff
 
