@@ -278,7 +278,11 @@ pub struct Network {
 }
 
 /// Largest number of fixed-point passes for the bias dependence of one solve
-const PASS_LIMIT: usize = 60;
+///
+/// A long bank string behind an off gate that leaks about as much as the
+/// string conducts (fast, 125 C) settles by a few percent a pass, which took
+/// more than the 60 passes that other parts need.
+const PASS_LIMIT: usize = 400;
 /// Node voltage change at which the passes stop, in V
 const SETTLED_V: f64 = 1e-13;
 /// Change of the VG and VREFP currents at which the passes stop, in A (about
