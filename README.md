@@ -211,7 +211,7 @@ The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tappe
 
 ## Sizing
 
-The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agreed with the bench on the capacitance-only netlist (design review C1).
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. Each candidate is drawn as `cumin dac` draws it, and each trimmed element takes the wiring of that drawing (Wiring of the trimmed elements) in series, by layer: R_C1 is drawn shorter by it at tt, 27 °C, 1.8 V, and at every case each layer's part takes its corner value and its own temperature coefficients from the kit's interconnect card, so that the trim range is sized with the wiring's drift. The candidate is drawn and sized again until its drawn wiring lies within one trim step of the wiring it was sized with (`sizer::WIRING_PASSES` passes at most), and it keeps the wiring of its own drawing. The extracted netlist and ngspice hold the wiring at one value at every case, so the figures without the cards' coefficients hold it there too. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agreed with the bench on the capacitance-only netlist (design review C1).
 
 ## Files
 
