@@ -13,6 +13,11 @@
 * trims. Code 128 of a loop takes no point. Because VG is held, each element's
 * swing depends only on its own bit and trim word, and the DAC is measured by
 * superposition of the swings.
+* The 12 points at mid-code trim and the 4 carry points are known before they
+* are taken, so a warm run takes each set as one dc sweep of the index source
+* Vindex (indices 0 to 11 and 12 to 15), which sets the circuit up once where
+* each op sets it up again. The loops' points depend on the points before
+* them and stay ops.
 
 * Loop start code, read by the control section
 * A negative value computes each word's start code from the step table of its
@@ -22,9 +27,7 @@
 .csparam vhigh={vdd}
 
 * KLU orders the matrix of each operating point in a few ms, where Sparse 1.3
-* takes about 0.2 s on the extracted netlist. Keep the code and trim inputs
-* plain voltage sources: with behavioural sources on the code inputs, KLU failed
-* to converge at some trim codes.
+* takes about 0.2 s on the extracted netlist.
 * Node damping is needed because the res_xhigh_po body model turns negative
 * beyond about 50 V across a short strip. Undamped Newton steps from the zero
 * start reached that false root at slow, 27 C, 1.98 V (74 V on the MSB-1 trim
@@ -40,18 +43,65 @@ Vvdd vdd 0 {vdd}
 Vprobe probe 0 1
 Rprobe probe 0 1k tc1=0.01
 
-* Code inputs, set from the control section
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 0
-Vd6 d6 0 0
-Vd7 d7 0 0
-Vd8 d8 0 0
-Vd9 d9 0 0
-Vd10 d10 0 0
+* Code of each index point
+* Indices 0 to 11 are the points at mid-code trim, 12 to 15 the lower sides
+* of the carries. The code is rounded, because pwl does not return its points
+* exactly.
+.func code_at(k) {floor(0.5 + pwl(min(max(k, 0), 15), 0,0, 1,256, 2,512, 3,1024, 4,64, 5,128,
++ 6,1, 7,2, 8,4, 9,8, 10,16, 11,32, 12,191, 13,447, 14,959, 15,1471))}
+.func code_bit(k, i) {floor(code_at(k) / 2^i) - 2 * floor(code_at(k) / 2^(i + 1))}
+
+* Level between two points
+* Each level runs straight from its value at index k to that at k + 1, so that
+* the first Newton step of a point of a sweep, linearized at the point before,
+* already moves the inputs; levels that step took four times the iterations
+* on the netlist with wire resistance and reached false roots there.
+.func between(x, low, high) {low + (x - floor(x)) * (high - low)}
+.func code_level(x, i) {between(x, code_bit(floor(x), i), code_bit(floor(x) + 1, i))}
+
+Vindex index 0 0
+
+* Code inputs
+* Each input is a behavioural current of the index into 1 ohm, in series with
+* a voltage source that the control section sets for an op, at index 0, where
+* every level is low. The inputs drive only gates, so each sits exactly at
+* its level. KLU did not converge on the netlist with wire resistance with
+* behavioural voltage sources on the inputs (5,073 iterations for two points
+* at tt, against 28), and without the series sources its solution there moved
+* by up to 1e-3 LSB.
+Bd0 0 sel_d0 I={vdd * code_level(v(index), 0)}
+Bd1 0 sel_d1 I={vdd * code_level(v(index), 1)}
+Bd2 0 sel_d2 I={vdd * code_level(v(index), 2)}
+Bd3 0 sel_d3 I={vdd * code_level(v(index), 3)}
+Bd4 0 sel_d4 I={vdd * code_level(v(index), 4)}
+Bd5 0 sel_d5 I={vdd * code_level(v(index), 5)}
+Bd6 0 sel_d6 I={vdd * code_level(v(index), 6)}
+Bd7 0 sel_d7 I={vdd * code_level(v(index), 7)}
+Bd8 0 sel_d8 I={vdd * code_level(v(index), 8)}
+Bd9 0 sel_d9 I={vdd * code_level(v(index), 9)}
+Bd10 0 sel_d10 I={vdd * code_level(v(index), 10)}
+Rd0 sel_d0 0 1
+Rd1 sel_d1 0 1
+Rd2 sel_d2 0 1
+Rd3 sel_d3 0 1
+Rd4 sel_d4 0 1
+Rd5 sel_d5 0 1
+Rd6 sel_d6 0 1
+Rd7 sel_d7 0 1
+Rd8 sel_d8 0 1
+Rd9 sel_d9 0 1
+Rd10 sel_d10 0 1
+Vd0 d0 sel_d0 0
+Vd1 d1 sel_d1 0
+Vd2 d2 sel_d2 0
+Vd3 d3 sel_d3 0
+Vd4 d4 sel_d4 0
+Vd5 d5 sel_d5 0
+Vd6 d6 sel_d6 0
+Vd7 d7 sel_d7 0
+Vd8 d8 sel_d8 0
+Vd9 d9 sel_d9 0
+Vd10 d10 sel_d10 0
 
 * Trim inputs, set from the control section
 Vtm0_0 tm0_0 0 0
@@ -86,7 +136,7 @@ Xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 
 .control
 set num_threads=1
-save vvg#branch vvrefp#branch vprobe#branch
+save vvg#branch vvrefp#branch vprobe#branch v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 
 * Results plot
 * Each analysis makes a plot of its own. Its currents are copied here and the
@@ -115,47 +165,78 @@ foreach word 0 1 2
   end
 end
 
-* Points at mid-code trim
-* Codes are 11-bit, D0 as bit 0 and D10 as bit 10. The first point has every
-* bit low.
+* Solver start when cold
+* Below 0 C, Newton iteration does not converge on the extracted netlist,
+* neither from the zero start nor from the point before, and every point falls
+* back to gmin stepping after 100 iterations (about 240 iterations a point).
+* A cold run therefore takes every point by an op of its own, which goes
+* straight to source stepping in two fixed steps, about 42 iterations a point.
+* At ff, -40 C, 1.98 V a point took 0.58 s with the default start and 0.1 s
+* so. The probe must read the temperature of the deck.
 let op_points = 0
-let cold = 0
+let input_errors = 0
+let deck_temp = $temp
+let cold = deck_temp lt 0
+if cold
+  optran 0 0 1 1n 1n 0
+  option srcsteps=2
+end
+
+* Points at mid-code trim
+* Codes are 11-bit, D0 as bit 0 and D10 as bit 10, and the point at index k
+* has code mid_code[k]. The first point has every bit low.
 compose mid_code values 0 256 512 1024 64 128 1 2 4 8 16 32
 let mid_out = vector(12) * 0
 let mid_ref = vector(12) * 0
-let slot = 0
-while slot lt 12
-  let rest = mid_code[slot]
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    let level = vhigh * (rest % 2)
-    alter vd$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  set op_plot = $curplot
+let mid_seen = vector(12) * 0
+if cold eq 0
+  dc vindex 0 11 1
+  set sweep_plot = $curplot
   setplot $results
-  let mid_out[slot] = {$op_plot}.vvg#branch
-  let mid_ref[slot] = -{$op_plot}.vvrefp#branch
-  let probe_current = -{$op_plot}.vprobe#branch
-  destroy $op_plot
-  let op_points = op_points + 1
-
-  * Solver start when cold
-  * Below 0 C, Newton iteration from the zero start overflows on the extracted
-  * netlist, and every operating point falls back to gmin stepping after 100
-  * iterations (about 240 iterations a point). The probe gives the temperature,
-  * and a cold run goes straight to source stepping in two fixed steps, about 42
-  * iterations a point. At ff, -40 C, 1.98 V a point took 0.58 s with the
-  * default start and 0.1 s so.
-  if slot eq 0
-    let probe_temp = 27 + 100 * (1 / (1000 * probe_current) - 1)
-    if probe_temp lt 0
-      optran 0 0 1 1n 1n 0
-      option srcsteps=2
-      let cold = 1
-    end
+  let mid_out = {$sweep_plot}.vvg#branch
+  let mid_ref = -{$sweep_plot}.vvrefp#branch
+  let probe_current = -{$sweep_plot}.vprobe#branch[0]
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
+    let mid_seen = mid_seen + 2^$bit * {$sweep_plot}.d$bit / vhigh
   end
-  let slot = slot + 1
+  let op_points = op_points + length(mid_out)
+  destroy $sweep_plot
+else
+  let slot = 0
+  while slot lt 12
+    let rest = mid_code[slot]
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10
+      let level = vhigh * (rest % 2)
+      alter vd$bit dc = $&level
+      let rest = floor(rest / 2)
+    end
+    op
+    set op_plot = $curplot
+    setplot $results
+    let mid_out[slot] = {$op_plot}.vvg#branch
+    let mid_ref[slot] = -{$op_plot}.vvrefp#branch
+    if slot eq 0
+      let probe_current = -{$op_plot}.vprobe#branch
+    end
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10
+      let mid_seen[slot] = mid_seen[slot] + 2^$bit * {$op_plot}.d$bit / vhigh
+    end
+    destroy $op_plot
+    let op_points = op_points + 1
+    let slot = slot + 1
+  end
+end
+let probe_temp = 27 + 100 * (1 / (1000 * probe_current) - 1)
+if abs(probe_temp - deck_temp) gt 0.01
+  let input_errors = input_errors + 1
+  echo "linearity bench: no figures, the probe reads $&probe_temp C in a deck at $&deck_temp C"
+end
+if vecmax(abs(mid_seen - mid_code)) gt 1e-6
+  let input_errors = input_errors + 1
+  echo "linearity bench: no figures, the points at mid-code trim do not hold their codes"
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  alter vd$bit dc = 0
 end
 
 * Swings at mid-code trim
@@ -420,22 +501,46 @@ compose check_code values 127 255 511 767
 compose check_point values 191 447 959 1471
 let check_out = vector(4) * 0
 let check_ref = vector(4) * 0
-let slot = 0
-while slot lt 4
-  let rest = check_point[slot]
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10
-    let level = vhigh * (rest % 2)
-    alter vd$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  set op_plot = $curplot
+let check_seen = vector(4) * 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  alter vd$bit dc = 0
+end
+if cold eq 0
+  dc vindex 12 15 1
+  set sweep_plot = $curplot
   setplot $results
-  let check_out[slot] = {$op_plot}.vvg#branch
-  let check_ref[slot] = -{$op_plot}.vvrefp#branch
-  destroy $op_plot
-  let op_points = op_points + 1
-  let slot = slot + 1
+  let check_out = {$sweep_plot}.vvg#branch
+  let check_ref = -{$sweep_plot}.vvrefp#branch
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10
+    let check_seen = check_seen + 2^$bit * {$sweep_plot}.d$bit / vhigh
+  end
+  let op_points = op_points + length(check_out)
+  destroy $sweep_plot
+else
+  let slot = 0
+  while slot lt 4
+    let rest = check_point[slot]
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10
+      let level = vhigh * (rest % 2)
+      alter vd$bit dc = $&level
+      let rest = floor(rest / 2)
+    end
+    op
+    set op_plot = $curplot
+    setplot $results
+    let check_out[slot] = {$op_plot}.vvg#branch
+    let check_ref[slot] = -{$op_plot}.vvrefp#branch
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10
+      let check_seen[slot] = check_seen[slot] + 2^$bit * {$op_plot}.d$bit / vhigh
+    end
+    destroy $op_plot
+    let op_points = op_points + 1
+    let slot = slot + 1
+  end
+end
+if vecmax(abs(check_seen - check_point)) gt 1e-6
+  let input_errors = input_errors + 1
+  echo "linearity bench: no figures, the carry points do not hold their codes"
 end
 
 * Swings of D7 to D10, D7 as position 0 to D10 as position 3
@@ -610,41 +715,43 @@ let leg2_lsb = leg_lsb[2]
 let leg3_lsb = leg_lsb[3]
 let leg4_lsb = leg_lsb[4]
 let leg5_lsb = leg_lsb[5]
-echo "trim_msb2 = $&trim_msb2"
-echo "trim_msb1 = $&trim_msb1"
-echo "trim_msb = $&trim_msb"
-echo "start_msb2 = $&start_msb2"
-echo "start_msb1 = $&start_msb1"
-echo "start_msb = $&start_msb"
-echo "guess_msb2 = $&guess_msb2"
-echo "guess_msb1 = $&guess_msb1"
-echo "guess_msb = $&guess_msb"
-echo "scale_msb2 = $&scale_msb2"
-echo "scale_msb1 = $&scale_msb1"
-echo "scale_msb = $&scale_msb"
-echo "sat_msb2 = $&sat_msb2"
-echo "sat_msb1 = $&sat_msb1"
-echo "sat_msb = $&sat_msb"
-echo "steps_total = $&steps_total"
-echo "exact_checks = $&checks_total"
-echo "op_points = $&op_points"
-echo "dnl_max_lsb = $&dnl_max_lsb"
-echo "inl_max_lsb = $&inl_max_lsb"
-echo "iref_max_ua = $&iref_max_ua"
-echo "dnl_untrimmed_lsb = $&dnl_untrimmed_lsb"
-echo "superposition_err_lsb = $&superposition_err_lsb"
-echo "lsb_na = $&lsb_na"
-echo "mid_w6_lsb = $&mid_w6_lsb"
-echo "mid_w7_lsb = $&mid_w7_lsb"
-echo "mid_w8_lsb = $&mid_w8_lsb"
-echo "mid_w9_lsb = $&mid_w9_lsb"
-echo "mid_w10_lsb = $&mid_w10_lsb"
-echo "leg0_lsb = $&leg0_lsb"
-echo "leg1_lsb = $&leg1_lsb"
-echo "leg2_lsb = $&leg2_lsb"
-echo "leg3_lsb = $&leg3_lsb"
-echo "leg4_lsb = $&leg4_lsb"
-echo "leg5_lsb = $&leg5_lsb"
-echo "pass = $&pass"
+if input_errors eq 0
+  echo "trim_msb2 = $&trim_msb2"
+  echo "trim_msb1 = $&trim_msb1"
+  echo "trim_msb = $&trim_msb"
+  echo "start_msb2 = $&start_msb2"
+  echo "start_msb1 = $&start_msb1"
+  echo "start_msb = $&start_msb"
+  echo "guess_msb2 = $&guess_msb2"
+  echo "guess_msb1 = $&guess_msb1"
+  echo "guess_msb = $&guess_msb"
+  echo "scale_msb2 = $&scale_msb2"
+  echo "scale_msb1 = $&scale_msb1"
+  echo "scale_msb = $&scale_msb"
+  echo "sat_msb2 = $&sat_msb2"
+  echo "sat_msb1 = $&sat_msb1"
+  echo "sat_msb = $&sat_msb"
+  echo "steps_total = $&steps_total"
+  echo "exact_checks = $&checks_total"
+  echo "op_points = $&op_points"
+  echo "dnl_max_lsb = $&dnl_max_lsb"
+  echo "inl_max_lsb = $&inl_max_lsb"
+  echo "iref_max_ua = $&iref_max_ua"
+  echo "dnl_untrimmed_lsb = $&dnl_untrimmed_lsb"
+  echo "superposition_err_lsb = $&superposition_err_lsb"
+  echo "lsb_na = $&lsb_na"
+  echo "mid_w6_lsb = $&mid_w6_lsb"
+  echo "mid_w7_lsb = $&mid_w7_lsb"
+  echo "mid_w8_lsb = $&mid_w8_lsb"
+  echo "mid_w9_lsb = $&mid_w9_lsb"
+  echo "mid_w10_lsb = $&mid_w10_lsb"
+  echo "leg0_lsb = $&leg0_lsb"
+  echo "leg1_lsb = $&leg1_lsb"
+  echo "leg2_lsb = $&leg2_lsb"
+  echo "leg3_lsb = $&leg3_lsb"
+  echo "leg4_lsb = $&leg4_lsb"
+  echo "leg5_lsb = $&leg5_lsb"
+  echo "pass = $&pass"
+end
 .endc
 .end

@@ -204,13 +204,25 @@ impl Start {
 
 // Bench text with the start line set and the step tables included from a file
 fn bench_text_with_table(start: Start, table: &Path) -> String {
-    let bench = read("benches/linearity.sp", "the bench deck");
-    assert_eq!(bench.matches(START_LINE).count(), 1, "benches/linearity.sp must hold {START_LINE:?} once");
-    assert_eq!(bench.matches(TABLE_LINE).count(), 1, "benches/linearity.sp must hold {TABLE_LINE:?} once");
+    form_text(BENCH, start, table)
+}
+
+// Deck of the bench
+const BENCH: &str = "benches/linearity.sp";
+
+// Op form of the bench, the form before its fixed points became dc sweeps
+const OP_FORM: &str = "tests/cases/benches/linearity_op.sp";
+
+// Text of a form of the bench with the start line set and the step tables included from a file
+fn form_text(path: &str, start: Start, table: &Path) -> String {
+    let bench = read(path, "a form of the linearity bench");
+    assert_eq!(bench.matches(START_LINE).count(), 1, "{path} must hold {START_LINE:?} once");
+    assert_eq!(bench.matches(TABLE_LINE).count(), 1, "{path} must hold {TABLE_LINE:?} once");
     let text = bench.replace(START_LINE, &start.line()).replace(TABLE_LINE, &format!(".include {}", table.display()));
-    assert!(!text.contains("$ROOT"), "benches/linearity.sp refers to $ROOT outside its table line");
+    assert!(!text.contains("$ROOT"), "{path} refers to $ROOT outside its table line");
     text
 }
+
 
 // Bench text as the sign-off runs it, with the project's step tables
 fn bench_text(start: Start) -> String {
@@ -327,10 +339,16 @@ fn corner_index(name: &str) -> usize {
 
 // Bench on the extracted netlist at a corner, computed start
 // One run a corner serves every check there that reads the bench as signed off.
+// It prints twelve digits, for the comparison with the op form.
 fn corner_bench(name: &str) -> &'static BenchRun {
     static RUNS: [OnceLock<BenchRun>; 3] = [OnceLock::new(), OnceLock::new(), OnceLock::new()];
     RUNS[corner_index(name)].get_or_init(|| {
-        run_bench(&format!("new_{name}"), &corner_header(&corner(name)), &extracted_netlist(), Start::Computed)
+        let deck = compose(&corner_header(&corner(name)), &extracted_netlist(), &common::precise(&bench_text(Start::Computed), COMMON_NAMES.len()));
+        let case = format!("new_{name}");
+        let output = simulate(&case, &deck).unwrap_or_else(|error| panic!("{error}"));
+        let figures = parse_figures(&output).unwrap_or_else(|error| panic!("{case}: {error}"));
+        progress(&case, &format!("start computed: {}", describe(&figures)));
+        BenchRun { output, figures }
     })
 }
 
@@ -1385,6 +1403,144 @@ fn linearity_against_old_form_slow() {
 #[test]
 fn linearity_against_old_form_fast() {
     linearity_against_old_form("fast");
+}
+
+// Case 7f: every figure of the bench against its op form
+// The op form (tests/cases/benches/linearity_op.sp) takes every point by an op
+// of its own, with the code inputs on plain voltage sources. The bench takes
+// its 16 fixed points in dc sweeps of an index source when warm and by ops
+// when cold, so the corners cover both. Both print twelve digits here. Codes,
+// flags and counts must be equal, each figure in LSB within OP_FORM_LSB, the
+// reference current within as many LSB of current, the LSB itself within
+// OP_FORM_LSB of the full scale, and the loops' table scales within OP_FORM_LSB.
+const OP_FORM_LSB: f64 = 1e-4;
+
+// Apart of one figure in its unit, and its bound
+fn op_form_apart(name: &str, new: f64, old: f64, lsb_na: f64) -> (f64, f64) {
+    let apart = (new - old).abs();
+    if name.ends_with("_lsb") || name.starts_with("scale_") {
+        (apart, OP_FORM_LSB)
+    } else if name == "iref_max_ua" {
+        (apart / (lsb_na * 1e-3), OP_FORM_LSB)
+    } else if name == "lsb_na" {
+        (apart * 1023.0 / lsb_na, OP_FORM_LSB)
+    } else {
+        (apart, 0.0)
+    }
+}
+
+// Op form of the bench at a case, twelve digits
+fn op_form_output(case: &str, header: &str, netlist: &str) -> String {
+    let text = common::precise(&form_text(OP_FORM, Start::Computed, &manifest_path("build/adc10/trim_table.inc")), COMMON_NAMES.len());
+    simulate(case, &compose(header, netlist, &text)).unwrap_or_else(|error| panic!("{error}"))
+}
+
+// Figures of both forms, and each figure's largest departure against its bound
+fn against_op_form(label: &str, new_output: &str, old_output: &str, largest: &mut [(f64, String)]) -> Vec<String> {
+    let new = common::parse_figures(new_output, &FIGURE_NAMES).unwrap_or_else(|error| panic!("{label}: {error}"));
+    let old = common::parse_figures(old_output, &FIGURE_NAMES).unwrap_or_else(|error| panic!("{label}: op form: {error}"));
+    let lsb_na = old[FIGURE_NAMES.iter().position(|name| *name == "lsb_na").unwrap()];
+    let mut misses = Vec::new();
+    for (slot, name) in FIGURE_NAMES.iter().enumerate() {
+        let (apart, bound) = op_form_apart(name, new[slot], old[slot], lsb_na);
+        if apart >= largest[slot].0 {
+            largest[slot] = (apart, label.to_string());
+        }
+        if !(apart <= bound) {
+            misses.push(format!("{label}: {name} {} against {} in the op form", new[slot], old[slot]));
+        }
+    }
+    progress(
+        "against_op_form",
+        &format!("{label}: op points {} against {}, dnl {:.8} against {:.8}, inl {:.8} against {:.8}", new[17], old[17], new[18], old[18], new[19], old[19]),
+    );
+    misses
+}
+
+fn report_largest(largest: &[(f64, String)]) {
+    for (name, (apart, at)) in FIGURE_NAMES.iter().zip(largest) {
+        progress("against_op_form", &format!("largest difference of {name}: {apart:.3e} at {at}"));
+    }
+}
+
+#[test]
+fn figures_against_op_form_at_the_corners() {
+    let outputs: Vec<(String, &str, String)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = CORNERS
+            .iter()
+            .map(|name| {
+                scope.spawn(move || {
+                    let header = corner_header(&corner(name));
+                    let old = op_form_output(&format!("op_form_{name}"), &header, &extracted_netlist());
+                    (corner(name).label(), corner_bench(name).output.as_str(), old)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("a bench run panicked")).collect()
+    });
+    let mut largest = vec![(0.0, String::new()); FIGURE_NAMES.len()];
+    let mut misses = Vec::new();
+    for (label, new, old) in &outputs {
+        misses.extend(against_op_form(label, new, old, &mut largest));
+    }
+    report_largest(&largest);
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+// The same on the netlist with wire resistance at tt
+#[test]
+fn figures_against_op_form_with_wire_resistance() {
+    let netlist = read("build/extracted_rc/dac_adc10.spice", "run make extracted-rc first");
+    let header = corner_header(&corner("tt"));
+    let (new, old) = std::thread::scope(|scope| {
+        let old = scope.spawn(|| op_form_output("op_form_rc_tt", &header, &netlist));
+        let deck = compose(&header, &netlist, &common::precise(&bench_text(Start::Computed), COMMON_NAMES.len()));
+        let new = simulate("new_rc_tt", &deck).unwrap_or_else(|error| panic!("{error}"));
+        (new, old.join().expect("the op form panicked"))
+    });
+    let mut largest = vec![(0.0, String::new()); FIGURE_NAMES.len()];
+    let misses = against_op_form("tt with wire resistance", &new, &old, &mut largest);
+    report_largest(&largest);
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+// Case 7g: a sweep point off its code, or a probe off the deck's temperature, gives no figures
+// The behavioural stand-in runs each garbled deck; a sound deck of the same
+// kind gives figures, so each refusal is for the reason its case names.
+#[test]
+fn garbled_inputs_give_no_figures() {
+    let model = Model::nominal();
+    let netlist = read("tests/cases/linearity/dac_model.spice", "the behavioural stand-in");
+    let table = "trim_table.inc";
+    let cases = [
+        ("sound", ".func code_at", ".func code_at", "", ""),
+        ("mid_code", "0,0, 1,256, 2,512,", "0,0, 1,257, 2,512,", "", "the points at mid-code trim do not hold their codes"),
+        ("carry", "13,447,", "13,446,", "", "the carry points do not hold their codes"),
+        ("probe", "Rprobe probe 0 1k tc1=0.01", "Rprobe probe 0 1k tc1=0.011", ".temp 60\n", "the probe reads"),
+    ];
+    for (label, from, to, temp, message) in cases {
+        let case = format!("garbled_{label}");
+        let output = simulate_with(
+            &case,
+            |folder| {
+                let bench = bench_text_with_table(Start::Computed, &folder.join(table));
+                assert_eq!(bench.matches(from).count(), 1, "{case}: the bench must hold {from:?} once");
+                let header = model_header(&model).replace(".temp 27\n", if temp.is_empty() { ".temp 27\n" } else { temp });
+                compose(&header, &netlist, &bench.replace(from, to))
+            },
+            &[(table, model.table_include())],
+        )
+        .unwrap_or_else(|error| panic!("{case}: {error}"));
+        let parsed = parse_figures(&output);
+        let said = output.lines().find(|line| line.starts_with("linearity bench:")).unwrap_or("");
+        progress(&case, &format!("{said:?}; parser: {}", parsed.as_ref().map_or_else(|e| e.clone(), |_| "figures".into())));
+        if message.is_empty() {
+            assert!(parsed.is_ok() && said.is_empty(), "{case}: the sound deck gave no figures");
+        } else {
+            assert!(said.contains(message), "{case}: the deck did not say {message:?}");
+            assert!(parsed.is_err(), "{case}: figures came out of a garbled deck");
+        }
+    }
 }
 
 // Case 7e: operating points of the bench at the three corners

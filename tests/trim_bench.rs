@@ -941,6 +941,9 @@ const SEPARATION_HAND_LSB: f64 = 1e-3;
 const FULL_BENCH: &str = "tests/cases/benches/trim_full.sp";
 const NEW_BENCH: &str = "benches/trim.sp";
 
+// Op form of the bench, the form before its fixed points became a dc sweep
+const OP_BENCH: &str = "tests/cases/benches/trim_op.sp";
+
 // Common figures of both forms and how each is bounded
 // The bench prints six digits, so the weights at 127 and 128 resolve 0.001 LSB.
 #[derive(Clone, Copy, Debug)]
@@ -983,37 +986,60 @@ const SHOWN_FIGURES: [&str; 5] = ["monotonic", "step_max_code", "msb1_step_max_c
 const SEPARATION_LIMIT_LSB: f64 = 0.005;
 const OP_POINTS_LIMIT: f64 = 90.0;
 
-// Runs of both forms at the three corners, on the extracted DAC
-// Three runs at a time, the slowest first.
-fn corner_runs(corners: &[Case]) -> Vec<(String, String)> {
-    let netlist = extracted_netlist();
-    let mut jobs: Vec<(usize, &str)> = Vec::new();
-    for index in (0..corners.len()).rev() {
-        jobs.push((index, FULL_BENCH));
-        jobs.push((index, NEW_BENCH));
-    }
-    let outputs: Vec<Mutex<Option<String>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
-    let next = AtomicUsize::new(0);
-    thread::scope(|scope| {
-        for _ in 0..3 {
-            scope.spawn(|| loop {
-                let job = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(index, bench)) = jobs.get(job) else { break };
-                let case = &corners[index];
-                let form = if bench == NEW_BENCH { "new" } else { "full" };
-                let label = format!("corners_{}_{form}", case.corner);
-                progress(&label, &format!("running {bench} at {} on the extracted DAC", case.label()));
-                let started = std::time::Instant::now();
-                let output = simulate(&label, &corner_deck(bench, case, &netlist)).unwrap_or_else(|error| panic!("{label}: {error}"));
-                progress(&label, &format!("done in {:.1} s", started.elapsed().as_secs_f64()));
-                *outputs[job].lock().unwrap() = Some(output);
-            });
+// Runs of the three forms at the three corners, on the extracted DAC
+// Three runs at a time, the slowest first. The bench and its op form print
+// twelve digits. One set of runs serves the comparisons with the full form
+// and with the op form.
+struct CornerRun {
+    new: String,
+    full: String,
+    op: String,
+}
+
+fn corner_runs() -> &'static [CornerRun] {
+    static RUNS: OnceLock<Vec<CornerRun>> = OnceLock::new();
+    RUNS.get_or_init(|| {
+        let corners = spec_corners();
+        let netlist = extracted_netlist();
+        let mut jobs: Vec<(usize, &str)> = Vec::new();
+        for index in (0..corners.len()).rev() {
+            jobs.push((index, OP_BENCH));
+            jobs.push((index, FULL_BENCH));
+            jobs.push((index, NEW_BENCH));
         }
-    });
-    let outputs: Vec<String> =
-        outputs.into_iter().map(|slot| slot.into_inner().unwrap().expect("a corner run left no output")).collect();
-    let output = |index: usize, bench: &str| outputs[jobs.iter().position(|&job| job == (index, bench)).unwrap()].clone();
-    (0..corners.len()).map(|index| (output(index, NEW_BENCH), output(index, FULL_BENCH))).collect()
+        let outputs: Vec<Mutex<Option<String>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+        let next = AtomicUsize::new(0);
+        thread::scope(|scope| {
+            for _ in 0..3 {
+                scope.spawn(|| loop {
+                    let job = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(&(index, bench)) = jobs.get(job) else { break };
+                    let case = &corners[index];
+                    let form = match bench {
+                        NEW_BENCH => "new",
+                        OP_BENCH => "op",
+                        _ => "full",
+                    };
+                    let label = format!("corners_{}_{form}", case.corner);
+                    progress(&label, &format!("running {bench} at {} on the extracted DAC", case.label()));
+                    let started = std::time::Instant::now();
+                    let mut deck = corner_deck(bench, case, &netlist);
+                    if bench != FULL_BENCH {
+                        deck = common::precise(&deck, FIGURE_NAMES.len());
+                    }
+                    let output = simulate(&label, &deck).unwrap_or_else(|error| panic!("{label}: {error}"));
+                    progress(&label, &format!("done in {:.1} s", started.elapsed().as_secs_f64()));
+                    *outputs[job].lock().unwrap() = Some(output);
+                });
+            }
+        });
+        let outputs: Vec<String> =
+            outputs.into_iter().map(|slot| slot.into_inner().unwrap().expect("a corner run left no output")).collect();
+        let output = |index: usize, bench: &str| outputs[jobs.iter().position(|&job| job == (index, bench)).unwrap()].clone();
+        (0..corners.len())
+            .map(|index| CornerRun { new: output(index, NEW_BENCH), full: output(index, FULL_BENCH), op: output(index, OP_BENCH) })
+            .collect()
+    })
 }
 
 // Test 12: each figure of the bench against its full form at the three corners
@@ -1021,11 +1047,11 @@ fn corner_runs(corners: &[Case]) -> Vec<(String, String)> {
 fn figures_match_the_full_bench_at_the_corners() {
     let case = "corners";
     let corners = spec_corners();
-    let runs = corner_runs(&corners);
+    let runs = corner_runs();
 
     let mut failures = Vec::new();
     let mut largest: Vec<(f64, String)> = vec![(0.0, String::new()); COMMON_FIGURES.len()];
-    for (corner, (new_output, full_output)) in corners.iter().zip(&runs) {
+    for (corner, CornerRun { new: new_output, full: full_output, .. }) in corners.iter().zip(runs) {
         let name = &corner.corner;
         let figures = parse_figures(new_output).unwrap_or_else(|error| panic!("{name}, {NEW_BENCH}: {error}"));
         let new = common::parse_figures(new_output, &FIGURE_NAMES).unwrap();
@@ -1090,4 +1116,155 @@ fn figures_match_the_full_bench_at_the_corners() {
         progress(case, &format!("largest difference of {figure}: {at} (bound {bound:?})"));
     }
     assert!(failures.is_empty(), "{failures:?}");
+}
+
+// Test 13: every figure of the bench against its op form
+// The op form (tests/cases/benches/trim_op.sp) takes every point by an op of
+// its own, with the inputs on plain voltage sources. The bench takes its 87
+// points in one dc sweep of an index source when warm and by ops when cold,
+// so the corners cover both. Codes, flags and counts must be equal, each
+// weight, range, step and the separation error within OP_FORM_LSB, and the LSB
+// itself within OP_FORM_LSB of the full scale.
+const OP_FORM_LSB: f64 = 1e-4;
+
+// Figures that are counts, codes or flags, equal in both forms
+const EXACT_FIGURES: [&str; 6] = ["monotonic", "step_max_code", "msb1_step_max_code", "msb2_step_max_code", "solver_retries", "op_points"];
+
+// Largest departure of each figure from the op form, against its bound
+fn against_op_form(label: &str, new_output: &str, op_output: &str, largest: &mut [(f64, String)]) -> Vec<String> {
+    let new = common::parse_figures(new_output, &FIGURE_NAMES).unwrap_or_else(|error| panic!("{label}: {error}"));
+    let op = common::parse_figures(op_output, &FIGURE_NAMES).unwrap_or_else(|error| panic!("{label}: op form: {error}"));
+    let lsb_na = op[FIGURE_NAMES.iter().position(|name| *name == "lsb_na").unwrap()];
+    let mut misses = Vec::new();
+    for (slot, name) in FIGURE_NAMES.iter().enumerate() {
+        let apart = (new[slot] - op[slot]).abs();
+        let (apart, bound) = if EXACT_FIGURES.contains(name) {
+            (apart, 0.0)
+        } else if *name == "lsb_na" {
+            (apart * 1023.0 / lsb_na, OP_FORM_LSB)
+        } else {
+            (apart, OP_FORM_LSB)
+        };
+        if apart >= largest[slot].0 {
+            largest[slot] = (apart, label.to_string());
+        }
+        if !(apart <= bound) {
+            misses.push(format!("{label}: {name} {} against {} in the op form", new[slot], op[slot]));
+        }
+    }
+    progress(
+        "op_form",
+        &format!("{label}: range up {:.8} against {:.8} LSB, {} points against {}", new[1], op[1], new[21], op[21]),
+    );
+    misses
+}
+
+fn report_largest(largest: &[(f64, String)]) {
+    for (name, (apart, at)) in FIGURE_NAMES.iter().zip(largest) {
+        progress("op_form", &format!("largest difference of {name}: {apart:.3e} at {at}"));
+    }
+}
+
+#[test]
+fn figures_match_the_op_form_at_the_corners() {
+    let corners = spec_corners();
+    let mut largest = vec![(0.0, String::new()); FIGURE_NAMES.len()];
+    let mut misses = Vec::new();
+    for (corner, run) in corners.iter().zip(corner_runs()) {
+        misses.extend(against_op_form(&corner.label(), &run.new, &run.op, &mut largest));
+    }
+    report_largest(&largest);
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+// The same on the netlist with wire resistance at tt
+#[test]
+fn figures_match_the_op_form_with_wire_resistance() {
+    let path = root().join("build/extracted_rc/dac_adc10.spice");
+    let netlist = fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error} (make extracted-rc)", path.display()));
+    let tt = spec_corners().remove(0);
+    let [new, op] = [NEW_BENCH, OP_BENCH].map(|bench| common::precise(&corner_deck(bench, &tt, &netlist), FIGURE_NAMES.len()));
+    let (new, op) = thread::scope(|scope| {
+        let op = scope.spawn(|| simulate("op_form_rc_tt", &op).unwrap_or_else(|error| panic!("op form: {error}")));
+        let new = simulate("new_rc_tt", &new).unwrap_or_else(|error| panic!("bench: {error}"));
+        (new, op.join().expect("the op form panicked"))
+    });
+    let mut largest = vec![(0.0, String::new()); FIGURE_NAMES.len()];
+    let misses = against_op_form("tt with wire resistance", &new, &op, &mut largest);
+    report_largest(&largest);
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+// Trim codes of the index table, from the pwl of the deck's trim_code function
+fn table_codes(bench: &str) -> Result<Vec<u32>, String> {
+    let mut lines = bench.lines().skip_while(|line| !line.starts_with(".func trim_code(k)"));
+    let mut body = lines.next().ok_or("no trim_code function")?.to_string();
+    for line in lines {
+        let Some(rest) = line.strip_prefix('+') else { break };
+        body.push(' ');
+        body.push_str(rest);
+    }
+    let pairs = body.split_once("pwl(position(k),").ok_or("no pwl over the position")?.1;
+    let pairs = pairs.split(')').next().ok_or("no end to the pwl")?;
+    let values: Vec<&str> = pairs.split(',').map(str::trim).collect();
+    if values.len() % 2 != 0 {
+        return Err(format!("{} values, not pairs", values.len()));
+    }
+    let mut codes = Vec::new();
+    for (position, pair) in values.chunks(2).enumerate() {
+        let at: usize = pair[0].parse().map_err(|_| format!("position {:?} is no number", pair[0]))?;
+        if at != position {
+            return Err(format!("position {at} where {position} is due"));
+        }
+        codes.push(pair[1].parse().map_err(|_| format!("code {:?} is no number", pair[1]))?);
+    }
+    Ok(codes)
+}
+
+// Test 14: the index table lists the control section's codes
+#[test]
+fn index_table_lists_the_codes() {
+    let bench = bench_text();
+    let table = table_codes(&bench).unwrap_or_else(|error| panic!("benches/trim.sp: {error}"));
+    progress("index_table", &format!("{} codes in the index table", table.len()));
+    assert_eq!(table, deck_codes(&bench), "the index table and the control section list different codes");
+    let garbled = bench.replacen("15,191,", "15,x191,", 1);
+    assert!(table_codes(&garbled).is_err(), "a garbled table parsed");
+    let skipped = bench.replacen(" 15,191,", "", 1);
+    assert!(table_codes(&skipped).is_err(), "a table without position 15 parsed");
+}
+
+// Test 15: a point off its listed inputs, or a probe off the deck's temperature, gives no figures
+// A sound deck of the same kind gives figures, so each refusal is for the
+// reason its case names.
+#[test]
+fn garbled_inputs_give_no_figures() {
+    let netlist = hierarchical_netlist();
+    let netlist = &netlist;
+    let cases = [
+        ("sound", "", "", "27", ""),
+        ("table", "15,191,", "15,190,", "27", "point 47 does not hold its listed inputs"),
+        ("probe", "Rprobe probe 0 1k tc1=0.01", "Rprobe probe 0 1k tc1=0.011", "60", "the probe reads"),
+    ];
+    thread::scope(|scope| {
+        for (label, from, to, temp, message) in cases {
+            scope.spawn(move || {
+                let case = format!("garbled_{label}");
+                let bench = bench_text();
+                assert!(from.is_empty() || bench.matches(from).count() == 1, "{case}: the bench must hold {from:?} once");
+                let header = deck_header().replace(".temp 27\n", &format!(".temp {temp}\n"));
+                let text = if from.is_empty() { bench } else { bench.replace(from, to) };
+                let output = simulate(&case, &compose_with(&text, &header, netlist)).unwrap_or_else(|error| panic!("{case}: {error}"));
+                let said: Vec<&str> = output.lines().filter(|line| line.starts_with("trim bench:")).collect();
+                let parsed = parse_figures(&output);
+                progress(&case, &format!("{said:?}; parser: {}", parsed.as_ref().map_or_else(|e| e.clone(), |_| "figures".into())));
+                if message.is_empty() {
+                    assert!(parsed.is_ok() && said.is_empty(), "{case}: the sound deck gave no figures");
+                } else {
+                    assert!(said.iter().any(|line| line.contains(message)), "{case}: the deck did not say {message:?}");
+                    assert!(parsed.is_err(), "{case}: figures came out of a garbled deck");
+                }
+            });
+        }
+    });
 }

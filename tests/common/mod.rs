@@ -33,3 +33,40 @@ pub fn parse_figures(output: &str, names: &[&str]) -> Result<Vec<f64>, String> {
         .map(|(name, value)| value.ok_or(format!("no {name} line")))
         .collect()
 }
+
+/// Bench text that prints every figure with twelve digits
+///
+/// A deck echoes six digits; print gives numdgt digits under the same names,
+/// and a figure echoed from a vector of another name is copied to its own
+/// name first. At least `figures` echoed figures must be found.
+pub fn precise(text: &str, figures: usize) -> String {
+    let mut lines = Vec::new();
+    let mut printed = 0;
+    for line in text.lines() {
+        let trimmed = line.trim_start();
+        let indent = &line[..line.len() - trimmed.len()];
+        match echoed_figure(trimmed) {
+            Some((name, vector)) => {
+                if name != vector {
+                    lines.push(format!("{indent}let {name} = {vector}"));
+                }
+                lines.push(format!("{indent}print {name}"));
+                printed += 1;
+            }
+            None => lines.push(line.to_string()),
+        }
+        if trimmed == "set num_threads=1" {
+            lines.push(format!("{indent}set numdgt=12"));
+        }
+    }
+    assert!(printed >= figures, "only {printed} figures of the bench are echoed, not {figures}");
+    lines.join("\n") + "\n"
+}
+
+/// Name of a figure that a control line echoes as 'name = $&vector', and the vector
+fn echoed_figure(line: &str) -> Option<(&str, &str)> {
+    let inner = line.strip_prefix("echo \"")?.strip_suffix('"')?;
+    let (name, vector) = inner.split_once(" = $&")?;
+    let word = |text: &str| !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    (word(name) && word(vector)).then_some((name, vector))
+}
