@@ -44,7 +44,8 @@
 * index 1 the ladder at code 0, index 2 + 3 p + e the p-th code of the list
 * with D10, D9 or D8 alone high (e = 0, 1, 2), and index 86 the base at code
 * 255. The sweep sets the circuit up once, where each op sets it up again,
-* which is most of a point's cost on the netlist with wire resistance. The
+* which is most of a point's cost on the netlist with wire resistance. Below
+* 0 C the control section takes every point by an op of its own instead. The
 * trim codes below must be the list of the control section, which checks the
 * inputs of every point.
 * KLU solves this netlist about twice as fast as the default solver.
