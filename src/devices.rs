@@ -1,4 +1,4 @@
-// Switch and gate on-resistance from the kit's devices
+// Switch and gate on-resistance and off-state current from the kit's devices
 
 use std::fmt;
 use std::fs;
@@ -24,6 +24,13 @@ pub const SWITCH_FINGER_W_UM: f64 = 2.0;
 pub const FINGER_L_UM: f64 = 0.15;
 /// Drop across the channel in V
 pub const DROP_V: f64 = 0.01;
+/// Drops across an off finger in V, about the voltage across R_C2 and its bank
+///
+/// The off gates of a bank see the voltage across R_C2 || bank less the drop
+/// of their own string, from about 0.1 V (MSB-2) to 0.35 V (MSB), and the
+/// subthreshold current still grows with the drop there, by drain-induced
+/// barrier lowering, so each off figure is taken at two drops.
+pub const OFF_DROPS_V: [f64; 2] = [0.1, 0.4];
 
 /// Seed written into every run; the sections used here draw no random numbers
 const SEED: u64 = 1;
@@ -97,6 +104,8 @@ pub enum Position {
 
 impl Position {
     pub const ALL: [Position; 3] = [Position::Low, Position::Mid, Position::High];
+    /// Positions of the off figures: the bank's gates sit near a rail
+    pub const RAILS: [Position; 2] = [Position::Low, Position::High];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -114,9 +123,18 @@ impl Position {
             Position::High => (vdd, vdd - DROP_V),
         }
     }
+
+    /// Voltage of the string-side terminal of an off finger whose other terminal is on this rail
+    fn off_string_v(self, vdd: f64, drop: f64) -> f64 {
+        match self {
+            Position::Low => drop,
+            Position::High => vdd - drop,
+            Position::Mid => unreachable!("off figures are taken near a rail"),
+        }
+    }
 }
 
-/// On-resistance of one unit finger of each device at one case, in ohm
+/// On-resistance of one unit finger of each device at one case, in ohm, and its current when off, in A
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DeviceRow {
@@ -130,6 +148,11 @@ pub struct DeviceRow {
     pub p_low: f64,
     pub p_mid: f64,
     pub p_high: f64,
+    /// Channel current with the gate off, one terminal at the rail, at each drop of OFF_DROPS_V
+    pub n_off_low: [f64; 2],
+    pub n_off_high: [f64; 2],
+    pub p_off_low: [f64; 2],
+    pub p_off_high: [f64; 2],
 }
 
 impl DeviceRow {
@@ -157,6 +180,28 @@ impl DeviceRow {
         *slot = value;
     }
 
+    /// Channel current of one off finger of a device near a rail, at each drop of OFF_DROPS_V
+    pub fn off_amps(&self, device: Device, position: Position) -> Option<[f64; 2]> {
+        match (device, position) {
+            (Device::Nmos, Position::Low) => Some(self.n_off_low),
+            (Device::Nmos, Position::High) => Some(self.n_off_high),
+            (Device::Pmos, Position::Low) => Some(self.p_off_low),
+            (Device::Pmos, Position::High) => Some(self.p_off_high),
+            (_, Position::Mid) => None,
+        }
+    }
+
+    fn set_off(&mut self, device: Device, position: Position, drop: usize, value: f64) {
+        let slot = match (device, position) {
+            (Device::Nmos, Position::Low) => &mut self.n_off_low,
+            (Device::Nmos, Position::High) => &mut self.n_off_high,
+            (Device::Pmos, Position::Low) => &mut self.p_off_low,
+            (Device::Pmos, Position::High) => &mut self.p_off_high,
+            (_, Position::Mid) => unreachable!("off figures are taken near a rail"),
+        };
+        slot[drop] = value;
+    }
+
     /// Predicted on-resistance of a gate of unit fingers in parallel
     pub fn gate_ohm(&self, n_fingers: u32, p_fingers: u32, position: Position) -> f64 {
         let conductance = f64::from(n_fingers) / self.ohm(Device::Nmos, position)
@@ -176,6 +221,38 @@ impl DeviceRow {
         format!("{} {}C {}V", self.corner, self.temp_c, self.vdd)
     }
 
+    /// Refuse values that are not finite and positive, and off currents that do not grow with the drop
+    pub fn check(&self) -> Result<(), DeviceError> {
+        if !(self.temp_c.is_finite() && self.vdd.is_finite() && self.vdd > 0.0) {
+            return Err(DeviceError(format!("row {}: bad temperature or supply", self.label())));
+        }
+        for device in Device::ALL {
+            for position in Position::ALL {
+                let value = self.ohm(device, position);
+                if !(value.is_finite() && value > 0.0) {
+                    return Err(DeviceError(format!(
+                        "row {}: {}_{} = {value} is not a finite positive resistance",
+                        self.label(),
+                        device.tag(),
+                        position.name()
+                    )));
+                }
+            }
+            for position in Position::RAILS {
+                let [near, far] = self.off_amps(device, position).expect("off figures near a rail");
+                if !(near.is_finite() && far.is_finite() && near > 0.0 && far > near) {
+                    return Err(DeviceError(format!(
+                        "row {}: {}_off_{} = [{near}, {far}] A is not a positive off current growing with the drop",
+                        self.label(),
+                        device.tag(),
+                        position.name()
+                    )));
+                }
+            }
+        }
+        Ok(())
+    }
+
     fn empty(case: &Case) -> DeviceRow {
         DeviceRow {
             corner: case.corner.clone(),
@@ -188,6 +265,10 @@ impl DeviceRow {
             p_low: f64::NAN,
             p_mid: f64::NAN,
             p_high: f64::NAN,
+            n_off_low: [f64::NAN; 2],
+            n_off_high: [f64::NAN; 2],
+            p_off_low: [f64::NAN; 2],
+            p_off_high: [f64::NAN; 2],
         }
     }
 }
@@ -207,6 +288,7 @@ struct TableFile {
     finger_w_um: f64,
     finger_l_um: f64,
     drop_v: f64,
+    off_drops_v: [f64; 2],
     row: Vec<DeviceRow>,
 }
 
@@ -226,29 +308,14 @@ impl DeviceTable {
         kit_dir.join("devices_switch.toml")
     }
 
-    /// Refuse an empty table, repeated cases and values that are not finite and positive
+    /// Refuse an empty table, repeated cases and rows that fail their own check
     pub fn check(&self) -> Result<(), DeviceError> {
         check_finger_width(self.finger_w_um)?;
         if self.rows.is_empty() {
             return Err(DeviceError("the table has no rows".into()));
         }
         for (i, row) in self.rows.iter().enumerate() {
-            if !(row.temp_c.is_finite() && row.vdd.is_finite() && row.vdd > 0.0) {
-                return Err(DeviceError(format!("row {}: bad temperature or supply", row.label())));
-            }
-            for device in Device::ALL {
-                for position in Position::ALL {
-                    let value = row.ohm(device, position);
-                    if !(value.is_finite() && value > 0.0) {
-                        return Err(DeviceError(format!(
-                            "row {}: {}_{} = {value} is not a finite positive resistance",
-                            row.label(),
-                            device.tag(),
-                            position.name()
-                        )));
-                    }
-                }
-            }
+            row.check()?;
             let repeated = self.rows[..i].iter().any(|earlier| {
                 earlier.corner == row.corner
                     && (earlier.temp_c - row.temp_c).abs() < 1e-9
@@ -268,10 +335,13 @@ impl DeviceTable {
             finger_w_um: self.finger_w_um,
             finger_l_um: FINGER_L_UM,
             drop_v: DROP_V,
+            off_drops_v: OFF_DROPS_V,
             row: self.rows.clone(),
         };
         let body = toml::to_string(&file).map_err(|e| DeviceError(format!("cannot write the table: {e}")))?;
-        Ok(format!("# Finger on-resistance in ohm from ngspice operating points\n\n{body}"))
+        Ok(format!(
+            "# Finger on-resistance in ohm and off-state channel current in A from ngspice operating points\n\n{body}"
+        ))
     }
 
     /// Read the text of a table, which must be for a finger of width finger_w_um
@@ -286,6 +356,12 @@ impl DeviceTable {
         }
         if !same(file.drop_v, DROP_V) {
             return Err(DeviceError(format!("the table was taken at a {} V drop, not {DROP_V} V", file.drop_v)));
+        }
+        if !file.off_drops_v.iter().zip(OFF_DROPS_V).all(|(&a, b)| same(a, b)) {
+            return Err(DeviceError(format!(
+                "the off currents were taken at drops of {:?} V, not {OFF_DROPS_V:?} V",
+                file.off_drops_v
+            )));
         }
         let table = DeviceTable { finger_w_um: file.finger_w_um, rows: file.row };
         table.check()?;
@@ -359,6 +435,34 @@ fn figure_name(device: Device, position: Position, point: usize) -> String {
     format!("{}_{}_{point}", device.tag(), position.name())
 }
 
+fn off_figure_name(device: Device, position: Position, drop: usize, point: usize) -> String {
+    format!("{}_off_{}_{drop}_{point}", device.tag(), position.name())
+}
+
+/// Name of the off finger of a device near a rail at one drop
+fn off_name(device: Device, position: Position, drop: usize) -> String {
+    format!("{}_off_{}_{drop}", device.tag(), position.name())
+}
+
+/// Drain, gate, source and body of an off finger, drain on the side that conducts forward
+///
+/// The string-side node is `node`. The NMOS has its drain on the higher terminal
+/// and the PMOS on the lower one, so that the inner drain current is positive.
+fn off_nodes(device: Device, position: Position, node: &str) -> [String; 4] {
+    let rail = if position == Position::High { "vdd" } else { "0" };
+    let (gate, body) = match device {
+        Device::Nmos => ("0", "0"),
+        Device::Pmos => ("vdd", "vdd"),
+    };
+    let string_above = position == Position::Low;
+    let drain_is_string = match device {
+        Device::Nmos => string_above,
+        Device::Pmos => !string_above,
+    };
+    let (drain, source) = if drain_is_string { (node, rail) } else { (rail, node) };
+    [drain.to_string(), gate.to_string(), source.to_string(), body.to_string()]
+}
+
 /// Source value rounded to 1 nV, so that the deck reads 0.815 rather than 0.8150000000000001
 fn volts(v: f64) -> String {
     format!("{}", (v * 1e9).round() / 1e9)
@@ -372,6 +476,9 @@ fn volts(v: f64) -> String {
 /// command rather than at a deck default. The channel current
 /// is the drain current of the kit's inner BSIM4 instance, because at the off
 /// positions the gmin leakage of the junctions is larger than it.
+///
+/// Each off finger has its gate and body on the rail that holds it off, one
+/// terminal on the rail and the other on a source of its own at the drop.
 pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Result<String, DeviceError> {
     let first = points.first().ok_or_else(|| DeviceError("no cases for a corner deck".into()))?;
     let mut deck = format!(
@@ -394,6 +501,18 @@ pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Res
                 device.model()
             ));
         }
+        for position in Position::RAILS {
+            for (j, &drop) in OFF_DROPS_V.iter().enumerate() {
+                let name = off_name(device, position, j);
+                let string = position.off_string_v(first.vdd, drop);
+                let [d, g, s, b] = off_nodes(device, position, &format!("{name}_s"));
+                deck.push_str(&format!("V{name}_s {name}_s 0 {}\n", volts(string)));
+                deck.push_str(&format!(
+                    "X{name} {d} {g} {s} {b} {} w={finger_w_um} l={FINGER_L_UM} nf=1\n",
+                    device.model()
+                ));
+            }
+        }
     }
 
     // Points of the grid
@@ -408,6 +527,12 @@ pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Res
                 let (upper, lower) = position.terminals(case.vdd);
                 deck.push_str(&format!("alter v{name}_a dc={}\nalter v{name}_b dc={}\n", volts(upper), volts(lower)));
             }
+            for position in Position::RAILS {
+                for (j, &drop) in OFF_DROPS_V.iter().enumerate() {
+                    let string = position.off_string_v(case.vdd, drop);
+                    deck.push_str(&format!("alter v{}_s dc={}\n", off_name(device, position, j), volts(string)));
+                }
+            }
         }
         deck.push_str("op\n");
         for device in Device::ALL {
@@ -419,6 +544,16 @@ pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Res
                     device.model()
                 ));
             }
+            for position in Position::RAILS {
+                for j in 0..OFF_DROPS_V.len() {
+                    let name = off_name(device, position, j);
+                    let figure = off_figure_name(device, position, j, k);
+                    deck.push_str(&format!(
+                        "let {figure} = @m.x{name}.m{}[id]\necho \"{figure} = $&{figure}\"\n",
+                        device.model()
+                    ));
+                }
+            }
         }
     }
     deck.push_str(".endc\n\n.end\n");
@@ -427,13 +562,19 @@ pub fn corner_deck(library_line: &str, points: &[Case], finger_w_um: f64) -> Res
 
 /// Rows of one corner from what its deck printed
 ///
-/// A missing, repeated, unreadable, non-finite or non-positive figure is an error.
+/// A missing, repeated, unreadable, non-finite or non-positive figure is an error,
+/// and so is an off current that does not grow with the drop.
 pub fn parse_corner(output: &str, points: &[Case]) -> Result<Vec<DeviceRow>, DeviceError> {
     let mut names = Vec::new();
     for k in 0..points.len() {
         for device in Device::ALL {
             for position in Position::ALL {
                 names.push(figure_name(device, position, k));
+            }
+            for position in Position::RAILS {
+                for j in 0..OFF_DROPS_V.len() {
+                    names.push(off_figure_name(device, position, j, k));
+                }
             }
         }
     }
@@ -453,7 +594,17 @@ pub fn parse_corner(output: &str, points: &[Case]) -> Result<Vec<DeviceRow>, Dev
                 }
                 row.set(device, position, value);
             }
+            for position in Position::RAILS {
+                for j in 0..OFF_DROPS_V.len() {
+                    let (&value, name) = next.next().expect("one value per name");
+                    if value <= 0.0 {
+                        return Err(DeviceError(format!("{name} = {value} is not a positive off current")));
+                    }
+                    row.set_off(device, position, j, value);
+                }
+            }
         }
+        row.check()?;
         rows.push(row);
     }
     Ok(rows)
@@ -613,6 +764,16 @@ fn print_row(row: &DeviceRow) {
     println!(
         "{:<6} {:<4} {:>6} {:>5} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e} {:>10.4e}",
         row.corner, row.process, row.temp_c, row.vdd, row.n_low, row.n_mid, row.n_high, row.p_low, row.p_mid, row.p_high
+    );
+    println!(
+        "{:>24} off A, {} and {} V drops: n_low {:.3e} {:.3e}, p_high {:.3e} {:.3e}",
+        "",
+        OFF_DROPS_V[0],
+        OFF_DROPS_V[1],
+        row.n_off_low[0],
+        row.n_off_low[1],
+        row.p_off_high[0],
+        row.p_off_high[1]
     );
 }
 

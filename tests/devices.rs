@@ -1,11 +1,11 @@
-// Unit finger and gate on-resistance against ngspice
+// Unit finger and gate on-resistance and off current against ngspice
 
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::Instant;
 
 use cumin_ladder::corners::{Case, Corners};
-use cumin_ladder::devices::{self, Device, DeviceRow, DeviceTable, Position, FINGER_W_UM, SWITCH_FINGER_W_UM};
+use cumin_ladder::devices::{self, Device, DeviceRow, DeviceTable, Position, FINGER_W_UM, OFF_DROPS_V, SWITCH_FINGER_W_UM};
 use cumin_ladder::ngspice::{self, Run};
 
 /// Folder of one test under target/
@@ -327,6 +327,10 @@ fn gate_prediction_matches_a_hand_calculation() {
         p_low: 3000.0,
         p_mid: 4000.0,
         p_high: 6000.0,
+        n_off_low: [1e-11, 2e-11],
+        n_off_high: [1e-20, 2e-20],
+        p_off_low: [1e-20, 2e-20],
+        p_off_high: [1e-9, 2e-9],
     };
     // 1/(1/1000 + 1/3000) = 750, 1/(8/1000 + 24/3000) = 62.5
     assert!((row.gate_ohm(1, 1, Position::Low) - 750.0).abs() < 1e-9);
@@ -339,20 +343,36 @@ fn gate_prediction_matches_a_hand_calculation() {
     eprintln!("gate prediction matches the hand values");
 }
 
-/// Printed figures of one synthetic point
-fn one_point_output(values: [&str; 6]) -> String {
+/// Printed figures of one synthetic point: six on-resistances, then the eight off currents
+fn one_point_output(values: [&str; 6], off: [&str; 8]) -> String {
     let names = ["n_low_0", "n_mid_0", "n_high_0", "p_low_0", "p_mid_0", "p_high_0"];
-    names.iter().zip(values).map(|(n, v)| format!("{n} = {v}\n")).collect()
+    let off_names = [
+        "n_off_low_0_0",
+        "n_off_low_1_0",
+        "n_off_high_0_0",
+        "n_off_high_1_0",
+        "p_off_low_0_0",
+        "p_off_low_1_0",
+        "p_off_high_0_0",
+        "p_off_high_1_0",
+    ];
+    let on: String = names.iter().zip(values).map(|(n, v)| format!("{n} = {v}\n")).collect();
+    let leak: String = off_names.iter().zip(off).map(|(n, v)| format!("{n} = {v}\n")).collect();
+    on + &leak
 }
+
+const GOOD_OFF: [&str; 8] = ["5.8E-11", "1.1E-10", "1.3E-26", "2.1E-25", "1.1E-25", "2.7E-24", "8.2E-09", "1.7E-08"];
 
 #[test]
 fn parser_refuses_bad_output() {
     let point = [case("tt", 27.0, 1.8)];
     let good = ["8.2E+02", "1.3E+04", "1.0E+17", "2.0E+16", "6.2E+04", "3.6E+03"];
-    let rows = devices::parse_corner(&one_point_output(good), &point).unwrap();
+    let rows = devices::parse_corner(&one_point_output(good, GOOD_OFF), &point).unwrap();
     assert_eq!(rows[0].n_low, 820.0);
     assert_eq!(rows[0].p_high, 3600.0);
     assert_eq!(rows[0].p_low, 2.0e16);
+    assert_eq!(rows[0].p_off_high, [8.2e-9, 1.7e-8]);
+    assert_eq!(rows[0].n_off_low, [5.8e-11, 1.1e-10]);
 
     let bad = [
         ("garbled", ["8.2E+0x", "1.3E+04", "1.0E+17", "2.0E+16", "6.2E+04", "3.6E+03"]),
@@ -363,16 +383,36 @@ fn parser_refuses_bad_output() {
         ("zero", ["8.2E+02", "1.3E+04", "1.0E+17", "2.0E+16", "0", "3.6E+03"]),
     ];
     for (what, values) in bad {
-        let e = devices::parse_corner(&one_point_output(values), &point).unwrap_err();
+        let e = devices::parse_corner(&one_point_output(values, GOOD_OFF), &point).unwrap_err();
+        eprintln!("{what}: {e}");
+    }
+
+    // Off currents that are garbled, not positive, or falling with the drop
+    let off_bad = [
+        ("garbled off current", ["5.8E-11", "1.1E-10", "1.3E-26", "2.1E-25", "1.1E-25", "2.7E-24", "8.2E-0g", "1.7E-08"]),
+        ("empty off current", ["5.8E-11", "", "1.3E-26", "2.1E-25", "1.1E-25", "2.7E-24", "8.2E-09", "1.7E-08"]),
+        ("nan off current", ["5.8E-11", "1.1E-10", "nan", "2.1E-25", "1.1E-25", "2.7E-24", "8.2E-09", "1.7E-08"]),
+        ("negative off current", ["-5.8E-11", "1.1E-10", "1.3E-26", "2.1E-25", "1.1E-25", "2.7E-24", "8.2E-09", "1.7E-08"]),
+        ("zero off current", ["5.8E-11", "1.1E-10", "1.3E-26", "2.1E-25", "0", "2.7E-24", "8.2E-09", "1.7E-08"]),
+        ("off current falling with the drop", ["5.8E-11", "1.1E-10", "1.3E-26", "2.1E-25", "1.1E-25", "2.7E-24", "1.7E-08", "8.2E-09"]),
+    ];
+    for (what, off) in off_bad {
+        let e = devices::parse_corner(&one_point_output(good, off), &point).unwrap_err();
         eprintln!("{what}: {e}");
     }
 
     // Repeated and missing figures
-    let mut twice = one_point_output(good);
+    let mut twice = one_point_output(good, GOOD_OFF);
     twice.push_str("p_high_0 = 3.6E+03\n");
     eprintln!("repeated: {}", devices::parse_corner(&twice, &point).unwrap_err());
-    let missing: String = one_point_output(good).lines().take(5).map(|l| format!("{l}\n")).collect();
+    let mut twice_off = one_point_output(good, GOOD_OFF);
+    twice_off.push_str("p_off_high_1_0 = 1.7E-08\n");
+    eprintln!("repeated off current: {}", devices::parse_corner(&twice_off, &point).unwrap_err());
+    let lines: Vec<String> = one_point_output(good, GOOD_OFF).lines().map(|l| format!("{l}\n")).collect();
+    let missing: String = lines[..5].concat() + &lines[6..].concat();
     eprintln!("missing: {}", devices::parse_corner(&missing, &point).unwrap_err());
+    let missing_off: String = lines[..lines.len() - 1].concat();
+    eprintln!("missing off current: {}", devices::parse_corner(&missing_off, &point).unwrap_err());
 }
 
 #[test]
@@ -418,13 +458,20 @@ fn table_file_refuses_bad_input() {
     let damaged = [
         ("truncated", text[..text.len() / 2].to_string()),
         ("not toml", "this is not a table\n".to_string()),
-        ("no rows", "finger_w_um = 2.0\nfinger_l_um = 0.15\ndrop_v = 0.01\nrow = []\n".to_string()),
+        ("no rows", "finger_w_um = 2.0\nfinger_l_um = 0.15\ndrop_v = 0.01\noff_drops_v = [0.1, 0.4]\nrow = []\n".to_string()),
         ("other finger", text.replacen("finger_l_um = 0.15", "finger_l_um = 0.18", 1)),
         ("other width", text.replacen("finger_w_um = 2.0", "finger_w_um = 2.005", 1)),
         ("other drop", text.replacen("drop_v = 0.01", "drop_v = 0.02", 1)),
         ("unknown field", text.replacen("n_low =", "n_extra = 1.0\nn_low =", 1)),
         ("negative value", text.replacen("n_low = ", "n_low = -", 1)),
         ("missing value", remove_first_line(&text, "p_mid = ")),
+        ("other off drops", text.replacen("off_drops_v = [0.1, 0.4]", "off_drops_v = [0.1, 0.3]", 1)),
+        ("no off drops", remove_first_line(&text, "off_drops_v = ")),
+        ("negative off current", text.replacen("p_off_high = [", "p_off_high = [-", 1)),
+        ("garbled off current", text.replacen("p_off_high = [", "p_off_high = [x", 1)),
+        ("one off current", replace_first_line(&text, "n_off_low = ", "n_off_low = [1e-11]")),
+        ("off current falling with the drop", replace_first_line(&text, "n_off_low = ", "n_off_low = [2e-11, 1e-11]")),
+        ("missing off current", remove_first_line(&text, "p_off_low = ")),
         ("repeated row", repeat_first_row(&text)),
     ];
     for (what, bad) in damaged {
@@ -444,6 +491,22 @@ fn remove_first_line(text: &str, start: &str) -> String {
             continue;
         }
         out.push_str(line);
+        out.push('\n');
+    }
+    assert!(done, "no line starting {start:?}");
+    out
+}
+
+fn replace_first_line(text: &str, start: &str, with: &str) -> String {
+    let mut done = false;
+    let mut out = String::new();
+    for line in text.lines() {
+        if !done && line.starts_with(start) {
+            done = true;
+            out.push_str(with);
+        } else {
+            out.push_str(line);
+        }
         out.push('\n');
     }
     assert!(done, "no line starting {start:?}");
@@ -536,4 +599,84 @@ fn runs_refuse_bad_requests() {
     for (what, e) in checks {
         eprintln!("{what}: {e}");
     }
+}
+
+/// Off current of one finger from a deck of its own: .temp, fixed sources and the terminal current
+///
+/// The string-side source carries the channel current and the junctions' gmin
+/// leakage at that terminal, about 1 pA, so a hot figure of nA must agree within 1%.
+fn off_single_point(name: &str, case: &Case, device: Device, position: Position, drop: f64) -> f64 {
+    let root = pdk_root();
+    let lib = ngspice::kit_section(&root, &case.process).unwrap();
+    let vdd = case.vdd;
+    let (string_v, nodes) = match (device, position) {
+        (Device::Nmos, Position::Low) => (drop, "s 0 0 0 sky130_fd_pr__nfet_01v8"),
+        (Device::Pmos, Position::High) => (vdd - drop, "s vdd vdd vdd sky130_fd_pr__pfet_01v8"),
+        other => panic!("no single point deck for {other:?}"),
+    };
+    let deck = format!(
+        "* Off current cross-check, {} {device:?} {position:?} at {drop} V
+{lib}
+.temp {}
+
+Vdd vdd 0 {vdd}
+Vs s 0 {string_v:.6}
+X1 {nodes} w={SWITCH_FINGER_W_UM} l=0.15 nf=1
+
+.control
+op
+let off_amps = abs(i(vs))
+echo \"off_amps = $&off_amps\"
+.endc
+
+.end
+",
+        case.label(),
+        case.temp_c
+    );
+    eprintln!("running the off-current deck {name}");
+    let run = Run::new(&folder(name), 1).unwrap();
+    let output = run.simulate(&root, &deck).expect("off-current run");
+    assert_eq!(devices::analysis_temps(&output).unwrap(), vec![case.temp_c]);
+    ngspice::figures(&output, &["off_amps"]).unwrap()[0]
+}
+
+#[test]
+fn off_current_matches_a_single_point() {
+    let table = table();
+    let hot = case("fast", 125.0, 1.62);
+    let row = table.row(&hot).unwrap();
+    let checks = [
+        ("p_off_high_0.4V", Device::Pmos, Position::High, 1, "PMOS at the vdd rail"),
+        ("n_off_low_0.1V", Device::Nmos, Position::Low, 0, "NMOS at the 0 V rail"),
+    ];
+    for (name, device, position, drop, what) in checks {
+        let single = off_single_point(name, &hot, device, position, OFF_DROPS_V[drop]);
+        let table_value = row.off_amps(device, position).unwrap()[drop];
+        let diff = relative(table_value, single);
+        eprintln!(
+            "{} {what}, {} V drop: table {table_value:.5e} A, terminal current {single:.5e} A, {:+.3}%",
+            hot.label(),
+            OFF_DROPS_V[drop],
+            100.0 * diff
+        );
+        assert!(diff.abs() < 0.01, "{name} differs by {:.2}%", 100.0 * diff);
+    }
+
+    // Check the figures that the sizer takes near each rail: the device that leaks there
+    // leaks far more than the other, more hot than cold, and more at the fast corner
+    for row in &table.rows {
+        assert!(row.p_off_high[1] > 1e6 * row.n_off_high[1], "{} {} {}: PMOS near vdd", row.corner, row.temp_c, row.vdd);
+        assert!(row.n_off_low[1] > 1e6 * row.p_off_low[1], "{} {} {}: NMOS near 0 V", row.corner, row.temp_c, row.vdd);
+    }
+    let at = |corner: &str, temp: f64| table.row(&case(corner, temp, 1.8)).unwrap().p_off_high[0];
+    eprintln!(
+        "PMOS near vdd at {} V: {:.3e} A at fast 125 C, {:.3e} A at tt 125 C, {:.3e} A at tt 27 C, {:.3e} A at tt -40 C",
+        OFF_DROPS_V[0],
+        at("fast", 125.0),
+        at("tt", 125.0),
+        at("tt", 27.0),
+        at("tt", -40.0)
+    );
+    assert!(at("fast", 125.0) > at("tt", 125.0) && at("tt", 125.0) > 100.0 * at("tt", 27.0) && at("tt", 27.0) > at("tt", -40.0));
 }

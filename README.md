@@ -14,7 +14,7 @@ cumin-ladder sizes and draws trimmed resistor DACs on the SKY130 1.8 V devices, 
 | Step | Writes | What it does |
 |---|---|---|
 | `cumin matching` | build/kit/matching.toml | ngspice Monte Carlo of res_xhigh_po at five geometries (tt_mm, seed 1, 1000 instances each), and the fitted relative-sigma coefficient |
-| `cumin devices` | build/kit/devices.toml, build/kit/devices_switch.toml | on-resistance of one NMOS and one PMOS finger at the 0 V rail, mid-rail and the vdd rail, at all 27 cases: the register-file bit cell's finger (W = 1 µm, L = 0.15 µm) and the DAC's switch finger (W = 2 µm, L = 0.15 µm) |
+| `cumin devices` | build/kit/devices.toml, build/kit/devices_switch.toml | on-resistance of one NMOS and one PMOS finger at the 0 V rail, mid-rail and the vdd rail, and the channel current of each finger held off with one terminal on a rail and the other 0.1 V and 0.4 V from it, at all 27 cases: the register-file bit cell's finger (W = 1 µm, L = 0.15 µm) and the DAC's switch finger (W = 2 µm, L = 0.15 µm) |
 | `cumin size adc10` | build/adc10/sizing.toml, build/adc10/sizing_adc10.md | the sizer, and the study of the MSB trimmed alone |
 | `cumin array adc10` | build/adc10/dac_adc10_array.* | the resistor array from the sizing |
 | `cumin cells adc10` | build/adc10/dac_adc10_sw_* and _tg_* | the switch and trim gate cells |
