@@ -25,6 +25,7 @@ pub fn config() -> Config {
                 step_lsb: 0.3,
                 range_sigmas: 5.0,
                 carry_sigmas: 4.0,
+                carry_sigma_steps: 1.0,
                 yield_chance: 0.99,
                 samples: 4000,
                 seed: 1,

@@ -148,8 +148,8 @@ Both came from setting the calibration model and the sizer beside the linearity 
    * - C1
      - medium
      - The off trim gates leak. At 125 °C the bench's largest trim steps exceed the sizer's by 11% to 22% at tt, 1.8 V and by 36% to 50% at fast, 1.98 V (MSB 0.427 LSB against 0.267 LSB), and at fast the sizer's codes sit two and three codes from the bench's. The calibration model without the off transistors' current missed the bench by the same amount at tt, 125 °C (MSB step 0.267 against 0.306 LSB).
-     - The calibration model takes each off transistor's subthreshold current from an ngspice sweep over the channel's voltage and drop, and agrees with the bench within 4% at both hot cases. The sizer's model does not hold it yet.
-     - Cases ``tt_hot`` and ``fast_hot`` in tests/calibrate_proof.rs for the model; the listed misses ``sizer_typical_hot`` and ``sizer_fast_hot`` and the pending row ``adc10:miss:sizer-leakage`` for the sizer. The sign-off's ``trim_step`` row is met at all 27 cases (0.443 LSB at most).
+     - The calibration model takes each off transistor's subthreshold current from an ngspice sweep over the channel's voltage and drop, and agrees with the bench within 4% at both hot cases. The sizer takes each off gate's current from the device table (``cumin devices``, one finger held off near each rail at drops of 0.1 and 0.4 V), in series with its branch string, and each side of a gate has the fewest fingers that hold it within 1% of its branch. On the 220 kΩ design, drawn without that current, the bench measured the MSB's largest step at 0.850 LSB at fast, 125 °C, 1.62 V against the sizer's 0.264 LSB, and the sizer with it gives 0.850 LSB. The sizer then refuses that design and draws the 210 kΩ design with gates of 1 to 4 NMOS and 1 to 11 PMOS fingers, whose largest step the sizer predicts at 0.398 LSB and the sign-off measures at 0.400 LSB (fast, 125 °C, 1.62 V).
+     - Cases ``tt_hot`` and ``fast_hot`` in tests/calibrate_proof.rs for the model. For the sizer, tests ``off_gate_current_against_ngspice`` and ``leakage_tangent_against_the_exact_bank`` in tests/sizer_checks.rs, ``off_current_matches_a_single_point`` in tests/devices.rs and ``sizer_steps_against_the_bench`` in tests/trim_bench.rs, which sets the sizer's largest MSB step and its steps at 63 to 64 and 127 to 128 beside the bench at fast, 125 °C, 1.62 V and at tt, 27 °C, 1.8 V. The sign-off's ``trim_step`` row is met at all 27 cases. The listed misses ``sizer_typical_hot`` and ``sizer_fast_hot`` still miss on the converged codes, which the drawn wiring in the sizer's figures moves, and stand in the pending row ``adc10:miss:sizer-leakage``.
    * - C2
      - low
      - Under mismatch a bank can fall at its own carries. Over all 256 codes the model finds MSB-2 falling by 0.012 LSB and MSB-1 by 0.051 LSB at 127 to 128 in sample 38 at tt, and MSB-2 by 0.085 LSB at 63 to 64 in sample 8 at slow. The trim bench prints monotonic = 0 for sample 38 as well. The loop still converges in both, and DNL after trim is 0.131 and 0.538 LSB, the latter the sample that fails the yield row.

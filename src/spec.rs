@@ -78,6 +78,8 @@ pub struct SizingTargets {
     pub range_sigmas: f64,
     /// Sigmas of bank mismatch at which every carry step must stay within the step limit
     pub carry_sigmas: f64,
+    /// Largest one-sigma mismatch of a carry step, in that step's own nominal size
+    pub carry_sigma_steps: f64,
     /// Chance of the yield row's pass count that the weight Monte Carlo must reach at every case
     pub yield_chance: f64,
     pub samples: usize,
@@ -232,6 +234,7 @@ impl DacSpec {
             ("trim step", t.step_lsb),
             ("range sigmas", t.range_sigmas),
             ("carry sigmas", t.carry_sigmas),
+            ("carry sigma in steps", t.carry_sigma_steps),
             ("yield chance", t.yield_chance),
         ] {
             if !(value > 0.0 && value.is_finite()) {

@@ -13,8 +13,8 @@ use cumin_ladder::ngspice;
 use cumin_ladder::sizer::design::{carry_sigmas, code_weights, element_ohms, strip_for, trim_ratio};
 use cumin_ladder::sizer::linearity::{STEP_BOUND, TrimFigures, linearity, sign_loop, trim_figures};
 use cumin_ladder::sizer::model::{
-    Branch, CaseModel, Currents, Fingers, Network, Nominal, Position, Replay, Resolved, Strip, TrimmedElement,
-    TrimmedOhms, WirePart, width_from_um,
+    Branch, CaseModel, Currents, Fingers, Network, Nominal, OffCurrent, Position, Replay, Resolved, Strip,
+    TrimmedElement, TrimmedOhms, WirePart, width_from_um,
 };
 use cumin_ladder::sizer::montecarlo::{Gaussian, at_least};
 use cumin_ladder::kit::{ResCorner, WireLayer};
@@ -1066,13 +1066,40 @@ fn wiring_is_in_series_at_every_code() {
             160.0
         };
         let (a, b) = (element_ohms(&sized, &model), element_ohms(&wired, &model));
+
+        // The same element with R_C1 longer by the wiring, its off branches on their tangents at its own bank voltage
+        let positions = if sized.gates_at_rail { (Position::High, Position::Low) } else { (Position::Mid, Position::Mid) };
+        let gates: Vec<_> =
+            sized.branches.iter().map(|br| (model.ohms.gate_off(br.gate, positions.0), model.ohms.gate_off(br.gate, positions.1))).collect();
+        let longer = TrimmedOhms::new(a.rc1 + expected, a.rc2, a.branches.clone(), (a.switch_high, a.switch_low), a.wire, a.half_v, &gates);
+        let mut leak_share: f64 = 0.0;
         for code in 0..256u32 {
             for high in [true, false] {
-                let added = b.total(code, high) - a.total(code, high);
+                let (with, by_rc1) = (b.total(code, high), longer.total(code, high));
+                assert!(
+                    (with - by_rc1).abs() < 1e-9 * by_rc1,
+                    "{}: code {code}, high {high}: {with} ohm with the wiring, {by_rc1} ohm with R_C1 longer by {expected} ohm",
+                    case.label()
+                );
+                leak_share = leak_share.max((b.total(code, high) - a.total(code, high) - expected).abs());
+            }
+        }
+
+        // Check the plain sum where no gate leaks: the wiring adds its own resistance
+        let tight = vec![(OffCurrent::NONE, OffCurrent::NONE); gates.len()];
+        let plain = |o: &TrimmedOhms| TrimmedOhms::new(o.rc1, o.rc2, o.branches.clone(), (o.switch_high, o.switch_low), o.wire, o.half_v, &tight);
+        let (c, d) = (plain(&a), plain(&b));
+        for code in 0..256u32 {
+            for high in [true, false] {
+                let added = d.total(code, high) - c.total(code, high);
                 assert!((added - expected).abs() < 1e-6, "{}: code {code}, high {high}: the wiring adds {added} ohm, not {expected}", case.label());
             }
         }
-        eprintln!("{}: 150 ohm of met1 and 10 ohm of via1 add {expected:.2} ohm at all 256 codes", case.label());
+        eprintln!(
+            "{}: 150 ohm of met1 and 10 ohm of via1 add {expected:.2} ohm at all 256 codes in series with R_C1; \
+             the off gates' leakage moves the element's resistance by up to {leak_share:.4} ohm more",
+            case.label()
+        );
     }
 
     // A weaker element at mid-code: less swing than the same element without wiring

@@ -116,6 +116,30 @@ fn trimmed_high_by_hand(model: &CaseModel, element: &TrimmedElement, code: u32) 
     model.ohms.p_high / f64::from(element.switch.pmos) + 1.0 / g + rc1
 }
 
+/// Current that the off gates of a trimmed element add into VG in the high state, by hand
+///
+/// The off branches carry their current across the bank, a source in parallel
+/// with it, so a share R_bank / (R_bank + R_series) of it reaches VG. Each
+/// branch's current is taken at the bank's voltage without it, which leaves
+/// out a part of the order of the square of its share of the element's current.
+fn leak_into_vg_by_hand(model: &CaseModel, element: &TrimmedElement, code: u32, wiring: f64) -> f64 {
+    let half = model.case.vdd / 2.0;
+    let total = trimmed_high_by_hand(model, element, code) + wiring;
+    let rc1 = grid_by_hand(model, &element.rc1, element.rc1_series(), element.rc1_grid);
+    let series = model.ohms.p_high / f64::from(element.switch.pmos) + rc1 + wiring;
+    let bank = total - series;
+    let bank_v = half * bank / total;
+    let position = if element.gates_at_rail { Position::High } else { Position::Mid };
+    let leak: f64 = element
+        .branches
+        .iter()
+        .enumerate()
+        .filter(|(i, _)| code >> i & 1 == 0)
+        .map(|(_, b)| model.ohms.gate_off(b.gate, position).in_series(bank_v, branch_string_by_hand(model, &b.segments, b.copies)).0)
+        .sum();
+    leak * bank / total
+}
+
 #[test]
 fn element_resistance_matches_an_operating_point() {
     let sizing = sizing();
@@ -302,8 +326,14 @@ fn worst_reference_current_by_hand() {
     for (t, &code) in net.trimmed.iter().zip(trims) {
         let wiring: f64 = t.wiring.iter().map(|p| p.ohm * m.wire_scale[p.layer.index()]).sum();
         let r = trimmed_high_by_hand(&m, t, code) + wiring;
-        eprintln!("  {:>9}: {r:.1} ohm at code {code} with {wiring:.0} ohm of wiring, {:.3} uA", t.name, half / r * 1e6);
-        binary += half / r;
+        let leak = leak_into_vg_by_hand(&m, t, code, wiring);
+        eprintln!(
+            "  {:>9}: {r:.1} ohm at code {code} with {wiring:.0} ohm of wiring, {:.3} uA and {:.3} pA from the off gates",
+            t.name,
+            half / r * 1e6,
+            leak * 1e12
+        );
+        binary += half / r + leak;
     }
     for e in net.untrimmed.iter().chain(std::iter::once(&net.redundant)) {
         let r = grid_by_hand(&m, &e.unit, e.series, e.parallel) + o.p_high / f64::from(e.switch.pmos);
@@ -613,4 +643,211 @@ fn missing_inputs_are_refused() {
     let result = Kit::read(&root.join("nokit"));
     eprintln!("missing kit folder: {:?}", result.as_ref().err());
     assert!(result.is_err());
+}
+
+/// Off current of one PMOS finger near the vdd rail at each drop, and of the
+/// same finger in series with a resistor of `series_ohm` with `series_v` across both
+fn off_currents_by_ngspice(name: &str, case: &Case, drops: &[f64], series_ohm: f64, series_v: f64) -> (Vec<f64>, f64) {
+    let pdk = pdk_root();
+    let vdd = case.vdd;
+    let mut deck = format!(
+        "* Off PMOS finger near the vdd rail, {}\n{}\n.temp {}\n\nVdd vdd 0 {vdd}\n",
+        case.label(),
+        ngspice::kit_section(&pdk, &case.process).unwrap(),
+        case.temp_c
+    );
+    for (k, drop) in drops.iter().enumerate() {
+        deck.push_str(&format!(
+            "V{k} s{k} 0 {:.6}\nX{k} s{k} vdd vdd vdd sky130_fd_pr__pfet_01v8 w={} l={} nf=1\n",
+            vdd - drop,
+            devices::SWITCH_FINGER_W_UM,
+            devices::FINGER_L_UM
+        ));
+    }
+    deck.push_str(&format!(
+        "Vstring m 0 {:.6}\nRstring b m {series_ohm}\nXstring b vdd vdd vdd sky130_fd_pr__pfet_01v8 w={} l={} nf=1\n",
+        vdd - series_v,
+        devices::SWITCH_FINGER_W_UM,
+        devices::FINGER_L_UM
+    ));
+    deck.push_str("\n.control\nop\n");
+    let mut names: Vec<String> = (0..drops.len()).map(|k| format!("off_{k}")).collect();
+    for (k, name) in names.iter().enumerate() {
+        deck.push_str(&format!("let {name} = abs(i(v{k}))\necho \"{name} = $&{name}\"\n"));
+    }
+    deck.push_str("let off_series = abs(i(vstring))\necho \"off_series = $&off_series\"\n.endc\n\n.end\n");
+    names.push("off_series".into());
+    let run = Run::new(&folder(name), SEED).unwrap();
+    eprintln!("running the off-current deck in {}", run.folder.display());
+    let output = run.simulate(&pdk, &deck).unwrap();
+    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+    let mut values = ngspice::figures(&output, &refs).unwrap();
+    let series = values.pop().unwrap();
+    (values, series)
+}
+
+#[test]
+fn off_gate_current_against_ngspice() {
+    let kit = kit();
+    let hot = case("fast", 125.0, 1.62);
+    let m = model(&kit, &hot, false);
+    let one = Fingers { nmos: 0, pmos: 1 };
+    let curve = m.ohms.gate_off(one, Position::High);
+    eprintln!(
+        "{}: one PMOS finger off near vdd, I(v) = {:.4e} A exp({:.4} v / V) (1 - exp(-v / {:.5} V))",
+        hot.label(),
+        curve.scale,
+        curve.slope,
+        curve.thermal_v
+    );
+
+    // Both table figures lie on the curve
+    for (k, drop) in devices::OFF_DROPS_V.iter().enumerate() {
+        let table = m.ohms.p_off_high[k];
+        assert!(off(curve.amps(*drop), table) < 1e-9, "curve {} A against the table's {table} A at {drop} V", curve.amps(*drop));
+    }
+
+    // A gate of fingers adds their currents
+    let gate = Fingers { nmos: 2, pmos: 5 };
+    for (k, drop) in devices::OFF_DROPS_V.iter().enumerate() {
+        let by_hand = 2.0 * m.ohms.n_off_high[k] + 5.0 * m.ohms.p_off_high[k];
+        let modelled = m.ohms.gate_off(gate, Position::High).amps(*drop);
+        assert!(off(modelled, by_hand) < 1e-9, "2 / 5 gate {modelled} A against {by_hand} A at {drop} V");
+    }
+
+    // Between the drops and below them, against ngspice
+    // The string of branch 0 of the MSB sets the series case, with the MSB's bank voltage across it.
+    let sizing = sizing();
+    let msb = &sizing.design.network.trimmed[0];
+    let ohms = design::element_ohms(msb, &m);
+    let (string, _, _) = ohms.branches[0];
+    let bank_v = ohms.off_high.bank_v;
+    let drops = [0.01, 0.03, 0.07, 0.15, 0.25, 0.35];
+    let (simulated, series) = off_currents_by_ngspice("off_gate", &hot, &drops, string, bank_v);
+    for (drop, sim) in drops.iter().zip(&simulated) {
+        let d = off(curve.amps(*drop), *sim);
+        eprintln!("  {drop:.2} V: curve {:.4e} A, ngspice {sim:.4e} A, off by {:.2}%", curve.amps(*drop), d * 100.0);
+        assert!(d < 0.05, "the curve is {:.1}% off ngspice at {drop} V", d * 100.0);
+    }
+    let (amps, slope) = curve.in_series(bank_v, string);
+    let d = off(amps, series);
+    eprintln!(
+        "  in series with {:.3} Mohm, {bank_v:.4} V across: model {amps:.4e} A ({:.1}% of the gate alone, slope {:.4e} S), ngspice {series:.4e} A, off by {:.2}%",
+        string / 1e6,
+        100.0 * amps / curve.amps(bank_v),
+        slope,
+        d * 100.0
+    );
+    assert!(d < 0.05, "the string and gate are {:.1}% off ngspice", d * 100.0);
+
+    // The current solves I = I_gate(v - I R), and its slope is the derivative
+    assert!(off(amps, curve.amps(bank_v - amps * string)) < 1e-9);
+    let dv = 1e-5;
+    let numeric = (curve.in_series(bank_v + dv, string).0 - curve.in_series(bank_v - dv, string).0) / (2.0 * dv);
+    assert!(off(slope, numeric) < 1e-4, "slope {slope} S against {numeric} S by difference");
+}
+
+/// Element current at a trim code with every off branch solved at the bank's own voltage, by bisection
+fn element_amps_exact(ohms: &sizer::model::TrimmedOhms, gates: &[sizer::model::OffCurrent], code: u32, high: bool) -> f64 {
+    let series = (if high { ohms.switch_high } else { ohms.switch_low }) + ohms.rc1 + ohms.wire;
+    let bank = |v: f64| {
+        let mut amps = v / ohms.rc2;
+        for (i, (string, gate_high, gate_low)) in ohms.branches.iter().enumerate() {
+            amps += if code >> i & 1 == 1 {
+                v / (string + if high { gate_high } else { gate_low })
+            } else {
+                gates[i].in_series(v, *string).0
+            };
+        }
+        amps
+    };
+    let (mut low, mut top) = (0.0, ohms.half_v);
+    for _ in 0..100 {
+        let v = 0.5 * (low + top);
+        if v + series * bank(v) > ohms.half_v {
+            top = v;
+        } else {
+            low = v;
+        }
+    }
+    bank(0.5 * (low + top))
+}
+
+#[test]
+fn leakage_tangent_against_the_exact_bank() {
+    let kit = kit();
+    let sizing = sizing();
+    let net = &sizing.design.network;
+    for (corner, temp, vdd) in [("fast", 125.0, 1.62), ("fast", 125.0, 1.98), ("tt", 125.0, 1.8)] {
+        let m = model(&kit, &case(corner, temp, vdd), false);
+        let dac = net.resolve(&m, &mut Nominal);
+        let currents = Currents::new(&dac);
+        let lsb = currents.lsb();
+        for (index, element) in net.trimmed.iter().enumerate() {
+            let ohms = &dac.trimmed[index];
+            let gates = |position| element.branches.iter().map(|b| m.ohms.gate_off(b.gate, position)).collect::<Vec<_>>();
+            let (high_gates, low_gates) = (gates(Position::High), gates(Position::Low));
+            let exact = |code: u32| {
+                (element_amps_exact(ohms, &high_gates, code, true) + element_amps_exact(ohms, &low_gates, code, false)) / lsb
+            };
+            let tangent = |code: u32| currents.trimmed_swing(index, code) / lsb;
+
+            // Compare the weight at every code and the two largest carries
+            let mut worst = (0.0f64, 0u32);
+            for code in 0..256 {
+                let apart = (tangent(code) - exact(code)).abs();
+                if apart > worst.0 {
+                    worst = (apart, code);
+                }
+            }
+            let step = |w: &dyn Fn(u32) -> f64, code: u32| w(code + 1) - w(code);
+            let carries: Vec<String> = [63, 127]
+                .iter()
+                .map(|&c| format!("{c} to {}: {:.5} against {:.5} LSB", c + 1, step(&tangent, c), step(&exact, c)))
+                .collect();
+            eprintln!(
+                "{} {}: weight off the exact bank by {:.5} LSB at most (code {}), carries {}",
+                m.case.label(),
+                element.name,
+                worst.0,
+                worst.1,
+                carries.join(", ")
+            );
+            assert!(worst.0 < 0.01, "{} at {}: tangent {} LSB off the exact bank", element.name, m.case.label(), worst.0);
+            for c in [63, 127] {
+                let (a, b) = (step(&tangent, c), step(&exact, c));
+                assert!((a - b).abs() < 0.01 * b, "{} at {}: carry at {c} {a} against {b} LSB", element.name, m.case.label());
+            }
+        }
+    }
+}
+
+#[test]
+fn every_carry_holds_its_mismatch_within_its_step() {
+    let sizing = sizing();
+    let kit = kit();
+    let targets = configs::adc10::config().dac.sizing;
+    let bits = configs::adc10::config().dac.trim_bits;
+    let limit = configs::adc10::config().dac.sizing.carry_sigmas;
+
+    // The bank is widened at the typical case with the card's body coefficient, as the sizer sizes it
+    let m = model(&kit, &case("tt", 27.0, 1.8), true);
+    let step_limit = cumin_ladder::corners::Limits::for_dac("adc10").unwrap().trim_step_lsb;
+    for element in &sizing.design.network.trimmed {
+        let sigmas = design::carry_sigmas(element, &m, kit.coefficient, bits);
+        let weights = design::code_weights(element, &m, bits);
+        for (k, sigma) in sigmas.iter().enumerate() {
+            let code = 1usize << (k + 1);
+            let step = weights[code] - weights[code - 1];
+            eprintln!(
+                "{} carry {} to {code}: step {step:.4} LSB, sigma {sigma:.4} LSB ({:.2} steps), step + {limit} sigma {:.4} LSB",
+                element.name,
+                code - 1,
+                sigma / step,
+                step + limit * sigma
+            );
+            assert!(*sigma <= targets.carry_sigma_steps * step, "{} carry at {code}: sigma {sigma} over its step {step}", element.name);
+            assert!(step + limit * sigma <= step_limit, "{} carry at {code}: {} LSB at {limit} sigma", element.name, step + limit * sigma);
+        }
+    }
 }

@@ -105,3 +105,12 @@ fn register_file_shape() {
     config.regfile.static_words = 9;
     refused("nine static words", config, "static trim words");
 }
+
+#[test]
+fn carry_sigma_in_steps_must_be_positive() {
+    for value in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+        let mut config = adc10();
+        config.dac.sizing.carry_sigma_steps = value;
+        refused(&format!("carry sigma of {value} steps"), config, "carry sigma in steps");
+    }
+}

@@ -25,7 +25,7 @@ const SEED: u64 = 1;
 const BODY_OHM_PER_UM: f64 = 2000.0 / (1.41 - 0.056);
 
 // Strips of the MSB in the hierarchical netlist: R_C1 is a 2 x 2 grid and
-// bank branch 7 holds 3 strings of 3 segments.
+// bank branch 7 holds one string of 5 segments.
 const MSB_RC1: &str = "Xmsb_rc1_";
 const MSB_RC1_STRIPS: usize = 4;
 const MSB_BRANCH7: &str = "Xmsb_b7_";
@@ -1088,6 +1088,146 @@ fn figures_match_the_full_bench_at_the_corners() {
     // Print the largest difference of each figure
     for ((figure, bound), (_, at)) in COMMON_FIGURES.iter().zip(&largest) {
         progress(case, &format!("largest difference of {figure}: {at} (bound {bound:?})"));
+    }
+    assert!(failures.is_empty(), "{failures:?}");
+}
+
+// Largest accepted difference of the sizer's MSB steps from the bench's, relative
+// The sizer holds each off trim gate's subthreshold current. Without it the
+// sizer's largest step was 0.264 LSB at fast, 125 C, 1.62 V where the bench
+// measured 0.850 LSB on the 220 kohm design, so the bound catches a model that
+// is a factor of 2 off, or that leaves the leakage out.
+const SIZER_STEP_APART: f64 = 0.1;
+
+// Carries of the MSB measured by hand
+const HAND_CARRIES: [u32; 2] = [63, 127];
+
+// Hand deck of the MSB alone at each code of a carry and the code after it
+// All three words take the code, as in the bench. Each point prints the
+// current into VG; the ladder at code 63 gives the LSB of the same run.
+fn carry_deck(header: &str, netlist: &str, vdd: f64) -> (String, Vec<String>) {
+    let mut sources = String::new();
+    for bit in 0..11 {
+        sources += &format!("Vd{bit} in_d{bit} 0 0\n");
+    }
+    for word in 0..3 {
+        for bit in 0..8 {
+            sources += &format!("Vtm{word}_{bit} in_tm{word}_{bit} 0 0\n");
+        }
+    }
+    let codes: Vec<String> = (0..11).map(|bit| format!("in_d{bit}")).collect();
+    let trims: Vec<String> = (0..3).flat_map(|word| (0..8).map(move |bit| format!("in_tm{word}_{bit}"))).collect();
+    let mut names = Vec::new();
+    let mut control = String::new();
+    let mut point = |label: String, high: &[usize], control: &mut String| {
+        for bit in high {
+            *control += &format!("alter vd{bit} dc = {vdd}\n");
+        }
+        *control += &format!("op\nlet {label} = vg#branch\nprint {label}\n");
+        for bit in high {
+            *control += &format!("alter vd{bit} dc = 0\n");
+        }
+        names.push(label);
+    };
+    point("low_ladder".into(), &[], &mut control);
+    point("ladder_63".into(), &[0, 1, 2, 3, 4, 5], &mut control);
+    for code in HAND_CARRIES.iter().flat_map(|&c| [c, c + 1]) {
+        for bit in 0..8 {
+            let level = if code >> bit & 1 == 1 { vdd } else { 0.0 };
+            for word in 0..3 {
+                control += &format!("alter vtm{word}_{bit} dc = {level}\n");
+            }
+        }
+        point(format!("low_{code}"), &[], &mut control);
+        point(format!("msb_{code}"), &[10], &mut control);
+    }
+    let deck = format!(
+        "* MSB carries by hand\n{header}{netlist}\n{sources}\
+         Vrefp refp 0 {{vdd}}\nVrefn refn 0 0\nVg vg 0 {{vdd/2}}\nVsupply supply 0 {{vdd}}\n\
+         Xdac {} {} refp refn vg supply 0 dac_adc10\n\
+         .control\nset num_threads=1\nset numdgt=12\n{control}.endc\n.end\n",
+        codes.join(" "),
+        trims.join(" ")
+    );
+    (deck, names)
+}
+
+// Test 13: the sizer's MSB steps against the bench and the hand carries, hot and typical
+#[test]
+fn sizer_steps_against_the_bench() {
+    let case = "sizer_steps";
+    let corners = Corners::for_dac("adc10").expect("no corners in signoff/dac_adc10.limits.toml");
+    let pick = |name: &str, temp_c: f64, vdd: f64| Case { temp_c, vdd, ..corners.corner(name).unwrap_or_else(|| panic!("no corner {name}")).clone() };
+    let cases = [pick("fast", 125.0, 1.62), pick("tt", 27.0, 1.8)];
+    let netlist = extracted_netlist();
+    let pdk_root = ngspice::pdk_root().expect("the deck needs the kit's models");
+
+    // Run the bench and the hand carries at each case, two runs at a time
+    let jobs: Vec<(usize, bool)> = (0..cases.len()).flat_map(|k| [(k, true), (k, false)]).collect();
+    let outputs: Vec<Mutex<Option<(String, Vec<String>)>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    let next = AtomicUsize::new(0);
+    thread::scope(|scope| {
+        for _ in 0..2 {
+            scope.spawn(|| loop {
+                let job = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(k, bench)) = jobs.get(job) else { break };
+                let at = &cases[k];
+                let label = format!("{case}_{}_{}C_{}V_{}", at.corner, at.temp_c, at.vdd, if bench { "bench" } else { "hand" });
+                let (deck, names) = if bench {
+                    (corner_deck(NEW_BENCH, at, &netlist), Vec::new())
+                } else {
+                    let header = ngspice::case_header(&pdk_root, at, None).unwrap_or_else(|error| panic!("{label}: {error}"));
+                    carry_deck(&header, &netlist, at.vdd)
+                };
+                progress(&label, &format!("running at {} on the extracted DAC", at.label()));
+                let output = simulate(&label, &deck).unwrap_or_else(|error| panic!("{label}: {error}"));
+                *outputs[job].lock().unwrap() = Some((output, names));
+            });
+        }
+    });
+    let outputs: Vec<(String, Vec<String>)> =
+        outputs.into_iter().map(|slot| slot.into_inner().unwrap().expect("a run left no output")).collect();
+
+    // Compare the sizer's steps with each case's runs
+    let sizing = sizing();
+    let kit = Kit::read(&root().join("build/kit")).expect("the kit data must be built first (make sizing)");
+    let mut failures = Vec::new();
+    for (k, at) in cases.iter().enumerate() {
+        let bench = parse_figures(&outputs[2 * k].0).unwrap_or_else(|error| panic!("{}: {error}", at.label()));
+        let (hand_output, names) = &outputs[2 * k + 1];
+        let refs: Vec<&str> = names.iter().map(String::as_str).collect();
+        let values = common::parse_figures(hand_output, &refs).unwrap_or_else(|error| panic!("{}: {error}", at.label()));
+        let value = |name: &str| values[names.iter().position(|known| known == name).unwrap()];
+        let lsb = (value("ladder_63") - value("low_ladder")) / 63.0;
+        let hand_weight = |code: u32| (value(&format!("msb_{code}")) - value(&format!("low_{code}"))) / lsb;
+
+        // Sizer's model of the case as ngspice runs it
+        let model = kit.models(std::slice::from_ref(at), false).expect("case model").remove(0);
+        let dac = sizing.design.network.resolve(&model, &mut Nominal);
+        let currents = Currents::new(&dac);
+        let sizer_weight = |code: u32| currents.trimmed_swing(0, code) / currents.lsb();
+        let predicted = trim_figures(&currents, 0, sizing.design.network.trimmed[0].weight_lsb, 8);
+
+        let mut rows = vec![(
+            format!("largest step (sizer at code {}, bench at code {})", predicted.step_max_code, bench.step_max_code),
+            predicted.step_max_lsb,
+            bench.step_max_lsb,
+        )];
+        rows.push(("step 127 to 128, bench".into(), sizer_weight(128) - sizer_weight(127), bench.step_msb_127));
+        for carry in HAND_CARRIES {
+            rows.push((
+                format!("step {carry} to {}, by hand", carry + 1),
+                sizer_weight(carry + 1) - sizer_weight(carry),
+                hand_weight(carry + 1) - hand_weight(carry),
+            ));
+        }
+        for (what, sizer, measured) in rows {
+            let apart = sizer / measured - 1.0;
+            progress(case, &format!("{}: {what}: sizer {sizer:.4} LSB, ngspice {measured:.4} LSB, {:+.2} %", at.label(), apart * 100.0));
+            if !(apart.abs() <= SIZER_STEP_APART) {
+                failures.push(format!("{}: {what}: sizer {sizer} against {measured} LSB", at.label()));
+            }
+        }
     }
     assert!(failures.is_empty(), "{failures:?}");
 }

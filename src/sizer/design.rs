@@ -84,22 +84,36 @@ pub fn leg_switch(inputs: &Inputs, leg: &[Strip; 2]) -> Fingers {
 
 /// Gate fingers of a bank branch, at most `fraction` of the branch at every case
 ///
-/// Both sides are sized to conduct alike at the typical case, each at its own rail.
+/// At the rail each side conducts in one state of the element, NMOS at the 0 V
+/// rail and PMOS at the vdd rail, so each side takes the fewest fingers that hold
+/// its state within the fraction. Every finger more only leaks while the gate is
+/// off, which hot adds to the off branches' conductance and so to the carries.
+/// At mid-rail both sides conduct together, in the ratio of their fingers'
+/// conduction at their own rails at the typical case.
 fn gate_for(cases: &[CaseModel], typical: usize, branch_ohm: f64, fraction: f64, at_rail: bool) -> Fingers {
-    let tt = &cases[typical].ohms;
     let nominal_sheet = cases[typical].card.sheet_ohm;
+    // Branch at each case from its sheet and the card's body coefficient
+    let branch = |m: &CaseModel| branch_ohm * m.card.sheet_ohm / nominal_sheet * m.card.body_temperature_factor(m.case.temp_c);
+    let misses = |g: Fingers, position: Position| cases.iter().any(|m| m.ohms.gate(g, position) > fraction * branch(m));
+    if at_rail {
+        let mut g = Fingers { nmos: 1, pmos: 1 };
+        while g.nmos + g.pmos < 8192 {
+            let (low, high) = (misses(g, Position::Low), misses(g, Position::High));
+            if !low && !high {
+                break;
+            }
+            g.nmos += u32::from(low);
+            g.pmos += u32::from(high);
+        }
+        return g;
+    }
+    let tt = &cases[typical].ohms;
     let ratio = tt.p_high / tt.n_low;
-    let (pos_high, pos_low) = if at_rail { (Position::High, Position::Low) } else { (Position::Mid, Position::Mid) };
     let mut n = 1u32;
     loop {
         let p = ((f64::from(n) * ratio).round() as u32).max(1);
         let g = Fingers { nmos: n, pmos: p };
-        // Branch at each case from its sheet and the card's body coefficient
-        let fits = cases.iter().all(|m| {
-            let branch = branch_ohm * m.card.sheet_ohm / nominal_sheet * m.card.body_temperature_factor(m.case.temp_c);
-            m.ohms.gate(g, pos_high).max(m.ohms.gate(g, pos_low)) <= fraction * branch
-        });
-        if fits || n >= 4096 {
+        if !misses(g, Position::Mid) || n >= 4096 {
             return g;
         }
         n += 1;
@@ -302,6 +316,11 @@ pub fn shapes() -> Vec<(u32, XhighWidth)> {
 
 /// Widen the branch that adds most to a failing carry until every carry holds
 ///
+/// A carry holds when its step stays within the step limit at `carry_sigmas`
+/// of mismatch, and when its mismatch is at most `carry_sigma_steps` of its own
+/// step. The second keeps the weight of a bank that is off by a sigma rising
+/// at the carry, and keeps the linearity bench's loop, which scales the bank's
+/// step table by one operating point, within a few codes of its flip.
 /// Each branch keeps its string resistance at the nominal corner and 27 C, `strings`.
 fn widen_for_carries(inputs: &Inputs, element: &mut TrimmedElement, strings: &[f64]) -> Result<(), String> {
     let bits = inputs.spec.trim_bits;
@@ -311,8 +330,9 @@ fn widen_for_carries(inputs: &Inputs, element: &mut TrimmedElement, strings: &[f
         let sigmas = carry_sigmas(element, tt, inputs.coefficient, bits);
         let weights = code_weights(element, tt, bits);
         let steps: Vec<f64> = (1..u32::from(bits)).map(|j| weights[1 << j] - weights[(1 << j) - 1]).collect();
+        let t = &inputs.spec.sizing;
         let failing = (0..sigmas.len()).find(|&j| {
-            steps[j] + inputs.spec.sizing.carry_sigmas * sigmas[j] > inputs.step_limit_lsb
+            steps[j] + t.carry_sigmas * sigmas[j] > inputs.step_limit_lsb || sigmas[j] > t.carry_sigma_steps * steps[j]
         });
         let Some(j) = failing else { return Ok(()) };
 

@@ -86,6 +86,12 @@ impl Kit {
                         p_low: row.p_low,
                         p_mid: row.p_mid,
                         p_high: row.p_high,
+                        n_off_low: row.n_off_low,
+                        n_off_high: row.n_off_high,
+                        p_off_low: row.p_off_low,
+                        p_off_high: row.p_off_high,
+                        off_drops_v: crate::devices::OFF_DROPS_V,
+                        thermal_v: model::thermal_voltage(case.temp_c),
                     },
                     body_tc,
                     wire_scale: model::wire_scale(case, self.wire_card(ResCorner::Nominal), self.wire_card(case.res), body_tc),
@@ -744,8 +750,9 @@ pub fn switch_fraction(network: &Network, model: &CaseModel) -> f64 {
     for (r, high, low) in &dac.fixed {
         worst = worst.max(high.max(*low) / r);
     }
+    // Take each trimmed element as its resistors alone, without the off gates' current
     for t in &dac.trimmed {
-        let r = t.total(1 << (t.branches.len() - 1), true) - t.switch_high;
+        let r = t.open_total(1 << (t.branches.len() - 1), true) - t.switch_high;
         worst = worst.max(t.switch_high.max(t.switch_low) / r);
     }
     for leg in &dac.legs {

@@ -38,7 +38,7 @@ pub struct Fingers {
     pub pmos: u32,
 }
 
-/// On-resistance of one unit finger of each device at one case, in ohms
+/// On-resistance of one unit finger of each device at one case, in ohms, and its channel current when off
 ///
 /// Positions are the channel's potential: the 0 V rail, mid-rail and the vdd rail.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -49,6 +49,14 @@ pub struct FingerOhms {
     pub p_low: f64,
     pub p_mid: f64,
     pub p_high: f64,
+    /// Off current near each rail at the drops of `off_drops_v`, in A
+    pub n_off_low: [f64; 2],
+    pub n_off_high: [f64; 2],
+    pub p_off_low: [f64; 2],
+    pub p_off_high: [f64; 2],
+    pub off_drops_v: [f64; 2],
+    /// kT/q at the case's temperature, in V
+    pub thermal_v: f64,
 }
 
 /// Where the channel of a gate sits
@@ -70,6 +78,20 @@ impl FingerOhms {
         1.0 / (f64::from(fingers.nmos) / n + f64::from(fingers.pmos) / p)
     }
 
+    /// Current of a gate of unit fingers that is off at a position
+    ///
+    /// A gate at mid-rail is held off by about half the supply on both sides,
+    /// so it is taken to conduct nothing.
+    pub fn gate_off(&self, fingers: Fingers, position: Position) -> OffCurrent {
+        let (n, p) = match position {
+            Position::Low => (self.n_off_low, self.p_off_low),
+            Position::High => (self.n_off_high, self.p_off_high),
+            Position::Mid => return OffCurrent::NONE,
+        };
+        let amps = |k: usize| f64::from(fingers.nmos) * n[k] + f64::from(fingers.pmos) * p[k];
+        OffCurrent::through(self.off_drops_v, [amps(0), amps(1)], self.thermal_v)
+    }
+
     /// Element switch: PMOS to the vdd rail when high, NMOS to the 0 V rail when low
     pub fn switch(&self, fingers: Fingers, high: bool) -> f64 {
         if high {
@@ -77,6 +99,90 @@ impl FingerOhms {
         } else {
             self.n_low / f64::from(fingers.nmos)
         }
+    }
+}
+
+/// Boltzmann's constant over the electron charge, in V/K
+pub const BOLTZMANN_V_PER_K: f64 = 8.617333262e-5;
+
+/// kT/q at a temperature in C
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    BOLTZMANN_V_PER_K * (temp_c + 273.15)
+}
+
+/// Subthreshold current of an off gate against the drop v across it
+///
+/// I(v) = scale exp(slope v) (1 - exp(-v / thermal_v)): the current saturates
+/// within a few kT/q and then grows slowly, by drain-induced barrier lowering.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OffCurrent {
+    pub scale: f64,
+    pub slope: f64,
+    pub thermal_v: f64,
+}
+
+impl OffCurrent {
+    /// A gate that conducts nothing when off
+    pub const NONE: OffCurrent = OffCurrent { scale: 0.0, slope: 0.0, thermal_v: 1.0 };
+
+    /// The curve through the currents at two drops; a gate of no fingers conducts nothing
+    pub fn through(drops_v: [f64; 2], amps: [f64; 2], thermal_v: f64) -> OffCurrent {
+        if amps[0] <= 0.0 {
+            return OffCurrent::NONE;
+        }
+        let saturation = |v: f64| 1.0 - (-v / thermal_v).exp();
+        let slope = ((amps[1] / saturation(drops_v[1])) / (amps[0] / saturation(drops_v[0]))).ln() / (drops_v[1] - drops_v[0]);
+        let scale = amps[0] / saturation(drops_v[0]) / (slope * drops_v[0]).exp();
+        OffCurrent { scale, slope, thermal_v }
+    }
+
+    /// Current at a drop
+    pub fn amps(&self, v: f64) -> f64 {
+        self.scale * (self.slope * v).exp() * (1.0 - (-v / self.thermal_v).exp())
+    }
+
+    /// Current and its derivative at a drop
+    fn amps_and_slope(&self, v: f64) -> (f64, f64) {
+        let grow = self.scale * (self.slope * v).exp();
+        let tail = (-v / self.thermal_v).exp();
+        (grow * (1.0 - tail), grow * (self.slope * (1.0 - tail) + tail / self.thermal_v))
+    }
+
+    /// Current through the gate in series with a string of `ohm`, `volts` across both, and its derivative
+    ///
+    /// The string takes part of the voltage, so I = I_gate(volts - I ohm). The
+    /// root lies between 0 and the smaller of I_gate(volts) and volts / ohm.
+    /// Newton's method starts from its step at zero current, and a step that
+    /// leaves the bracket is replaced by halving it.
+    pub fn in_series(&self, volts: f64, ohm: f64) -> (f64, f64) {
+        if self.scale <= 0.0 || volts <= 0.0 {
+            return (0.0, 0.0);
+        }
+        let (open, open_slope) = self.amps_and_slope(volts);
+        let mut low = 0.0;
+        let mut high = open.min(volts / ohm);
+        let mut amps = (open / (1.0 + ohm * open_slope)).min(high);
+        let mut slope = open_slope;
+        for _ in 0..60 {
+            let (gate, gate_slope) = self.amps_and_slope(volts - amps * ohm);
+            slope = gate_slope;
+            let residual = amps - gate;
+            if residual > 0.0 {
+                high = amps;
+            } else {
+                low = amps;
+            }
+            let mut next = amps - residual / (1.0 + ohm * slope);
+            if !(next >= low && next <= high) {
+                next = 0.5 * (low + high);
+            }
+            let settled = (next - amps).abs() <= 1e-10 * next;
+            amps = next;
+            if settled {
+                break;
+            }
+        }
+        (amps, slope / (1.0 + ohm * slope))
     }
 }
 
@@ -219,6 +325,19 @@ pub struct Network {
     pub ladder: Ladder,
 }
 
+/// Off branches of a bank in one state of its element
+///
+/// Each off branch's current is taken on its tangent at `bank_v`, the voltage
+/// across the bank at mid-code without leakage: `amps` there and `siemens` its
+/// slope against the bank's voltage. The tangents are taken when the element
+/// is resolved.
+#[derive(Clone, Debug, Default)]
+pub struct OffBranches {
+    pub bank_v: f64,
+    pub amps: Vec<f64>,
+    pub siemens: Vec<f64>,
+}
+
 /// Resistances of a trimmed element at one case
 #[derive(Clone, Debug)]
 pub struct TrimmedOhms {
@@ -230,18 +349,94 @@ pub struct TrimmedOhms {
     pub switch_low: f64,
     /// Wiring in series with the element
     pub wire: f64,
+    /// Voltage across the element, from its rail to VG held at mid-rail
+    pub half_v: f64,
+    /// Off branches in the high and the low state
+    pub off_high: OffBranches,
+    pub off_low: OffBranches,
 }
 
 impl TrimmedOhms {
-    /// Resistance from the rail to VG at a trim code
-    pub fn total(&self, code: u32, high: bool) -> f64 {
+    /// Element of these resistances, with the off branches of each state on their tangents
+    ///
+    /// `off_gates` holds each branch's gate current when off, in the high and the low state.
+    pub fn new(
+        rc1: f64,
+        rc2: f64,
+        branches: Vec<(f64, f64, f64)>,
+        switches: (f64, f64),
+        wire: f64,
+        half_v: f64,
+        off_gates: &[(OffCurrent, OffCurrent)],
+    ) -> TrimmedOhms {
+        let mut ohms = TrimmedOhms {
+            rc1,
+            rc2,
+            branches,
+            switch_high: switches.0,
+            switch_low: switches.1,
+            wire,
+            half_v,
+            off_high: OffBranches::default(),
+            off_low: OffBranches::default(),
+        };
+        let mid = 1u32 << (ohms.branches.len().max(1) - 1);
+        for high in [true, false] {
+            // Put each off branch on its tangent at the bank's mid-code voltage
+            let bank_v = half_v - ohms.series(high) * half_v / ohms.open_total(mid, high);
+            let mut off = OffBranches { bank_v, amps: Vec::new(), siemens: Vec::new() };
+            for ((string, _, _), gates) in ohms.branches.iter().zip(off_gates) {
+                let (amps, siemens) = (if high { gates.0 } else { gates.1 }).in_series(bank_v, *string);
+                off.amps.push(amps);
+                off.siemens.push(siemens);
+            }
+            if high {
+                ohms.off_high = off;
+            } else {
+                ohms.off_low = off;
+            }
+        }
+        ohms
+    }
+
+    /// Switch, R_C1 and wiring in series with the bank in one state
+    fn series(&self, high: bool) -> f64 {
+        (if high { self.switch_high } else { self.switch_low }) + self.rc1 + self.wire
+    }
+
+    /// Resistance from the rail to VG at a trim code with every off branch open
+    pub fn open_total(&self, code: u32, high: bool) -> f64 {
         let mut g = 1.0 / self.rc2;
         for (i, (string, gate_high, gate_low)) in self.branches.iter().enumerate() {
             if code >> i & 1 == 1 {
                 g += 1.0 / (string + if high { gate_high } else { gate_low });
             }
         }
-        (if high { self.switch_high } else { self.switch_low }) + 1.0 / g + self.rc1 + self.wire
+        self.series(high) + 1.0 / g
+    }
+
+    /// Resistance from the rail to VG at a trim code, the voltage across it over its current
+    ///
+    /// The bank is linear once each off branch is on its tangent: a conductance g
+    /// and a current j in parallel, so the voltage across the bank comes in closed form.
+    pub fn total(&self, code: u32, high: bool) -> f64 {
+        let off = if high { &self.off_high } else { &self.off_low };
+        let mut g = 1.0 / self.rc2;
+        let mut j = 0.0;
+        for (i, (string, gate_high, gate_low)) in self.branches.iter().enumerate() {
+            if code >> i & 1 == 1 {
+                g += 1.0 / (string + if high { gate_high } else { gate_low });
+            } else {
+                g += off.siemens[i];
+                j += off.amps[i] - off.siemens[i] * off.bank_v;
+            }
+        }
+        let series = self.series(high);
+        if j == 0.0 {
+            return series + 1.0 / g;
+        }
+        let bank_v = (self.half_v - series * j) / (1.0 + series * g);
+        self.half_v / (g * bank_v + j)
     }
 }
 
@@ -288,7 +483,7 @@ impl TrimmedElement {
         let rc2 = grid(model, &self.rc2, self.rc2_series(), self.rc2_grid, draws);
         let (pos_high, pos_low) =
             if self.gates_at_rail { (Position::High, Position::Low) } else { (Position::Mid, Position::Mid) };
-        let branches = self
+        let branches: Vec<(f64, f64, f64)> = self
             .branches
             .iter()
             .map(|b| {
@@ -300,14 +495,17 @@ impl TrimmedElement {
                 (1.0 / g, ohms.gate(b.gate, pos_high), ohms.gate(b.gate, pos_low))
             })
             .collect();
-        TrimmedOhms {
+        let off_gates: Vec<(OffCurrent, OffCurrent)> =
+            self.branches.iter().map(|b| (ohms.gate_off(b.gate, pos_high), ohms.gate_off(b.gate, pos_low))).collect();
+        TrimmedOhms::new(
             rc1,
             rc2,
             branches,
-            switch_high: ohms.switch(self.switch, true),
-            switch_low: ohms.switch(self.switch, false),
-            wire: wiring_at(&self.wiring, model),
-        }
+            (ohms.switch(self.switch, true), ohms.switch(self.switch, false)),
+            wiring_at(&self.wiring, model),
+            model.case.vdd / 2.0,
+            &off_gates,
+        )
     }
 }
 

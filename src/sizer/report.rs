@@ -48,9 +48,9 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
         w,
         "This report is written by `cumin size {name}` (`make sizing`) and copied into doc/ by `make commit-views`, \
          so it is a generated file and is not edited by hand. Its figures come from the sizer's own model of the \
-         element network, with resistor values from the kit's model card, switch and gate on-resistance from ngspice \
-         operating points of the kit's devices (`cumin devices`), and the mismatch coefficient fitted from an ngspice \
-         Monte Carlo (`cumin matching`). They are predictions before layout. The figures that sign-off measures come \
+         element network, with resistor values from the kit's model card, switch and gate on-resistance and the \
+         subthreshold current of the off trim gates from ngspice operating points of the kit's devices (`cumin devices`), \
+         and the mismatch coefficient fitted from an ngspice Monte Carlo (`cumin matching`). They are predictions before layout. The figures that sign-off measures come \
          from its own runs on the extracted netlist.\n"
     );
 
@@ -112,10 +112,18 @@ pub fn markdown(spec: &DacSpec, limits: &Limits, sizing: &Sizing, msb_only: &Siz
          drawn for a trim range about the weight at the typical case (column Range). The range grows until, at \
          every case, it holds {} sigma of the element's untrimmed error beyond the offset of its mid-code weight, \
          and for the MSB also the {} LSB of the trim rows. R_C1 and R_C2 are each a square grid of equal strips, \
-         and the grid with the smallest strip area was kept.\n",
+         and the grid with the smallest strip area was kept. Each side of a gate has the fewest fingers that hold \
+         it within {}% of its branch at every case, NMOS at the 0 V rail and PMOS at the vdd rail, because an off \
+         gate leaks in proportion to its fingers. Each off branch conducts its gate's subthreshold current, in series \
+         with its string, which at 125 °C raises the carries of the bank. A branch is widened until every carry step, \
+         at the typical case, stays within the step limit at {} sigma of bank mismatch and its one-sigma mismatch is \
+         at most {} of its own step.\n",
         1u32 << (spec.trim_bits - 1),
         spec.sizing.range_sigmas,
-        limits.trim_down_lsb
+        limits.trim_down_lsb,
+        spec.sizing.gate_fraction * 100.0,
+        spec.sizing.carry_sigmas,
+        spec.sizing.carry_sigma_steps
     );
     let _ = writeln!(w, "| Element | R_C1 | R_C2 | Wiring (Ω) | Range (LSB) | Untrimmed sigma (LSB) |");
     let _ = writeln!(w, "|---|---|---|---|---|---|");

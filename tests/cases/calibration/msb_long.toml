@@ -4,5 +4,5 @@ corner = "tt"
 
 [[scale]]
 from = "xtrim_m_msb"
-strips = 46
+strips = 86
 length = 1.02

@@ -81,7 +81,7 @@ A test binary runs its tests on both cores, and the longest are array_rw_bench (
 | `dac_adc10` | drawn, DRC, LVS and extraction in sign-off; linearity and trim benches at 27 cases, linearity in Monte Carlo | GDS, LEF, SPICE |
 | `dac_adc10_array` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `dac_adc10_trim` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
-| `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (4 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
+| `dac_adc10_sw_*` (5 cells), `dac_adc10_tg_*` (8 cells) | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `regfile_cell`, `regfile_cell_tap` | drawn, DRC, LVS and extraction in sign-off | GDS, LEF, SPICE |
 | `regfile_array` | drawn, DRC, LVS and extraction in sign-off; array bench at five corners | GDS, LEF, SPICE |
 | `regfile_8x8` (periphery) | not built yet | none |
@@ -146,7 +146,7 @@ At tt, 27 °C, the computed wiring is 1.8 to 2.7 Ω below the extraction's (test
 
 ### dac_adc10_array
 
-The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (190 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
+The array holds every untrimmed resistor of adc10 as identical res_xhigh_po strips, w = 1.41 um, drawn side by side in one row. The sizer chooses the unit resistance R_u (210 kohm for adc10, see the sizing report), and the unit length is computed from the kit's model card in `$PDK_ROOT` so that one unit is R_u at the typical corner, heads included.
 
 | Element | Code bit | Units | Value |
 |---|---|---|---|
@@ -189,7 +189,7 @@ The cell ports are WWL RWL WBL WBLB RBL VDD VSS, with TQ before VDD in the tappe
 
 ## Sizing
 
-The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. The sizer's model leaves out the current of off transistors, so at 125 °C its trim steps fall short of the trim bench's (by up to 50% at fast, 1.98 V), while the calibration model, which holds that current, agrees with the bench (calibration report, The sizer's predictions on the drawn block).
+The sizer sizes the whole DAC for each unit resistance of its search and keeps the design of least area among those that meet the reference current, the MSB trim range and step at all 27 cases, and a modelled chance of at least 99% that 38 of 40 mismatch samples meet DNL and INL after trim at every case. For each unit value it sizes the switches from 2 µm fingers, at most 0.2% of their element at the worst case, the trimmed elements (R_C1, R_C2 and an 8-branch trim bank with its transmission gates at the switched end) and the area. doc/sizing_adc10.md gives every figure and the case that sets it, the weight Monte Carlo, the area estimate and the study of the MSB trimmed alone. Figures there include the card's body temperature coefficient, which ngspice 45 does not apply, and the report gives the worst figures both with it and as ngspice shows them. Each off branch of a bank conducts the subthreshold current of its gate, in series with its string, and at 125 °C that current raises the carries (most at 63 to 64). The sizer takes each finger's current from `cumin devices` at drops of 0.1 and 0.4 V from the rail and draws the curve I(v) = I0 exp(a v) (1 − exp(−v q / kT)) through the two figures, so the current saturates within a few kT/q and then grows slowly with the drop. Each off branch is taken on its tangent at the voltage across the bank at mid-code (about 0.34 V for the MSB, 0.14 V for MSB-1 and 0.09 V for MSB-2 at 1.8 V), which keeps every code of an element in closed form; over all 256 codes the tangent stays within 0.005 LSB of the exact solution of the bank (test `leakage_tangent_against_the_exact_bank` in tests/sizer_checks.rs). Because an off gate leaks in proportion to its fingers, each side of a gate has the fewest fingers that hold it within 1% of its branch at every case. On the drawn DAC the sizer's largest MSB step and its steps at 63 to 64 and 127 to 128 agree with the trim bench and with operating points of the extracted DAC within 1.2% at fast, 125 °C, 1.62 V and at tt, 27 °C, 1.8 V (test `sizer_steps_against_the_bench` in tests/trim_bench.rs). A bank branch is widened until every carry step stays within the step limit at 4 sigma of bank mismatch and its one-sigma mismatch is at most its own step, so that the linearity bench's loop, which scales the step table by one operating point, lands within a few codes of its flip.
 
 ## Files
 
