@@ -411,6 +411,12 @@ fn ohms(row: &DeviceRow) -> FingerOhms {
         p_low: row.p_low,
         p_mid: row.p_mid,
         p_high: row.p_high,
+        n_off_low: row.n_off_low,
+        n_off_high: row.n_off_high,
+        p_off_low: row.p_off_low,
+        p_off_high: row.p_off_high,
+        off_drops_v: cumin_ladder::devices::OFF_DROPS_V,
+        thermal_v: cumin_ladder::sizer::model::thermal_voltage(27.0),
     }
 }
 
