@@ -48,6 +48,10 @@ fn row(corner: &str, temp_c: f64, n_low: f64, p_high: f64) -> DeviceRow {
         p_low: 1e12,
         p_mid: 1e4,
         p_high,
+        n_off_low: [1e-12, 2e-12],
+        n_off_high: [1e-12, 2e-12],
+        p_off_low: [1e-12, 2e-12],
+        p_off_high: [1e-12, 2e-12],
     }
 }
 

@@ -1267,6 +1267,7 @@ fn garbled_inputs_give_no_figures() {
             });
         }
     });
+}
 
 // Largest accepted difference of the sizer's MSB steps from the bench's, relative
 // The sizer holds each off trim gate's subthreshold current. Without it the
