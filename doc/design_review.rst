@@ -184,7 +184,7 @@ The register file's limits and budgets had one more review, which gave RF1 and R
 Findings of the third review
 ----------------------------
 
-The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in an extraction with wire resistance, and its clean-clone CI took 103 minutes held to two cores. The plan then changed its floorplan, its wiring rules and its time budget, and a review of those changes gave TR1 to TR5. TR1 is built. TR2 concerns the floorplan and TR3 to TR5 the wiring. The floorplan, the sizer's wiring and the Verilog-A model are not built yet, so their cases stand in ``signoff/pending``, while the calibrate module's part of TR5 is built.
+The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in an extraction with wire resistance, and its clean-clone CI took 103 minutes held to two cores. The plan then changed its floorplan, its wiring rules and its time budget, and a review of those changes gave TR1 to TR5. TR1 is built. TR2 concerns the floorplan and TR3 to TR5 the wiring. The computed wiring, the sizer's compensation and the calibrate module's fold are built. The floorplan and the Verilog-A model are not, so their cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -209,12 +209,12 @@ The second drawn DAC missed the area row, its wiring moved the MSB by 3.1 LSB in
      - medium
      - Wiring compensated at the typical case drifts. At fast, 125 °C, 1.62 V the body is 0.68 of nominal, so 146 Ω becomes 0.91% of the MSB instead of 0.61%, and the metals' coefficients add 8 to 47 Ω that neither the sizer nor ngspice shows. The range up would fall to 15.6 to 16.8 LSB.
      - The sizer applies each layer's coefficients to the computed wiring at every case and sizes the range with them.
-     - Not built yet (``adc10:case:wire-resistance``).
+     - The generator computes each trimmed element's wiring from its own drawing (``layout::wiring``), by layer, and the sizer draws every candidate, takes that wiring and scales each layer's part by its corner value and its own coefficients at every case (README, Sizing). Test ``hot_wiring_against_a_sum_over_the_layers`` (tests/layout_wiring.rs) solves the drawn network at 125 °C and sets it beside the sum of each layer's part at 30 °C times its own factor, within 0.05 Ω. On the drawn 210 kΩ design at code 128 the MSB's wiring is 145.5 Ω at 27 °C and 180.7 Ω at tt, 125 °C, and at slow, 125 °C (the high resistor corner) 267.3 Ω, with 292.4 and 328.5 Ω for MSB-1 and MSB-2. The vias and contacts carry much smaller coefficients than the metals, so the MSB's wiring grows by about 24% from 27 to 125 °C, not a third. Test ``wiring_is_in_series_at_every_code`` (tests/sizer_cases.rs) adds the scaled wiring at all 256 trim codes at three cases against a hand calculation from the card, and ``drawn_wiring_settles_and_shortens_rc1`` shows R_C1 drawn shorter by the wiring within one trim step and a drawing whose wiring does not settle refused. The design's range holds the drift: the sizer's MSB range at every case is in doc/sizing_adc10.md, and the sign-off's ranges are given under ``adc10:case:wire-resistance``.
    * - TR4
      - medium
      - The extraction adds head contacts that the card may also hold. If the sizer leaves them out, its wiring is 26% to 50% low.
      - The sizer counts the contacts as the extraction does, and the datasheet and this table state the silicon offset (about 0.8 LSB at the MSB, inside its range).
-     - Measured on the extraction with wire resistance (``make extracted-rc``), read from Magic's raw network in build/extracted_rc/logs. The kit's sky130A.tech makes the whole head of a res_xhigh_po strip an xpc terminal region, and the device runs between the two regions, so the extraction puts no licon resistance at a head. The 152 Ω a cut that the tech file gives pc and xpc appears only at transistor gate contacts. From the terminal the extraction has the head's li1, its mcon grid and its met1 pad, for example 14.6 Ω of li1 from the terminal of a 0.35 µm bank strip to its first mcon row. The card's head resistance (188.2 / (weff + 1.41) Ω, about 67 Ω at 1.41 µm) therefore holds the licon contacts once, and the silicon offset from the heads is zero. An earlier reading of 37.7 Ω as the four licons of a 1.41 µm head was the joint of two MSB R_C2 strips, most of it two 32 µm met1 risers. The computed wiring of each element, which must count the heads in the same way, is not built yet (``adc10:case:wire-resistance``).
+     - Measured on the extraction with wire resistance (``make extracted-rc``), read from Magic's raw network in build/extracted_rc/logs. The kit's sky130A.tech makes the whole head of a res_xhigh_po strip an xpc terminal region, and the device runs between the two regions, so the extraction puts no licon resistance at a head. The 152 Ω a cut that the tech file gives pc and xpc appears only at transistor gate contacts. From the terminal the extraction has the head's li1, its mcon grid and its met1 pad, for example 14.6 Ω of li1 from the terminal of a 0.35 µm bank strip to its first mcon row. The card's head resistance (188.2 / (weff + 1.41) Ω, about 67 Ω at 1.41 µm) therefore holds the licon contacts once, and the silicon offset from the heads is zero. An earlier reading of 37.7 Ω as the four licons of a 1.41 µm head was the joint of two MSB R_C2 strips, most of it two 32 µm met1 risers. The computed wiring counts the heads in the same way, with no licon at a head and its li1, mcon and met1 pad (README, Wiring of the trimmed elements). Test ``against_the_extraction_at_tt`` (tests/layout_wiring.rs) sets each trimmed element's computed wiring beside the extraction's at codes 128 and 0, within 8 Ω: on the 210 kΩ design 145.5 against 148.3 Ω (MSB), 159.9 against 162.6 Ω (MSB-1) and 174.8 against 177.6 Ω (MSB-2) at code 128. With the extraction's own sheet and cut values the two agree within 0.9 Ω (test ``geometry_against_the_extraction_with_its_own_values``), so the rest is the kit's values against Magic's technology file and the card's 30 °C. No datasheet exists yet to state the zero offset (``adc10:view:datasheet``).
    * - TR5
      - medium
      - A 20% wiring tolerance is 29 Ω at the MSB, 0.63 LSB or 3.5 trim steps, while the calibrate check allows one step and the Verilog-A check 0.1 LSB. A model built from the sizing without the wiring is about 17 steps off.

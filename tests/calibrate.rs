@@ -371,7 +371,7 @@ fn card_values_against_operating_points() {
     }
     let (low, high) = factors.values().fold((f64::MAX, f64::MIN), |(l, h), f| (l.min(*f), h.max(*f)));
     progress("two_routes", &format!("{} strips within {worst:.2e}; {} switch factors from {low:.5} to {high:.5}", strips.len(), factors.len()));
-    assert_eq!(strips.len(), 173, "every strip of the network but the ten dummies");
+    assert_eq!(strips.len(), 180, "every strip of the network but the ten dummies");
     assert!(worst < 1e-6, "strip values differ by {worst:e}");
     assert!(low > 0.998 && high < 1.002, "switch factors from {low} to {high}");
 }
@@ -443,7 +443,7 @@ fn case_files() {
     let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
     let mut case = ProofCase::read(&manifest_path("tests/cases/calibration/redundant_short.toml")).unwrap();
     let scaled = case.apply(&netlist, &text).unwrap();
-    assert_eq!(scaled.lines().filter(|l| l.ends_with("l=148.1605")).count(), 4, "four units 0.5% short");
+    assert_eq!(scaled.lines().filter(|l| l.ends_with("l=141.4243")).count(), 4, "four units 0.5% short");
     case.scale[0].strips = 3;
     assert!(case.apply(&netlist, &text).is_err_and(|e| e.0.contains("4 strips")));
     case.scale[0].from = "no_such_net".into();

@@ -57,12 +57,17 @@ fn check(name: &str) {
     assert!(misses.is_empty(), "{name}: the benches disagree: {misses:?}");
 }
 
+// Listed misses on the design drawn with its wiring: both samples agree in
+// every figure but monotonic, which the trim bench misjudges on the netlist
+// with wire resistance (adc10:miss:trim-separation-rc).
 #[test]
+#[ignore = "listed miss: adc10:miss:trim-separation-rc in signoff/pending"]
 fn monte_carlo_sample_tt() {
     check("sample_38_tt");
 }
 
 #[test]
+#[ignore = "listed miss: adc10:miss:trim-separation-rc in signoff/pending"]
 fn monte_carlo_sample_slow() {
     check("sample_8_slow");
 }
@@ -72,9 +77,9 @@ fn monte_carlo_sample_slow() {
 // bench's separation of its three swings is off by about 0.085 LSB, more than
 // MSB-2's step, so it prints monotonic = 0 where the model's weights rise, and
 // hot its step figures and the linearity bench's codes move with it.
-// adc10:miss:sizer-wiring and adc10:miss:sizer-leakage: the sizer holds neither
-// the wiring nor the off trim gates' leakage, so at the drawn corners its codes
-// sit 10 to 23 codes below the benches'.
+// adc10:miss:sizer-wiring: the sizer holds its computed wiring, about 3 ohm
+// below the extraction's, and not the wiring that the elements share, so at
+// the drawn corners its codes sit 2 to 7 codes below the benches'.
 #[test]
 #[ignore = "listed miss: adc10:miss:trim-separation-rc and adc10:miss:sizer-wiring in signoff/pending"]
 fn corner_tt() {

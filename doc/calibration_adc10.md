@@ -29,18 +29,18 @@ Codes are MSB-2, MSB-1 and MSB. Figures are in LSB, and the step is the MSB's la
 
 | Case | Codes, model | Codes, bench | DNL, model | DNL, bench | INL, model | INL, bench | Step, model | Step, bench | Untrimmed DNL, model | Untrimmed DNL, bench | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 121, 119, 115 | 121, 119, 115 | 0.102 | 0.103 | 0.070 | 0.071 | 0.268 | 0.268 | 1.626 | 1.625 | yes |
-| slow | 119, 118, 111 | 119, 118, 111 | 0.201 | 0.205 | 0.101 | 0.103 | 0.272 | 0.271 | 2.229 | 2.224 | yes |
-| fast | 121, 119, 115 | 121, 119, 115 | 0.092 | 0.092 | 0.067 | 0.067 | 0.268 | 0.268 | 1.624 | 1.624 | yes |
-| fast_hot | 119, 117, 111 | 119, 117, 111 | 0.196 | 0.205 | 0.098 | 0.107 | 0.409 | 0.397 | 2.190 | 2.180 | yes |
-| leg_long | 121, 119, 115 | 121, 119, 115 | 0.079 | 0.080 | 0.100 | 0.101 | 0.268 | 0.268 | 1.649 | 1.648 | yes |
-| msb_long | 121, 119, 162 | 121, 119, 162 | 0.102 | 0.103 | 0.053 | 0.053 | 0.263 | 0.263 | 8.458 | 8.459 | yes |
-| out_of_range | 121, 119, 255 (saturated) | 121, 119, 255 (saturated) | 1.783 | 1.784 | 0.891 | 0.892 | 0.253 | 0.253 | 28.042 | 28.044 | yes |
-| redundant_short | 131, 126, 121 | 131, 126, 121 | 0.314 | 0.313 | 0.246 | 0.245 | 0.268 | 0.268 | 1.626 | 1.625 | yes |
-| sample_38_tt | 146, 153, 131 | 146, 153, 131 | 0.133 | 0.131 | 0.153 | 0.152 | 0.270 | 0.270 | 2.481 | 2.479 | yes |
-| sample_3_fast | 103, 105, 110 | 103, 104, 109 | 0.204 | 0.316 | 0.145 | 0.203 | 0.317 | 0.317 | 1.441 | 1.441 | no: DNL 0.2041 LSB against 0.3159 LSB |
-| sample_8_slow | 97, 119, 109 | 97, 119, 109 | 0.177 | 0.181 | 0.151 | 0.153 | 0.341 | 0.340 | 2.068 | 2.063 | yes |
-| tt_hot | 119, 118, 111 | 119, 118, 111 | 0.250 | 0.256 | 0.125 | 0.128 | 0.307 | 0.301 | 2.198 | 2.191 | yes |
+| tt | 131, 131, 132 | 131, 131, 132 | 0.039 | 0.055 | 0.044 | 0.049 | 0.266 | 0.267 | 0.454 | 0.469 | no: monotonic over the trim bench's codes true against false |
+| slow | 127, 127, 125 | 127, 127, 125 | 0.104 | 0.120 | 0.061 | 0.071 | 0.272 | 0.271 | 0.413 | 0.395 | no: monotonic over the trim bench's codes true against false |
+| fast | 133, 133, 135 | 133, 133, 135 | 0.041 | 0.057 | 0.050 | 0.052 | 0.266 | 0.267 | 0.821 | 0.837 | no: MSB-2 trim step 0.0723 LSB against 0.0900 LSB; monotonic over the trim bench's codes true against false |
+| fast_hot | 132, 132, 133 | 133, 132, 133 | 0.109 | 0.063 | 0.078 | 0.069 | 0.393 | 0.313 | 0.390 | 0.407 | no: MSB-2 trim step 0.0846 LSB against 0.4454 LSB; MSB-1 trim step 0.2135 LSB against 0.3875 LSB; MSB trim step 0.3927 LSB against 0.3130 LSB; monotonic over the trim bench's codes true against false |
+| leg_long | 131, 131, 132 | 131, 131, 132 | 0.085 | 0.090 | 0.089 | 0.086 | 0.267 | 0.267 | 0.431 | 0.446 | no: monotonic over the trim bench's codes true against false |
+| msb_long | 131, 131, 180 | 131, 131, 180 | 0.064 | 0.055 | 0.059 | 0.060 | 0.261 | 0.262 | 10.475 | 10.490 | no: monotonic over the trim bench's codes true against false |
+| out_of_range | 131, 131, 255 (saturated) | 131, 131, 255 (saturated) | 5.283 | 5.321 | 2.642 | 2.660 | 0.251 | 0.252 | 29.939 | 29.954 | no: monotonic over the trim bench's codes true against false |
+| redundant_short | 141, 138, 139 | 141, 138, 139 | 0.495 | 0.477 | 0.317 | 0.307 | 0.266 | 0.267 | 0.454 | 0.469 | no: monotonic over the trim bench's codes true against false |
+| sample_38_tt | 156, 165, 147 | 156, 165, 147 | 0.148 | 0.129 | 0.160 | 0.149 | 0.267 | 0.268 | 2.408 | 2.424 | no: monotonic over the trim bench's codes true against false |
+| sample_3_fast | 113, 116, 129 | 113, 116, 129 | 0.185 | 0.202 | 0.159 | 0.169 | 0.315 | 0.315 | 2.052 | 2.068 | no: monotonic over the trim bench's codes true against false |
+| sample_8_slow | 105, 127, 121 | 105, 127, 121 | 0.378 | 0.395 | 0.226 | 0.238 | 0.293 | 0.291 | 0.982 | 0.999 | no: monotonic over the trim bench's codes true against false |
+| tt_hot | 129, 129, 129 | 129, 129, 127 | 0.172 | 0.266 | 0.115 | 0.133 | 0.298 | 0.289 | 0.096 | 0.100 | no: MSB code 129 against 127; monotonic over the trim bench's codes true against false |
 
 ## Trim figures
 
@@ -48,18 +48,18 @@ Ranges are the MSB's, steps each element's largest over the trim bench's 28 code
 
 | Case | MSB range down | MSB range up | MSB-1 step | MSB-2 step | MSB step over all 255 | Largest fall over all 255 |
 |---|---|---|---|---|---|---|
-| tt | 28.653 / 28.653 | 28.412 / 28.413 | 0.1988 / 0.1988 | 0.0724 / 0.0724 | 0.2679 at code 0 | none |
-| slow | 27.801 / 27.806 | 29.157 / 29.157 | 0.1970 / 0.1971 | 0.0717 / 0.0717 | 0.2725 at code 7 | none |
-| fast | 28.643 / 28.643 | 28.452 / 28.452 | 0.1989 / 0.1989 | 0.0724 / 0.0724 | 0.2680 at code 0 | none |
-| fast_hot | 27.487 / 27.526 | 29.027 / 29.027 | 0.2162 / 0.2126 | 0.0873 / 0.0859 | 0.4087 at code 31 | none |
-| leg_long | 28.477 / 28.477 | 28.609 / 28.610 | 0.1989 / 0.1989 | 0.0724 / 0.0724 | 0.2680 at code 0 | none |
-| msb_long | 38.090 / 38.090 | 17.862 / 17.863 | 0.1988 / 0.1988 | 0.0724 / 0.0724 | 0.2627 at code 0 | none |
-| out_of_range | 55.900 / 55.901 | -2.048 / -2.048 | 0.1988 / 0.1988 | 0.0724 / 0.0724 | 0.2527 at code 0 | none |
-| redundant_short | 28.653 / 28.653 | 28.412 / 28.413 | 0.1988 / 0.1988 | 0.0724 / 0.0724 | 0.2679 at code 0 | none |
-| sample_38_tt | 31.316 / 31.316 | 25.498 / 25.498 | 0.2141 / 0.2140 | 0.0840 / 0.0839 | 0.2700 at code 3 | none |
-| sample_3_fast | 28.164 / 28.165 | 28.473 / 28.473 | 0.1972 / 0.1972 | 0.0887 / 0.0886 | 0.3170 at code 15 | none |
-| sample_8_slow | 28.120 / 28.125 | 29.359 / 29.359 | 0.2000 / 0.2003 | 0.0705 / 0.0703 | 0.3414 at code 127 | none |
-| tt_hot | 27.744 / 27.759 | 29.119 / 29.119 | 0.1993 / 0.1983 | 0.0745 / 0.0736 | 0.3075 at code 31 | none |
+| tt | 31.986 / 31.986 | 24.562 / 24.562 | 0.1990 / 0.1996 | 0.0723 / 0.0731 | 0.2664 at code 1 | none |
+| slow | 30.719 / 30.724 | 25.790 / 25.790 | 0.1976 / 0.1979 | 0.0718 / 0.0723 | 0.2722 at code 7 | none |
+| fast | 32.559 / 32.559 | 23.928 / 23.928 | 0.1991 / 0.1998 | 0.0723 / 0.0900 | 0.2663 at code 1 | none |
+| fast_hot | 31.685 / 31.712 | 24.221 / 24.229 | 0.2135 / 0.3875 | 0.0846 / 0.4454 | 0.3927 at code 31 | none |
+| leg_long | 31.811 / 31.811 | 24.758 / 24.758 | 0.1991 / 0.1997 | 0.0723 / 0.0732 | 0.2665 at code 1 | none |
+| msb_long | 41.293 / 41.293 | 14.161 / 14.162 | 0.1990 / 0.1996 | 0.0723 / 0.0729 | 0.2612 at code 1 | none |
+| out_of_range | 58.865 / 58.865 | -5.475 / -5.475 | 0.1991 / 0.1996 | 0.0723 / 0.0728 | 0.2514 at code 1 | none |
+| redundant_short | 31.986 / 31.986 | 24.563 / 24.563 | 0.1990 / 0.1996 | 0.0723 / 0.0731 | 0.2664 at code 1 | none |
+| sample_38_tt | 34.612 / 34.612 | 21.691 / 21.691 | 0.2124 / 0.2129 | 0.0797 / 0.0800 | 0.2672 at code 3 | none |
+| sample_3_fast | 32.095 / 32.095 | 23.940 / 23.940 | 0.1974 / 0.1981 | 0.0875 / 0.0903 | 0.3148 at code 15 | none |
+| sample_8_slow | 31.033 / 31.037 | 25.991 / 25.991 | 0.2002 / 0.2010 | 0.0706 / 0.0709 | 0.2930 at code 15 | none |
+| tt_hot | 31.128 / 31.142 | 25.223 / 25.224 | 0.1985 / 0.1976 | 0.0739 / 0.0721 | 0.2981 at code 15 | none |
 
 ## The sizer's predictions on the drawn block
 
@@ -67,11 +67,11 @@ The sizer predicts every case from its own element values before layout (build/a
 
 | Case | Codes, sizer | Codes, bench | DNL, sizer | DNL, bench | INL, sizer | INL, bench | Step, sizer | Step, bench | MSB range up, sizer | MSB range up, bench | Agrees |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127, 127, 129 | 121, 119, 115 | 0.118 | 0.103 | 0.083 | 0.071 | 0.265 | 0.268 | 25.22 | 28.41 | no: MSB-2 code 127 against 121; MSB-1 code 127 against 119; MSB code 129 against 115 |
-| slow | 125, 125, 123 | 119, 118, 111 | 0.088 | 0.205 | 0.044 | 0.103 | 0.269 | 0.271 | 26.37 | 29.16 | no: MSB-2 code 125 against 119; MSB-1 code 125 against 118; MSB code 123 against 111; DNL 0.0876 LSB against 0.2054 LSB |
-| fast | 129, 130, 132 | 121, 119, 115 | 0.070 | 0.092 | 0.059 | 0.067 | 0.265 | 0.268 | 24.69 | 28.45 | no: MSB-2 code 129 against 121; MSB-1 code 130 against 119; MSB code 132 against 115 |
-| fast_hot | 126, 127, 127 | 119, 117, 111 | 0.146 | 0.205 | 0.073 | 0.107 | 0.395 | 0.397 | 25.26 | 29.03 | no: MSB-2 code 126 against 119; MSB-1 code 127 against 117; MSB code 127 against 111 |
-| tt_hot | 125, 125, 124 | 119, 118, 111 | 0.148 | 0.256 | 0.091 | 0.128 | 0.300 | 0.301 | 25.91 | 29.12 | no: MSB-2 code 125 against 119; MSB-1 code 125 against 118; MSB code 124 against 111; DNL 0.1479 LSB against 0.2560 LSB |
+| tt | 127, 127, 129 | 131, 131, 132 | 0.118 | 0.055 | 0.083 | 0.049 | 0.265 | 0.267 | 25.22 | 24.56 | no: MSB-2 code 127 against 131; MSB-1 code 127 against 131; MSB code 129 against 132 |
+| slow | 125, 125, 123 | 127, 127, 125 | 0.088 | 0.120 | 0.044 | 0.071 | 0.269 | 0.271 | 26.37 | 25.79 | no: MSB-2 code 125 against 127; MSB-1 code 125 against 127; MSB code 123 against 125 |
+| fast | 129, 130, 132 | 133, 133, 135 | 0.070 | 0.057 | 0.059 | 0.052 | 0.265 | 0.267 | 24.69 | 23.93 | no: MSB-2 code 129 against 133; MSB-2 trim step 0.0721 LSB against 0.0900 LSB; MSB-1 code 130 against 133; MSB code 132 against 135 |
+| fast_hot | 126, 127, 127 | 133, 132, 133 | 0.146 | 0.063 | 0.073 | 0.069 | 0.395 | 0.313 | 25.26 | 24.23 | no: MSB-2 code 126 against 133; MSB-2 trim step 0.0872 LSB against 0.4454 LSB; MSB-1 code 127 against 132; MSB-1 trim step 0.2126 LSB against 0.3875 LSB; MSB code 127 against 133; MSB trim step 0.3952 LSB against 0.3130 LSB |
+| tt_hot | 125, 125, 124 | 129, 129, 127 | 0.148 | 0.266 | 0.091 | 0.133 | 0.300 | 0.289 | 25.91 | 25.22 | no: MSB-2 code 125 against 129; MSB-1 code 125 against 129; MSB code 124 against 127; DNL 0.1479 LSB against 0.2664 LSB |
 
 ## Major carries at the converged trims
 
@@ -79,31 +79,31 @@ DNL at each carry of the 10-bit code, predicted by the model and simulated in ng
 
 | Case | 127 to 128 | 255 to 256 | 383 to 384 | 511 to 512 | 639 to 640 | 767 to 768 | 895 to 896 |
 |---|---|---|---|---|---|---|---|
-| tt | -0.043 / -0.043 | -0.102 / -0.102 | -0.043 / -0.043 | -0.079 / -0.079 | -0.043 / -0.043 | -0.102 / -0.102 | -0.043 / -0.043 |
-| slow | -0.059 / -0.059 | -0.048 / -0.049 | -0.059 / -0.059 | -0.201 / -0.201 | -0.059 / -0.059 | -0.048 / -0.049 | -0.059 / -0.059 |
-| fast | -0.039 / -0.039 | -0.092 / -0.092 | -0.039 / -0.039 | -0.082 / -0.082 | -0.039 / -0.039 | -0.092 / -0.092 | -0.039 / -0.039 |
-| fast_hot | -0.025 / -0.026 | -0.097 / -0.107 | -0.025 / -0.026 | -0.196 / -0.201 | -0.025 / -0.026 | -0.097 / -0.107 | -0.025 / -0.026 |
-| leg_long | -0.020 / -0.020 | -0.079 / -0.079 | -0.020 / -0.020 | -0.056 / -0.056 | -0.020 / -0.020 | -0.079 / -0.079 | -0.020 / -0.020 |
-| msb_long | -0.043 / -0.043 | -0.102 / -0.102 | -0.043 / -0.043 | 0.008 / 0.008 | -0.043 / -0.043 | -0.102 / -0.102 | -0.043 / -0.043 |
-| out_of_range | -0.042 / -0.042 | -0.100 / -0.100 | -0.042 / -0.042 | -1.783 / -1.783 | -0.042 / -0.042 | -0.100 / -0.100 | -0.042 / -0.042 |
-| redundant_short | 0.314 / 0.314 | 0.270 / 0.270 | 0.314 / 0.314 | 0.172 / 0.172 | 0.314 / 0.314 | 0.270 / 0.270 | 0.314 / 0.314 |
-| sample_38_tt | 0.104 / 0.104 | 0.127 / 0.127 | 0.104 / 0.104 | 0.133 / 0.133 | 0.104 / 0.104 | 0.127 / 0.127 | 0.104 / 0.104 |
-| sample_3_fast | -0.158 / -0.158 | -0.135 / -0.135 | -0.158 / -0.158 | -0.204 / -0.204 | -0.158 / -0.158 | -0.135 / -0.135 | -0.158 / -0.158 |
-| sample_8_slow | -0.177 / -0.177 | -0.148 / -0.150 | -0.177 / -0.177 | -0.156 / -0.157 | -0.177 / -0.177 | -0.148 / -0.150 | -0.177 / -0.177 |
-| tt_hot | -0.049 / -0.049 | -0.030 / -0.035 | -0.049 / -0.049 | -0.250 / -0.252 | -0.049 / -0.049 | -0.030 / -0.035 | -0.049 / -0.049 |
+| tt | -0.033 / -0.033 | 0.029 / 0.029 | -0.032 / -0.032 | 0.013 / 0.013 | -0.032 / -0.032 | 0.030 / 0.030 | -0.031 / -0.031 |
+| slow | -0.063 / -0.063 | -0.039 / -0.040 | -0.062 / -0.062 | -0.103 / -0.103 | -0.061 / -0.061 | -0.037 / -0.038 | -0.060 / -0.060 |
+| fast | -0.019 / -0.019 | 0.036 / 0.036 | -0.019 / -0.019 | 0.031 / 0.031 | -0.018 / -0.018 | 0.037 / 0.037 | -0.017 / -0.017 |
+| fast_hot | -0.014 / -0.013 | 0.029 / 0.023 | 0.015 / 0.014 | 0.073 / 0.075 | 0.043 / 0.042 | 0.094 / 0.086 | 0.072 / 0.070 |
+| leg_long | -0.010 / -0.010 | 0.052 / 0.052 | -0.009 / -0.009 | 0.036 / 0.036 | -0.009 / -0.009 | 0.053 / 0.053 | -0.008 / -0.008 |
+| msb_long | -0.033 / -0.033 | 0.029 / 0.029 | -0.032 / -0.032 | 0.066 / 0.066 | -0.032 / -0.032 | 0.030 / 0.030 | -0.031 / -0.031 |
+| out_of_range | -0.026 / -0.026 | 0.036 / 0.036 | -0.026 / -0.026 | -5.282 / -5.281 | -0.025 / -0.025 | 0.037 / 0.037 | -0.024 / -0.024 |
+| redundant_short | 0.309 / 0.309 | 0.378 / 0.378 | 0.309 / 0.309 | 0.497 / 0.497 | 0.310 / 0.310 | 0.379 / 0.379 | 0.311 / 0.311 |
+| sample_38_tt | 0.075 / 0.075 | 0.124 / 0.124 | 0.076 / 0.076 | 0.150 / 0.150 | 0.076 / 0.076 | 0.125 / 0.125 | 0.077 / 0.077 |
+| sample_3_fast | -0.182 / -0.182 | -0.180 / -0.180 | -0.182 / -0.182 | -0.065 / -0.065 | -0.181 / -0.181 | -0.179 / -0.179 | -0.180 / -0.180 |
+| sample_8_slow | -0.162 / -0.162 | -0.258 / -0.260 | -0.161 / -0.161 | -0.377 / -0.379 | -0.160 / -0.160 | -0.256 / -0.257 | -0.159 / -0.159 |
+| tt_hot | -0.039 / -0.040 | -0.012 / -0.016 | -0.035 / -0.036 | 0.169 / 0.167 | -0.031 / -0.031 | -0.003 / -0.007 | -0.027 / -0.027 |
 
 ## Largest disagreement
 
 | Figure | Largest difference | Case |
 |---|---|---|
-| Converged code | 1.0000 codes | sample_3_fast |
-| DNL | 0.1118 LSB | sample_3_fast |
-| INL | 0.0582 LSB | sample_3_fast |
-| Trim step | 2.8264 % | fast_hot |
-| Untrimmed DNL | 0.0098 LSB | fast_hot |
-| Carry DNL against ngspice | 0.0099 LSB | fast_hot |
-| Reference current | 0.0342 uA | fast_hot |
+| Converged code | 2.0000 codes | tt_hot |
+| DNL | 0.0943 LSB | tt_hot |
+| INL | 0.0187 LSB | tt_hot |
+| Trim step | 81.0117 % | fast_hot |
+| Untrimmed DNL | 0.0175 LSB | sample_8_slow |
+| Carry DNL against ngspice | 0.0084 LSB | fast_hot |
+| Reference current | 0.1043 uA | fast_hot |
 
 ## Runs
 
-Each case runs in build/adc10/calibration/CASE: switches (the switch sweep), sample (a sample's operating points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp, with every loop started at mid-code as the model starts it) and trim (benches/trim.sp), each on build/extracted_rc/dac_adc10.spice (with wire resistance, 8920 wire resistors), with the case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. Every run was made with ngspice-45 and the kit's combined models.
+Each case runs in build/adc10/calibration/CASE: switches (the switch sweep), sample (a sample's operating points), carries (the carry codes at the converged trims), linearity (benches/linearity.sp, with every loop started at mid-code as the model starts it) and trim (benches/trim.sp), each on build/extracted_rc/dac_adc10.spice (with wire resistance, 9581 wire resistors), with the case's strips rescaled where it names any. A sample's runs use its number as the seed, with the kit's mismatch on. Every run was made with ngspice-45 and the kit's combined models.
