@@ -192,24 +192,49 @@ fn rc_netlist_refusals() {
     let reference = base.currents(&inputs).unwrap();
     progress("refusals", &format!("built in {:.2} s: {:?}", started.elapsed().as_secs_f64(), base.shape()));
 
-    // Pick the one wire of a net of two pieces, each holding one strip end
+    // Pick the first net of two pieces that one wire joins, with a strip ending on each piece
     let netlist = Netlist::parse(&text, "dac_adc10").unwrap();
+    let wires: Vec<Vec<&str>> = text
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<&str>>())
+        .filter(|t| t.len() == 4 && t[0].starts_with("Rw"))
+        .collect();
+    let strips_on = |net: &str| {
+        netlist
+            .devices
+            .iter()
+            .filter(|d| matches!(d.kind, Kind::Strip { .. }) && d.nets[..2].iter().any(|&n| netlist.nets[n].starts_with(net)))
+            .count()
+    };
+    let chosen = wires
+        .iter()
+        .map(|t| t[1].split("__").next().unwrap_or(t[1]))
+        .find(|net| {
+            net.starts_with("net_")
+                && wires.iter().filter(|t| t[1].starts_with(*net) && t[2].starts_with(*net)).count() == 1
+                && wires.iter().filter(|t| t[1].starts_with(*net) || t[2].starts_with(*net)).count() == 1
+                && strips_on(net) == 2
+                && text.lines().any(|l| l.starts_with('X') && l.split_whitespace().nth(1).is_some_and(|n| n.starts_with(*net)))
+        })
+        .expect("a net of two pieces that one wire joins, with a strip on each")
+        .to_string();
+    let net = chosen.as_str();
     let pieces: Vec<&str> = text
         .lines()
         .filter(|l| {
             let t: Vec<&str> = l.split_whitespace().collect();
-            t.len() == 4 && t[0].starts_with("Rw") && t[1].starts_with("net_134_33_150_53") && t[2].starts_with("net_134_33_150_53")
+            t.len() == 4 && t[0].starts_with("Rw") && t[1].starts_with(net) && t[2].starts_with(net)
         })
         .collect();
-    assert_eq!(pieces.len(), 1, "net_134_33_150_53 has one wire piece: {pieces:?}");
+    assert_eq!(pieces.len(), 1, "{net} has one wire piece: {pieces:?}");
     let wire = pieces[0];
     let tokens: Vec<&str> = wire.split_whitespace().collect();
     let strips = netlist
         .devices
         .iter()
-        .filter(|d| matches!(d.kind, Kind::Strip { .. }) && d.nets[..2].iter().any(|&n| netlist.nets[n].starts_with("net_134_33_150_53")))
+        .filter(|d| matches!(d.kind, Kind::Strip { .. }) && d.nets[..2].iter().any(|&n| netlist.nets[n].starts_with(net)))
         .count();
-    assert_eq!(strips, 2, "two strips end on net_134_33_150_53");
+    assert_eq!(strips, 2, "two strips end on {net}");
 
     // Refuse a wire line that is garbled
     let (name, a, b) = (tokens[0], tokens[1], tokens[2]);
@@ -229,11 +254,14 @@ fn rc_netlist_refusals() {
     // Refuse a missing wire that leaves a strip's end open
     let missing = build(&text.replace(&format!("{wire}\n"), ""), "dac_adc10");
     progress("refusals", &format!("without {name}: {:?}", missing.as_ref().err()));
-    assert!(missing.as_ref().is_err_and(|e| e.contains("net_134_33_150_53 is in 2 parts")), "{:?}", missing.err());
+    assert!(missing.as_ref().is_err_and(|e| e.contains(&format!("{net} is in 2 parts"))), "{:?}", missing.err());
 
     // Refuse a strip end that nothing else reaches, where no piece name shows it
-    let strip = text.lines().find(|l| l.starts_with("X1 net_134_33_150_53 ")).expect("strip X1 on net_134_33_150_53");
-    let open = build(&text.replace(strip, &strip.replacen("net_134_33_150_53", "open_end", 1)), "dac_adc10");
+    let strip = text
+        .lines()
+        .find(|l| l.starts_with('X') && l.split_whitespace().nth(1).is_some_and(|n| n.starts_with(net)))
+        .unwrap_or_else(|| panic!("a strip on {net}"));
+    let open = build(&text.replace(strip, &strip.replacen(strip.split_whitespace().nth(1).unwrap(), "open_end", 1)), "dac_adc10");
     progress("refusals", &format!("X1 moved to its own net: {:?}", open.as_ref().err()));
     assert!(open.as_ref().is_err_and(|e| e.contains("the element is open")), "{:?}", open.err());
 
