@@ -50,6 +50,7 @@ pub struct DacSpec {
     pub redundant_weight_lsb: u32,
     pub trimmed_elements: u8,
     pub trim_bits: u8,
+    /// VREFP at the nominal supply. The sizer takes VREFP = VDD at every case.
     pub vref_v: f64,
     pub current_budget_ua: f64,
     pub unit_width: XhighWidth,

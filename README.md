@@ -96,13 +96,15 @@ The DAC holds the resistor array, the trim block and 36 instances of the switch 
 | TM0_0 to TM0_7 | input | trim code of MSB-2, bit 0 first; 1 turns a bank branch on |
 | TM1_0 to TM1_7 | input | trim code of MSB-1 |
 | TM2_0 to TM2_7 | input | trim code of the MSB |
-| VREFP, VREFN | supply | references of the element switches |
+| VREFP, VREFN | supply | references of the element switches. VREFP is driven at VDD and VREFN at VSS. |
 | VG | inout | summing node, held by the virtual ground |
 | VDD, VSS | supply | switch drivers, trim gates and the guard rings |
 
+VREFP must never be held above VDD. The PMOS switches and trim gates have their n-wells and off-gate level at VDD, so with VREFP at 1.8 V and VDD at 1.62 V the trim step and reference current rows fail at 125 °C.
+
 D and TM pins are met2 at the left and right edges. The supplies and VG are met4 trunks along the bottom.
 
-Two benches measure the extracted DAC, each with one copy of it, ideal references and an ideal source holding VG at vdd/2. Because VG is held, each element's current depends only on its own code bit and trim word, so both benches measure by superposition, and each operating point is an `op` of the one copy with its code and trim sources changed by `alter`. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist.
+Two benches measure the extracted DAC, each with one copy of it, ideal references (VREFP at vdd, VREFN at 0 V) and an ideal source holding VG at vdd/2. Because VG is held, each element's current depends only on its own code bit and trim word, so both benches measure by superposition, and each operating point is an `op` of the one copy with its code and trim sources changed by `alter`. Below 0 C both benches start each operating point by source stepping, where Newton iteration from the zero start overflows on the extracted netlist.
 
 `benches/linearity.sp` takes 12 operating points at mid-code trim (every bit low, D8, D9, D10, D6, D7 and each ladder leg alone), then runs the sign-based trim loop of the reference paper for MSB-2, MSB-1 and the MSB in turn, each compared with the elements below it and the redundant one. Each loop starts on a code computed from the element's mid-code current and its bank's step table (`build/adc10/trim_table.inc`, which `cumin size` writes with the sizing), with one operating point at the first guess to scale the table. It then takes one operating point a step, the element alone at the trial code, whose swing it estimates from the change of the current drawn from VREFP, steps by one towards the target and stops where the comparison flips. There one operating point with every bit low gives the exact swing, and the loop walks on if the exact comparison has not flipped. It flags saturation at code 0 or 255, and a saturated element ends the calibration, with the elements above it left at mid-code and pass = 0. Last come the carry codes 127, 255, 511 and 767 at the final trims. The bench prints `dnl_max_lsb` and `inl_max_lsb` over the 1024 codes with D6 clear (endpoint fit), `dnl_untrimmed_lsb` at mid-code trims, `pass`, the converged codes, `superposition_err_lsb` (the largest difference of the four carry codes from their superposed values) and `op_points`. `iref_max_ua` is the largest current from VREFP over all 2048 codes: the binary elements' currents add to the ladder's, and the ladder's is the sum of its legs' currents alone, less a term for each pair of high legs whose shape is that of an ideal ladder and whose scale meets the ladder at code 63. Test `iref_hand_check` in tests/linearity_bench.rs sets it beside the 64 ladder codes simulated directly.
 
